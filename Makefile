@@ -1,0 +1,60 @@
+PYTHON ?= python3
+SIGNOFF_CONFIG := signoff/coobiq.toml
+BUILD := build
+
+.PHONY: all deps build process size sequencer logic-bench demo test pytest signoff pending clean
+
+all: build
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+build: sequencer circuits/cap_arrays.spice
+
+circuits/cap_arrays.spice: scripts/cap_arrays.py
+	$(PYTHON) scripts/cap_arrays.py $@
+
+sequencer: $(BUILD)/sequencer/sequencer.spice $(BUILD)/sequencer/sequencer.vvp
+
+$(BUILD)/sequencer/sequencer.json: rtl/sequencer.sv scripts/sequencer_synth.tcl
+	mkdir -p $(BUILD)/sequencer
+	TMPDIR=/tmp yosys -q -c scripts/sequencer_synth.tcl
+
+$(BUILD)/sequencer/sequencer.spice: $(BUILD)/sequencer/sequencer.json scripts/sequencer_spice.py
+	$(PYTHON) scripts/sequencer_spice.py $< $@
+
+$(BUILD)/sequencer/sequencer.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
+	mkdir -p $(BUILD)/sequencer
+	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+logic-bench:
+	mkdir -p $(BUILD)/sequencer
+	iverilog -g2012 -o $(BUILD)/sequencer/sequencer_tb.vvp rtl/sequencer.sv tb/sequencer_tb.sv
+	vvp -n $(BUILD)/sequencer/sequencer_tb.vvp
+	iverilog -g2012 -o $(BUILD)/sequencer/sequencer_reset_tb.vvp rtl/sequencer.sv tb/sequencer_reset_tb.sv
+	vvp -n $(BUILD)/sequencer/sequencer_reset_tb.vvp
+
+process:
+	$(PYTHON) scripts/process_sweep.py
+
+size:
+	$(PYTHON) -m coobiq.sizer --seed 1
+
+demo: deps build
+	signoff sim $(SIGNOFF_CONFIG) response --corner tt --samples 0
+	$(PYTHON) scripts/demo_plot.py $(BUILD)/signoff/coobiq.sim.response/spec/response/tt/wave.txt $(BUILD)/demo/response_tt.png
+
+pytest: deps build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(SIGNOFF_CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: deps build pytest signoff pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,21 @@
+* dcgain: input 100 mV below, then 100 mV above signal ground
+.include ../circuits/coobiq.spice
+.include ../circuits/sequencer_rtl.spice
+.include fixture.spice
+
+vensrc ensrc 0 pwl(0 0 60n 0 61n {vdd})
+vstep vinsrc 0 pwl(0 {vsg-0.1} 14u {vsg-0.1} 14.01u {vsg+0.1})
+xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vout) v(xdut.xcore.p1e) v(xdut.xcore.p2)
+tran 5n 28u
+let vin = v(vin)
+let vout = v(vout)
+let p1e = v(xdut.xcore.p1e)
+let p2 = v(xdut.xcore.p2)
+wrdata wave.txt vin vout p1e p2
+.endc
+.end

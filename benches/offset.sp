@@ -1,0 +1,19 @@
+* offset: input at signal ground
+.include ../circuits/coobiq.spice
+.include ../circuits/sequencer_rtl.spice
+.include fixture.spice
+
+vensrc ensrc 0 pwl(0 0 60n 0 61n {vdd})
+vsig vinsrc 0 {vsg}
+xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(xdut.xcore.p2)
+tran 5n 12u
+let vout = v(vout)
+let p2 = v(xdut.xcore.p2)
+wrdata wave.txt vout p2
+.endc
+.end

@@ -1,0 +1,22 @@
+* settling: input held 200 mV above signal ground through enable
+.include ../circuits/coobiq.spice
+.include ../circuits/sequencer_rtl.spice
+.include fixture.spice
+
+vensrc ensrc 0 pwl(0 0 60n 0 61n {vdd})
+vsig vinsrc 0 {vsg+0.2}
+xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(ready) v(xdut.xcore.v1) v(xdut.xcore.p2)
+tran 5n 20u
+let vout = v(vout)
+let ready = v(ready)
+let v1 = v(xdut.xcore.v1)
+let v2 = v(vout)
+let p2 = v(xdut.xcore.p2)
+wrdata wave.txt vout v1 v2 ready p2
+.endc
+.end

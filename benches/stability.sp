@@ -1,0 +1,99 @@
+* stability: loop gain of each ota in its preset and integrating configurations
+.include ../circuits/bias.spice
+.include ../circuits/ota.spice
+.include ../circuits/tgate.spice
+.include ../circuits/cap_arrays.spice
+
+vdd vdd 0 {vdd}
+vsg vsg 0 {vsg}
+vref vref 0 {vref}
+iiref iref 0 {iref}
+xbias vdd 0 iref vbp bias
+
+* ota1 integrating, phase 2: series gate, ca, and c1 c3 c4 on the virtual ground
+xo1i vdd 0 vbp vref g1i v1i vdd ota
+vinj1i g1i n1i dc 0 ac 1
+rdc1i v1i n1i 1G
+xs1i_1 a1i v1i vdd 0 vdd 0 tgate
+xs1i_2 a1i v1i vdd 0 vdd 0 tgate
+xs1i_3 a1i v1i vdd 0 vdd 0 tgate
+xs1i_4 a1i v1i vdd 0 vdd 0 tgate
+xca1i n1i a1i cap_array_32
+xr1_1i r1_1i vdd n1i 0 sg13_lv_nmos w=1u l=0.13u
+xc1_1i r1_1i l1_1i cap_array_5
+xt1_1i l1_1i vsg vdd 0 vdd 0 tgate
+xr3_1i r3_1i vdd n1i 0 sg13_lv_nmos w=1u l=0.13u
+xc3_1i r3_1i l3_1i cap_array_5
+xt3_1i l3_1i vsg vdd 0 vdd 0 tgate
+xr4_1i r4_1i vdd n1i 0 sg13_lv_nmos w=1u l=0.13u
+xc4_1i r4_1i l4_1i cap_array_6
+xt4_1i l4_1i v1i vdd 0 vdd 0 tgate
+xt2_1i l2_1i v1i vdd 0 vdd 0 tgate
+xc2_1i r2_1i l2_1i cap_array_3
+xr2_1i r2_1i vdd vref 0 sg13_lv_nmos w=1u l=0.13u
+cw_n1i n1i 0 15f
+cw_a1i a1i 0 20f
+cw_v1i v1i 0 30f
+
+* ota1 in preset: unity gain through its nmos switch, c2 sampling v1
+xo1p vdd 0 vbp vref g1p v1p vdd ota
+vinj1p g1p n1p dc 0 ac 1
+xf1p v1p vdd n1p 0 sg13_lv_nmos w=1u l=0.13u
+xca1p n1p a1p cap_array_32
+xp1p a1p vsg vdd 0 vdd 0 tgate
+xt2_1p l2_1p v1p vdd 0 vdd 0 tgate
+xc2_1p r2_1p l2_1p cap_array_3
+xr2_1p r2_1p vdd vref 0 sg13_lv_nmos w=1u l=0.13u
+cw_n1p n1p 0 15f
+cw_v1p v1p 0 30f
+
+* ota2 integrating, phase 1: series gate, cb, c2 on the virtual ground, adc load
+xo2i vdd 0 vbp vref g2i v2i vdd ota
+vinj2i g2i n2i dc 0 ac 1
+rdc2i v2i n2i 1G
+xs2i_1 b2i v2i vdd 0 vdd 0 tgate
+xs2i_2 b2i v2i vdd 0 vdd 0 tgate
+xs2i_3 b2i v2i vdd 0 vdd 0 tgate
+xs2i_4 b2i v2i vdd 0 vdd 0 tgate
+xcb2i n2i b2i cap_array_28
+xr2_2i r2_2i vdd n2i 0 sg13_lv_nmos w=1u l=0.13u
+xc2_2i r2_2i l2_2i cap_array_3
+xt2_2i l2_2i vsg vdd 0 vdd 0 tgate
+cload2i v2i 0 1p
+cw_n2i n2i 0 15f
+cw_b2i b2i 0 20f
+cw_v2i v2i 0 60f
+
+* ota2 in preset: unity gain, adc load
+xo2p vdd 0 vbp vref g2p v2p vdd ota
+vinj2p g2p n2p dc 0 ac 1
+xf2p v2p vdd n2p 0 sg13_lv_nmos w=1u l=0.13u
+xcb2p n2p b2p cap_array_28
+xp2p b2p vsg vdd 0 vdd 0 tgate
+cload2p v2p 0 1p
+cw_n2p n2p 0 15f
+cw_v2p v2p 0 60f
+
+.control
+ac dec 40 10k 2g
+let t1i = -v(n1i)/v(g1i)
+let t1p = -v(n1p)/v(g1p)
+let t2i = -v(n2i)/v(g2i)
+let t2p = -v(n2p)/v(g2p)
+foreach loop t1i t1p t2i t2p
+  let mag_$loop = db($loop)
+  let phase_$loop = 180/pi*cph($loop)
+  meas ac ugf_$loop when mag_$loop=0 fall=1
+  meas ac ph_$loop find phase_$loop at=ugf_$loop
+  let pm_$loop = 180 + ph_$loop
+end
+compose ota1_margins values ($&pm_t1i) ($&pm_t1p)
+compose ota2_margins values ($&pm_t2i) ($&pm_t2p)
+let pm_ota1_deg = vecmin(ota1_margins)
+let pm_ota2_deg = vecmin(ota2_margins)
+let gbw_ota1_mhz = ugf_t1i/1e6
+let gbw_ota2_mhz = ugf_t2i/1e6
+print pm_t1i pm_t1p pm_t2i pm_t2p
+print pm_ota1_deg pm_ota2_deg gbw_ota1_mhz gbw_ota2_mhz
+.endc
+.end

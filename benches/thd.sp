@@ -1,0 +1,19 @@
+* thd: 40 kHz, 400 mVpp about signal ground
+.include ../circuits/coobiq.spice
+.include ../circuits/sequencer_rtl.spice
+.include fixture.spice
+
+vensrc ensrc 0 pwl(0 0 60n 0 61n {vdd})
+vtone vinsrc 0 dc {vsg} sin({vsg} 0.2 40k)
+xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(xdut.xcore.p2)
+tran 5n 120.1u
+let vout = v(vout)
+let p2 = v(xdut.xcore.p2)
+wrdata wave.txt vout p2
+.endc
+.end

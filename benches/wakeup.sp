@@ -1,0 +1,65 @@
+* wakeup: two tested macros at the two extreme clock phases against a reference held in preset
+.include ../circuits/coobiq.spice
+.include ../build/sequencer/sequencer.spice
+.include fixture.spice
+
+* tested macro a: enable 10 ns after a clock edge, the latest ready
+vensrc ensrc 0 pwl(0 0 3.06u 0 3.061u {vdd})
+vsig vinsrc 0 {vsg}
+xa vdd 0 clk en ready_a iref vsg vref vin vout coobiq
+
+* tested macro b: enable 10 ns before a clock edge, the earliest ready
+iiref_b iref_b 0 {iref}
+venb_src enb_src 0 pwl(0 0 3.04u 0 3.041u {vdd})
+xenb_buf en_b enb_src vddb 0 sg13g2_buf_1
+rpre_b vsg vin_b 5k
+cpre_b vin_b 0 20p
+cload_b vout_b 0 1p
+xb vdd 0 clk en_b ready_b iref_b vsg vref vin_b vout_b coobiq
+
+* reference: enabled at once with its clock held low, so it stays in preset
+iiref_r iref_r 0 {iref}
+venr_src enr_src 0 pwl(0 0 10n 0 11n {vdd})
+xenr_buf en_r enr_src vddb 0 sg13g2_buf_1
+xclkr_buf clk_r 0 vddb 0 sg13g2_buf_1
+rpre_r vsg vin_r 5k
+cpre_r vin_r 0 20p
+cload_r vout_r 0 1p
+xr vdd 0 clk_r en_r ready_r iref_r vsg vref vin_r vout_r coobiq
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(ready_a) v(xa.preset) v(xa.xcore.v1) v(vout) @n.xa.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids] @n.xa.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids] @n.xa.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids] @n.xa.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids] v(en_b) v(ready_b) v(xb.preset) v(xb.xcore.v1) v(vout_b) @n.xb.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids]
+save @n.xb.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids] @n.xb.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids] @n.xb.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids] v(en_r) v(ready_r) v(xr.preset) v(xr.xcore.v1) v(vout_r) @n.xr.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids] @n.xr.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids] @n.xr.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids] @n.xr.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids]
+tran 2n 4.5u
+let en_a = v(en)
+let ready_a = v(ready_a)
+let preset_a = v(xa.preset)
+let ota1_a = v(xa.xcore.v1)
+let ota2_a = v(vout)
+let i1_a = @n.xa.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids]
+let i2_a = @n.xa.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids]
+let i3_a = @n.xa.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids]
+let i4_a = @n.xa.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids]
+let en_b = v(en_b)
+let ready_b = v(ready_b)
+let preset_b = v(xb.preset)
+let ota1_b = v(xb.xcore.v1)
+let ota2_b = v(vout_b)
+let i1_b = @n.xb.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids]
+let i2_b = @n.xb.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids]
+let i3_b = @n.xb.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids]
+let i4_b = @n.xb.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids]
+let en_r = v(en_r)
+let ready_r = v(ready_r)
+let preset_r = v(xr.preset)
+let ota1_r = v(xr.xcore.v1)
+let ota2_r = v(vout_r)
+let i1_r = @n.xr.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids]
+let i2_r = @n.xr.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids]
+let i3_r = @n.xr.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids]
+let i4_r = @n.xr.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids]
+wrdata wave.txt en_a ready_a preset_a ota1_a ota2_a i1_a i2_a i3_a i4_a en_b ready_b preset_b ota1_b ota2_b i1_b i2_b i3_b i4_b en_r ready_r preset_r ota1_r ota2_r i1_r i2_r i3_r i4_r
+.endc
+.end

@@ -1,0 +1,78 @@
+* two-integrator loop, lossless discrete integrators with bottom-plate sampling
+.include cap_arrays.spice
+.include tgate.spice
+.include ota.spice
+
+.subckt biquad VDD VSS VIN VSG VREF V1 V2 EN PRESET P1 P1B P2 P2B P1E P2E P1V P2V VBP
+
+* preset complement
+xpi_n presetb PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xpi_p presetb PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* integrator 1, integrates in phase 2
+xota1 VDD VSS VBP VREF n1 V1 EN ota
+* ca 32 units, top plate on the virtual ground
+xca n1 a1 cap_array_32
+* series gate of four tgates: below 2 kOhm at ss_cold, so it costs little phase margin
+xsa1 a1 V1 presetb PRESET VDD VSS tgate
+xsa2 a1 V1 presetb PRESET VDD VSS tgate
+xsa3 a1 V1 presetb PRESET VDD VSS tgate
+xsa4 a1 V1 presetb PRESET VDD VSS tgate
+xpa1 a1 VSG PRESET presetb VDD VSS tgate
+* unity-gain feedback in preset, at 0.3 V so nmos alone
+xfa1 V1 PRESET n1 VSS sg13_lv_nmos w=1u l=0.13u
+
+* c1, input: samples vin in phase 1, delivers in phase 2
+xc1 r1 l1 cap_array_5
+xs1a l1 VIN P1 P1B VDD VSS tgate
+xs1b l1 VSG P2 P2B VDD VSS tgate
+xs1c r1 P1E VREF VSS sg13_lv_nmos w=1u l=0.13u
+xs1d r1 P2V n1 VSS sg13_lv_nmos w=1u l=0.13u
+
+* c3, feedback from v2: reset in phase 1, charged to v2 in phase 2
+xc3 r3 l3 cap_array_5
+xs3a l3 VSG P1 P1B VDD VSS tgate
+xs3b l3 V2 P2 P2B VDD VSS tgate
+xs3c r3 P1E VREF VSS sg13_lv_nmos w=1u l=0.13u
+xs3d r3 P2V n1 VSS sg13_lv_nmos w=1u l=0.13u
+
+* c4, damping from v1 of the same period
+xc4 r4 l4 cap_array_6
+xs4a l4 VSG P1 P1B VDD VSS tgate
+xs4b l4 V1 P2 P2B VDD VSS tgate
+xs4c r4 P1E VREF VSS sg13_lv_nmos w=1u l=0.13u
+xs4d r4 P2V n1 VSS sg13_lv_nmos w=1u l=0.13u
+
+* integrator 2, integrates in phase 1
+xota2 VDD VSS VBP VREF n2 V2 EN ota
+xcb n2 b2 cap_array_28
+xsb1 b2 V2 presetb PRESET VDD VSS tgate
+xsb2 b2 V2 presetb PRESET VDD VSS tgate
+xsb3 b2 V2 presetb PRESET VDD VSS tgate
+xsb4 b2 V2 presetb PRESET VDD VSS tgate
+xpb1 b2 VSG PRESET presetb VDD VSS tgate
+xfb1 V2 PRESET n2 VSS sg13_lv_nmos w=1u l=0.13u
+
+* c2, coupling: samples v1 at the end of phase 2, delivers in phase 1
+xc2 r2 l2 cap_array_3
+xs2a l2 V1 P2 P2B VDD VSS tgate
+xs2b l2 VSG P1 P1B VDD VSS tgate
+xs2c r2 P2E VREF VSS sg13_lv_nmos w=1u l=0.13u
+xs2d r2 P1V n2 VSS sg13_lv_nmos w=1u l=0.13u
+
+* wire loads, estimated
+cw_n1 n1 VSS 15f
+cw_n2 n2 VSS 15f
+cw_a1 a1 VSS 20f
+cw_b2 b2 VSS 20f
+cw_v1 V1 VSS 30f
+cw_v2 V2 VSS 30f
+cw_l1 l1 VSS 8f
+cw_l2 l2 VSS 6f
+cw_l3 l3 VSS 8f
+cw_l4 l4 VSS 8f
+cw_r1 r1 VSS 4f
+cw_r2 r2 VSS 3f
+cw_r3 r3 VSS 4f
+cw_r4 r4 VSS 4f
+.ends biquad

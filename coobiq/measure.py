@@ -1,0 +1,405 @@
+import argparse
+import math
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+# a logic column that never switches would put half its maximum inside numerical
+# noise, so its maximum must reach this level before half of it counts as an edge
+LOGIC_HIGH_FLOOR = 0.5
+
+MEAN_SAMPLES_MIN = 4
+
+MACRO_COLUMNS = ("en", "ready", "preset", "ota1", "ota2", "i1", "i2", "i3", "i4")
+
+# the preset feedback switches open while PRESET is still well above mid-swing, so the
+# macro is compared with the reference where PRESET starts to fall, not at half its swing
+PRESET_RELEASE_FRACTION = 0.9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveform(path, names):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} is not a text file") from None
+
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    # header
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path} line 1: header {lines[0].strip()!r} does not start with time")
+    repeated = sorted({name for name in header if header.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path} line 1: column {', '.join(repeated)} appears twice")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)}")
+
+    # data rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds {len(rows)} time points")
+
+    # finite values, monotonic time
+    data = np.array(rows)
+    bad = np.argwhere(~np.isfinite(data))
+    if bad.size:
+        row, column = bad[0]
+        raise MeasureError(f"{path} line {row + 2}: {header[column]} is {data[row, column]}")
+    backwards = np.nonzero(np.diff(data[:, 0]) < 0)[0]
+    if backwards.size:
+        raise MeasureError(f"{path} line {backwards[0] + 3}: time runs backwards")
+
+    return {name: data[:, header.index(name)] for name in ["time", *names]}
+
+
+def logic_level(wave, name):
+    high = wave[name].max()
+    if high < LOGIC_HIGH_FLOOR:
+        raise MeasureError(f"{name} never rises above {LOGIC_HIGH_FLOOR} V (its maximum is {high:.3g} V)")
+    return high / 2
+
+
+def crossings(time, values, level, edge):
+    before, after = values[:-1], values[1:]
+    if edge == "rising":
+        index = np.nonzero((before < level) & (after >= level))[0]
+    elif edge == "falling":
+        index = np.nonzero((before > level) & (after <= level))[0]
+    else:
+        raise ValueError(f"edge must be rising or falling, not {edge!r}")
+    fraction = (level - before[index]) / (after[index] - before[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edges(wave, name, edge):
+    return crossings(wave["time"], wave[name], logic_level(wave, name), edge)
+
+
+def first_edge(wave, name, edge, after=-math.inf):
+    found = edges(wave, name, edge)
+    found = found[found > after]
+    if not found.size:
+        since = "" if after == -math.inf else f" after {after * 1e9:.1f} ns"
+        raise MeasureError(f"no {edge} edge of {name}{since}")
+    return found[0]
+
+
+def sample_at(time, values, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError(f"sample instants run outside the data ({span(time[0], time[-1])})")
+    return np.interp(instants, time, values)
+
+
+def sampled(wave, signal, phase):
+    instants = edges(wave, phase, "falling")
+    return instants, sample_at(wave["time"], wave[signal], instants)
+
+
+def span(start, stop):
+    return f"{start * 1e6:g} to {stop * 1e6:g} us"
+
+
+def check_window(wave, start, stop):
+    time = wave["time"]
+    if not start < stop:
+        raise MeasureError(f"window {span(start, stop)} is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {span(start, stop)} lies outside the data ({span(time[0], time[-1])})")
+
+
+def window(wave, instants, values, start, stop, label, least=MEAN_SAMPLES_MIN):
+    check_window(wave, start, stop)
+    inside = (instants >= start) & (instants < stop)
+    count = int(inside.sum())
+    if count < least:
+        raise MeasureError(f"{count} samples of {label} in {span(start, stop)}, at least {least} needed")
+    return instants[inside], values[inside]
+
+
+def common_period(frequencies):
+    ratios = [Fraction(frequency / frequencies[0]).limit_denominator(1000) for frequency in frequencies]
+    denominator = math.lcm(*(ratio.denominator for ratio in ratios))
+    divisor = math.gcd(*(int(ratio * denominator) for ratio in ratios))
+    return denominator / (divisor * frequencies[0])
+
+
+def fit_tones(times, values, frequencies):
+    frequencies = np.asarray(frequencies, dtype=float)
+    unknowns = 1 + 2 * frequencies.size
+    if times.size < unknowns:
+        raise MeasureError(f"{times.size} samples cannot fit {unknowns} unknowns")
+    sample_rate = 1 / np.median(np.diff(times))
+    if frequencies.max() >= sample_rate / 2:
+        raise MeasureError(f"tone at {frequencies.max():g} Hz is not below half the sample rate ({sample_rate:g} Hz)")
+
+    phase = 2 * np.pi * np.outer(times - times[0], frequencies)
+    matrix = np.column_stack([np.ones_like(times), np.cos(phase), np.sin(phase)])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    if rank < unknowns:
+        raise MeasureError("the tones cannot be told apart with these sample instants")
+    cosine, sine = np.split(solution[1:], 2)
+    return solution[0], np.hypot(cosine, sine)
+
+
+def decibels(ratio, what):
+    if not ratio > 0:
+        raise MeasureError(f"{what} is {ratio:g}, which has no value in dB")
+    return 20 * math.log10(ratio)
+
+
+def thd(times, values, fundamental, sample_rate):
+    top = math.ceil(sample_rate / (2 * fundamental)) - 1
+    if top < 2:
+        raise MeasureError(f"no harmonic of {fundamental:g} Hz lies below half the sample rate")
+    _, amplitudes = fit_tones(times, values, fundamental * np.arange(1, top + 1))
+    harmonic_power = np.sum(amplitudes[1:] ** 2)
+    if not harmonic_power > 0 or not amplitudes[0] > 0:
+        raise MeasureError("fundamental or harmonic power is zero")
+    return 10 * math.log10(harmonic_power / amplitudes[0] ** 2)
+
+
+def settling_time(times, values, ready, final, band):
+    after = times >= ready
+    if not after.any():
+        raise MeasureError("no output sample after ready")
+    outside = np.abs(values[after] - final) > band
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == outside.size - 1:
+        raise MeasureError(f"output never enters the band of {band:g} V around {final:g} V")
+    return times[after][last + 1] - ready
+
+
+def wake_events(wave, macro):
+    enable = first_edge(wave, f"en_{macro}", "rising")
+    ready = first_edge(wave, f"ready_{macro}", "rising", after=enable)
+    level = PRESET_RELEASE_FRACTION * wave[f"preset_{macro}"].max()
+    release = crossings(wave["time"], wave[f"preset_{macro}"], level, "falling")
+    release = release[release > enable]
+    if not release.size:
+        raise MeasureError(f"preset_{macro} never starts to fall after its enable")
+    return enable, ready, release[0]
+
+
+def errors_against_reference(wave, macro, instant):
+    def at(name):
+        return float(np.interp(instant, wave["time"], wave[name]))
+
+    bias = []
+    for k in range(1, 5):
+        reference = abs(at(f"i{k}_r"))
+        if reference == 0:
+            raise MeasureError(f"i{k}_r is zero at {instant * 1e9:.1f} ns")
+        bias.append(abs(abs(at(f"i{k}_{macro}")) - reference) / reference)
+    ota = [abs(at(f"ota{k}_{macro}") - at(f"ota{k}_r")) for k in (1, 2)]
+    return 100 * max(bias), 1000 * max(ota)
+
+
+def check_reference(wave, instant):
+    # the reference's ready never rises, so its logic level comes from its own enable
+    level = logic_level(wave, "en_r")
+    preset = float(np.interp(instant, wave["time"], wave["preset_r"]))
+    ready = float(np.interp(instant, wave["time"], wave["ready_r"]))
+    if preset < level or ready > level:
+        raise MeasureError(
+            f"reference reads preset {preset:.3f} V and ready {ready:.3f} V at {instant * 1e9:.1f} ns,"
+            f" so it is not held in preset"
+        )
+
+
+def measure_response(arguments):
+    wave = read_waveform(arguments.file, ["vin", "vout", "p1e", "p2"])
+    check_window(wave, arguments.start, arguments.stop)
+    frequencies = [arguments.f1, arguments.f2]
+
+    period = common_period(frequencies)
+    periods = math.floor((arguments.stop - arguments.start) / period + 1e-6)
+    if periods < 1:
+        raise MeasureError(f"window holds no whole period of {1 / period:g} Hz")
+    stop = arguments.start + periods * period
+
+    amplitudes = {}
+    for signal, phase in (("vin", "p1e"), ("vout", "p2")):
+        times, values = window(wave, *sampled(wave, signal, phase), arguments.start, stop, signal)
+        amplitudes[signal] = fit_tones(times, values, frequencies)[1]
+
+    figures = {}
+    for frequency, amplitude_in, amplitude_out in zip(frequencies, amplitudes["vin"], amplitudes["vout"]):
+        if amplitude_in == 0:
+            raise MeasureError(f"input has no tone at {frequency:g} Hz")
+        name = f"gain_{frequency / 1e3:g}k_db"
+        figures[name] = decibels(amplitude_out / amplitude_in, f"output over input at {frequency:g} Hz")
+    return figures
+
+
+def measure_dcgain(arguments):
+    wave = read_waveform(arguments.file, ["vin", "vout", "p1e", "p2"])
+    means = {}
+    for signal, phase in (("vin", "p1e"), ("vout", "p2")):
+        instants, values = sampled(wave, signal, phase)
+        for level, (start, stop) in (("low", arguments.low), ("high", arguments.high)):
+            means[signal, level] = window(wave, instants, values, start, stop, signal)[1].mean()
+
+    step_in = means["vin", "high"] - means["vin", "low"]
+    step_out = means["vout", "high"] - means["vout", "low"]
+    if step_in == 0:
+        raise MeasureError("input does not step between the low and high windows")
+    return {"gain_db": decibels(step_out / step_in, "output step over input step")}
+
+
+def measure_offset(arguments):
+    wave = read_waveform(arguments.file, ["vout", "p2"])
+    _, values = window(wave, *sampled(wave, "vout", "p2"), arguments.start, arguments.stop, "vout")
+    return {"offset_mv": 1000 * (values.mean() - arguments.vsg)}
+
+
+def measure_thd(arguments):
+    wave = read_waveform(arguments.file, ["vout", "p2"])
+    length = arguments.periods / arguments.f0
+    times, values = window(wave, *sampled(wave, "vout", "p2"), arguments.start, arguments.start + length, "vout")
+    return {"thd_dbc": thd(times, values, arguments.f0, times.size / length)}
+
+
+def measure_settling(arguments):
+    wave = read_waveform(arguments.file, ["vout", "v1", "v2", "ready", "p2"])
+    ready = first_edge(wave, "ready", "rising")
+    instants, values = sampled(wave, "vout", "p2")
+
+    end = wave["time"][-1]
+    span_start = end - arguments.final_span
+    if span_start <= ready:
+        raise MeasureError(f"ready rises at {ready * 1e6:g} us, inside the final span")
+    _, tail = window(wave, instants, values, span_start, end, "vout")
+    final = tail.mean()
+    if np.any(np.abs(tail - final) > arguments.band):
+        raise MeasureError(
+            f"vout is still outside {arguments.band:g} V of its final value {final:.4f} V"
+            f" in the last {arguments.final_span * 1e6:g} us"
+        )
+
+    settle = settling_time(instants, values, ready, final, arguments.band)
+    return {
+        "settle_us": 1e6 * settle,
+        "v1_ready_v": float(np.interp(ready, wave["time"], wave["v1"])),
+        "v2_ready_v": float(np.interp(ready, wave["time"], wave["v2"])),
+    }
+
+
+def measure_wakeup(arguments):
+    names = [f"{column}_{macro}" for macro in "abr" for column in MACRO_COLUMNS]
+    wave = read_waveform(arguments.file, names)
+    events = {macro: wake_events(wave, macro) for macro in "ab"}
+    wake = {macro: events[macro][1] - events[macro][0] for macro in "ab"}
+
+    early, late = sorted("ab", key=lambda macro: events[macro][1])
+    for macro in (early, late):
+        check_reference(wave, events[macro][2])
+    bias_early, ota_early = errors_against_reference(wave, early, events[early][2])
+    bias_late, ota_late = errors_against_reference(wave, late, events[late][2])
+
+    return {
+        "wake_ns": 1e9 * max(wake.values()),
+        "wake_a_ns": 1e9 * wake["a"],
+        "wake_b_ns": 1e9 * wake["b"],
+        "bias_error_pct": bias_early,
+        "ota_error_mv": ota_early,
+        "bias_error_late_pct": bias_late,
+        "ota_error_late_mv": ota_late,
+    }
+
+
+# command line
+def positive(text):
+    value = float(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def positive_count(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m coobiq.measure")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def command(name, function, text):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("file", help="wrdata file with a header line")
+        sub.set_defaults(measure=function)
+        return sub
+
+    sub = command("response", measure_response, "gain at two tones fitted together")
+    sub.add_argument("--from", dest="start", type=float, required=True)
+    sub.add_argument("--to", dest="stop", type=float, required=True)
+    sub.add_argument("--f1", type=positive, default=100e3)
+    sub.add_argument("--f2", type=positive, default=500e3)
+
+    sub = command("dcgain", measure_dcgain, "gain between two DC levels")
+    sub.add_argument("--low", type=float, nargs=2, metavar=("FROM", "TO"), required=True)
+    sub.add_argument("--high", type=float, nargs=2, metavar=("FROM", "TO"), required=True)
+
+    sub = command("offset", measure_offset, "mean output less signal ground")
+    sub.add_argument("--from", dest="start", type=float, required=True)
+    sub.add_argument("--to", dest="stop", type=float, required=True)
+    sub.add_argument("--vsg", type=float, default=0.45)
+
+    sub = command("thd", measure_thd, "harmonic distortion over whole periods")
+    sub.add_argument("--from", dest="start", type=float, required=True)
+    sub.add_argument("--f0", type=positive, default=40e3)
+    sub.add_argument("--periods", type=positive_count, default=4)
+
+    sub = command("settling", measure_settling, "step settling from ready")
+    sub.add_argument("--band", type=positive, default=0.002)
+    sub.add_argument("--final-span", dest="final_span", type=positive, default=1e-6)
+
+    command("wakeup", measure_wakeup, "wake time and errors against a reference in preset")
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        figures = arguments.measure(arguments)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        print(f"measure {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

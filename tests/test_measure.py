@@ -1,0 +1,479 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from coobiq import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+PERIOD = 200e-9
+STEP = 2.5e-9
+HIGH = 1.2
+
+# falling crossings of the phases, each on a grid point
+P1E_FALL = 87.5e-9
+P2_FALL = 192.5e-9
+
+
+def grid(duration, step=STEP):
+    return np.arange(round(duration / step) + 1) * step
+
+
+def clock(time, rise, fall, edge=5e-9):
+    phase = np.mod(time, PERIOD)
+    return HIGH * np.clip(np.minimum((phase - rise) / edge, (fall + edge - phase) / edge), 0, 1)
+
+
+def phases(time):
+    return {"p1e": clock(time, 5e-9, 85e-9), "p2": clock(time, 105e-9, 190e-9)}
+
+
+def away(time, sample_phase):
+    # zero at the named sampling edge and near one at the other edge of that phase
+    return np.sin(np.pi * (time - sample_phase) / PERIOD) ** 2
+
+
+def ramp(time, start, edge=2e-9):
+    return HIGH * np.clip((time - start) / edge, 0, 1)
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    header = " " + "".join(f"{name:<16}" for name in names)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, fmt="% .8e", delimiter=" ", header=header, comments="")
+    return path
+
+
+def run(capsys, *argv):
+    status = measure.main([str(argument) for argument in argv])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def fail(capsys, *argv):
+    status = measure.main([str(argument) for argument in argv])
+    captured = capsys.readouterr()
+    assert status != 0
+    assert captured.out == ""
+    assert captured.err.startswith(f"measure {argv[0]}: ")
+    return captured.err
+
+
+def tone(time, frequency, amplitude, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+# response
+
+def response_wave(path, gain_100k_db, gain_500k_db, duration=26e-6):
+    time = grid(duration)
+    gain_100k, gain_500k = 10 ** (gain_100k_db / 20), 10 ** (gain_500k_db / 20)
+    vin = 0.45 + (tone(time, 100e3, 0.1) + tone(time, 500e3, 0.1, 0.4)) * (1 + away(time, P1E_FALL))
+    vout = 0.45 + (tone(time, 100e3, 0.1 * gain_100k, -0.9) + tone(time, 500e3, 0.1 * gain_500k, -2.5)) * (
+        1 + away(time, P2_FALL)
+    )
+    return write_wave(path, {"time": time, "vin": vin, "vout": vout, **phases(time)})
+
+
+@pytest.mark.parametrize("gains", [(-3.0, -28.0), (-2.6, -25.5), (1.5, -40.0)])
+def test_response_gains(tmp_path, capsys, gains):
+    path = response_wave(tmp_path / "wave.txt", *gains)
+    figures = run(capsys, "response", path, "--from", 15e-6, "--to", 25e-6)
+    assert figures["gain_100k_db"] == pytest.approx(gains[0], abs=1e-3)
+    assert figures["gain_500k_db"] == pytest.approx(gains[1], abs=1e-3)
+
+
+def test_response_names_follow_tones(tmp_path, capsys):
+    time = grid(26e-6)
+    vin = 0.45 + tone(time, 200e3, 0.1) + tone(time, 300e3, 0.1)
+    vout = 0.45 + tone(time, 200e3, 0.05, 1.0) + tone(time, 300e3, 0.2, 2.0)
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vin": vin, "vout": vout, **phases(time)})
+    figures = run(capsys, "response", path, "--from", 15e-6, "--to", 25e-6, "--f1", 200e3, "--f2", 300e3)
+    assert figures["gain_200k_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+    assert figures["gain_300k_db"] == pytest.approx(20 * math.log10(2.0), abs=1e-3)
+
+
+def test_response_fits_whole_periods(tmp_path, capsys):
+    time = grid(28e-6)
+    vin = 0.45 + tone(time, 100e3, 0.1) + tone(time, 500e3, 0.1)
+    vout = 0.45 + tone(time, 100e3, 0.07, -0.9) + tone(time, 500e3, 0.004, -2.5) + tone(time, 300e3, 0.05)
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vin": vin, "vout": vout, **phases(time)})
+    figures = run(capsys, "response", path, "--from", 15e-6, "--to", 27e-6)
+    assert figures["gain_100k_db"] == pytest.approx(20 * math.log10(0.7), abs=1e-3)
+    assert figures["gain_500k_db"] == pytest.approx(20 * math.log10(0.04), abs=1e-3)
+
+
+def test_response_same_tone_twice(tmp_path, capsys):
+    path = response_wave(tmp_path / "wave.txt", -3.0, -28.0)
+    message = fail(capsys, "response", path, "--from", 15e-6, "--to", 25e-6, "--f2", 100e3)
+    assert "cannot be told apart" in message
+
+
+def test_response_window_beyond_data(tmp_path, capsys):
+    path = response_wave(tmp_path / "wave.txt", -3.0, -28.0)
+    assert "outside the data" in fail(capsys, "response", path, "--from", 15e-6, "--to", 30e-6)
+
+
+def test_response_window_without_whole_period(tmp_path, capsys):
+    path = response_wave(tmp_path / "wave.txt", -3.0, -28.0)
+    assert "no whole period" in fail(capsys, "response", path, "--from", 15e-6, "--to", 24e-6)
+
+
+# dcgain
+
+def dcgain_wave(path, output_step):
+    time = grid(28e-6)
+    level = np.where(time < 14e-6, -1.0, 1.0)
+    vin = 0.45 + 0.1 * level * (1 + away(time, P1E_FALL))
+    vout = 0.45 + output_step / 2 * level * (1 + away(time, P2_FALL))
+    return write_wave(path, {"time": time, "vin": vin, "vout": vout, **phases(time)})
+
+
+@pytest.mark.parametrize("output_step", [0.196, 0.2, 0.2046])
+def test_dcgain(tmp_path, capsys, output_step):
+    path = dcgain_wave(tmp_path / "wave.txt", output_step)
+    figures = run(capsys, "dcgain", path, "--low", 4e-6, 12e-6, "--high", 16e-6, 26e-6)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(output_step / 0.2), abs=1e-4)
+
+
+def test_dcgain_inverted_output_fails(tmp_path, capsys):
+    path = dcgain_wave(tmp_path / "wave.txt", -0.2)
+    assert "no value in dB" in fail(capsys, "dcgain", path, "--low", 4e-6, 12e-6, "--high", 16e-6, 26e-6)
+
+
+# offset
+
+def offset_wave(path, offset):
+    time = grid(12e-6)
+    vout = 0.45 + offset + 0.03 * away(time, P2_FALL)
+    return write_wave(path, {"time": time, "vout": vout, "p2": phases(time)["p2"]})
+
+
+@pytest.mark.parametrize("offset", [-0.013, 0.013, 0.0271])
+def test_offset_sign_and_size(tmp_path, capsys, offset):
+    path = offset_wave(tmp_path / "wave.txt", offset)
+    figures = run(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6)
+    assert figures["offset_mv"] == pytest.approx(1000 * offset, abs=1e-3)
+
+
+def test_offset_against_given_signal_ground(tmp_path, capsys):
+    path = offset_wave(tmp_path / "wave.txt", 0.0)
+    figures = run(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6, "--vsg", 0.46)
+    assert figures["offset_mv"] == pytest.approx(-10.0, abs=1e-3)
+
+
+def test_offset_too_few_samples(tmp_path, capsys):
+    path = offset_wave(tmp_path / "wave.txt", 0.0)
+    assert "at least 4 needed" in fail(capsys, "offset", path, "--from", 4e-6, "--to", 4.5e-6)
+
+
+def test_offset_clock_stuck_high(tmp_path, capsys):
+    time = grid(12e-6)
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": 0.45 + 0 * time, "p2": HIGH + 0 * time})
+    assert "0 samples" in fail(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6)
+
+
+def test_offset_clock_never_rises(tmp_path, capsys):
+    time = grid(12e-6)
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": 0.45 + 0 * time, "p2": 1e-6 * np.sin(1e7 * time)})
+    assert "p2 never rises" in fail(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6)
+
+
+# thd
+
+HARMONICS = {2: (0.002, 0.3), 3: (0.001, 1.0), 62: (0.0005, 0.0)}
+
+
+def thd_wave(path):
+    time = grid(112e-6)
+    frequency = 40e3
+    vout = 0.45 + tone(time, frequency, 0.2)
+    for order, (amplitude, phase) in HARMONICS.items():
+        vout += tone(time, order * frequency, amplitude, phase)
+    vout += tone(time, 2 * frequency, 0.02) * away(time, P2_FALL)
+    vout += tone(time, 2 * frequency, 0.05) * ((time < 10e-6) | (time >= 110e-6))
+    return write_wave(path, {"time": time, "vout": vout, "p2": phases(time)["p2"]})
+
+
+def test_thd(tmp_path, capsys):
+    path = thd_wave(tmp_path / "wave.txt")
+    figures = run(capsys, "thd", path, "--from", 10e-6, "--f0", 40e3, "--periods", 4)
+    harmonic_power = sum(amplitude**2 for amplitude, _ in HARMONICS.values())
+    assert figures["thd_dbc"] == pytest.approx(10 * math.log10(harmonic_power / 0.2**2), abs=0.01)
+
+
+def test_thd_window_holds_500_samples(tmp_path):
+    wave = measure.read_waveform(thd_wave(tmp_path / "wave.txt"), ["vout", "p2"])
+    times, _ = measure.window(wave, *measure.sampled(wave, "vout", "p2"), 10e-6, 110e-6, "vout")
+    assert times.size == 500
+
+
+def test_thd_window_beyond_data(tmp_path, capsys):
+    path = thd_wave(tmp_path / "wave.txt")
+    assert "outside the data" in fail(capsys, "thd", path, "--from", 20e-6)
+
+
+# settling
+
+def settling_wave(path, vout_after, ready_start=2.0e-6, duration=25e-6):
+    time = grid(duration)
+    ready = ramp(time, ready_start, edge=5e-9)
+    vout = np.where(time < ready_start, 0.45, vout_after(time - ready_start - 2.5e-9))
+    columns = {
+        "time": time,
+        "vout": vout,
+        "v1": 0.45 + 0.05 * time / 1e-6,
+        "v2": 0.60 - 0.03 * time / 1e-6,
+        "ready": ready,
+        "p2": phases(time)["p2"],
+    }
+    return write_wave(path, columns)
+
+
+@pytest.mark.parametrize("band", [0.002, 0.004])
+def test_settling(tmp_path, capsys, band):
+    tau = 1e-6
+    path = settling_wave(tmp_path / "wave.txt", lambda elapsed: 0.65 - 0.2 * np.exp(-elapsed / tau))
+    figures = run(capsys, "settling", path, "--band", band, "--final-span", 1e-6)
+
+    ready = 2.0025e-6
+    instants = np.arange(200) * PERIOD + P2_FALL
+    expected = instants[instants >= ready + tau * math.log(0.2 / band)][0] - ready
+    assert figures["settle_us"] == pytest.approx(1e6 * expected, abs=1e-3)
+    assert figures["v1_ready_v"] == pytest.approx(0.45 + 0.05 * 2.0025, abs=1e-6)
+    assert figures["v2_ready_v"] == pytest.approx(0.60 - 0.03 * 2.0025, abs=1e-6)
+
+
+def test_settling_inside_at_ready(tmp_path, capsys):
+    path = settling_wave(tmp_path / "wave.txt", lambda elapsed: 0.55 + 0 * elapsed)
+    figures = run(capsys, "settling", path)
+    assert figures["settle_us"] == 0
+
+
+def test_settling_still_moving(tmp_path, capsys):
+    path = settling_wave(tmp_path / "wave.txt", lambda elapsed: 0.45 + 0.01 * elapsed / 1e-6)
+    assert "still outside" in fail(capsys, "settling", path)
+
+
+def test_settling_never_enters_band():
+    times = np.arange(10) * PERIOD
+    values = 0.5 + 0.01 * np.arange(10)
+    with pytest.raises(measure.MeasureError, match="never enters"):
+        measure.settling_time(times, values, 0.0, 0.6, 0.002)
+
+
+def test_settling_ready_in_final_span(tmp_path, capsys):
+    path = settling_wave(tmp_path / "wave.txt", lambda elapsed: 0.55 + 0 * elapsed, ready_start=24.5e-6)
+    assert "inside the final span" in fail(capsys, "settling", path)
+
+
+def test_settling_ready_never_rises(tmp_path, capsys):
+    path = settling_wave(tmp_path / "wave.txt", lambda elapsed: 0.55 + 0 * elapsed, ready_start=30e-6)
+    assert "ready never rises" in fail(capsys, "settling", path)
+
+
+# wakeup
+
+REFERENCE_CURRENTS = (-10e-6, -20e-6, 10e-6, -40e-6)
+REFERENCE_OUTPUTS = (0.4512, 0.4487)
+TAU = 300e-9
+# preset starts to fall 50 ns before ready, and is read where it has fallen a tenth of its 2 ns edge
+LEAD = 50e-9 - 0.1 * 2e-9
+
+
+def wakeup_columns(time, macros, largest_current, largest_ota, current_sign=1.0):
+    columns = {"time": time}
+    for name, (enable, wake, scale) in macros.items():
+        decay = scale * np.exp(-np.clip(time - enable, 0, None) / TAU)
+        columns[f"en_{name}"] = ramp(time, enable)
+        columns[f"ready_{name}"] = ramp(time, enable + wake)
+        columns[f"preset_{name}"] = HIGH - ramp(time, enable + wake - 50e-9)
+        for k in (1, 2):
+            error = 0.004 if k == largest_ota else -0.001
+            columns[f"ota{k}_{name}"] = REFERENCE_OUTPUTS[k - 1] + error * decay
+        for k in range(1, 5):
+            error = -0.02 if k == largest_current else 0.005
+            columns[f"i{k}_{name}"] = current_sign * REFERENCE_CURRENTS[k - 1] * (1 + error * decay)
+
+    columns["en_r"] = ramp(time, 0.0)
+    columns["ready_r"] = 0 * time
+    columns["preset_r"] = HIGH + 0 * time
+    for k in (1, 2):
+        columns[f"ota{k}_r"] = REFERENCE_OUTPUTS[k - 1] + 0 * time
+    for k in range(1, 5):
+        columns[f"i{k}_r"] = REFERENCE_CURRENTS[k - 1] + 0 * time
+    return columns
+
+
+def expected_errors(enable, wake, scale):
+    decay = scale * math.exp(-(wake - LEAD) / TAU)
+    return 100 * 0.02 * decay, 1000 * 0.004 * decay
+
+
+SCENARIOS = {
+    "a_later": {"a": (3000e-9, 800e-9, 1.0), "b": (3000e-9, 700e-9, 1.5)},
+    "b_later": {"a": (3000e-9, 700e-9, 1.0), "b": (3000e-9, 800e-9, 1.5)},
+    "a_later_reads_first": {"a": (3000e-9, 800e-9, 1.0), "b": (3300e-9, 700e-9, 1.5)},
+}
+
+
+@pytest.mark.parametrize("largest", [(1, 1), (2, 2), (3, 1), (4, 2)])
+@pytest.mark.parametrize("scenario", SCENARIOS)
+def test_wakeup(tmp_path, capsys, scenario, largest):
+    macros = SCENARIOS[scenario]
+    time = grid(4.5e-6, step=1e-9)
+    path = write_wave(tmp_path / "wave.txt", wakeup_columns(time, macros, *largest))
+    figures = run(capsys, "wakeup", path)
+
+    early, late = sorted("ab", key=lambda name: macros[name][0] + macros[name][1])
+    bias_early, ota_early = expected_errors(*macros[early])
+    bias_late, ota_late = expected_errors(*macros[late])
+    assert figures["wake_a_ns"] == pytest.approx(1e9 * macros["a"][1], abs=1e-3)
+    assert figures["wake_b_ns"] == pytest.approx(1e9 * macros["b"][1], abs=1e-3)
+    assert figures["wake_ns"] == pytest.approx(800, abs=1e-3)
+    assert figures["bias_error_pct"] == pytest.approx(bias_early, rel=1e-4)
+    assert figures["ota_error_mv"] == pytest.approx(ota_early, rel=1e-4)
+    assert figures["bias_error_late_pct"] == pytest.approx(bias_late, rel=1e-4)
+    assert figures["ota_error_late_mv"] == pytest.approx(ota_late, rel=1e-4)
+
+
+def test_wakeup_compares_current_magnitudes(tmp_path, capsys):
+    macros = SCENARIOS["b_later"]
+    time = grid(4.5e-6, step=1e-9)
+    path = write_wave(tmp_path / "wave.txt", wakeup_columns(time, macros, 3, 1, current_sign=-1.0))
+    figures = run(capsys, "wakeup", path)
+    assert figures["bias_error_pct"] == pytest.approx(expected_errors(*macros["a"])[0], rel=1e-4)
+
+
+@pytest.mark.parametrize("column", ["preset_r", "ready_r"])
+@pytest.mark.parametrize("macro", ["a", "b"])
+def test_wakeup_reference_out_of_preset(tmp_path, capsys, column, macro):
+    macros = SCENARIOS["b_later"]
+    time = grid(4.5e-6, step=1e-9)
+    columns = wakeup_columns(time, macros, 1, 1)
+    enable, wake, _ = macros[macro]
+    instant = enable + wake - LEAD
+    glitch = np.abs(time - instant) < 5e-9
+    columns[column] = np.where(glitch, HIGH - columns[column], columns[column])
+    path = write_wave(tmp_path / "wave.txt", columns)
+    assert "not held in preset" in fail(capsys, "wakeup", path)
+
+
+def test_wakeup_ready_never_rises(tmp_path, capsys):
+    time = grid(4.5e-6, step=1e-9)
+    columns = wakeup_columns(time, SCENARIOS["a_later"], 1, 1)
+    columns["ready_b"] = 0 * time
+    path = write_wave(tmp_path / "wave.txt", columns)
+    assert "ready_b never rises" in fail(capsys, "wakeup", path)
+
+
+def test_wakeup_missing_column(tmp_path, capsys):
+    time = grid(4.5e-6, step=1e-9)
+    columns = wakeup_columns(time, SCENARIOS["a_later"], 1, 1)
+    del columns["i3_b"]
+    path = write_wave(tmp_path / "wave.txt", columns)
+    assert "no column i3_b" in fail(capsys, "wakeup", path)
+
+
+# broken input
+
+def test_missing_file(tmp_path, capsys):
+    assert "cannot read" in fail(capsys, "offset", tmp_path / "absent.txt", "--from", 0, "--to", 1e-6)
+
+
+def edited_offset_wave(tmp_path, edit):
+    path = offset_wave(tmp_path / "wave.txt", 0.0)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+def with_field(lines, number, index, text):
+    fields = lines[number - 1].split()
+    fields[index] = text
+    return lines[: number - 1] + [" ".join(fields)] + lines[number:]
+
+
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        (lambda lines: with_field(lines, 101, 1, "4.5x-01"), "line 101: not a number"),
+        (lambda lines: lines[:100] + [lines[100].rsplit(None, 1)[0]] + lines[101:], "line 101: 2 fields"),
+        (lambda lines: lines[:-1] + [lines[-1].rsplit(None, 1)[0]], "fields, header has 3"),
+        (lambda lines: lines[:2], "holds 1 time points"),
+        (lambda lines: [], "is empty"),
+        (lambda lines: with_field(lines, 51, 1, "nan"), "line 51: vout is nan"),
+        (lambda lines: with_field(lines, 51, 0, "1.0e-9"), "line 51: time runs backwards"),
+        (lambda lines: [lines[0].replace("time", "frequency")] + lines[1:], "does not start with time"),
+        (lambda lines: [lines[0].replace("p2", "vout")] + lines[1:], "appears twice"),
+        (lambda lines: [lines[0].replace("p2", "p1")] + lines[1:], "no column p2"),
+    ],
+)
+def test_broken_file(tmp_path, capsys, edit, message):
+    path = edited_offset_wave(tmp_path, edit)
+    assert message in fail(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6)
+
+
+def test_bad_option_is_refused(tmp_path):
+    path = thd_wave(tmp_path / "wave.txt")
+    with pytest.raises(SystemExit) as refusal:
+        measure.main(["thd", str(path), "--from", "10e-6", "--f0", "-40e3"])
+    assert refusal.value.code != 0
+
+
+# command line and ngspice layout
+
+def test_module_command(tmp_path):
+    path = offset_wave(tmp_path / "wave.txt", -0.013)
+    command = [sys.executable, "-m", "coobiq.measure", "offset", str(path), "--from", "4e-6", "--to", "12e-6"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == "offset_mv = -13\n"
+
+    command[4] = str(tmp_path / "absent.txt")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "cannot read" in done.stderr
+
+
+NGSPICE_DECK = """wrdata layout
+vin in 0 pwl(0 0.45 1u 0.65)
+vclock clock 0 pulse(0 1.2 0 1n 1n 99n 200n)
+rin in 0 1k
+rclock clock 0 1k
+.control
+set num_threads=1
+tran 10n 1u
+let vin = v(in)
+let p2 = v(clock)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt vin p2
+.endc
+.end
+"""
+
+
+def test_reads_ngspice_wrdata(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    (tmp_path / "layout.sp").write_text(NGSPICE_DECK)
+    subprocess.run([ngspice, "-b", "layout.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
+
+    wave = measure.read_waveform(tmp_path / "wave.txt", ["vin", "p2"])
+    assert wave["time"][-1] == pytest.approx(1e-6)
+    assert np.allclose(wave["vin"], 0.45 + 0.2 * wave["time"] / 1e-6, atol=1e-9)
+    falling = measure.edges(wave, "p2", "falling")
+    assert np.allclose(falling, np.arange(5) * 200e-9 + 100.5e-9, atol=1e-12)
