@@ -1,4 +1,4 @@
-* opcheck: saturation margin of every ota device, inputs at 0.30 V, output over the signal range
+* opcheck: saturation margin of every ota device, inputs at 0.30 V, output at rest and at the signal extremes
 .include ../circuits/bias.spice
 .include ../circuits/ota.spice
 
@@ -65,8 +65,10 @@ let m_o65_xm6 = 1000*(abs(@n.xo65.xm6.nsg13_lv_nmos[vds]) - abs(@n.xo65.xm6.nsg1
 let m_o65_xm7 = 1000*(abs(@n.xo65.xm7.nsg13_lv_pmos[vds]) - abs(@n.xo65.xm7.nsg13_lv_pmos[vdss]))
 print m_o25_xm1 m_o25_xm2 m_o25_xm3 m_o25_xm4 m_o25_xm5 m_o25_xm6 m_o25_xm7 m_o30_xm1 m_o30_xm2 m_o30_xm3 m_o30_xm4 m_o30_xm5 m_o30_xm6 m_o30_xm7
 print m_o45_xm1 m_o45_xm2 m_o45_xm3 m_o45_xm4 m_o45_xm5 m_o45_xm6 m_o45_xm7 m_o65_xm1 m_o65_xm2 m_o65_xm3 m_o65_xm4 m_o65_xm5 m_o65_xm6 m_o65_xm7
-compose margins values ($&m_o25_xm1) ($&m_o25_xm2) ($&m_o25_xm3) ($&m_o25_xm4) ($&m_o25_xm5) ($&m_o25_xm6) ($&m_o25_xm7) ($&m_o30_xm1) ($&m_o30_xm2) ($&m_o30_xm3) ($&m_o30_xm4) ($&m_o30_xm5) ($&m_o30_xm6) ($&m_o30_xm7) ($&m_o45_xm1) ($&m_o45_xm2) ($&m_o45_xm3) ($&m_o45_xm4) ($&m_o45_xm5) ($&m_o45_xm6) ($&m_o45_xm7) ($&m_o65_xm1) ($&m_o65_xm2) ($&m_o65_xm3) ($&m_o65_xm4) ($&m_o65_xm5) ($&m_o65_xm6) ($&m_o65_xm7)
+compose margins values ($&m_o30_xm1) ($&m_o30_xm2) ($&m_o30_xm3) ($&m_o30_xm4) ($&m_o30_xm5) ($&m_o30_xm6) ($&m_o30_xm7) ($&m_o45_xm1) ($&m_o45_xm2) ($&m_o45_xm3) ($&m_o45_xm4) ($&m_o45_xm5) ($&m_o45_xm6) ($&m_o45_xm7)
+compose swing_margins values ($&m_o25_xm1) ($&m_o25_xm2) ($&m_o25_xm3) ($&m_o25_xm4) ($&m_o25_xm5) ($&m_o25_xm6) ($&m_o25_xm7) ($&m_o65_xm1) ($&m_o65_xm2) ($&m_o65_xm3) ($&m_o65_xm4) ($&m_o65_xm5) ($&m_o65_xm6) ($&m_o65_xm7)
 let min_margin_mv = vecmin(margins)
-print min_margin_mv
+let swing_margin_mv = vecmin(swing_margins)
+print min_margin_mv swing_margin_mv
 .endc
 .end

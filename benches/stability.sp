@@ -11,9 +11,10 @@ iiref iref 0 {iref}
 xbias vdd 0 iref vbp bias
 
 * ota1 integrating, phase 2: series gate, ca, and c1 c3 c4 on the virtual ground
+* the inductor closes the loop at dc only, so the output rests at vref whatever the junction leakage
 xo1i vdd 0 vbp vref g1i v1i vdd ota
 vinj1i g1i n1i dc 0 ac 1
-rdc1i v1i n1i 1G
+ldc1i v1i n1i 1e6
 xs1i_1 a1i v1i vdd 0 vdd 0 tgate
 xs1i_2 a1i v1i vdd 0 vdd 0 tgate
 xs1i_3 a1i v1i vdd 0 vdd 0 tgate
@@ -50,7 +51,7 @@ cw_v1p v1p 0 30f
 * ota2 integrating, phase 1: series gate, cb, c2 on the virtual ground, adc load
 xo2i vdd 0 vbp vref g2i v2i vdd ota
 vinj2i g2i n2i dc 0 ac 1
-rdc2i v2i n2i 1G
+ldc2i v2i n2i 1e6
 xs2i_1 b2i v2i vdd 0 vdd 0 tgate
 xs2i_2 b2i v2i vdd 0 vdd 0 tgate
 xs2i_3 b2i v2i vdd 0 vdd 0 tgate

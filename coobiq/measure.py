@@ -14,9 +14,10 @@ MEAN_SAMPLES_MIN = 4
 
 MACRO_COLUMNS = ("en", "ready", "preset", "ota1", "ota2", "i1", "i2", "i3", "i4")
 
-# the preset feedback switches open while PRESET is still well above mid-swing, so the
-# macro is compared with the reference where PRESET starts to fall, not at half its swing
+# the falling PRESET edge couples into the ota outputs through the switch gates at once, so
+# the macro is compared with the reference 1 ns before PRESET falls to 90% of its high level
 PRESET_RELEASE_FRACTION = 0.9
+PRESET_RELEASE_LEAD = 1e-9
 
 
 class MeasureError(Exception):
@@ -202,7 +203,7 @@ def wake_events(wave, macro):
     release = release[release > enable]
     if not release.size:
         raise MeasureError(f"preset_{macro} never starts to fall after its enable")
-    return enable, ready, release[0]
+    return enable, ready, release[0] - PRESET_RELEASE_LEAD
 
 
 def errors_against_reference(wave, macro, instant):

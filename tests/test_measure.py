@@ -288,8 +288,8 @@ def test_settling_ready_never_rises(tmp_path, capsys):
 REFERENCE_CURRENTS = (-10e-6, -20e-6, 10e-6, -40e-6)
 REFERENCE_OUTPUTS = (0.4512, 0.4487)
 TAU = 300e-9
-# preset starts to fall 50 ns before ready, and is read where it has fallen a tenth of its 2 ns edge
-LEAD = 50e-9 - 0.1 * 2e-9
+# preset starts to fall 50 ns before ready, and is read 1 ns before it has fallen a tenth of its 2 ns edge
+LEAD = 50e-9 - 0.1 * 2e-9 + 1e-9
 
 
 def wakeup_columns(time, macros, largest_current, largest_ota, current_sign=1.0):

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
+worst corner. Findings R1 to R8 come from the first review and changed the plan. S1 to S3 come
+from a second reading of the revised plan. Each row gives the failing case, its severity, the
+fix, and the test or run that covers it. A row whose covering run does not exist yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the integrating capacitor wired permanently, preset in unity gain leaves it at 0 V,
+       so V1 and V2 start at VREF, 150 mV below signal ground. Step settling then takes up to
+       11.8 us and a model started at VSG reads 1.2 us optimistic.
+     - risks step_settling, model_settling
+     - A series transmission gate (four tgate cells) between each integrating capacitor and its
+       OTA output opens in preset while the capacitor's output plate is tied to VSG. The
+       capacitor stores VSG - VREF - Vos and each output starts at VSG.
+     - The settling bench prints V1 and V2 at READY (v1_ready_v, v2_ready_v). The stability
+       bench includes the series gate in the integrating loops. The model, which must start
+       from the preset state, is not built yet.
+   * - R2
+     - About 1,580 us of simulated macro time at 10 s/us does not fit CI on two cores.
+     - blocks CI
+     - One two-tone response bench, five mismatch samples for the gain rows, d_cosim for the
+       sequencer in the long benches, faults on short benches. Trapezoidal integration with
+       reltol 1e-3 halves the time steps of gear with reltol 1e-4 at the same gains.
+     - CPU per simulated microsecond is taken from the whole sign-off run and reported with
+       each landing.
+   * - R3
+     - The offset split had no margin, and a mirror at the sizer's minimum area gives 3.6 mV of
+       OTA offset sigma and about 45 mV at the output.
+     - risks offset_mismatch
+     - Gate-area floors of 10 um2 per input device and 6.5 um2 per mirror device are ranges of
+       the sizer, not penalties.
+     - A pytest on the chosen sizing's predicted offset sigma, and offset_mismatch with 30
+       samples. The 300-sample run outside CI has not been made yet.
+   * - R4
+     - Minimum-length transmission gates have a dead band from about 0.42 to 0.63 V at ss_cold,
+       which holds VSG and most of the signal.
+     - risks gain_100k, dc_gain, stopband
+     - Signal switches use 0.5 um channels (2 um NMOS, 4 um PMOS), whose lower thresholds leave
+       no dead band over 0.25 to 0.65 V.
+     - The switches bench sweeps the passed level at every corner and holds the worst time
+       constant to 5 ns (row switch_tau). dcgain and response run at ss_cold. The sf and fs
+       cold crossings have not been run yet.
+   * - R5
+     - The first ratio set was 0.5 dB off Butterworth at 200 kHz, and its two phasings differ
+       by 0.27 dB at 50 kHz.
+     - minor, risks model_agreement
+     - Ratio set CA 32, CB 28, C1 = C3 = 5, C2 3, C4 6 units, with the damping on V1 of the
+       same period.
+     - A pytest checks the unit counts in the biquad netlist. The model comparison is not built
+       yet.
+   * - R6
+     - A reference macro held with its clock stopped leaves its flip-flops undefined, so preset
+       may read low and the comparison is meaningless.
+     - risks wake_bias, wake_ota
+     - Every macro starts in power-down with every flip-flop cleared. The reference is enabled
+       with its clock held low.
+     - The wakeup measurement fails unless the reference reads preset high and READY low at
+       each instant it is compared at.
+   * - R7
+     - A free-running clock into the counter and READY flop spends the power-down logic budget.
+     - minor
+     - The counter and the READY flop run on the gated clock, and the clock generator's leakage
+       has its own budget line.
+     - The powerdown bench prints the current with the clock running and stopped, and their
+       difference.
+   * - R8
+     - The kT/C noise figure was low by 1.36.
+     - minor, stretch row
+     - Noise lines corrected to 95 uVrms at 27 C and 107 uVrms at 105 C with 50 fF units.
+     - Not covered yet: the model and its kT/C test are not built.
+   * - S1
+     - The wake-up bench took every figure from the clock phase that gives the OTAs the most
+       time. With EN just before a CLK edge READY comes 200 ns earlier, when an 80 ns settling
+       tail is six times larger.
+     - risks wake_bias, wake_ota
+     - The wakeup bench runs two tested macros, with EN 10 ns after and 10 ns before a CLK
+       edge. wake_ns comes from the later READY, bias_error_pct and ota_error_mv from the
+       earlier one, 1 ns before its PRESET starts to fall.
+     - wake_time, wake_bias, wake_ota.
+   * - S2
+     - Offset with mismatch was checked at tt only. A corner with a larger systematic offset
+       passes its nominal row and misses the 30 mV limit once the tt spread is added.
+     - risks offset_mismatch
+     - A row of the project's own (offset_sigma) takes the sigma of the 30 tt samples, and a
+       goal holds the worst nominal offset over the corners plus three of those sigmas to 30 mV.
+     - offset_sigma and the goal offset_worst_corner_3sigma_mv. The sigma has not been
+       confirmed at the worst corner outside CI yet.
+   * - S3
+     - No bench puts the extracted OTA into the macro, so the wake-up rows can pass on the
+       schematic while the drawn OTA is slower.
+     - risks wake_ota
+     - Once the OTA is drawn, wakeup and one gain bench take its extracted netlist for both
+       OTAs and fail when it is missing.
+     - Not built yet: the OTA has no layout. Listed in signoff/pending.
+
+Two further risks were raised without a failing case. The stack from VDD through the tail to
+the input pair leaves about 50 mV at ss_cold, so no power-down switch sits in it, and the
+opcheck bench holds every OTA device to 50 mV of saturation margin at every corner (row
+ota_saturation). Long-channel devices leak more than short ones in this process, so every
+supply path in power-down crosses a short-channel off device, which the powerdown bench checks
+at ff_hot.

@@ -1,0 +1,87 @@
+# garbled copy of process_small.toml: a unit typed after the kp value of [tt.nmos."1"]
+
+[sweep]
+width_um = 5.0
+vds = 0.4
+lengths_um = [1]
+lambda_overdrives = [0.08, 0.15, 0.25, 0.35]
+lambda_drain_voltages = [0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8]
+rppd_width_um = 0.5
+
+[mismatch]
+avt_nmos = 0.0039
+abeta_nmos = 0.005
+avt_pmos = 0.0022
+abeta_pmos = 0.0033
+
+[tt]
+temp = 27.0
+vdd = 1.2
+
+[tt.passives]
+rppd_sheet = 253.91
+rppd_ends = 139.99
+cmim_area = 0.0015
+cmim_perimeter = 4e-11
+
+[tt.nmos."1"]
+vt = 0.20931
+kp = 0.000264511 A/V2
+cgg = 0.00603933
+cdd = 9.5529e-10
+ron = 0.00303313
+lambda = [
+  [0.99856, 0.85724, 0.74851, 0.65678, 0.57986, 0.51639, 0.42003],
+  [1.15615, 0.67776, 0.54182, 0.47134, 0.41604, 0.37138, 0.30431],
+  [2.58968, 0.96773, 0.4094, 0.33342, 0.2894, 0.25637, 0.20873],
+  [3.97445, 2.01652, 0.48329, 0.28416, 0.23186, 0.20095, 0.16045],
+]
+
+[tt.pmos."1"]
+vt = 0.3222
+kp = 6.62094e-05
+cgg = 0.00689443
+cdd = 8.10842e-10
+ron = 0.0143382
+lambda = [
+  [0.47489, 0.26285, 0.15426, 0.1121, 0.08854, 0.07337, 0.05492],
+  [0.92186, 0.36843, 0.17545, 0.12038, 0.09249, 0.07535, 0.05523],
+  [2.4556, 0.8732, 0.22197, 0.12482, 0.08885, 0.06957, 0.04892],
+  [3.89328, 1.93731, 0.41722, 0.15663, 0.09384, 0.0679, 0.04456],
+]
+
+[ss_cold]
+temp = -20.0
+vdd = 1.08
+
+[ss_cold.passives]
+rppd_sheet = 277.31
+rppd_ends = 146.25
+cmim_area = 0.0016497
+cmim_perimeter = 3.9994e-11
+
+[ss_cold.nmos."1"]
+vt = 0.29265
+kp = 0.000352687
+cgg = 0.00626613
+cdd = 9.71344e-10
+ron = 0.00278706
+lambda = [
+  [0.95614, 0.86679, 0.75862, 0.66437, 0.58595, 0.52151, 0.42395],
+  [1.01058, 0.65334, 0.53431, 0.46377, 0.40862, 0.36434, 0.29819],
+  [2.48845, 0.88774, 0.39775, 0.32607, 0.28238, 0.24959, 0.20256],
+  [3.93045, 1.94684, 0.45052, 0.27561, 0.22628, 0.19585, 0.15574],
+]
+
+[ss_cold.pmos."1"]
+vt = 0.39884
+kp = 8.03695e-05
+cgg = 0.00703458
+cdd = 8.25346e-10
+ron = 0.0147377
+lambda = [
+  [0.47745, 0.30201, 0.18462, 0.13459, 0.10629, 0.08802, 0.06578],
+  [0.8642, 0.38502, 0.19526, 0.1344, 0.10309, 0.08383, 0.06127],
+  [2.4609, 0.87421, 0.23354, 0.13282, 0.09438, 0.07368, 0.05158],
+  [3.9433, 1.97398, 0.43128, 0.16368, 0.09802, 0.07068, 0.0461],
+]
