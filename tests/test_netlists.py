@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
-OWN_SUBCIRCUITS = {"bias", "ota", "tgate", "clkgen", "biquad", "coobiq", "coobiq_core", "coobiq_rtl",
+OWN_SUBCIRCUITS = {"bias", "ota", "tgate", "clkgen", "biquad", "coobiq", "coobiq_core", "coobiq_rtl", "sequencer", "sequencer_rtl",
                    "cap_array_3", "cap_array_5", "cap_array_6", "cap_array_28", "cap_array_32"}
 RATIO_SET = {"xca": 32, "xcb": 28, "xc1": 5, "xc2": 3, "xc3": 5, "xc4": 6}
 
@@ -20,13 +20,15 @@ def subcircuit(path, name):
 
 
 def instances(text):
-    return [line.split() for line in text.splitlines() if line[:1].lower() == "x"]
+    lines = [re.sub(r"\s\$\s.*", "", line) for line in text.splitlines()]
+    return [line.split() for line in lines if line[:1].lower() == "x"]
 
 
 @pytest.mark.parametrize("path", sorted(CIRCUITS.glob("*.spice")), ids=lambda path: path.name)
 def test_no_multiplier_on_own_subcircuits(path):
     for words in instances(path.read_text()):
         model = [word for word in words[1:] if "=" not in word][-1]
+        assert model in OWN_SUBCIRCUITS or model.startswith(("sg13_lv_", "sg13g2_", "cap_cmim", "rppd")), " ".join(words)
         if model in OWN_SUBCIRCUITS:
             assert not any(word.lower().startswith("m=") for word in words), " ".join(words)
 
