@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/coobiq.toml
 BUILD := build
 
-.PHONY: all deps build process size sequencer logic-bench demo test pytest signoff pending clean
+.PHONY: all deps build process size sequencer logic-bench demo test pytest signoff pending cpu-report clean
 
 all: build
 
@@ -54,7 +54,15 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: deps build pytest signoff pending
+cpu-report:
+	$(PYTHON) scripts/cpu_report.py $(BUILD)/signoff/coobiq/spec
+
+# pending and the cpu report are printed whatever the verdict, and the verdict decides the exit
+test: deps build pytest
+	@status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
+	$(MAKE) -s pending; \
+	$(MAKE) -s cpu-report || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -12,6 +12,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xdut.xcore.p1e) v(xdut.xcore.p2)
 tran 5n 28u
+rusage all
 let vin = v(vin)
 let vout = v(vout)
 let p1e = v(xdut.xcore.p1e)

@@ -12,6 +12,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(ready) v(xdut.xcore.v1) v(xdut.xcore.p2)
 tran 5n 20u
+rusage all
 let vout = v(vout)
 let ready = v(ready)
 let v1 = v(xdut.xcore.v1)

@@ -12,6 +12,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.xcore.p2)
 tran 5n 120.1u
+rusage all
 let vout = v(vout)
 let p2 = v(xdut.xcore.p2)
 wrdata wave.txt vout p2

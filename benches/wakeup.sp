@@ -33,6 +33,7 @@ set wr_vecnames
 save v(en) v(ready_a) v(xa.preset) v(xa.xcore.v1) v(vout) @n.xa.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids] @n.xa.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids] @n.xa.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids] @n.xa.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids] v(en_b) v(ready_b) v(xb.preset) v(xb.xcore.v1) v(vout_b) @n.xb.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids]
 save @n.xb.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids] @n.xb.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids] @n.xb.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids] v(en_r) v(ready_r) v(xr.preset) v(xr.xcore.v1) v(vout_r) @n.xr.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids] @n.xr.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids] @n.xr.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids] @n.xr.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids]
 tran 2n 4.5u
+rusage all
 let en_a = v(en)
 let ready_a = v(ready_a)
 let preset_a = v(xa.preset)
