@@ -1,0 +1,138 @@
+# Coobiq
+
+Coobiq is a switched-capacitor second-order Butterworth low-pass filter with a 100 kHz corner,
+built as a hard macro on IHP SG13G2 with sg13_lv devices only. It sits in front of the telemetry
+ADC of a power manager as its anti-alias filter. It runs from 1.08 to 1.32 V over -20 to 105 C
+with a 5 MHz clock, and the power manager powers it down between sample bursts.
+
+```
+                 EN ─┐          CLK ─┐
+                     v               v
+            ┌──────────────────────────────┐
+            │ sequencer (sg13g2_stdcell)   │── READY
+            │ sync ─> bias_en, clk_en      │
+            │ gated clock ─> preset count  │
+            └──┬──────────┬────────────┬───┘
+        bias_en│    clk_en│gclk  preset│
+               v          v            v
+   IREF ─> ┌──────┐  ┌────────┐   (series gates,
+           │ bias │  │ clkgen │    preset switches)
+           └──┬───┘  └───┬────┘        │
+          VBP │   p1 p1e p2 p2e        │
+              v          v             v
+        ┌──────────────────────────────────────────┐
+  VIN ─>│ C1 ─> OTA1 (CA) ──V1──> C2 ─> OTA2 (CB) ─┼─> VOUT
+        │        ^   ^                   │         │
+        │        │   └── C4 (damping)    │         │
+        │        └────── C3 (feedback) <─┘         │
+        │ biquad: VSG 0.45 V signal ground,        │
+        │         VREF 0.30 V OTA input reference  │
+        └──────────────────────────────────────────┘
+```
+
+The biquad is a parasitic-insensitive two-integrator loop with LDI integrators and bottom-plate
+sampling. Every capacitor is a separate cap_cmim unit instance (CA 32, CB 28, C1 = C3 = 5, C2 3,
+C4 6 units), so the DC gain is C1/C3 and the corner follows capacitor ratios and the clock.
+Level-shifting switches let the OTAs work with their PMOS inputs at 0.30 V while the signal sits
+around 0.45 V. The two OTAs are Miller-compensated two-stage amplifiers whose device sizes come
+from a differential-evolution sizer (coobiq/sizer.py). On enable the sequencer releases the bias
+and the clock generator, holds both integrators in their common-mode preset for two counted
+clocks of the gated clock, and then raises READY.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | single supply |
+| CLK | input | rail to rail | 5 MHz clock, 50 % duty |
+| EN | input | rail to rail | high enables, low powers down and resets the sequencer, asynchronous to CLK |
+| READY | output | rail to rail | high once preset has ended |
+| IREF | input | about VDD - 0.55 V | 10 uA reference current drawn out of the pin, present in power-down |
+| VSG | input | 0.45 V | signal ground |
+| VREF | input | 0.30 V | OTA input reference |
+| VIN | input | 0.25 to 0.65 V | signal, through the off-macro prefilter |
+| VOUT | output | 0.25 to 0.65 V | filtered signal, valid at the end of each clock period |
+
+## Results
+
+All figures below come from the schematic (transistor-level, with junction areas and estimated
+wire loads, the sequencer as kit standard cells or through d_cosim) and from one run,
+`signoff run signoff/coobiq.toml --only faults`, whose clean pass runs the whole specification
+at the corners tt, ss_cold, ss_hot and ff_hot with fixed-seed mismatch samples. The OTA is not
+drawn yet, so no figure comes from an extracted layout.
+
+| Row | Limit | tt | Worst over corners and samples | Status |
+|---|---|---|---|---|
+| Gain at 100 kHz | -3.0 dB within 0.4 dB | -2.925 dB | -2.963 dB (corners), -2.905 dB (mismatch) | met |
+| DC gain | 0 dB within 0.1 dB | 0.050 dB | 0.053 dB (ff_hot), 0.058 dB (mismatch) | met |
+| THD, 40 kHz, 400 mVpp | at most -55 dBc, tt | -63.1 dBc | | met |
+| Output offset, nominal devices | within 30 mV | -2.77 mV | -6.86 mV (ff_hot) | met |
+| Output offset, mean magnitude plus 3 sigma, 30 samples | within 30 mV | -19.0 mV | | met at tt |
+| Worst-corner offset plus the tt run's 3 sigma | at most 30 mV | | 23.8 mV (ff_hot) | met |
+| Enable to READY, worst clock phase | at most 1000 ns | 790 ns | 791 ns (ss_cold) | met |
+| Bias current error at READY, earlier phase | at most 1 % | 0.0011 % | 0.0021 % (ff_hot) | met on the schematic OTA |
+| OTA output error at READY, earlier phase | at most 2 mV | 0.056 mV | 0.130 mV (ff_hot) | met on the schematic OTA |
+| Enabled supply current | at most 600 uA, tt | 214.6 uA | | met |
+| Power-down current, clock running | at most 2 uA, ff_hot | | 0.73 uA (ff_hot) | met |
+| Gain at 500 kHz | at most -25 dB | -27.86 dB | -27.85 dB (ff_hot) | met |
+| Step settling from READY to 2 mV | at most 13 us, tt | 11.0 us | | met |
+| Phase margin, OTA1 and OTA2 | at least 55 deg | 83.9, 76.7 deg | 75.5, 67.7 deg (ff_hot) | met |
+| Wake-up, stretch | at most 500 ns | 790 ns | | missed |
+| Input-referred noise, stretch | at most 200 uVrms | | | not measured, no model yet |
+
+The wake-up errors are taken at the READY of the earlier clock phase, 1 ns before preset ends,
+and the wake-up time at the later one. Row 5 asks for these with the extracted OTA, which is not
+drawn yet, so the row counts as met on the schematic only.
+
+Rows not met or not built yet are listed, with their reasons, in signoff/pending, which
+`make test` prints at its end. The model, the sequencer's OpenROAD flow and the OTA layout are
+not built yet.
+
+![Response to the 100 kHz and 500 kHz tones at tt](doc/plots/response_tt.png)
+
+The plot comes from `make demo`: VIN is the input pin behind the 5 kOhm, 20 pF source, and the
+dots are VOUT at the end of each clock period, where the next stage samples it.
+
+## Set-up and use
+
+The project needs ngspice 45, Icarus Verilog, Yosys, GNU make, patch, Python 3.11 with the
+packages in requirements.txt, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off
+command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off.
+
+```
+make demo    # the macro filtering the 100 kHz and 500 kHz tones at tt, figures and plot in build/demo
+make test    # pytest, the whole sign-off run, then signoff/pending and the CPU time per bench
+```
+
+`make test` is what CI runs (.ci/run). Other targets:
+
+| Target | Does |
+|---|---|
+| `make process` | sweeps the kit models in ngspice and writes coobiq/sg13_lv_process.toml |
+| `make size` | reruns the sizer that chose the OTA (seed 1) |
+| `make logic-bench` | the sequencer's self-checking bench and reset test in Icarus |
+| `make cpu-report` | CPU seconds per simulated microsecond of each bench run |
+
+## Simulation cost
+
+The CPU times below are ngspice's own analysis times from the same run, one thread per run
+(`make cpu-report`). A macro with the gate-level sequencer or the d_cosim sequencer costs 3.4 to
+4.5 CPU seconds per simulated microsecond at every corner (response at tt 3.8 s/us, thd 3.9 s/us
+over 120 us, supply 4.5 s/us), at about 320 time steps per 200 ns clock period. The wakeup bench
+holds three macros and reads 15 s/us for all of them. The whole specification took 72 ngspice
+CPU-minutes over 72 runs. The run, clean pass and faulted copy together, took 678 s of wall time
+on eight cores.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| circuits/ | one SPICE subcircuit a block: bias, ota, tgate, clkgen, biquad, the top level coobiq and the sequencer's d_cosim view; cap_arrays.spice is generated by scripts/cap_arrays.py |
+| rtl/ | the sequencer in SystemVerilog |
+| tb/ | the sequencer's Icarus benches and its d_cosim wrapper |
+| benches/ | ngspice decks, one per row of the specification, and the switch and operating-point checks |
+| coobiq/ | the sizer, process-parameter reader and waveform measurements |
+| scripts/ | generators (process sweep, capacitor arrays, sequencer netlist), reports and the demo plot |
+| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the design review table, notes on design failures and plots |
