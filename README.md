@@ -77,6 +77,7 @@ drawn yet, so no figure comes from an extracted layout.
 | Gain at 500 kHz | at most -25 dB | -27.86 dB | -27.85 dB (ff_hot) | met |
 | Step settling from READY to 2 mV | at most 13 us, tt | 11.0 us | | met |
 | Phase margin, OTA1 and OTA2 | at least 55 deg | 83.9, 76.7 deg | 75.5, 67.7 deg (ff_hot) | met |
+| OTA saturation margin, output at 0.25 and 0.65 V (project's own row) | at least 50 mV | 48.7 mV | -1.5 mV (ss_hot) | missed, listed |
 | Wake-up, stretch | at most 500 ns | 790 ns | | missed |
 | Input-referred noise, stretch | at most 200 uVrms | | | not measured, no model yet |
 
