@@ -31,9 +31,11 @@ fix, and the test or run that covers it. A row whose covering run does not exist
      - blocks CI
      - One two-tone response bench, five mismatch samples for the gain rows, d_cosim for the
        sequencer in the long benches, faults on short benches. Trapezoidal integration with
-       reltol 1e-3 halves the time steps of gear with reltol 1e-4 at the same gains.
+       reltol 1e-3 halves the time steps of gear with reltol 1e-4 at the same gains, as
+       response runs at tt on the schematic showed outside CI (10.5 against 4.4 s/us).
      - CPU per simulated microsecond is taken from the whole sign-off run and reported with
-       each landing.
+       each landing. The clean-clone CI run of 2026-12-25 read 3.2 s/us for response at tt and
+       58.7 ngspice CPU-minutes in all.
    * - R3
      - The offset split had no margin, and a mirror at the sizer's minimum area gives 3.6 mV of
        OTA offset sigma and about 45 mV at the output.

@@ -17,3 +17,5 @@ The return delay is now 45 kOhm (rppd, 0.5 um by 86 um) and 120 fF (cap_cmim, 9 
 | ff, 1.32 V, -20 C | 3.22 | 1.51 | 9.3 |
 
 The spread from the shortest to the longest non-overlap is 1.7 to 1. A chain of four small inverters (0.3 um NMOS, 0.6 um PMOS) with 20 fF loads spreads 2.5 to 1 over the same corners (0.52 ns at ff and -20 C, 1.33 ns at ss), which is why the delay is an RC and not a chain of gates.
+
+The figures above come from transient runs of circuits/clkgen.spice alone on the schematic, with the loads stated, made outside CI while the delay was sized. That deck is not kept in the project, and the supply, wakeup and long benches now exercise the clock generator inside the macro.

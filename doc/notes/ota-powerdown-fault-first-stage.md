@@ -11,3 +11,5 @@ In power-down the clock generator holds every phase low, so every switch on the 
 ## Fix
 
 The fault now ties the gate of xm10, the second-stage switch, to VDD. xm7 then drives 75 uA per OTA through xm6 whenever n2 is high, which it is in power-down. xm9 stays in the design, because the inverting input only floats high by leakage and a power-down that starts from another state must not rely on it.
+
+The 1.26 uA and the node voltages come from the powerdown bench at ff_hot with the earlier patch applied, on the schematic, and from a probe of the same deck made outside CI. The 0.73 uA of the intact design comes from the same bench in the clean pass of `signoff run signoff/coobiq.toml --only faults` on 2026-12-25.

@@ -21,3 +21,5 @@ xm10 now sits under xm6's source. In power-down xm6's source and channel float u
 | xm10 off current | 41 nA | 39 nA |
 
 Long channels leak far more in this process, and a 10 um wide, 1 um long NMOS leaks 413 nA off at ff_hot against 53 nA for 8 um at 0.13 um. Both switches therefore use the minimum length.
+
+The currents above come from operating-point runs of one OTA and its bias on the schematic at ff_hot, made outside CI while the switches were placed. That deck is not kept in the project. The powerdown bench of the whole macro reads 0.73 uA at ff_hot in the clean pass of `signoff run signoff/coobiq.toml --only faults` on 2026-12-25.

@@ -24,3 +24,5 @@ The chosen OTA, simulated from circuits/ota.spice with the loop broken at INN:
 | preset, 2 kOhm switch into 1.6 pF on INN, 1.2 pF on OUT | 60.4 | 67.7 | 63.0 | 51.1 |
 
 Phase margins are in degrees. The preset switch between OUT and INN must stay at or below about 1 kOhm at ff_hot for 55 degrees. It may reach 2 kOhm at the slow corners, where switches are weakest and the margin is larger.
+
+The table comes from AC runs of circuits/ota.spice on the schematic, made outside CI while the OTA was sized. That deck is not kept in the project. The stability bench, which includes the series gate and the real loads, reads 75.5 degrees for OTA1 and 67.7 degrees for OTA2 at ff_hot in the clean pass of `signoff run signoff/coobiq.toml --only faults` on 2026-12-25.
