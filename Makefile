@@ -1,15 +1,22 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/coobiq.toml
+# configurations that ci signs off (signoff/crossings.toml runs outside ci)
+SIGNOFF_CONFIGS := signoff/coobiq.toml signoff/ota.toml signoff/opcheck.toml
 BUILD := build
 
-.PHONY: all deps build process size sequencer logic-bench demo test pytest signoff pending cpu-report clean
+.PHONY: all deps build layout process size sequencer logic-bench demo test pytest signoff pending cpu-report crossings offset-300 clean
 
 all: build
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: sequencer circuits/cap_arrays.spice
+build: layout sequencer circuits/cap_arrays.spice
+
+# the ota's drawing takes seconds, so it is redrawn on every build
+layout:
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota.py
 
 circuits/cap_arrays.spice: scripts/cap_arrays.py
 	$(PYTHON) scripts/cap_arrays.py $@
@@ -48,7 +55,7 @@ pytest: deps build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run $(SIGNOFF_CONFIG)
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -57,9 +64,24 @@ pending:
 cpu-report:
 	$(PYTHON) scripts/cpu_report.py $(BUILD)/signoff/coobiq/spec
 
+# outside ci, results in doc/corners.rst
+CROSSINGS := ff_cold_high ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_hot_bcs ff_hot_wcs
+JOBS ?= 4
+
+crossings: build
+	@status=0; for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings.toml response dcgain offset wakeup stability switches --corner $$corner \
+	        -j $(JOBS) --out $(BUILD)/crossings/$$corner || status=1; \
+	    signoff sim signoff/crossings.toml opcheck --corner $$corner --schematic \
+	        --out $(BUILD)/crossings/$$corner-opcheck || status=1; \
+	done; exit $$status
+
+offset-300: build
+	signoff sim $(SIGNOFF_CONFIG) offset --corner ff_hot --samples 300 -j $(JOBS) --out $(BUILD)/offset-300
+
 # pending and the cpu report are printed whatever the verdict, and the verdict decides the exit
 test: deps build pytest
-	@status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
+	@status=0; $(MAKE) -s signoff || status=1; \
 	$(MAKE) -s pending; \
 	$(MAKE) -s cpu-report || status=1; \
 	exit $$status

@@ -27,11 +27,13 @@ cpre_r vin_r 0 20p
 cload_r vout_r 0 1p
 xr vdd 0 clk_r en_r ready_r iref_r vsg vref vin_r vout_r coobiq
 
+* the drops across xm9 and xm10 stand for the tail and second-stage currents: extraction
+* renumbers the devices but keeps the nets that the layout labels
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(ready_a) v(xa.preset) v(xa.xcore.v1) v(vout) @n.xa.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids] @n.xa.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids] @n.xa.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids] @n.xa.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids] v(en_b) v(ready_b) v(xb.preset) v(xb.xcore.v1) v(vout_b) @n.xb.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids]
-save @n.xb.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids] @n.xb.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids] @n.xb.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids] v(en_r) v(ready_r) v(xr.preset) v(xr.xcore.v1) v(vout_r) @n.xr.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids] @n.xr.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids] @n.xr.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids] @n.xr.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids]
+save v(en) v(ready_a) v(xa.preset) v(xa.xcore.v1) v(vout) v(xa.xcore.xbq.xota1.ns) v(xa.xcore.xbq.xota1.nd) v(xa.xcore.xbq.xota2.ns) v(xa.xcore.xbq.xota2.nd) v(en_b) v(ready_b) v(xb.preset) v(xb.xcore.v1) v(vout_b) v(xb.xcore.xbq.xota1.ns)
+save v(xb.xcore.xbq.xota1.nd) v(xb.xcore.xbq.xota2.ns) v(xb.xcore.xbq.xota2.nd) v(en_r) v(ready_r) v(xr.preset) v(xr.xcore.v1) v(vout_r) v(xr.xcore.xbq.xota1.ns) v(xr.xcore.xbq.xota1.nd) v(xr.xcore.xbq.xota2.ns) v(xr.xcore.xbq.xota2.nd)
 tran 2n 4.5u
 rusage all
 let en_a = v(en)
@@ -39,28 +41,28 @@ let ready_a = v(ready_a)
 let preset_a = v(xa.preset)
 let ota1_a = v(xa.xcore.v1)
 let ota2_a = v(vout)
-let i1_a = @n.xa.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids]
-let i2_a = @n.xa.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids]
-let i3_a = @n.xa.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids]
-let i4_a = @n.xa.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids]
+let i1_a = v(xa.xcore.xbq.xota1.ns)
+let i2_a = v(xa.xcore.xbq.xota1.nd)
+let i3_a = v(xa.xcore.xbq.xota2.ns)
+let i4_a = v(xa.xcore.xbq.xota2.nd)
 let en_b = v(en_b)
 let ready_b = v(ready_b)
 let preset_b = v(xb.preset)
 let ota1_b = v(xb.xcore.v1)
 let ota2_b = v(vout_b)
-let i1_b = @n.xb.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids]
-let i2_b = @n.xb.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids]
-let i3_b = @n.xb.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids]
-let i4_b = @n.xb.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids]
+let i1_b = v(xb.xcore.xbq.xota1.ns)
+let i2_b = v(xb.xcore.xbq.xota1.nd)
+let i3_b = v(xb.xcore.xbq.xota2.ns)
+let i4_b = v(xb.xcore.xbq.xota2.nd)
 let en_r = v(en_r)
 let ready_r = v(ready_r)
 let preset_r = v(xr.preset)
 let ota1_r = v(xr.xcore.v1)
 let ota2_r = v(vout_r)
-let i1_r = @n.xr.xcore.xbq.xota1.xm5.nsg13_lv_pmos[ids]
-let i2_r = @n.xr.xcore.xbq.xota1.xm7.nsg13_lv_pmos[ids]
-let i3_r = @n.xr.xcore.xbq.xota2.xm5.nsg13_lv_pmos[ids]
-let i4_r = @n.xr.xcore.xbq.xota2.xm7.nsg13_lv_pmos[ids]
+let i1_r = v(xr.xcore.xbq.xota1.ns)
+let i2_r = v(xr.xcore.xbq.xota1.nd)
+let i3_r = v(xr.xcore.xbq.xota2.ns)
+let i4_r = v(xr.xcore.xbq.xota2.nd)
 wrdata wave.txt en_a ready_a preset_a ota1_a ota2_a i1_a i2_a i3_a i4_a en_b ready_b preset_b ota1_b ota2_b i1_b i2_b i3_b i4_b en_r ready_r preset_r ota1_r ota2_r i1_r i2_r i3_r i4_r
 .endc
 .end
