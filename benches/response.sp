@@ -11,13 +11,13 @@ xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(xdut.xcore.p1e) v(xdut.xcore.p2)
+save v(vin) v(vout) v(xdut.xcore.p1e) v(xdut.xcore.p2e)
 tran 5n 25u
 rusage all
 let vin = v(vin)
 let vout = v(vout)
 let p1e = v(xdut.xcore.p1e)
-let p2 = v(xdut.xcore.p2)
-wrdata wave.txt vin vout p1e p2
+let p2e = v(xdut.xcore.p2e)
+wrdata wave.txt vin vout p1e p2e
 .endc
 .end

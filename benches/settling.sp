@@ -10,14 +10,14 @@ xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(ready) v(xdut.xcore.v1) v(xdut.xcore.p2)
+save v(vout) v(ready) v(xdut.xcore.v1) v(xdut.xcore.p2e)
 tran 5n 20u
 rusage all
 let vout = v(vout)
 let ready = v(ready)
 let v1 = v(xdut.xcore.v1)
 let v2 = v(vout)
-let p2 = v(xdut.xcore.p2)
-wrdata wave.txt vout v1 v2 ready p2
+let p2e = v(xdut.xcore.p2e)
+wrdata wave.txt vout v1 v2 ready p2e
 .endc
 .end

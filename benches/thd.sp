@@ -10,11 +10,11 @@ xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xdut.xcore.p2)
+save v(vout) v(xdut.xcore.p2e)
 tran 5n 120.1u
 rusage all
 let vout = v(vout)
-let p2 = v(xdut.xcore.p2)
-wrdata wave.txt vout p2
+let p2e = v(xdut.xcore.p2e)
+wrdata wave.txt vout p2e
 .endc
 .end

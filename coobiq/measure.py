@@ -19,6 +19,11 @@ MACRO_COLUMNS = ("en", "ready", "preset", "ota1", "ota2", "i1", "i2", "i3", "i4"
 PRESET_RELEASE_FRACTION = 0.9
 PRESET_RELEASE_LEAD = 1e-9
 
+# the output is read where the early phase 2 falls, because for about 3 ns after p2 falls the
+# switch from C3 to V2 releases its channel charge onto the output, by an amount that depends
+# on the output level
+OUTPUT_PHASE = "p2e"
+
 
 class MeasureError(Exception):
     pass
@@ -233,7 +238,7 @@ def check_reference(wave, instant):
 
 
 def measure_response(arguments):
-    wave = read_waveform(arguments.file, ["vin", "vout", "p1e", "p2"])
+    wave = read_waveform(arguments.file, ["vin", "vout", "p1e", OUTPUT_PHASE])
     check_window(wave, arguments.start, arguments.stop)
     frequencies = [arguments.f1, arguments.f2]
 
@@ -244,7 +249,7 @@ def measure_response(arguments):
     stop = arguments.start + periods * period
 
     amplitudes = {}
-    for signal, phase in (("vin", "p1e"), ("vout", "p2")):
+    for signal, phase in (("vin", "p1e"), ("vout", OUTPUT_PHASE)):
         times, values = window(wave, *sampled(wave, signal, phase), arguments.start, stop, signal)
         amplitudes[signal] = fit_tones(times, values, frequencies)[1]
 
@@ -258,9 +263,9 @@ def measure_response(arguments):
 
 
 def measure_dcgain(arguments):
-    wave = read_waveform(arguments.file, ["vin", "vout", "p1e", "p2"])
+    wave = read_waveform(arguments.file, ["vin", "vout", "p1e", OUTPUT_PHASE])
     means = {}
-    for signal, phase in (("vin", "p1e"), ("vout", "p2")):
+    for signal, phase in (("vin", "p1e"), ("vout", OUTPUT_PHASE)):
         instants, values = sampled(wave, signal, phase)
         for level, (start, stop) in (("low", arguments.low), ("high", arguments.high)):
             means[signal, level] = window(wave, instants, values, start, stop, signal)[1].mean()
@@ -273,22 +278,22 @@ def measure_dcgain(arguments):
 
 
 def measure_offset(arguments):
-    wave = read_waveform(arguments.file, ["vout", "p2"])
-    _, values = window(wave, *sampled(wave, "vout", "p2"), arguments.start, arguments.stop, "vout")
+    wave = read_waveform(arguments.file, ["vout", OUTPUT_PHASE])
+    _, values = window(wave, *sampled(wave, "vout", OUTPUT_PHASE), arguments.start, arguments.stop, "vout")
     return {"offset_mv": 1000 * (values.mean() - arguments.vsg)}
 
 
 def measure_thd(arguments):
-    wave = read_waveform(arguments.file, ["vout", "p2"])
+    wave = read_waveform(arguments.file, ["vout", OUTPUT_PHASE])
     length = arguments.periods / arguments.f0
-    times, values = window(wave, *sampled(wave, "vout", "p2"), arguments.start, arguments.start + length, "vout")
+    times, values = window(wave, *sampled(wave, "vout", OUTPUT_PHASE), arguments.start, arguments.start + length, "vout")
     return {"thd_dbc": thd(times, values, arguments.f0, times.size / length)}
 
 
 def measure_settling(arguments):
-    wave = read_waveform(arguments.file, ["vout", "v1", "v2", "ready", "p2"])
+    wave = read_waveform(arguments.file, ["vout", "v1", "v2", "ready", OUTPUT_PHASE])
     ready = first_edge(wave, "ready", "rising")
-    instants, values = sampled(wave, "vout", "p2")
+    instants, values = sampled(wave, "vout", OUTPUT_PHASE)
 
     end = wave["time"][-1]
     span_start = end - arguments.final_span

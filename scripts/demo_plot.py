@@ -20,8 +20,8 @@ def main():
     parser.add_argument("--title", default="Coobiq, 100 kHz and 500 kHz tones, tt, schematic")
     arguments = parser.parse_args()
 
-    wave = measure.read_waveform(arguments.wave, ["vin", "vout", "p1e", "p2"])
-    instants, samples = measure.sampled(wave, "vout", "p2")
+    wave = measure.read_waveform(arguments.wave, ["vin", "vout", "p1e", measure.OUTPUT_PHASE])
+    instants, samples = measure.sampled(wave, "vout", measure.OUTPUT_PHASE)
 
     figure, axes = plt.subplots(figsize=(8, 3.6), dpi=100)
     axes.plot(wave["time"] * 1e6, wave["vin"], lw=0.8, label="VIN pin")

@@ -30,7 +30,7 @@ def clock(time, rise, fall, edge=5e-9):
 
 
 def phases(time):
-    return {"p1e": clock(time, 5e-9, 85e-9), "p2": clock(time, 105e-9, 190e-9)}
+    return {"p1e": clock(time, 5e-9, 85e-9), "p2e": clock(time, 105e-9, 190e-9)}
 
 
 def away(time, sample_phase):
@@ -157,7 +157,7 @@ def test_dcgain_inverted_output_fails(tmp_path, capsys):
 def offset_wave(path, offset):
     time = grid(12e-6)
     vout = 0.45 + offset + 0.03 * away(time, P2_FALL)
-    return write_wave(path, {"time": time, "vout": vout, "p2": phases(time)["p2"]})
+    return write_wave(path, {"time": time, "vout": vout, "p2e": phases(time)["p2e"]})
 
 
 @pytest.mark.parametrize("offset", [-0.013, 0.013, 0.0271])
@@ -165,6 +165,16 @@ def test_offset_sign_and_size(tmp_path, capsys, offset):
     path = offset_wave(tmp_path / "wave.txt", offset)
     figures = run(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6)
     assert figures["offset_mv"] == pytest.approx(1000 * offset, abs=1e-3)
+
+
+def test_offset_read_before_the_output_switch_releases(tmp_path, capsys):
+    # a 20 mV dip that starts 2.5 ns after the early phase falls, where p2 falls in the macro
+    time = grid(12e-6)
+    phase = np.mod(time, PERIOD)
+    dip = -0.02 * ((phase > 195e-9) & (phase < 199e-9))
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": 0.463 + dip, "p2e": phases(time)["p2e"]})
+    figures = run(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6)
+    assert figures["offset_mv"] == pytest.approx(13.0, abs=1e-3)
 
 
 def test_offset_against_given_signal_ground(tmp_path, capsys):
@@ -180,14 +190,14 @@ def test_offset_too_few_samples(tmp_path, capsys):
 
 def test_offset_clock_stuck_high(tmp_path, capsys):
     time = grid(12e-6)
-    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": 0.45 + 0 * time, "p2": HIGH + 0 * time})
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": 0.45 + 0 * time, "p2e": HIGH + 0 * time})
     assert "0 samples" in fail(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6)
 
 
 def test_offset_clock_never_rises(tmp_path, capsys):
     time = grid(12e-6)
-    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": 0.45 + 0 * time, "p2": 1e-6 * np.sin(1e7 * time)})
-    assert "p2 never rises" in fail(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6)
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": 0.45 + 0 * time, "p2e": 1e-6 * np.sin(1e7 * time)})
+    assert "p2e never rises" in fail(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6)
 
 
 # thd
@@ -203,7 +213,7 @@ def thd_wave(path):
         vout += tone(time, order * frequency, amplitude, phase)
     vout += tone(time, 2 * frequency, 0.02) * away(time, P2_FALL)
     vout += tone(time, 2 * frequency, 0.05) * ((time < 10e-6) | (time >= 110e-6))
-    return write_wave(path, {"time": time, "vout": vout, "p2": phases(time)["p2"]})
+    return write_wave(path, {"time": time, "vout": vout, "p2e": phases(time)["p2e"]})
 
 
 def test_thd(tmp_path, capsys):
@@ -214,8 +224,8 @@ def test_thd(tmp_path, capsys):
 
 
 def test_thd_window_holds_500_samples(tmp_path):
-    wave = measure.read_waveform(thd_wave(tmp_path / "wave.txt"), ["vout", "p2"])
-    times, _ = measure.window(wave, *measure.sampled(wave, "vout", "p2"), 10e-6, 110e-6, "vout")
+    wave = measure.read_waveform(thd_wave(tmp_path / "wave.txt"), ["vout", "p2e"])
+    times, _ = measure.window(wave, *measure.sampled(wave, "vout", "p2e"), 10e-6, 110e-6, "vout")
     assert times.size == 500
 
 
@@ -236,7 +246,7 @@ def settling_wave(path, vout_after, ready_start=2.0e-6, duration=25e-6):
         "v1": 0.45 + 0.05 * time / 1e-6,
         "v2": 0.60 - 0.03 * time / 1e-6,
         "ready": ready,
-        "p2": phases(time)["p2"],
+        "p2e": phases(time)["p2e"],
     }
     return write_wave(path, columns)
 
@@ -416,8 +426,8 @@ def with_field(lines, number, index, text):
         (lambda lines: with_field(lines, 51, 1, "nan"), "line 51: vout is nan"),
         (lambda lines: with_field(lines, 51, 0, "1.0e-9"), "line 51: time runs backwards"),
         (lambda lines: [lines[0].replace("time", "frequency")] + lines[1:], "does not start with time"),
-        (lambda lines: [lines[0].replace("p2", "vout")] + lines[1:], "appears twice"),
-        (lambda lines: [lines[0].replace("p2", "p1")] + lines[1:], "no column p2"),
+        (lambda lines: [lines[0].replace("p2e", "vout")] + lines[1:], "appears twice"),
+        (lambda lines: [lines[0].replace("p2e", "p1")] + lines[1:], "no column p2e"),
     ],
 )
 def test_broken_file(tmp_path, capsys, edit, message):
