@@ -52,7 +52,7 @@ No circuit was changed. What is left once the output is read ahead of the P2 edg
 
 ## Fix
 
-The filter benches (response, dcgain, offset, thd, settling) now save the early phase 2 and coobiq/measure.py reads VOUT where P2E falls, which is where the next stage must sample it. The datasheet gives the output's valid window as ending at that edge, with a dip of 2 to 4 mV for about 3 ns after P2 falls. After the change, `signoff sim signoff/coobiq.toml dcgain --corner tt --samples 0` read -0.014 dB on the schematic (against +0.050 dB before). The figures of every corner come from the whole sign-off run and are in the README.
+The filter benches (response, dcgain, offset, thd, settling) now save the early phase 2 and coobiq/measure.py reads VOUT where P2E falls, which is where the next stage must sample it. The port table of the README gives the output's valid window as ending at that edge, and notes the dip of 2 to 4 mV for about 3 ns after P2 falls. After the change, `signoff sim signoff/coobiq.toml dcgain --corner tt --samples 0` read -0.014 dB on the schematic (against +0.050 dB before). The figures of every corner come from the whole sign-off run and are in the README.
 
 ## Runs
 
