@@ -34,7 +34,7 @@ The excess bench runs the macro core without the sequencer (bias, clock generato
 | edge_error_db | 0.067 | 0.036 | 0.057 | 0.065 |
 | pin_loss_pct | 0.67 | 0.75 | 0.76 | 0.61 |
 | lead_p1_ns | 1.80 | 2.52 | 2.43 | 1.36 |
-| lead_p2_ns | 1.76 | 2.43 | 2.34 | 1.33 |
+| lead_p2_ns | 1.76 | 2.49 | 2.34 | 1.33 |
 
 The edge error is a straight-line fit over the output range that the run reaches (about VSG - 85 mV to VSG + 75 mV). A reading on the edge moves by roughly 0.01 dB for every 0.1 ns of sample time, so the block bench and the dcgain bench agree only to about 0.01 dB (0.057 against 0.045 dB at ss_hot). The fit's residual is about 0.2 % of the charge per clock, so the fitted units carry a few hundredths of a dB of uncertainty. A run at reltol 1e-4 was tried and stopped on the operating point ("timestep too small"), so every figure here is at the project's reltol of 1e-3.
 
@@ -56,4 +56,4 @@ The filter benches (response, dcgain, offset, thd, settling) now save the early 
 
 ## Runs
 
-All runs are on the schematic with `signoff sim` and `--samples 0`, from a configuration that includes signoff/coobiq.toml and adds the excess bench. The excess bench was run at all four corners, and the dcgain bench at all four. The response bench was run at tt only. The second reading of the dcgain and response waveforms and the half-width switch were made with short scripts and a scratch copy of the circuits that are not kept.
+All runs are on the schematic with `signoff sim` and `--samples 0`, from a configuration that includes signoff/coobiq.toml and adds the excess bench. The post step of the excess bench is `python3 -m coobiq.charge $SIGNOFF_DIR/wave.txt --from 1.2e-6 --vsg $SIGNOFF_VSG`. Run again on the stored waveforms of the four corners, it prints the same figures as the runs did. The excess bench was run at all four corners, and the dcgain bench at all four. The response bench was run at tt only. The second reading of the dcgain and response waveforms and the half-width switch were made with short scripts and a scratch copy of the circuits that are not kept.
