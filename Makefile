@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/coobiq.toml
 SIGNOFF_CONFIGS := signoff/coobiq.toml signoff/ota.toml signoff/opcheck.toml
 BUILD := build
 
-.PHONY: all deps build layout process size sequencer logic-bench demo test pytest signoff pending cpu-report crossings offset-300 clean
+.PHONY: all deps build layout layout-plot process size sequencer logic-bench demo test pytest signoff pending cpu-report crossings offset-300 clean
 
 all: build
 
@@ -17,6 +17,9 @@ build: layout sequencer circuits/cap_arrays.spice
 layout:
 	mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota.py
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py
 
 circuits/cap_arrays.spice: scripts/cap_arrays.py
 	$(PYTHON) scripts/cap_arrays.py $@

@@ -16,8 +16,11 @@ LIMITS = {
     "cdd": (1e-12, 1e-8),
     "ron": (1e-6, 10.0),
     "lambda": (0.0, 50.0),
+    "vdss": (0.01, 1.0),
+    "overdrive": (-0.5, 1.5),
     "temp": (-60.0, 200.0),
     "vdd": (0.5, 2.0),
+    "vds": (0.05, 2.0),
     "avt": (1e-4, 0.1),
     "abeta": (1e-5, 0.5),
     "rppd_sheet": (10.0, 10000.0),
@@ -42,13 +45,34 @@ class Device:
     lambda_grid: np.ndarray
     overdrives: tuple
     drain_voltages: tuple
+    vdss_grid: np.ndarray = None
+    densities: tuple = None
+    overdrive_grid: np.ndarray = None
+
+    def _grid(self, grid, overdrive, drain_voltage):
+        # bilinear over the swept grid, held at its edges; drain_voltage may be an array
+        overdrive = min(max(overdrive, self.overdrives[0]), self.overdrives[-1])
+        upper = min(max(int(np.searchsorted(self.overdrives, overdrive)), 1), len(self.overdrives) - 1)
+        low, high = self.overdrives[upper - 1], self.overdrives[upper]
+        fraction = (overdrive - low) / (high - low) if high > low else 0.0
+        row = (1 - fraction) * grid[upper - 1] + fraction * grid[upper]
+        value = np.interp(drain_voltage, self.drain_voltages, row)
+        return float(value) if np.ndim(value) == 0 else value
 
     def gds_per_id(self, overdrive, drain_voltage):
-        # bilinear over the swept grid, held at its edges
-        overdrive = min(max(overdrive, self.overdrives[0]), self.overdrives[-1])
-        drain_voltage = min(max(drain_voltage, self.drain_voltages[0]), self.drain_voltages[-1])
-        rows = [np.interp(drain_voltage, self.drain_voltages, row) for row in self.lambda_grid]
-        return float(np.interp(overdrive, self.overdrives, rows))
+        return self._grid(self.lambda_grid, overdrive, drain_voltage)
+
+    def overdrive(self, current, ratio):
+        # VGS - vt that the kit's model needs for this current and W/L, held at the swept densities
+        if self.overdrive_grid is None:
+            raise ProcessFileError("device has no overdrive table")
+        return float(np.interp(math.log(current / ratio), np.log(self.densities), self.overdrive_grid))
+
+    def vdss(self, overdrive, drain_voltage):
+        # the kit's own saturation voltage, which the operating-point check subtracts
+        if self.vdss_grid is None:
+            raise ProcessFileError("device has no vdss grid")
+        return self._grid(self.vdss_grid, overdrive, drain_voltage)
 
 
 @dataclass(frozen=True)
@@ -58,6 +82,7 @@ class Process:
     corners: dict
     mismatch: dict
     rppd_width_um: float
+    vds: float = 0.4
 
     def device(self, corner, kind, length_um):
         if corner not in self.corners:
@@ -123,20 +148,32 @@ def _axis(path, sweep, key):
     return tuple(numbers)
 
 
-def _device(path, entry, where, overdrives, drain_voltages):
+def _device(path, entry, where, overdrives, drain_voltages, densities):
     values = {name: _number(path, f"{where}.{name}", _key(path, entry, name, f"{where}.{name}"), name)
               for name in ("vt", "kp", "cgg", "cdd", "ron")}
-    grid = _key(path, entry, "lambda", f"{where}.lambda")
+    grids = {name: _grid(path, entry, name, where, overdrives, drain_voltages) for name in ("lambda", "vdss")}
+    table = _key(path, entry, "overdrive", f"{where}.overdrive")
+    if not isinstance(table, list) or len(table) != len(densities):
+        raise ProcessFileError(f"{path}: {where}.overdrive needs {len(densities)} values, one per density")
+    overdrive = np.array([_number(path, f"{where}.overdrive[{index}]", value, "overdrive")
+                          for index, value in enumerate(table)])
+    if np.any(np.diff(overdrive) <= 0):
+        raise ProcessFileError(f"{path}: {where}.overdrive does not rise with the current density")
+    return Device(values["vt"], values["kp"], values["cgg"], values["cdd"], values["ron"], grids["lambda"],
+                  overdrives, drain_voltages, grids["vdss"], densities, overdrive)
+
+
+def _grid(path, entry, name, where, overdrives, drain_voltages):
+    grid = _key(path, entry, name, f"{where}.{name}")
     if not isinstance(grid, list) or len(grid) != len(overdrives):
-        raise ProcessFileError(f"{path}: {where}.lambda needs {len(overdrives)} rows, one per overdrive")
+        raise ProcessFileError(f"{path}: {where}.{name} needs {len(overdrives)} rows, one per overdrive")
     rows = []
     for index, row in enumerate(grid):
         if not isinstance(row, list) or len(row) != len(drain_voltages):
-            raise ProcessFileError(f"{path}: {where}.lambda row {index} needs {len(drain_voltages)} values")
-        rows.append([_number(path, f"{where}.lambda[{index}][{column}]", value, "lambda")
+            raise ProcessFileError(f"{path}: {where}.{name} row {index} needs {len(drain_voltages)} values")
+        rows.append([_number(path, f"{where}.{name}[{index}][{column}]", value, name)
                      for column, value in enumerate(row)])
-    return Device(values["vt"], values["kp"], values["cgg"], values["cdd"], values["ron"], np.array(rows),
-                  overdrives, drain_voltages)
+    return np.array(rows)
 
 
 def load(path=DEFAULT_PATH, corners=REQUIRED_CORNERS):
@@ -154,6 +191,9 @@ def load(path=DEFAULT_PATH, corners=REQUIRED_CORNERS):
     lengths = _axis(path, sweep, "lengths_um")
     overdrives = _axis(path, sweep, "lambda_overdrives")
     drain_voltages = _axis(path, sweep, "lambda_drain_voltages")
+    densities = _axis(path, sweep, "densities")
+    if densities[0] <= 0:
+        raise ProcessFileError(f"{path}: sweep.densities must be positive")
 
     mismatch_table = _table(path, data, "mismatch", "table [mismatch]")
     mismatch = {}
@@ -164,6 +204,7 @@ def load(path=DEFAULT_PATH, corners=REQUIRED_CORNERS):
 
     rppd_width = _number(path, "sweep.rppd_width_um", _key(path, sweep, "rppd_width_um", "sweep.rppd_width_um"),
                          "rppd_width_um")
+    reference_vds = _number(path, "sweep.vds", _key(path, sweep, "vds", "sweep.vds"), "vds")
 
     parsed = {}
     for corner in corners:
@@ -196,8 +237,9 @@ def load(path=DEFAULT_PATH, corners=REQUIRED_CORNERS):
                 if match is None:
                     raise ProcessFileError(f"{path}: missing length {length:g} um in [{corner}.{device}]")
                 key, value = found[match]
-                devices[length] = _device(path, value, f"{corner}.{device}.{key}", overdrives, drain_voltages)
+                devices[length] = _device(path, value, f"{corner}.{device}.{key}", overdrives, drain_voltages,
+                                          densities)
             entry["devices"][device] = devices
         parsed[corner] = entry
 
-    return Process(path, lengths, parsed, mismatch, rppd_width)
+    return Process(path, lengths, parsed, mismatch, rppd_width, reference_vds)

@@ -118,14 +118,30 @@ def load_targets(path=TARGETS_PATH):
     for name in TRANSISTORS:
         if name not in data["lengths_um"]:
             raise SizerError(f"{path}: lengths_um.{name} is missing")
+    for table, key in (("operating", "saturation_levels"), ("layout", "finger_multiple"),
+                       ("layout", "bias_master_fingers"), ("ranges", "saturation_allowance")):
+        if key not in data[table]:
+            raise SizerError(f"{path}: {table}.{key} is missing")
+    if "default" not in data["ranges"]["saturation_allowance"]:
+        raise SizerError(f"{path}: ranges.saturation_allowance needs a default")
     return data
 
 
-def round_width(width_um, layout):
-    # every finger lands on the layout grid
-    fingers = max(1, math.ceil(width_um / layout["finger_width_max_um"] - 1e-9))
+def round_width(width_um, layout, multiple=1):
+    # every finger lands on the layout grid, and the finger count is a multiple of the array's step
+    fingers = multiple * max(1, math.ceil(width_um / (multiple * layout["finger_width_max_um"]) - 1e-9))
     step = layout["grid_um"] * fingers
-    return round(round(width_um / step) * step, 6), fingers
+    return round(max(1, round(width_um / step)) * step, 6), fingers
+
+
+def round_sources(raw, layout):
+    # xm5, xm7 and xm8 repeat one unit finger, so their currents follow the finger counts exactly
+    master = layout["bias_master_fingers"]
+    unit = round(max(1, round(raw["xm8"] / master / layout["grid_um"])) * layout["grid_um"], 6)
+    if unit > layout["finger_width_max_um"]:
+        raise Rejected("current source finger")
+    counts = {"xm8": master, "xm5": max(1, round(raw["xm5"] / unit)), "xm7": max(1, round(raw["xm7"] / unit))}
+    return {name: (round(count * unit, 6), count) for name, count in counts.items()}
 
 
 def cmim_side_um(capacitance, passives):
@@ -149,7 +165,7 @@ def rppd_resistance(length_um, passives):
 
 def widths_from_variables(x, targets, proc):
     # eqs. 6, 7, 10 to 15 and 18 to 20 at typical; eq. 5 and the rest are checked as ranges
-    _, i5, i7, vov7, vov3, vov1, vgs6_shift, _ = x
+    _, i5, i7, vov7, vov3, vov1, vgs6_shift, _ = x[:len(VARIABLES)]
     lengths = targets["lengths_um"]
     iref = targets["operating"]["iref"]
 
@@ -196,15 +212,31 @@ def loop_response(gbw, p2, mirror_pole, zero=None, p3=None):
     return ugf, factors(ugf)[1]
 
 
-def corner_figures(widths_um, targets, proc, corner, cc, output=None, rz=None):
+def drain_integral(device, overdrive, start, stop, steps=8):
+    # log of the current ratio between two drain voltages at one gate voltage, trapezoids over gds/ID
+    voltages = np.linspace(start, stop, steps + 1)
+    values = device.gds_per_id(overdrive, voltages)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(voltages)))
+
+
+def second_stage_level(output, vdd, fit_vds, n6, i7, ratio6, vov6, p7, vov8, drop_second):
+    # xm7's current follows its drain against xm8's diode, and xm6 needs more gate as its drain falls;
+    # both shift the first-stage output, which is xm4's drain
+    current = math.exp(drain_integral(p7, vov8, p7.vt + vov8, vdd - output))
+    drain = math.exp(drain_integral(n6, vov6, fit_vds, output - drop_second))
+    vov6_level = n6.overdrive(i7 * current / drain, ratio6)
+    return vov6_level, n6.vt + vov6_level + drop_second
+
+
+def corner_figures(widths_um, targets, proc, corner, cc, output=None, rz=None, levels=None):
     # currents follow the mirror ratios from IREF, node voltages the square law
     lengths = targets["lengths_um"]
     operating = targets["operating"]
     loads = targets["load"]
     vdd = proc.vdd(corner)
     iref = operating["iref"]
-    vdsat_floor = targets["ranges"]["vdsat_floor"]
     output = operating["output_rest"] if output is None else output
+    levels = operating["saturation_levels"] if levels is None else levels
 
     def device(kind, name):
         return proc.device(corner, kind, lengths[name])
@@ -220,7 +252,14 @@ def corner_figures(widths_um, targets, proc, corner, cc, output=None, rz=None):
     vov3 = math.sqrt(2 * i1 / (n3.kp * ratio["xm3"]))
     vov6 = math.sqrt(2 * i7 / (n6.kp * ratio["xm6"]))
     gm1, gm3, gm6 = 2 * i1 / vov1, 2 * i1 / vov3, 2 * i7 / vov6
-    vgs3, vgs6 = n3.vt + vov3, n6.vt + vov6
+
+    # node voltages and saturation voltages take the kit's own overdrive at each current, because the
+    # square law misplaces VGS by 5 to 7 mV at the hot corners; gm keeps the square law
+    kit8 = p5.overdrive(iref, ratio["xm8"])
+    kit1 = p1.overdrive(i1, ratio["xm1"])
+    kit3 = n3.overdrive(i1, ratio["xm3"])
+    kit6 = n6.overdrive(i7, ratio["xm6"])
+    vgs3, vgs6 = n3.vt + kit3, n6.vt + kit6
 
     # power-down switches: xm9 under the mirror sources, xm10 under xm6's source
     first, second = targets["switches"]["first"], targets["switches"]["second"]
@@ -229,22 +268,24 @@ def corner_figures(widths_um, targets, proc, corner, cc, output=None, rz=None):
     drop_first, drop_second = i5 * switch_first, i7 * switch_second
 
     # eqs. 16, 17 and 19: the stack from VDD through the tail and the pair at the input common mode
-    vtail = operating["input_common_mode"] + p1.vt + vov1
+    vtail = operating["input_common_mode"] + p1.vt + kit1
     first_output = vgs6 + drop_second
     vsd5 = vdd - vtail
     vsd1 = vtail - vgs3 - drop_first
     vds4 = first_output - drop_first
 
-    def vdsat(overdrive):
-        return max(overdrive, vdsat_floor)
-
-    margins = {
-        "xm5": vsd5 - vdsat(vov8),
-        "xm1": vsd1 - vdsat(vov1),
-        "xm4": vds4 - vdsat(vov3),
-        "xm6": output - drop_second - vdsat(vov6),
-        "xm7": vdd - output - vdsat(vov8),
-    }
+    # saturation margins against the kit's vdss, at every output level the range asks for
+    margins = {}
+    for level in levels:
+        vov6_level, first_level = second_stage_level(level, vdd, proc.vds, n6, i7, ratio["xm6"], kit6, p5, kit8,
+                                                     drop_second)
+        vds4_level = first_level - drop_first
+        margins[f"xm5@{level:g}"] = vsd5 - p5.vdss(kit8, vsd5)
+        margins[f"xm1@{level:g}"] = vsd1 - p1.vdss(kit1, vsd1)
+        margins[f"xm2@{level:g}"] = vtail - first_level - p1.vdss(kit1, vtail - first_level)
+        margins[f"xm4@{level:g}"] = vds4_level - n3.vdss(kit3, vds4_level)
+        margins[f"xm6@{level:g}"] = level - drop_second - n6.vdss(vov6_level, level - drop_second)
+        margins[f"xm7@{level:g}"] = vdd - level - p5.vdss(kit8, vdd - level)
 
     # eqs. 8, 9 and 15 with gds/ID read at each device's overdrive and drain voltage;
     # xm10 degenerates xm6 and raises its output resistance by the same factor
@@ -282,7 +323,7 @@ def corner_figures(widths_um, targets, proc, corner, cc, output=None, rz=None):
     # and xm3's drain moves xm4's drain, and the first stage refers it back to the input
     systematic = (vds4 - vgs3) / gain1
     return {
-        "vdd": vdd, "cc": cc, "rz": rz, "i5": i5, "i7": i7, "vsg8": p5.vt + vov8,
+        "vdd": vdd, "cc": cc, "rz": rz, "i5": i5, "i7": i7, "vsg8": p5.vt + kit8, "vgs3": vgs3, "vgs6": vgs6,
         "vov1": vov1, "vov3": vov3, "vov6": vov6, "vov7": vov8,
         "gm1": gm1, "gm3": gm3, "gm6": gm6, "gm6_effective": gm6_effective, "c1": c1,
         "drop_first": drop_first, "drop_second": drop_second,
@@ -321,17 +362,37 @@ class Sizing:
     offset_sigma: float
 
 
+def chosen_lengths(x, targets):
+    # a length variable picks one of its swept lengths; xm4 follows xm3
+    lengths = dict(targets["lengths_um"])
+    for value, (name, choices) in zip(x[len(VARIABLES):], targets.get("length_choices_um", {}).items()):
+        length = choices[min(int(value), len(choices) - 1)]
+        lengths[name] = length
+        if name == "xm3":
+            lengths["xm4"] = length
+    return lengths
+
+
+def saturation_required(name, ranges):
+    allowance = ranges["saturation_allowance"]
+    return ranges["saturation_margin"] + allowance.get(name.split("@")[0], allowance["default"])
+
+
 def size(x, targets, proc):
-    lengths = targets["lengths_um"]
+    lengths = chosen_lengths(x, targets)
+    targets = dict(targets, lengths_um=lengths)
     layout = targets["layout"]
     ranges = targets["ranges"]
     loads = targets["load"]
     operating = targets["operating"]
 
     raw = widths_from_variables(x, targets, proc)
-    widths, fingers = {}, {}
+    rounded = round_sources(raw, layout)
+    for name in ("xm1", "xm2", "xm3", "xm4", "xm6"):
+        rounded[name] = round_width(raw[name], layout, layout["finger_multiple"].get(name, 1))
+    widths = {name: rounded[name][0] for name in TRANSISTORS}
+    fingers = {name: rounded[name][1] for name in TRANSISTORS}
     for name in TRANSISTORS:
-        widths[name], fingers[name] = round_width(raw[name], layout)
         if not layout["width_min_um"] <= widths[name] <= layout["width_max_um"]:
             raise Rejected(f"{name} width")
 
@@ -346,8 +407,8 @@ def size(x, targets, proc):
     cc = cmim_capacitance(side, typical_passives)
 
     # nulling resistor puts the left-half-plane zero a chosen ratio above the typical second pole
-    typical = corner_figures(widths, targets, proc, "tt", cc)
-    zero = x[-1] * typical["p2"]
+    typical = corner_figures(widths, targets, proc, "tt", cc, levels=())
+    zero = x[VARIABLES.index("zero_ratio")] * typical["p2"]
     rz_target = 1 / typical["gm6_effective"] + 1 / (2 * math.pi * zero * cc)
     rz_length = round(rppd_length_um(rz_target, typical_passives) / layout["grid_um"]) * layout["grid_um"]
     if rz_length < layout["resistor_length_min_um"]:
@@ -360,7 +421,7 @@ def size(x, targets, proc):
         figures = corner_figures(widths, targets, proc, corner, cmim_capacitance(side, passives),
                                  rz=rppd_resistance(rz_length, passives))
         for name, value in figures["margins"].items():
-            if value < ranges["saturation_margin"][corner]:
+            if value < saturation_required(name, ranges):
                 raise Rejected(f"{name} saturation")
         for name in ("vov1", "vov3", "vov6", "vov7"):
             if not ranges["overdrive_min"] <= figures[name] <= ranges["overdrive_max"]:
@@ -375,7 +436,7 @@ def size(x, targets, proc):
             raise Rejected("phase margin")
         if corner in ranges["swing_corners"]:
             for level in (operating["output_low"], operating["output_high"]):
-                swing = corner_figures(widths, targets, proc, corner, figures["cc"], output=level)
+                swing = corner_figures(widths, targets, proc, corner, figures["cc"], output=level, levels=())
                 if swing["gain_db"] < ranges["swing_gain_min_db"]:
                     raise Rejected("gain at the output range ends")
         if abs(figures["systematic_offset"]) > ranges["systematic_offset_max"]:
@@ -408,7 +469,12 @@ def run(seed=1, targets_path=TARGETS_PATH, process_path=process.DEFAULT_PATH):
         proc.device("tt", "nmos", targets["lengths_um"][name])
     proc.device("tt", "nmos", targets["switches"]["second"]["l_um"])
 
-    bounds = np.array([targets["variables"][name] for name in VARIABLES], float)
+    bounds = [targets["variables"][name] for name in VARIABLES]
+    for name, choices in targets.get("length_choices_um", {}).items():
+        for length in choices:
+            proc.device("tt", "nmos", length)
+        bounds.append([0.0, len(choices) - 1e-6])
+    bounds = np.array(bounds, float)
     evolution = targets["evolution"]
     result = differential_evolution(
         lambda x: size(x, targets, proc).area_um2,

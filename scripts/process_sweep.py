@@ -22,11 +22,13 @@ WIDTH_UM = 5.0
 VDS = 0.4
 FIT_WINDOW = (0.10, 0.25)
 CGG_OVERDRIVE = 0.15
-LAMBDA_OVERDRIVES = (0.08, 0.15, 0.25, 0.35)
+LAMBDA_OVERDRIVES = (0.08, 0.10, 0.12, 0.15, 0.20, 0.25, 0.30, 0.35)
 LAMBDA_DRAIN_VOLTAGES = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8)
 SWITCH_VDS = 0.02
+PROBES = ("ids", "vth", "gds", "cgg", "vdss")
+DENSITIES = tuple(float(f"{value:.3g}") for value in np.geomspace(2e-7, 2e-5, 21))
 VGS_STEP = 0.002
-VGS_STOP = 1.2
+VGS_STOP = 1.5
 VDS_STEP = 0.05
 VDS_STOP = 0.8
 
@@ -64,7 +66,7 @@ def deck_text(models, corner, device):
     for index, length in enumerate(LENGTHS_UM):
         lines.append(f"xm{index} d g 0 0 sg13_lv_{device} w={WIDTH_UM}u l={length}u ng=1")
         probe = f"@n.xm{index}.nsg13_lv_{device}"
-        saves += [f"{probe}[ids]", f"{probe}[vth]", f"{probe}[gds]", f"{probe}[cgg]"]
+        saves += [f"{probe}[{name}]" for name in PROBES]
     lines += [
         ".control",
         "save v(d) " + " ".join(saves),
@@ -134,7 +136,7 @@ def run_sweep(models, osdi, corner, device):
     _, data = ngspice(osdi, "sweep.sp", deck_text(models, corner, device))
     if data is None:
         sys.exit(f"process_sweep: ngspice wrote no sweep table at {corner} {device}")
-    expected = 2 + 4 * len(LENGTHS_UM)
+    expected = 2 + len(PROBES) * len(LENGTHS_UM)
     if data.ndim != 2 or data.shape[1] != expected:
         sys.exit(f"process_sweep: unexpected sweep table shape {data.shape} at {corner} {device}")
     return data
@@ -188,7 +190,7 @@ def run_passives(models, osdi, corner):
 
 
 def extract(table, length_um):
-    vgs, vds, ids, vth, gds, cgg = table.T
+    vgs, vds, ids, vth, gds, cgg, vdss = table.T
 
     # square-law fit of sqrt(ID) over the overdrive window that the sizer works in
     reference = np.isclose(vds, VDS)
@@ -201,18 +203,27 @@ def extract(table, length_um):
     kp = 2.0 * slope**2 * length_um / WIDTH_UM
     cgg_area = np.interp(vt + CGG_OVERDRIVE, vgs[reference], cgg[reference]) / (WIDTH_UM * length_um * 1e-12)
 
-    # gds/ID on an overdrive by drain-voltage grid
-    lambdas = []
+    # gds/ID and the model's saturation voltage on an overdrive by drain-voltage grid
+    lambdas, saturation = [], []
     for overdrive in LAMBDA_OVERDRIVES:
-        row = []
+        row, vdss_row = [], []
         for drain in LAMBDA_DRAIN_VOLTAGES:
             rows = np.isclose(vds, drain)
             if rows.sum() < 10:
                 raise ValueError(f"no sweep rows at VDS {drain}")
-            ratio = gds[rows] / ids[rows]
-            row.append(float(np.interp(vt + overdrive, vgs[rows], ratio)))
+            row.append(float(np.interp(vt + overdrive, vgs[rows], gds[rows] / ids[rows])))
+            vdss_row.append(float(np.interp(vt + overdrive, vgs[rows], vdss[rows])))
         lambdas.append(row)
-    return {"vt": vt, "kp": kp, "cgg": cgg_area, "lambda": lambdas}
+        saturation.append(vdss_row)
+
+    # overdrive above vt that carries each current per square (ID L / W), for node voltages
+    conducting = reference & (ids > 0)
+    density = ids[conducting] * length_um / WIDTH_UM
+    if density.max() < DENSITIES[-1] or density.min() > DENSITIES[0]:
+        raise ValueError("the sweep does not span the current densities")
+    overdrives = np.interp(np.log(DENSITIES), np.log(density), vgs[conducting] - vt)
+    return {"vt": vt, "kp": kp, "cgg": cgg_area, "lambda": lambdas, "vdss": saturation,
+            "overdrive": [float(value) for value in overdrives]}
 
 
 def mismatch_coefficients(models):
@@ -239,6 +250,9 @@ def render(parameters, mismatch, passives):
         f"# in F/m, both at {CGG_OVERDRIVE} V overdrive. ron is the on-resistance times width in ohm m with the gate",
         f"# at the corner's supply and {SWITCH_VDS} V across the channel. lambda is gds/ID in 1/V,",
         "# one row per lambda_overdrives entry and one column per lambda_drain_voltages entry.",
+        "# vdss is the magnitude of the PSP model's own vdss output in V on the same grid, the overdrive taken",
+        "# above vt, which is what an operating-point check subtracts from |VDS|. overdrive is VGS - vt in V at",
+        f"# |VDS| {VDS} V for each densities entry, the drain current per square (ID L / W) in A.",
         "# avt (V um) and abeta (fraction um) are read from the kit's sg13g2_moslv_mismatch.lib.",
         "# rppd is given as sheet resistance (ohm) plus both ends (ohm) at rppd_width_um, cap_cmim per area (F/m2)",
         "# and per perimeter (F/m), each with the corner's resistor and capacitor models and temperature.",
@@ -249,6 +263,7 @@ def render(parameters, mismatch, passives):
         "lengths_um = " + numbers(LENGTHS_UM, "g"),
         "lambda_overdrives = " + numbers(LAMBDA_OVERDRIVES, "g"),
         "lambda_drain_voltages = " + numbers(LAMBDA_DRAIN_VOLTAGES, "g"),
+        "densities = " + numbers(DENSITIES, "g"),
         f"rppd_width_um = {RESISTOR_WIDTH_UM}",
         "",
         "[mismatch]",
@@ -275,7 +290,9 @@ def render(parameters, mismatch, passives):
                     "lambda = [",
                 ]
                 lines += ["  " + numbers(row, ".5f") + "," for row in entry["lambda"]]
-                lines.append("]")
+                lines += ["]", "vdss = ["]
+                lines += ["  " + numbers(row, ".5f") + "," for row in entry["vdss"]]
+                lines += ["]", "overdrive = " + numbers(entry["overdrive"], ".5f")]
     return "\n".join(lines) + "\n"
 
 
@@ -290,7 +307,8 @@ def main():
         for device in DEVICES:
             data = np.abs(run_sweep(models, osdi, corner, device))
             for index, length in enumerate(LENGTHS_UM):
-                table = np.column_stack([data[:, 0], data[:, 1], data[:, 2 + 4 * index: 6 + 4 * index]])
+                first = 2 + len(PROBES) * index
+                table = np.column_stack([data[:, 0], data[:, 1], data[:, first: first + len(PROBES)]])
                 try:
                     parameters[(corner, device, length)] = extract(table, length)
                 except ValueError as error:

@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -67,6 +68,49 @@ def test_mismatch_coefficients_are_the_kit_values():
     assert proc.mismatch["avt_nmos"] == pytest.approx(3.9e-3)
 
 
+def one_device_op(corner_library, temp, kind, length_um, gate, drain):
+    # one device with the kit models, wider than the sweep's and on two fingers of its finger width
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT must point at the kit to run the one-device check"
+    base = Path(root) / "ihp-sg13g2/libs.tech/ngspice"
+    sign = 1 if kind == "nmos" else -1
+    deck = "\n".join([
+        f"one sg13_lv_{kind} at its operating point",
+        f".lib {base}/models/cornerMOSlv.lib {corner_library}",
+        f".temp {temp}",
+        f"vg g 0 {sign * gate}",
+        f"vd d 0 {sign * drain}",
+        f"xm d g 0 0 sg13_lv_{kind} w=10u l={length_um}u ng=2",
+        ".control", "op",
+        f"print @n.xm.nsg13_lv_{kind}[vdss] @n.xm.nsg13_lv_{kind}[ids]",
+        ".endc", ".end", ""])
+    return deck, base
+
+
+@pytest.mark.parametrize("corner, library, temp, kind, overdrive, drain", [
+    ("tt", "mos_tt", 27, "nmos", 0.15, 0.3),
+    ("ss_hot", "mos_ss", 105, "nmos", 0.2, 0.25),
+    ("ff_hot", "mos_ff", 105, "nmos", 0.25, 0.35),
+    ("ss_cold", "mos_ss", -20, "pmos", 0.2, 0.4),
+])
+def test_calibrated_vdss_and_overdrive_match_one_device(tmp_path, corner, library, temp, kind, overdrive, drain):
+    proc = process.load(corners=("tt", "ss_cold", "ss_hot", "ff_hot"))
+    device = proc.device(corner, kind, 1.0)
+    deck, base = one_device_op(library, temp, kind, 1.0, device.vt + overdrive, drain)
+    (tmp_path / "one.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(f"set ng_nomodcheck\nosdi {base}/osdi/psp103.osdi\n")
+    result = subprocess.run(["ngspice", "-b", "one.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    found = dict(re.findall(r"\[(vdss|ids)\] = (\S+)", result.stdout))
+    assert result.returncode == 0 and len(found) == 2, result.stdout[-2000:] + result.stderr[-2000:]
+    assert device.vdss(overdrive, drain) == pytest.approx(abs(float(found["vdss"])), abs=3e-3)
+
+    # the overdrive table gives back the gate voltage for the simulated current, allowing for the drain
+    current = abs(float(found["ids"])) * np.exp(np.trapezoid(device.gds_per_id(overdrive, np.linspace(drain, 0.4, 9)),
+                                                              np.linspace(drain, 0.4, 9)))
+    assert device.overdrive(current, 10.0 / 1.0) == pytest.approx(overdrive, abs=4e-3)
+
+
 # reader
 
 def test_small_case_loads():
@@ -87,7 +131,7 @@ def test_gds_per_id_interpolates_and_holds_its_edges():
 
 
 def test_garbled_line_fails_with_its_line():
-    with pytest.raises(process.ProcessFileError, match=r"garbled line.*line 29"):
+    with pytest.raises(process.ProcessFileError, match=r"garbled line.*line 30"):
         process.load(CASES / "process_garbled.toml")
 
 
@@ -110,6 +154,13 @@ def test_missing_file_fails():
     ("  [0.99856, 0.85724, 0.74851, 0.65678, 0.57986, 0.51639, 0.42003],\n", "", r"tt\.nmos\.1\.lambda needs 4 rows"),
     ("0.85724, 0.74851,", "0.85724,", r"tt\.nmos\.1\.lambda row 0 needs 7 values"),
     ("cmim_area = 0.0015", "cmim_area = -0.0015", r"tt\.passives\.cmim_area = -0\.0015 is outside"),
+    ("vdss = [\n  [0.13009, 0.13009, 0.13009, 0.13009, 0.13009, 0.13009, 0.13009],\n", "vdss_missing = [\n"
+     "  [0.13009, 0.13009, 0.13009, 0.13009, 0.13009, 0.13009, 0.13009],\n", r"missing key tt\.nmos\.1\.vdss"),
+    ("  [0.13009, 0.13009, 0.13009, 0.13009, 0.13009, 0.13009, 0.13009],\n", "", r"tt\.nmos\.1\.vdss needs 4 rows"),
+    ("[0.13009, 0.13009,", "[1.3009, 0.13009,", r"tt\.nmos\.1\.vdss\[0\]\[0\] = 1\.3009 is outside"),
+    ("overdrive = [0.00381,", "overdrive_missing = [0.00381,", r"missing key tt\.nmos\.1\.overdrive"),
+    ("overdrive = [0.00381, 0.01283,", "overdrive = [0.00381, 0.00281,", r"tt\.nmos\.1\.overdrive does not rise"),
+    ("densities = [2e-07, ", "densities = [", r"tt\.nmos\.1\.overdrive needs 20 values"),
 ])
 def test_broken_file_fails_naming_what_is_wrong(tmp_path, old, new, message):
     with pytest.raises(process.ProcessFileError, match=message):

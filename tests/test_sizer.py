@@ -168,9 +168,65 @@ def test_chosen_sizing_meets_its_ranges(chosen):
     for corner, figures in sizing.corners.items():
         assert figures["gain_db"] >= ranges["gain_min_db"]
         assert figures["phase_margin"] >= ranges["phase_margin_min"][corner]
-        assert min(figures["margins"].values()) >= ranges["saturation_margin"][corner]
+        assert min(figures["margins"].values()) >= 0.05
+
+        # every output level of the operating-point check, with xm6 at the low end and xm7 at the high end
+        for level in (0.25, 0.30, 0.45, 0.65):
+            for name in ("xm1", "xm2", "xm4", "xm5", "xm6", "xm7"):
+                assert f"{name}@{level:g}" in figures["margins"]
     typical = sizing.corners["tt"]
     assert typical["i5"] + typical["i7"] <= 150e-6
+
+
+def test_saturation_margins_use_the_kit_vdss(chosen, proc):
+    sizing, _, targets = chosen
+    figures = sizer.corner_figures(sizing.widths_um, targets, proc, "ss_hot", sizing.cc)
+    device = proc.device("ss_hot", "nmos", sizing.lengths_um["xm6"])
+    level = 0.25
+    drop = figures["drop_second"]
+    overdrive, _ = sizer.second_stage_level(level, figures["vdd"], proc.vds, device, figures["i7"],
+                                            sizing.widths_um["xm6"] / sizing.lengths_um["xm6"],
+                                            figures["vgs6"] - device.vt, proc.device("ss_hot", "pmos", 1.0),
+                                            figures["vsg8"] - proc.device("ss_hot", "pmos", 1.0).vt, drop)
+    expected = level - drop - device.vdss(overdrive, level - drop)
+    assert figures["margins"]["xm6@0.25"] == pytest.approx(expected, abs=1e-9)
+    assert device.vdss(overdrive, level - drop) != pytest.approx(max(overdrive, 0.1), abs=1e-3)
+
+
+def test_saturation_ranges_reject_not_penalise(chosen, proc):
+    sizing, result, targets = chosen
+    raised = copy.deepcopy(targets)
+    worst = min(sizing.corners["ss_hot"]["margins"]["xm6@0.25"], sizing.corners["ff_hot"]["margins"]["xm6@0.25"])
+    raised["ranges"]["saturation_allowance"]["xm6"] = worst - raised["ranges"]["saturation_margin"] + 1e-3
+    with pytest.raises(sizer.Rejected, match=r"xm6@0\.25 saturation"):
+        sizer.size(result.x, raised, proc)
+
+
+def test_chosen_sizing_fingers_suit_the_layout(chosen):
+    sizing, _, targets = chosen
+    widths, fingers = sizing.widths_um, sizing.fingers
+    assert fingers["xm1"] % 4 == 0 and fingers["xm2"] % 4 == 0
+    assert fingers["xm3"] % 2 == 0 and fingers["xm4"] % 2 == 0
+    for name in sizer.TRANSISTORS:
+        finger = widths[name] / fingers[name]
+        assert finger <= 10.0 + 1e-9, name
+        assert abs(finger * 100 - round(finger * 100)) < 1e-6, name
+
+    # xm5, xm7 and xm8 repeat one unit finger, so the currents follow the finger counts
+    unit = widths["xm8"] / fingers["xm8"]
+    for name in ("xm5", "xm7"):
+        assert widths[name] == pytest.approx(fingers[name] * unit, abs=1e-9), name
+    typical = sizing.corners["tt"]
+    assert typical["i5"] == pytest.approx(10e-6 * fingers["xm5"] / fingers["xm8"], rel=1e-9)
+    assert typical["i7"] == pytest.approx(10e-6 * fingers["xm7"] / fingers["xm8"], rel=1e-9)
+
+
+def test_round_width_keeps_finger_multiples():
+    layout = {"grid_um": 0.01, "finger_width_max_um": 10.0}
+    assert sizer.round_width(26.5, layout, 4) == (26.48, 4)
+    assert sizer.round_width(41.0, layout, 4) == (40.96, 8)
+    assert sizer.round_width(8.85, layout, 2) == (8.84, 2)
+    assert sizer.round_width(21.0, layout, 2) == (21.0, 4)
 
 
 # the netlist
