@@ -102,13 +102,92 @@ fix, and the test or run that covers it. A row whose covering run does not exist
      - No bench puts the extracted OTA into the macro, so the wake-up rows can pass on the
        schematic while the drawn OTA is slower.
      - risks wake_ota
-     - Once the OTA is drawn, wakeup and one gain bench take its extracted netlist for both
-       OTAs and fail when it is missing.
-     - Not built yet: the OTA has no layout. Listed in signoff/pending.
+     - The OTA is drawn (layout/ota.py), and its layout key in signoff/coobiq.toml makes every
+       macro bench simulate both OTAs from the extraction. A missing layout fails the run.
+     - Every row of signoff/coobiq.toml at every corner and under mismatch in the sign-off run.
+
 
 Two further risks were raised without a failing case. The stack from VDD through the tail to
 the input pair leaves about 50 mV at ss_cold, so no power-down switch sits in it, and the
-opcheck bench holds every OTA device to 50 mV of saturation margin at every corner (row
-ota_saturation). Long-channel devices leak more than short ones in this process, so every
-supply path in power-down crosses a short-channel off device, which the powerdown bench checks
-at ff_hot.
+opcheck bench holds every OTA device to 50 mV of saturation margin at every corner (rows
+ota_saturation and ota_swing_saturation in signoff/opcheck.toml). Long-channel devices leak
+more than short ones in this process, so every supply path in power-down crosses a
+short-channel off device, which the powerdown bench checks at ff_hot.
+
+Review of the first build
+-------------------------
+
+The first build, with the whole macro on the schematic, was read again with its netlists, the
+waveforms of a clean-clone CI run and short runs of its own decks. Findings V1 to V8 come from
+that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - With the output at 0.25 V, xm6 left saturation at ss_hot (-1.5 mV of margin) and came
+       within 3.0 mV of it at ff_hot. The sizer had sized it at signal ground only.
+     - The sizer holds every device in saturation at 0.25, 0.30, 0.45 and 0.65 V output at
+       every corner, as ranges, with the kit's vdss (V7). xm6 is wider at a lower overdrive,
+       the mirror is wider, and the power-down switches drop less. The trade-off that is left
+       is in doc/notes/ota-saturation-window.md.
+     - Rows ota_saturation and ota_swing_saturation in signoff/opcheck.toml at the four
+       corners, on the schematic. @V1@
+   * - V2
+     - The DC gain read +0.023 to +0.058 dB and the tones +0.025 to +0.053 dB above the
+       z-domain response of the ratio set, while finite OTA gain predicts about -0.015 dB.
+     - Not a circuit fault. The benches read VOUT where P2 falls, while the switch from C3 to
+       V2 releases its channel charge onto the output, by an amount that depends on the output
+       level (doc/notes/measure-output-sample-instant.md). VOUT is now read where P2E falls.
+     - The excess block bench (benches/excess.sp, in signoff/crossings.toml) fitted the
+       charge per clock at the four corners. The output edge read 0.036 to 0.067 dB of gain
+       error at the P2 fall and the held charges agree with the finite-gain figure. A pytest
+       checks that a dip after the early edge does not move the offset reading. @V2@
+   * - V3
+     - The OTA's DC gain was 56 to 58 dB against the plan's 70 dB.
+     - Not reached, because the sg13_lv NMOS devices limit both stages
+       (doc/notes/ota-dc-gain.md). The resize for V1 lowers the gain at 0.45 V by 0.7 to
+       1.0 dB (55.1 to 57.4 dB) and raises it by 3 dB at a 0.25 V output at the hot corners.
+       Finite gain lowers the DC gain by about 1.2/A2, -0.014 to -0.019 dB, so none of the
+       V2 excess came from it.
+     - Open-loop AC runs of the OTA alone at the four corners, and the dcgain row, whose
+       figures are those of the finite gain alone once VOUT is read ahead of the P2 edge.
+   * - V4
+     - With the OTA extracted, the device-current probes of the wakeup bench and the vds and
+       vdss probes of opcheck would void their runs.
+     - The wakeup bench takes the tail and second-stage currents from the drops across xm9 and
+       xm10 (nets ns and nd, labelled in the layout). opcheck and the two saturation rows moved
+       to signoff/opcheck.toml, which lists the OTA without a layout, because a
+       capacitance-only extraction moves no DC operating point.
+     - wakeup at the four corners with both OTAs extracted, in the sign-off run. @V4@
+   * - V5
+     - A command bench that reaches the macro through the parent netlists would load the
+       schematic OTA beside the extracted one.
+     - Not built yet. The parents still include the leaf cells, and no command bench exists.
+     - Not covered yet. It belongs with the model bench.
+   * - V6
+     - The planted power-down fault patched circuits/ota.spice, which no macro bench reads once
+       the OTA is extracted.
+     - The fault now ties the second OTA's enable to VDD in circuits/biquad.spice, which stays
+       a schematic.
+     - The faults check of signoff/coobiq.toml. On a patched copy, powerdown read 101.3 uA at
+       ff_hot against the 2 uA row (`signoff sim signoff/coobiq.toml powerdown --corner
+       ff_hot`, schematic OTA).
+   * - V7
+     - The sizer's square-law saturation voltage read 14 to 33 mV pessimistic against the
+       kit's vdss at xm6.
+     - scripts/process_sweep.py records the kit's vdss on an overdrive and drain-voltage grid
+       at every corner and length, and the sizer subtracts it.
+     - pytest compares the recorded vdss with one-device ngspice operating points, and opcheck
+       judges the margins at every corner.
+   * - V8
+     - The wakeup bench's two EN times bracket the worst phase only while the first
+       synchroniser stage samples on the rising CLK edge.
+     - Not built yet. The sequencer is unchanged, so its first stage still samples on the
+       rising edge and the two EN times still bracket the worst phase.
+     - Not covered yet. It belongs with the work on the 500 ns wake-up.
