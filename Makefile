@@ -73,8 +73,9 @@ JOBS ?= 4
 
 crossings: build
 	@status=0; for corner in $(CROSSINGS); do \
-	    signoff sim signoff/crossings.toml response dcgain offset wakeup stability switches --corner $$corner --samples 0 \
+	    signoff sim signoff/crossings.toml response dcgain offset stability switches --corner $$corner --samples 0 \
 	        -j $(JOBS) --out $(BUILD)/crossings/$$corner || status=1; \
+	    signoff sim signoff/crossings.toml wakeup --corner $$corner --out $(BUILD)/crossings/$$corner-wakeup || status=1; \
 	    signoff sim signoff/crossings.toml opcheck --corner $$corner --schematic \
 	        --out $(BUILD)/crossings/$$corner-opcheck || status=1; \
 	done; exit $$status

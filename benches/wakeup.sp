@@ -34,7 +34,8 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(ready_a) v(xa.preset) v(xa.xcore.v1) v(vout) v(xa.xcore.xbq.xota1.ns) v(xa.xcore.xbq.xota1.nd) v(xa.xcore.xbq.xota2.ns) v(xa.xcore.xbq.xota2.nd) v(en_b) v(ready_b) v(xb.preset) v(xb.xcore.v1) v(vout_b) v(xb.xcore.xbq.xota1.ns)
 save v(xb.xcore.xbq.xota1.nd) v(xb.xcore.xbq.xota2.ns) v(xb.xcore.xbq.xota2.nd) v(en_r) v(ready_r) v(xr.preset) v(xr.xcore.v1) v(vout_r) v(xr.xcore.xbq.xota1.ns) v(xr.xcore.xbq.xota1.nd) v(xr.xcore.xbq.xota2.ns) v(xr.xcore.xbq.xota2.nd)
-tran 2n 4.5u
+* steps held to 1 ns: with longer ones the run stopped on a clock edge at sf_cold
+tran 2n 4.5u 0 1n
 rusage all
 let en_a = v(en)
 let ready_a = v(ready_a)

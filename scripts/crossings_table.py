@@ -40,7 +40,9 @@ def main():
     bounds = limits()
     values = {}
     for corner in arguments.corners:
-        values[corner] = read_values(f"{arguments.runs}/{corner}") | read_values(f"{arguments.runs}/{corner}-opcheck")
+        values[corner] = {}
+        for suffix in ("", "-wakeup", "-opcheck"):
+            values[corner] |= read_values(f"{arguments.runs}/{corner}{suffix}")
 
     names = [name for name in bounds if any(name in found for found in values.values())]
     missed = 0

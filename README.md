@@ -35,7 +35,10 @@ sampling. Every capacitor is a separate cap_cmim unit instance (CA 32, CB 28, C1
 C4 6 units), so the DC gain is C1/C3 and the corner follows capacitor ratios and the clock.
 Level-shifting switches let the OTAs work with their PMOS inputs at 0.30 V while the signal sits
 around 0.45 V. The two OTAs are Miller-compensated two-stage amplifiers whose device sizes come
-from a differential-evolution sizer (coobiq/sizer.py). On enable the sequencer releases the bias
+from a differential-evolution sizer (coobiq/sizer.py), which works from the kit's own saturation
+voltages. The OTA is drawn (layout/ota.py), and every macro bench simulates both OTAs from the
+extraction of that drawing. The bias cell's master device, the switches, the capacitor arrays
+and the clock generator are still schematics. On enable the sequencer releases the bias
 and the clock generator, holds both integrators in their common-mode preset for two counted
 clocks of the gated clock, and then raises READY.
 
@@ -51,7 +54,11 @@ clocks of the gated clock, and then raises READY.
 | VSG | input | 0.45 V | signal ground |
 | VREF | input | 0.30 V | OTA input reference |
 | VIN | input | 0.25 to 0.65 V | signal, through the off-macro prefilter |
-| VOUT | output | 0.25 to 0.65 V | filtered signal, valid at the end of each clock period |
+| VOUT | output | 0.25 to 0.65 V | filtered signal, valid at the end of each clock period until the early phase 2 (P2E) falls |
+
+VOUT dips by 2 to 4 mV for about 3 ns after P2 falls, while the switch from C3 to the output
+releases its channel charge, so the next stage must sample it before P2E falls. The benches read
+it there (doc/notes/measure-output-sample-instant.md).
 
 ## Results
 
@@ -93,6 +100,28 @@ not built yet.
 
 The plot comes from `make demo`: VIN is the input pin behind the 5 kOhm, 20 pF source, and the
 dots are VOUT at the end of each clock period, where the next stage samples it.
+
+## OTA layout
+
+![The drawn OTA](doc/plots/ota_layout.png)
+
+layout/ota.py places the kit's PCells and wires them with fixed coordinates (`make layout` writes
+build/layout/ota.gds, `make layout-plot` the picture). The input pair is a common-centroid array
+of four fingers each, ABBA over BAAB, with dummies and an ntap guard ring on the tail. The mirror
+load is interdigitated in one row with dummies. The tail and second-stage current sources share
+one 3.78 um unit finger (5 and 16 fingers), interleaved so that both centroids fall on the middle
+of the row. The Miller capacitor and its zero resistor sit beside the second stage, away from the
+input pair. Every port and the internal nets ns, nd, n1, n2, tail and nz are labelled on metal.
+The cell measures 61.25 by 70.40 um (4312 um2).
+
+`signoff run signoff/ota.toml` judges the drawn cell alone: the kit's DRC deck finds no error,
+LVS matches, the extraction carries 119 fF of wiring capacitance, and the OTA in its preset
+unity-gain loops with the preset load keeps 74.9 deg of phase margin at tt, 78.5 at ss_cold, 73.4
+at ss_hot and 67.0 at ff_hot (benches/loop.sp, at least 55 deg), with SIGNOFF PASS. The DRC log
+shows the latch-up rule LU.b and the wide-line spacing rules M1.e to M5.e run. The planted fault
+tests/faults/ota_pair_well_open.patch leaves out the via from the pair's guard ring to the tail,
+and LVS catches it. The OTA schematic had no wire loads of its own, so none was removed when the
+extraction took its place. The bias cell's master device stays a schematic.
 
 ## Set-up and use
 
