@@ -12,4 +12,4 @@ The stop is numerical. 3.2507 us is a rising CLK edge about 200 ns after the tes
 
 ## Fix
 
-The wakeup deck holds its steps to 1 ns (`tran 2n 4.5u 0 1n`). The copy of the sf_cold deck with that change ran through and read 790.5 ns, 0.0010 % and 0.0003 mV. At tt the changed deck read 790.4 ns, with 610.4 ns for the macro enabled before the edge (`signoff sim signoff/coobiq.toml wakeup --corner tt`). With 1 ns steps, that macro reads 610.1 to 610.7 ns at all eight crossings. The late READY at tt was not traced further than the step size, because the bench saves only EN, PRESET and READY of each macro; no logic fault of the sequencer is known that a 10 ns lead of EN over the clock edge could reach. The run takes about 1.6 times as many time points. The figures of every corner with the changed deck are in doc/corners.rst and the README.
+The wakeup deck holds its steps to 1 ns (`tran 2n 4.5u 0 1n`). The copy of the sf_cold deck with that change ran through and read 790.5 ns, 0.0010 % and 0.0003 mV. At tt the changed deck read 790.4 ns, with 610.4 ns for the macro enabled before the edge (`signoff sim signoff/coobiq.toml wakeup --corner tt`). With 1 ns steps, that macro reads 610.1 to 610.7 ns at all eight crossings. The late READY at tt was not traced further than the step size, because the bench saves only EN, PRESET and READY of each macro. The run takes about 1.6 times as many time points. The figures of every corner with the changed deck are in doc/corners.rst and the README.
