@@ -212,4 +212,39 @@ corners, and gates nothing.
 Mismatch at the worst corner
 ----------------------------
 
-@OFFSET@
+ff_hot has the largest nominal offset of the four locked corners (-3.53 mV with the extracted
+OTA in the sign-off run), so `make offset-300 JOBS=5` runs the offset bench there with 300
+fixed-seed mismatch samples (`signoff sim signoff/coobiq.toml offset --corner ff_hot --samples
+300 --schematic`). It takes the schematic OTA, whose extraction runs every finger as a device of
+its own and took about 1.5 times as long per run, with the same DC operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 300 samples at ff_hot, schematic OTA
+     - 30 samples at tt, extracted OTA (sign-off run)
+   * - Nominal offset
+     - -3.73 mV
+     - -0.69 mV (-3.53 mV at ff_hot)
+   * - Mean of the samples
+     - -4.00 mV
+     - -0.33 mV
+   * - Sigma
+     - 4.54 mV
+     - 3.64 mV
+   * - Range of the samples
+     - -18.59 to 9.14 mV
+     -
+   * - Mean magnitude plus 3 sigma
+     - 17.6 mV
+     - 11.3 mV
+   * - Limit
+     - 30 mV
+     - 30 mV
+
+The 300-sample run meets the specification's offset row at the worst corner with 12.4 mV to
+spare. Its sigma is 25 % above the 30-sample figure at tt, so the CI goal
+offset_worst_corner_3sigma_mv, which adds three tt sigmas to the worst nominal offset (14.5 mV),
+reads 3.1 mV below the 300-sample figure. The goal's 30 mV bound still holds with that much
+added.

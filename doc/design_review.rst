@@ -43,7 +43,8 @@ fix, and the test or run that covers it. A row whose covering run does not exist
      - Gate-area floors of 10 um2 per input device and 6.5 um2 per mirror device are ranges of
        the sizer, not penalties.
      - A pytest on the chosen sizing's predicted offset sigma, and offset_mismatch with 30
-       samples. The 300-sample run outside CI has not been made yet.
+       samples. The 300-sample run at ff_hot outside CI read a sigma of 4.54 mV and 17.6 mV of
+       mean magnitude plus 3 sigma (doc/corners.rst).
    * - R4
      - Minimum-length transmission gates have a dead band from about 0.42 to 0.63 V at ss_cold,
        which holds VSG and most of the signal.
@@ -51,8 +52,8 @@ fix, and the test or run that covers it. A row whose covering run does not exist
      - Signal switches use 0.5 um channels (2 um NMOS, 4 um PMOS), whose lower thresholds leave
        no dead band over 0.25 to 0.65 V.
      - The switches bench sweeps the passed level at every corner and holds the worst time
-       constant to 5 ns (row switch_tau). dcgain and response run at ss_cold. The sf and fs
-       cold crossings have not been run yet.
+       constant to 5 ns (row switch_tau). dcgain and response run at ss_cold. At the sf and fs
+       crossings the worst time constant is 2.3 ns (doc/corners.rst).
    * - R5
      - The first ratio set was 0.5 dB off Butterworth at 200 kHz, and its two phasings differ
        by 0.27 dB at 50 kHz.
@@ -96,8 +97,9 @@ fix, and the test or run that covers it. A row whose covering run does not exist
      - risks offset_mismatch
      - A row of the project's own (offset_sigma) takes the sigma of the 30 tt samples, and a
        goal holds the worst nominal offset over the corners plus three of those sigmas to 30 mV.
-     - offset_sigma and the goal offset_worst_corner_3sigma_mv. The sigma has not been
-       confirmed at the worst corner outside CI yet.
+     - offset_sigma and the goal offset_worst_corner_3sigma_mv. 300 samples at ff_hot, outside
+       CI, read a sigma 25 % above the tt figure and 17.6 mV in all, 3.1 mV above what the
+       goal computes and 12.4 mV inside the limit (doc/corners.rst).
    * - S3
      - No bench puts the extracted OTA into the macro, so the wake-up rows can pass on the
        schematic while the drawn OTA is slower.
