@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from coobiq.measure import MeasureError, crossings, edges, read_waveform, sample_at
+from coobiq.measure import MeasureError, crossings, edges, read_waveform, report, sample_at
 
 CA_UNITS = 32
 CB_UNITS = 28
@@ -107,18 +107,7 @@ def main(argv=None):
     parser.add_argument("--from", dest="start", type=float, required=True)
     parser.add_argument("--vsg", type=float, default=0.45)
     arguments = parser.parse_args(argv)
-    try:
-        figures = measure(arguments)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"excess: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("excess", lambda: measure(arguments))
 
 
 if __name__ == "__main__":

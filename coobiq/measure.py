@@ -339,6 +339,22 @@ def measure_wakeup(arguments):
 
 
 # command line
+def report(label, compute):
+    # prints the figures as "name = value", or the error with exit status 1
+    try:
+        figures = compute()
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def positive(text):
     value = float(text)
     if not value > 0:
@@ -393,18 +409,7 @@ def parser():
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
-    try:
-        figures = arguments.measure(arguments)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"measure {arguments.command}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(f"measure {arguments.command}", lambda: arguments.measure(arguments))
 
 
 if __name__ == "__main__":
