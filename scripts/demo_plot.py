@@ -17,7 +17,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("wave", help="wave.txt of a response run")
     parser.add_argument("output", help="png to write")
-    parser.add_argument("--title", default="Coobiq, 100 kHz and 500 kHz tones, tt, schematic")
+    parser.add_argument("--title", default="Coobiq, 100 kHz and 500 kHz tones, tt, OTAs extracted")
     arguments = parser.parse_args()
 
     wave = measure.read_waveform(arguments.wave, ["vin", "vout", "p1e", measure.OUTPUT_PHASE])
@@ -26,7 +26,7 @@ def main():
     figure, axes = plt.subplots(figsize=(8, 3.6), dpi=100)
     axes.plot(wave["time"] * 1e6, wave["vin"], lw=0.8, label="VIN pin")
     axes.plot(wave["time"] * 1e6, wave["vout"], lw=0.6, color="0.6", label="VOUT")
-    axes.plot(instants * 1e6, samples, ".", ms=3, label="VOUT at end of period")
+    axes.plot(instants * 1e6, samples, ".", ms=3, label="VOUT where P2E falls")
     axes.set_ylim(0.2, 0.7)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")

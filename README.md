@@ -107,7 +107,8 @@ not built yet.
 ![Response to the 100 kHz and 500 kHz tones at tt](doc/plots/response_tt.png)
 
 The plot comes from `make demo`: VIN is the input pin behind the 5 kOhm, 20 pF source, and the
-dots are VOUT at the end of each clock period, where the next stage samples it.
+dots are VOUT where the early phase 2 falls at the end of each clock period, where the next
+stage samples it. Both OTAs are extracted.
 
 ## OTA layout
 
