@@ -139,7 +139,10 @@ that reading.
        the mirror is wider, and the power-down switches drop less. The trade-off that is left
        is in doc/notes/ota-saturation-window.md.
      - Rows ota_saturation and ota_swing_saturation in signoff/opcheck.toml at the four
-       corners, on the schematic. @V1@
+       corners, on the schematic. In the clean-clone CI
+       run of 2026-12-25, ota_swing_saturation reads 89.9 mV at tt, 110.7 at ss_cold, 51.6 at
+       ss_hot and 52.8 at ff_hot (xm6 at 0.25 V), and ota_saturation 63.6 mV at worst (ff_hot).
+       The eight crossings read 51.5 mV at worst (doc/corners.rst).
    * - V2
      - The DC gain read +0.023 to +0.058 dB and the tones +0.025 to +0.053 dB above the
        z-domain response of the ratio set, while finite OTA gain predicts about -0.015 dB.
@@ -149,7 +152,10 @@ that reading.
      - The excess block bench (benches/excess.sp, in signoff/crossings.toml) fitted the
        charge per clock at the four corners. The output edge read 0.036 to 0.067 dB of gain
        error at the P2 fall and the held charges agree with the finite-gain figure. A pytest
-       checks that a dip after the early edge does not move the offset reading. @V2@
+       checks that a dip after the early edge does not move the offset reading. With the output read
+       where P2E falls, the same CI run reads dc_gain -0.014 to -0.019 dB over the corners
+       (-0.030 dB under mismatch), and THD at tt improves from -63.1 to -88.8 dBc, because the
+       dip was level-dependent.
    * - V3
      - The OTA's DC gain was 56 to 58 dB against the plan's 70 dB.
      - Not reached, because the sg13_lv NMOS devices limit both stages
@@ -166,7 +172,9 @@ that reading.
        xm10 (nets ns and nd, labelled in the layout). opcheck and the two saturation rows moved
        to signoff/opcheck.toml, which lists the OTA without a layout, because a
        capacitance-only extraction moves no DC operating point.
-     - wakeup at the four corners with both OTAs extracted, in the sign-off run. @V4@
+     - wakeup at the four corners with both OTAs extracted, in the sign-off run. In the clean-clone CI run wake_time
+       reads 790.4 to 790.8 ns, wake_bias 0.056 % at worst and wake_ota 0.004 mV at worst
+       (ff_hot). opcheck passes in its own configuration.
    * - V5
      - A command bench that reaches the macro through the parent netlists would load the
        schematic OTA beside the extracted one.

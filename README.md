@@ -66,7 +66,7 @@ Every figure below comes from transistor-level simulation in ngspice with both O
 the extraction of their layout (capacitance only), while the bias cell, the switches, the
 capacitor arrays, the clock generator and the wire loads between blocks stay schematics with
 junction areas and estimated wire loads. The sequencer runs as kit standard cells or through
-d_cosim. The figures are those of one run, @RUN@, at the corners tt, ss_cold, ss_hot and ff_hot,
+d_cosim. The figures are those of one run, `make test` in a clean clone (.ci/run) on 2026-12-25, at the corners tt, ss_cold, ss_hot and ff_hot,
 with fixed-seed mismatch samples at tt. The saturation rows judge the schematic OTA in
 signoff/opcheck.toml, and the phase margin of the drawn OTA alone is under "OTA layout".
 
@@ -78,18 +78,18 @@ signoff/opcheck.toml, and the phase margin of the drawn OTA alone is under "OTA 
 | Output offset, nominal devices | within 30 mV | -0.69 mV | -3.53 mV (ff_hot) | met |
 | Output offset, mean magnitude plus 3 sigma, 30 samples | within 30 mV | -11.3 mV | | met at tt |
 | Worst-corner offset plus the tt run's 3 sigma (project's own goal) | at most 30 mV | | 14.5 mV (ff_hot) | met |
-| Enable to READY, worst clock phase | at most 1000 ns | @WT@ | @WW@ | met |
-| Bias current error at READY, earlier phase | at most 1 % | @BT@ | @BW@ | met |
-| OTA output error at READY, earlier phase | at most 2 mV | @OT@ | @OW@ | met |
+| Enable to READY, worst clock phase | at most 1000 ns | 790 ns | 791 ns (ss_cold) | met |
+| Bias current error at READY, earlier phase | at most 1 % | 0.0009 % | 0.056 % (ff_hot) | met |
+| OTA output error at READY, earlier phase | at most 2 mV | 0.00003 mV | 0.004 mV (ff_hot) | met |
 | Enabled supply current | at most 600 uA, tt | 228.6 uA | | met |
 | Power-down current, clock running | at most 2 uA, ff_hot | | 0.90 uA (ff_hot) | met |
 | Gain at 500 kHz | at most -25 dB | -27.93 dB | -27.93 dB (ss_cold) | met |
 | Step settling from READY to 2 mV | at most 13 us, tt | 11.0 us | | met |
 | Phase margin, OTA1 and OTA2 in the filter | at least 55 deg | 80.3, 75.2 deg | 73.2, 67.3 deg (ff_hot) | met |
 | Worst switch time constant (project's own row) | at most 5 ns | 1.28 ns | 3.62 ns (ss_cold) | met |
-| OTA saturation margin, output at 0.30 and 0.45 V (project's own row, schematic) | at least 50 mV | @ST@ | @SW@ | met |
-| OTA saturation margin, output at 0.25 and 0.65 V (project's own row, schematic) | at least 50 mV | @GT@ | @GW@ | met |
-| Wake-up, stretch | at most 500 ns | @WT@ | | missed |
+| OTA saturation margin, output at 0.30 and 0.45 V (project's own row, schematic) | at least 50 mV | 140.7 mV | 63.6 mV (ff_hot) | met |
+| OTA saturation margin, output at 0.25 and 0.65 V (project's own row, schematic) | at least 50 mV | 89.9 mV | 51.6 mV (ss_hot) | met |
+| Wake-up, stretch | at most 500 ns | 790 ns | | missed |
 | Input-referred noise, stretch | at most 200 uVrms | | | not measured, no model yet |
 
 The wake-up errors are taken at the READY of the earlier clock phase, 1 ns before preset ends,
@@ -98,7 +98,7 @@ power-down switches xm9 and xm10, which carry the tail and second-stage currents
 extraction keeps the labelled nets but renumbers the devices.
 
 The same rows hold at eight crossings of supply, temperature, skewed process and passives
-(doc/corners.rst), and a 300-sample offset run at ff_hot reads @O300@.
+(doc/corners.rst), and a 300-sample offset run at ff_hot reads 17.6 mV of mean magnitude plus 3 sigma (sigma 4.54 mV) on the schematic OTA.
 
 Rows not met or not built yet are listed, with their reasons, in signoff/pending, which
 `make test` prints at its end. The model, the sequencer's OpenROAD flow and the datasheet are
@@ -160,13 +160,17 @@ signoff/opcheck.toml (the schematic OTA's operating point). Other targets:
 
 ## Simulation cost
 
-The CPU times below are ngspice's own analysis times from the same run, one thread per run
-(`make cpu-report`). A macro with the gate-level sequencer or the d_cosim sequencer costs 3.4 to
-4.5 CPU seconds per simulated microsecond at every corner (response at tt 3.8 s/us, thd 3.9 s/us
-over 120 us, supply 4.5 s/us), at about 320 time steps per 200 ns clock period. The wakeup bench
-holds three macros and reads 15 s/us for all of them. The whole specification took 72 ngspice
-CPU-minutes over 72 runs. The run, clean pass and faulted copy together, took 678 s of wall time
-on eight cores.
+The CPU times are ngspice's own analysis times from the clean-clone run of the results above,
+one thread per run (`make cpu-report`). The extraction runs every finger of the drawn OTA as a
+device of its own (48 transistors per OTA against 9 in the schematic), and with both OTAs extracted
+a macro costs about 6 to 7.5 CPU seconds per simulated microsecond at about 320 time steps per
+200 ns clock period, against 3.4 to 4.5 s/us for the schematic before. That figure comes from
+the offset runs made after a 300-sample run outside CI had stopped sharing the machine (offset
+samples 12 to 30 at tt, 6.0 to 7.5 s/us). Runs made while it still shared the machine read up to
+12 s/us (response at tt 12.0 s/us, dcgain 11.6 s/us, thd 7.9 s/us over 120 us). The wakeup bench,
+with three macros and its steps held to 1 ns, read 26 s/us. The whole run took 174 ngspice
+CPU-minutes over 68 runs, and .ci/run took 28 minutes of wall time on eight cores, 26 of them in
+the macro's specification rows.
 
 ## Layout of the repository
 
