@@ -62,13 +62,14 @@ it there (doc/notes/measure-output-sample-instant.md).
 
 ## Results
 
-Every figure below comes from transistor-level simulation in ngspice with both OTAs taken from
-the extraction of their layout (capacitance only), while the bias cell, the switches, the
-capacitor arrays, the clock generator and the wire loads between blocks stay schematics with
-junction areas and estimated wire loads. The sequencer runs as kit standard cells or through
-d_cosim. The figures are those of one run, `make test` in a clean clone (.ci/run) on 2026-12-25, at the corners tt, ss_cold, ss_hot and ff_hot,
-with fixed-seed mismatch samples at tt. The saturation rows judge the schematic OTA in
-signoff/opcheck.toml, and the phase margin of the drawn OTA alone is under "OTA layout".
+Every figure below comes from transistor-level simulation in ngspice, with both OTAs taken from
+the capacitance-only extraction of their layout. The bias cell, the switches, the capacitor
+arrays and the clock generator stay schematics, with junction areas and estimated wire loads
+between the blocks, and the sequencer runs as kit standard cells or through d_cosim. The figures
+are those of one run, `make test` in a clean clone (.ci/run) on 2026-12-25, at the corners tt,
+ss_cold, ss_hot and ff_hot, with fixed-seed mismatch samples at tt. The saturation rows judge
+the schematic OTA in signoff/opcheck.toml, and the phase margin of the drawn OTA alone is given
+under "OTA layout".
 
 | Row | Limit | tt | Worst over corners and samples | Status |
 |---|---|---|---|---|
@@ -98,7 +99,8 @@ power-down switches xm9 and xm10, which carry the tail and second-stage currents
 extraction keeps the labelled nets but renumbers the devices.
 
 The same rows hold at eight crossings of supply, temperature, skewed process and passives
-(doc/corners.rst), and a 300-sample offset run at ff_hot reads 17.6 mV of mean magnitude plus 3 sigma (sigma 4.54 mV) on the schematic OTA.
+(doc/corners.rst), and a 300-sample offset run at ff_hot reads 17.6 mV of mean magnitude plus 3
+sigma (sigma 4.54 mV) on the schematic OTA.
 
 Rows not met or not built yet are listed, with their reasons, in signoff/pending, which
 `make test` prints at its end. The model, the sequencer's OpenROAD flow and the datasheet are
