@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from coobiq import charge
+from commands import failed_command, run_command
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -124,23 +125,11 @@ def biquad_wave(path, levels=(-0.1, 0.1), step_at=4.05e-6, dip=(0.0, 0.0), drop=
 
 
 def run(capsys, *argv):
-    status = charge.main([str(argument) for argument in argv])
-    captured = capsys.readouterr()
-    assert status == 0, captured.err
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
+    return run_command(charge.main, capsys, argv)
 
 
 def fail(capsys, *argv):
-    status = charge.main([str(argument) for argument in argv])
-    captured = capsys.readouterr()
-    assert status == 1
-    assert captured.out == ""
-    assert captured.err.startswith("excess: ")
-    return captured.err
+    return failed_command(charge.main, capsys, argv, "excess: ")
 
 
 @pytest.fixture(scope="module")

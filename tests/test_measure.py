@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from coobiq import measure
+from commands import failed_command, run_command
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -51,23 +52,11 @@ def write_wave(path, columns):
 
 
 def run(capsys, *argv):
-    status = measure.main([str(argument) for argument in argv])
-    captured = capsys.readouterr()
-    assert status == 0, captured.err
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
+    return run_command(measure.main, capsys, argv)
 
 
 def fail(capsys, *argv):
-    status = measure.main([str(argument) for argument in argv])
-    captured = capsys.readouterr()
-    assert status != 0
-    assert captured.out == ""
-    assert captured.err.startswith(f"measure {argv[0]}: ")
-    return captured.err
+    return failed_command(measure.main, capsys, argv, f"measure {argv[0]}: ")
 
 
 def tone(time, frequency, amplitude, phase=0.0):
