@@ -162,17 +162,15 @@ signoff/opcheck.toml (the schematic OTA's operating point). Other targets:
 
 ## Simulation cost
 
-The CPU times are ngspice's own analysis times from the clean-clone run of the results above,
-one thread per run (`make cpu-report`). The extraction runs every finger of the drawn OTA as a
-device of its own (48 transistors per OTA against 9 in the schematic), and with both OTAs extracted
-a macro costs about 6 to 7.5 CPU seconds per simulated microsecond at about 320 time steps per
-200 ns clock period, against 3.4 to 4.5 s/us for the schematic before. That figure comes from
-the offset runs made after a 300-sample run outside CI had stopped sharing the machine (offset
-samples 12 to 30 at tt, 6.0 to 7.5 s/us). Runs made while it still shared the machine read up to
-12 s/us (response at tt 12.0 s/us, dcgain 11.6 s/us, thd 7.9 s/us over 120 us). The wakeup bench,
-with three macros and its steps held to 1 ns, read 26 s/us. The whole run took 174 ngspice
-CPU-minutes over 68 runs, and .ci/run took 28 minutes of wall time on eight cores, 26 of them in
-the macro's specification rows.
+The CPU times are ngspice's own analysis times from a clean-clone run of .ci/run with nothing
+else on the machine, one thread per run (`make cpu-report`). The extraction runs every finger of
+the drawn OTA as a device of its own (48 transistors per OTA against 9 in the schematic), so with
+both OTAs extracted a macro costs 5.5 to 7.1 CPU seconds per simulated microsecond at about 325
+time steps per 200 ns clock period (median response at tt 6.8 s/us, dcgain 7.1, offset 6.6, thd
+6.7 over 120 us, supply 5.5 with the gate-level sequencer), against 3.4 to 4.5 s/us with the
+schematic OTA before. The wakeup bench, with three macros and its steps held to 1 ns, reads
+25 s/us. The whole run took 124 ngspice CPU-minutes over 68 runs, and .ci/run took 21 minutes
+of wall time on eight cores, 19 of them in the macro's specification rows.
 
 ## Layout of the repository
 
