@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIGS = ("signoff/coobiq.limits.toml", "signoff/coobiq.toml", "signoff/crossings.toml")
+CONFIGS = ("signoff/coobiq.limits.toml", "signoff/coobiq.toml", "signoff/opcheck.rows.toml")
 
 
 def limits():
