@@ -1,4 +1,10 @@
 * dcgain: input 100 mV below, then 100 mV above signal ground
+.include ../circuits/bias.spice
+.include ../circuits/ota.spice
+.include ../circuits/tgate.spice
+.include ../circuits/clkgen.spice
+.include ../circuits/cap_arrays.spice
+.include ../circuits/biquad.spice
 .include ../circuits/coobiq.spice
 .include ../circuits/sequencer_rtl.spice
 .include fixture.spice

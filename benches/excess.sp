@@ -1,4 +1,10 @@
 * excess: charge per clock of the two integrators and the output sampling instant, macro core without the sequencer
+.include ../circuits/bias.spice
+.include ../circuits/ota.spice
+.include ../circuits/tgate.spice
+.include ../circuits/clkgen.spice
+.include ../circuits/cap_arrays.spice
+.include ../circuits/biquad.spice
 .include ../circuits/coobiq.spice
 .include fixture.spice
 

@@ -1,4 +1,10 @@
 * powerdown: supply current with enable low, clock running and clock stopped
+.include ../circuits/bias.spice
+.include ../circuits/ota.spice
+.include ../circuits/tgate.spice
+.include ../circuits/clkgen.spice
+.include ../circuits/cap_arrays.spice
+.include ../circuits/biquad.spice
 .include ../circuits/coobiq.spice
 .include ../build/sequencer/sequencer.spice
 .include fixture.spice

@@ -1,4 +1,10 @@
 * response: 100 kHz and 500 kHz tones together
+.include ../circuits/bias.spice
+.include ../circuits/ota.spice
+.include ../circuits/tgate.spice
+.include ../circuits/clkgen.spice
+.include ../circuits/cap_arrays.spice
+.include ../circuits/biquad.spice
 .include ../circuits/coobiq.spice
 .include ../circuits/sequencer_rtl.spice
 .include fixture.spice

@@ -1,4 +1,10 @@
 * supply: enabled supply current over 20 clock periods
+.include ../circuits/bias.spice
+.include ../circuits/ota.spice
+.include ../circuits/tgate.spice
+.include ../circuits/clkgen.spice
+.include ../circuits/cap_arrays.spice
+.include ../circuits/biquad.spice
 .include ../circuits/coobiq.spice
 .include ../build/sequencer/sequencer.spice
 .include fixture.spice

@@ -1,4 +1,10 @@
 * thd: 40 kHz, 400 mVpp about signal ground
+.include ../circuits/bias.spice
+.include ../circuits/ota.spice
+.include ../circuits/tgate.spice
+.include ../circuits/clkgen.spice
+.include ../circuits/cap_arrays.spice
+.include ../circuits/biquad.spice
 .include ../circuits/coobiq.spice
 .include ../circuits/sequencer_rtl.spice
 .include fixture.spice

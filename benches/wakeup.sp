@@ -1,4 +1,10 @@
 * wakeup: two tested macros at the two extreme clock phases against a reference held in preset
+.include ../circuits/bias.spice
+.include ../circuits/ota.spice
+.include ../circuits/tgate.spice
+.include ../circuits/clkgen.spice
+.include ../circuits/cap_arrays.spice
+.include ../circuits/biquad.spice
 .include ../circuits/coobiq.spice
 .include ../build/sequencer/sequencer.spice
 .include fixture.spice

@@ -1,7 +1,4 @@
 * two-integrator loop, lossless discrete integrators with bottom-plate sampling
-.include cap_arrays.spice
-.include tgate.spice
-.include ota.spice
 
 .subckt biquad VDD VSS VIN VSG VREF V1 V2 EN PRESET P1 P1B P2 P2B P1E P2E P1V P2V VBP
 

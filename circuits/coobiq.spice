@@ -1,7 +1,4 @@
 * coobiq macro
-.include bias.spice
-.include clkgen.spice
-.include biquad.spice
 
 .subckt coobiq_core VDD VSS IREF VSG VREF VIN VOUT BIAS_EN CLK_EN GCLK PRESET
 xbias VDD VSS IREF vbp bias
