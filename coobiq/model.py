@@ -1,0 +1,472 @@
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+# a switch gate named after a clock phase closes in that phase; any other gate is a preset
+# control, closed in operation when it is the complement (presetb) and open otherwise
+PHASE_OF_GATE = {"P1": 1, "P1E": 1, "P1V": 1, "P2": 2, "P2E": 2, "P2V": 2}
+CLOSED_IN_OPERATION = {"presetb"}
+OTA_PINS = ("VDD", "VSS", "VBP", "INP", "INN", "OUT", "EN")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+# the output is read at the end of phase 2, when the early phase 2 falls
+PERIOD_PHASES = (1, 2)
+OUTPUT_PHASE = 2
+
+
+class ModelError(Exception):
+    pass
+
+
+# netlist
+@dataclass
+class Integrator:
+    ota: str
+    inverting: str
+    output: str
+    units: int
+    parasitic_f: float
+    phase: int = 0
+
+
+@dataclass
+class SwitchedCap:
+    name: str
+    units: int
+    integrator: int
+    sample_phase: int
+    transfer_phase: int
+    left: dict
+
+
+@dataclass
+class Loop:
+    integrators: list
+    caps: list
+    output: int
+
+    def caps_into(self, index):
+        return [cap for cap in self.caps if cap.integrator == index]
+
+
+def spice_value(text):
+    found = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip().lower())
+    if not found:
+        raise ModelError(f"cannot read the value {text!r}")
+    return float(found[1]) * SUFFIX.get(found[2], 1.0)
+
+
+def subcircuit_lines(path, name):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+
+    lines = []
+    for line in text.splitlines():
+        line = re.sub(r"\s\$\s.*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    body = None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            body = []
+        elif words[0].lower() == ".ends" and body is not None:
+            return body
+        elif body is not None:
+            body.append(words)
+    raise ModelError(f"{path} has no subcircuit {name}")
+
+
+def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF", output="V2"):
+    otas, arrays, switches, wires = {}, {}, [], []
+    for words in subcircuit_lines(path, name):
+        positional = [word for word in words if "=" not in word]
+        kind = words[0][0].lower()
+        if kind == "c":
+            wires.append((positional[1], positional[2], spice_value(positional[3])))
+            continue
+        if kind != "x":
+            continue
+        model, nodes = positional[-1], positional[1:-1]
+        if model == "ota":
+            otas[words[0]] = dict(zip(OTA_PINS, nodes))
+        elif re.fullmatch(r"cap_array_\d+", model):
+            arrays[words[0]] = (nodes[0], nodes[1], int(model.rsplit("_", 1)[1]))
+        elif model == "tgate":
+            switches.append((nodes[0], nodes[1], nodes[2]))
+        elif model.startswith("sg13_lv_nmos"):
+            switches.append((nodes[0], nodes[2], nodes[1]))
+    if not otas:
+        raise ModelError(f"{path}: subcircuit {name} holds no ota")
+
+    # nodes joined in operation
+    alias = {}
+
+    def root(node):
+        while node in alias:
+            node = alias[node]
+        return node
+
+    for a, b, gate in switches:
+        if gate in CLOSED_IN_OPERATION and root(a) != root(b):
+            alias[root(a)] = root(b)
+
+    def reached(node, phase):
+        found = set()
+        for a, b, gate in switches:
+            if PHASE_OF_GATE.get(gate) == phase:
+                if a == node:
+                    found.add(b)
+                elif b == node:
+                    found.add(a)
+        return found
+
+    # integrators
+    integrators = []
+    by_output = {}
+    for ota, pins in sorted(otas.items()):
+        inverting = pins["INN"]
+        feedback = [units for top, bottom, units in arrays.values()
+                    if top == inverting and root(bottom) == root(pins["OUT"])]
+        if len(feedback) != 1:
+            raise ModelError(f"{path}: {ota} has {len(feedback)} integrating capacitors, not one")
+        parasitic = sum(value for a, b, value in wires if inverting in (a, b))
+        by_output[root(pins["OUT"])] = len(integrators)
+        integrators.append(Integrator(ota, inverting, pins["OUT"], feedback[0], parasitic))
+
+    def signal_of(node):
+        if node == signal:
+            return "input"
+        if node == ground:
+            return "ground"
+        if root(node) in by_output:
+            return by_output[root(node)]
+        raise ModelError(f"{path}: a capacitor plate reaches {node}, which is neither input, ground nor an ota output")
+
+    # switched capacitors
+    caps = []
+    inverting_nodes = {integrator.inverting: index for index, integrator in enumerate(integrators)}
+    for cap, (top, bottom, units) in sorted(arrays.items()):
+        if top in inverting_nodes:
+            continue
+        right, left = top, bottom
+        sample = [phase for phase in (1, 2) if reference in reached(right, phase)]
+        transfer = [(phase, node) for phase in (1, 2) for node in reached(right, phase) if node in inverting_nodes]
+        if len(sample) != 1 or len(transfer) != 1 or sample[0] == transfer[0][0]:
+            raise ModelError(f"{path}: {cap} is not switched between {reference} and one ota input in opposite phases")
+        plates = {}
+        for phase in (1, 2):
+            nodes = reached(left, phase)
+            if len(nodes) != 1:
+                raise ModelError(f"{path}: the left plate of {cap} reaches {len(nodes)} nodes in phase {phase}")
+            plates[phase] = signal_of(nodes.pop())
+        index = inverting_nodes[transfer[0][1]]
+        caps.append(SwitchedCap(cap, units, index, sample[0], transfer[0][0], plates))
+
+    for index, integrator in enumerate(integrators):
+        phases = {cap.transfer_phase for cap in caps if cap.integrator == index}
+        if len(phases) != 1:
+            raise ModelError(f"{path}: {integrator.ota} takes charge in {len(phases)} phases, not one")
+        integrator.phase = phases.pop()
+    if root(output) not in by_output:
+        raise ModelError(f"{path}: {output} is not an ota output")
+    return Loop(integrators, caps, by_output[root(output)])
+
+
+# amplifier
+@dataclass
+class Ota:
+    dc_gain: float = math.inf
+    gbw_hz: float = math.inf
+    slew_v_per_s: float = math.inf
+    input_cap_f: float = 0.0
+    noise_frequency_hz: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    noise_v_per_rthz: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    gain_frequency_hz: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    open_loop_gain: np.ndarray = field(default_factory=lambda: np.zeros(0))
+
+    def noise_power(self, frequency):
+        # input-referred, one-sided, V^2/Hz, nothing above the simulated range
+        if not self.noise_frequency_hz.size:
+            return np.zeros_like(frequency)
+        log_power = np.interp(np.log(np.maximum(frequency, self.noise_frequency_hz[0])),
+                              np.log(self.noise_frequency_hz), np.log(self.noise_v_per_rthz ** 2))
+        return np.where(frequency <= self.noise_frequency_hz[-1], np.exp(log_power), 0.0)
+
+    def closed_loop_power(self, frequency, beta):
+        # |beta A / (1 + beta A)|^2, the share of input noise that a loop of feedback factor beta holds
+        if self.gain_frequency_hz.size:
+            where = np.log(np.clip(frequency, self.gain_frequency_hz[0], self.gain_frequency_hz[-1]))
+            grid = np.log(self.gain_frequency_hz)
+            gain = np.interp(where, grid, self.open_loop_gain.real) + 1j * np.interp(where, grid, self.open_loop_gain.imag)
+            return np.abs(beta * gain / (1 + beta * gain)) ** 2
+        if math.isinf(self.gbw_hz):
+            return np.ones_like(frequency)
+        return 1 / (1 + (frequency / (beta * self.gbw_hz)) ** 2)
+
+
+# filter
+class FilterModel:
+    def __init__(self, loop, ota, unit_cap_f, fclk_hz, transfer_time_s=None, temperature_k=300.15,
+                 unit_errors=None):
+        self.loop = loop
+        self.ota = ota
+        self.fclk = fclk_hz
+        self.transfer_time = 0.5 / fclk_hz if transfer_time_s is None else transfer_time_s
+        self.temperature = temperature_k
+        self.unit = unit_cap_f
+        unit_errors = unit_errors or {}
+
+        # capacitors, each the sum of its units
+        self.cap = {cap.name: unit_cap_f * (cap.units + unit_errors.get(cap.name, 0.0)) for cap in loop.caps}
+        self.integrating = [unit_cap_f * (integrator.units + unit_errors.get(integrator.ota, 0.0))
+                            for integrator in loop.integrators]
+        self.parasitic = [integrator.parasitic_f + ota.input_cap_f for integrator in loop.integrators]
+
+        # feedback factor in the transfer phase, output to inverting input
+        self.beta = []
+        for index, integrator in enumerate(loop.integrators):
+            into = loop.caps_into(index)
+            damping = sum(self.cap[cap.name] for cap in into if cap.left[integrator.phase] == index)
+            total = sum(self.cap[cap.name] for cap in into) + self.integrating[index] + self.parasitic[index]
+            self.beta.append((self.integrating[index] + damping) / total)
+
+        # an output in hold moves with its ota's noise by this much, against the value it held
+        # when its transfer ended
+        self.hold_share = [(self.integrating[index] + self.parasitic[index])
+                           / (self.integrating[index] + (self.integrating[index] + self.parasitic[index]) / ota.dc_gain)
+                           for index in range(len(loop.integrators))]
+
+        self.count = len(loop.integrators)
+        self.size = 2 * self.count + len(loop.caps)
+        self.reader = np.zeros(self.size)
+        self.reader[loop.output] = 1.0
+        self.reader[self.size - self.count + loop.output] = -self.hold_share[loop.output]
+
+    # state: ota outputs, the charge left on each switched capacitor's sample, and the ota
+    # noise that each inverting input held when its last transfer ended
+    def outputs(self, state):
+        return state[:self.count]
+
+    def settling_error(self, index, step, linear):
+        if math.isinf(self.ota.gbw_hz):
+            return 0.0
+        tau = 1 / (2 * math.pi * self.ota.gbw_hz * self.beta[index])
+        time = self.transfer_time
+        if linear or abs(step) <= self.ota.slew_v_per_s * tau:
+            return math.exp(-time / tau)
+        slewing = (abs(step) - self.ota.slew_v_per_s * tau) / self.ota.slew_v_per_s
+        if slewing >= time:
+            return (abs(step) - self.ota.slew_v_per_s * time) / abs(step)
+        return self.ota.slew_v_per_s * tau / abs(step) * math.exp(-(time - slewing) / tau)
+
+    def phase(self, state, phase, signal, charge=None, noise=None, linear=True):
+        state = np.array(state, dtype=float)
+        x = state[:self.count]
+        sample = state[self.count:self.count + len(self.loop.caps)]
+        held_noise = state[self.count + len(self.loop.caps):]
+        gain = self.ota.dc_gain
+        active = [index for index, integrator in enumerate(self.loop.integrators) if integrator.phase == phase]
+
+        # charge conservation at each active inverting input, v = noise - x / A
+        if active:
+            matrix = np.zeros((len(active), len(active)))
+            right = np.zeros(len(active))
+            for row, index in enumerate(active):
+                into = self.loop.caps_into(index)
+                total = sum(self.cap[cap.name] for cap in into) + self.integrating[index] + self.parasitic[index]
+                before = held_noise[index] - x[index] / gain
+                after_noise = 0.0 if noise is None else noise[index]
+                right[row] = (self.integrating[index] + self.parasitic[index]) * before \
+                    - self.integrating[index] * x[index] - total * after_noise
+                if charge is not None:
+                    right[row] += charge[index]
+                matrix[row, row] -= total / gain + self.integrating[index]
+                for position, cap in enumerate(self.loop.caps):
+                    if cap.integrator != index:
+                        continue
+                    value = self.cap[cap.name]
+                    right[row] -= value * sample[position]
+                    plate = cap.left[phase]
+                    if plate == "input":
+                        right[row] += value * signal
+                    elif plate == "ground":
+                        pass
+                    elif plate in active:
+                        matrix[row, active.index(plate)] -= value
+                    else:
+                        right[row] += value * (x[plate] - self.hold_share[plate] * held_noise[plate])
+            ideal = np.linalg.solve(matrix, right)
+
+            # incomplete settling
+            for row, index in enumerate(active):
+                step = ideal[row] - x[index]
+                x[index] += (1 - self.settling_error(index, step, linear)) * step
+                held_noise[index] = 0.0 if noise is None else noise[index]
+
+        # samples taken as the phase ends
+        for position, cap in enumerate(self.loop.caps):
+            if cap.sample_phase == phase:
+                plate = cap.left[phase]
+                if plate == "input":
+                    sample[position] = signal
+                elif plate == "ground":
+                    sample[position] = 0.0
+                elif plate in active:
+                    sample[position] = x[plate]
+                else:
+                    sample[position] = x[plate] - self.hold_share[plate] * held_noise[plate]
+        return np.concatenate([x, sample, held_noise])
+
+    def period(self, state, signal, charge=None, noise=None, linear=True, phases=PERIOD_PHASES):
+        for phase in phases:
+            phase_charge = phase_noise = None
+            if charge is not None:
+                phase_charge = [value if integrator.phase == phase else 0.0
+                                for value, integrator in zip(charge, self.loop.integrators)]
+            if noise is not None:
+                phase_noise = noise
+            state = self.phase(state, phase, signal, phase_charge, phase_noise, linear)
+        return state
+
+    # linear system, one period a step: s' = A s + B u + Q q + E e
+    def matrices(self):
+        zero = np.zeros(self.size)
+        columns = [self.period(np.eye(self.size)[k], 0.0) for k in range(self.size)]
+        transition = np.column_stack(columns)
+        drive = self.period(zero, 1.0)
+        charge = np.column_stack([self.period(zero, 0.0, charge=np.eye(self.count)[k]) for k in range(self.count)])
+        noise = np.column_stack([self.period(zero, 0.0, noise=np.eye(self.count)[k]) for k in range(self.count)])
+        return transition, drive, charge, noise
+
+    def transfer(self, frequency, columns=None):
+        transition, drive, _, _ = self.matrices() if columns is None else columns
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        selector = self.reader
+        gains = []
+        for f in frequency:
+            z = np.exp(2j * np.pi * f / self.fclk)
+            gains.append(z * selector @ np.linalg.solve(z * np.eye(self.size) - transition, drive))
+        return np.array(gains)
+
+    def gain_db(self, frequency):
+        return 20 * np.log10(np.abs(self.transfer(frequency)))
+
+    # noise
+    def noise(self, top_hz=500e3, points=2001, image_count=400):
+        transition, drive, charge, noise = self.matrices()
+        selector = self.reader
+        frequency = np.linspace(0.0, top_hz, points)
+        unity = abs(self.transfer(0.0, (transition, drive, charge, noise))[0])
+
+        def gains(columns):
+            result = np.zeros((frequency.size, columns.shape[1]))
+            for row, f in enumerate(frequency):
+                z = np.exp(2j * np.pi * f / self.fclk)
+                response = z * selector @ np.linalg.solve(z * np.eye(self.size) - transition, columns)
+                result[row] = np.abs(response) ** 2
+            return result
+
+        # kT/C: each switched capacitor leaves kTC of charge as it samples and again as it
+        # transfers, a white sequence of one value a period
+        kt = BOLTZMANN * self.temperature
+        charge_power = np.array([2 * kt * sum(self.cap[cap.name] for cap in self.loop.caps_into(index))
+                                 for index in range(self.count)])
+        ktc = gains(charge) @ (charge_power * 2 / self.fclk)
+
+        # ota noise held at the end of each transfer, band-limited by the closed loop and folded
+        images = np.arange(-image_count, image_count + 1) * self.fclk
+        ota = np.zeros_like(frequency)
+        folded = []
+        for index in range(self.count):
+            folded.append(self.folded(frequency, images, self.beta[index]))
+        ota += np.sum(gains(noise) * np.column_stack(folded), axis=1)
+
+        # the output ota's own noise, read while it holds
+        output = self.loop.output
+        hold_beta = self.integrating[output] / (self.integrating[output] + self.parasitic[output])
+        ota += self.folded(frequency, images, hold_beta) * self.hold_share[output] ** 2
+
+        def rms(power):
+            return math.sqrt(np.trapezoid(power, frequency)) / unity
+
+        return {
+            "frequency_hz": frequency,
+            "density_v_per_rthz": np.sqrt(ktc + ota) / unity,
+            "ktc_vrms": rms(ktc),
+            "ota_vrms": rms(ota),
+            "total_vrms": rms(ktc + ota),
+        }
+
+    def folded(self, frequency, images, beta):
+        if not self.ota.noise_frequency_hz.size:
+            return np.zeros_like(frequency)
+        shifted = np.maximum(np.abs(frequency[:, None] + images[None, :]), 1e-3)
+        power = self.ota.noise_power(shifted) * self.ota.closed_loop_power(shifted, beta)
+        return power.sum(axis=1)
+
+    # step from the preset state
+    def step(self, signal, duration_s, first_phase=OUTPUT_PHASE):
+        # preset leaves every output at signal ground, with the input already on its sampling capacitor
+        state = np.zeros(self.size)
+        for position, cap in enumerate(self.loop.caps):
+            if cap.left[cap.sample_phase] == "input":
+                state[self.count + position] = signal
+        times, values = [], []
+        time = 0.5 / self.fclk if first_phase == OUTPUT_PHASE else 1 / self.fclk
+        state = self.period(state, signal, linear=False, phases=PERIOD_PHASES[PERIOD_PHASES.index(first_phase):])
+        while time <= duration_s:
+            times.append(time)
+            values.append(self.reader @ state)
+            state = self.period(state, signal, linear=False)
+            time += 1 / self.fclk
+        return np.array(times), np.array(values)
+
+
+def ratio_spread_db(loop, ota, unit_cap_f, fclk_hz, unit_sigma, frequencies, draws=500, seed=1, **options):
+    # each unit is its own instance with its own draw, so an array of n units strays by sqrt(n) unit sigmas
+    generator = np.random.default_rng(seed)
+    nominal = FilterModel(loop, ota, unit_cap_f, fclk_hz, **options).gain_db(frequencies)
+    names = [cap.name for cap in loop.caps] + [integrator.ota for integrator in loop.integrators]
+    units = [cap.units for cap in loop.caps] + [integrator.units for integrator in loop.integrators]
+    spread = []
+    for _ in range(draws):
+        errors = {name: unit_sigma * math.sqrt(count) * generator.standard_normal() for name, count in zip(names, units)}
+        spread.append(FilterModel(loop, ota, unit_cap_f, fclk_hz, unit_errors=errors, **options).gain_db(frequencies) - nominal)
+    return np.std(np.array(spread), axis=0)
+
+
+def unit_mismatch(library, width_um, length_um):
+    # relative sigma of one cap_cmim instance, from the kit's mismatch library
+    library = Path(library)
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {library}: {error.strerror}") from None
+    found = re.search(r"\.subckt cap_cmim\b.*?cap_carea_mm\s*=\s*'agauss\(1,\s*([0-9.eE+-]+),.*?sqrt\(l\*w\*1e12\)", text, re.S)
+    if not found:
+        raise ModelError(f"{library} gives no area-scaled mismatch for cap_cmim")
+    return float(found[1]) / math.sqrt(width_um * length_um)
+
+
+def settling_time(times, values, final, band):
+    outside = np.abs(values - final) > band
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == outside.size - 1:
+        raise ModelError(f"the model's output never enters the band of {band:g} V around {final:g} V")
+    return times[last + 1]

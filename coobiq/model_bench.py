@@ -1,0 +1,407 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from coobiq import measure
+from coobiq.model import FilterModel, ModelError, Ota, ratio_spread_db, read_loop, settling_time, unit_mismatch
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "coobiq.toml"
+BENCH = "model"
+
+TONE_HZ = 50e3
+TONE_AMPLITUDE = 0.1
+# one whole period of the tone, after the filter's own transient has died to 0.1 %
+TONE_FROM = 15e-6
+TONE_TO = 35e-6
+
+STEP_V = 0.2
+STEP_BAND = 0.002
+STEP_SPAN = 40e-6
+NOISE_TOP_HZ = 500e3
+RESPONSE_HZ = np.geomspace(1e3, 2.5e6, 121)
+RATIO_HZ = [0.0, TONE_HZ, 100e3]
+
+OTA_LOAD = "1p"
+UNIT_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+# setting
+def environment():
+    names = ["CORNER", "VDD", "TEMP", "DIR", "HEADER", "NETLIST", "VSG", "VREF", "IREF", "FCLK"]
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise ModelError(f"not run by signoff: SIGNOFF_{', SIGNOFF_'.join(missing)} unset")
+    if not os.environ.get("PDK_ROOT"):
+        raise ModelError("PDK_ROOT is unset")
+    setting = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    setting["pdk"] = Path(os.environ["PDK_ROOT"])
+    return setting
+
+
+def bench_entry(config=CONFIG):
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    for bench in settings.get("bench", []):
+        if bench.get("name") == BENCH:
+            cells = bench.get("cell")
+            cells = [cells] if isinstance(cells, str) else cells
+            if not cells:
+                raise ModelError(f"{config}: bench {BENCH} lists no cells")
+            return cells, settings.get("spice", {}).get("options", "")
+    raise ModelError(f"{config} has no bench {BENCH}")
+
+
+# single definitions
+def expanded(path, seen=()):
+    path = Path(path).resolve()
+    if path in seen:
+        raise ModelError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    for line in text.splitlines():
+        found = re.match(r"\s*\.include\s+\"?([^\"\s]+)", line, re.I)
+        if found:
+            yield from expanded(path.parent / found[1], seen + (path,))
+        else:
+            yield path, line
+
+
+def check_definitions(deck, netlist, cells):
+    # every listed cell must come from signoff's netlist alone, or the deck runs another copy
+    netlist = Path(netlist).resolve()
+    found = {cell: [] for cell in cells}
+    for path, line in expanded(deck):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in found:
+            found[words[1]].append(path)
+    for cell, places in found.items():
+        if len(places) != 1:
+            where = ", ".join(str(place) for place in places) or "nowhere"
+            raise ModelError(f"{deck}: cell {cell} is defined {len(places)} times ({where}), not once")
+        if places[0] != netlist:
+            raise ModelError(f"{deck}: cell {cell} comes from {places[0]}, not from {netlist}")
+
+
+# block results
+def read_figures(path, names):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    failed = re.findall(r"^\s*(?:Error|error)\b.*$|simulation\(s\) aborted|^.*\bfailed\b.*$", text, re.M)
+    if failed:
+        raise ModelError(f"{path}: {failed[0].strip()}")
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if not found:
+            raise ModelError(f"{path} gives no {name}")
+        if not re.fullmatch(NUMBER, found[-1]) or not math.isfinite(float(found[-1])):
+            raise ModelError(f"{path}: {name} reads {found[-1]!r}, not a number")
+        figures[name] = float(found[-1])
+    return figures
+
+
+def read_spectrum(path, names):
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0] != ["frequency", *names]:
+        raise ModelError(f"{path} line 1: header is not 'frequency {' '.join(names)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(word) for word in line]
+        except ValueError:
+            values = []
+        if len(values) != 1 + len(names) or not all(math.isfinite(value) for value in values):
+            raise ModelError(f"{path} line {number}: not {1 + len(names)} finite numbers")
+        rows.append(values)
+    data = np.array(rows).reshape(-1, 1 + len(names))
+    frequency = data[:, 0]
+    if frequency.size < 10 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ModelError(f"{path}: frequencies are not a rising positive sweep of ten points or more")
+    return frequency, data[:, 1:]
+
+
+def measure_waveform(path, names):
+    try:
+        return measure.read_waveform(path, names)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+
+
+def run(deck, directory):
+    log = directory / (deck.stem + ".log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    if status:
+        raise ModelError(f"ngspice stopped on {deck.name} with status {status}, see {log}")
+    return log
+
+
+# decks
+def preamble(title, setting, options, extra=()):
+    lines = [f"* {title}", f".include {setting['header']}", f".include {setting['netlist']}"]
+    lines += [f".include {path}" for path in extra]
+    lines += [f".options {options}" if options else "", ""]
+    return lines
+
+
+def ota_deck(setting, options, unit):
+    return "\n".join(preamble("model: ota open-loop gain, bandwidth, noise and input capacitance", setting, options) + [
+        "vdd vdd 0 {vdd}",
+        "vref inp 0 {vref}",
+        "iiref iref 0 {iref}",
+        "xbias vdd 0 iref vbp bias",
+        "xota vdd 0 vbp inp inn out vdd ota",
+        f"cload out 0 {OTA_LOAD}",
+        "* the servo holds the output at signal ground at dc only, so inn carries the ac drive alone",
+        "rservo out slow 1g",
+        "cservo slow 0 1",
+        "eservo inn shifted slow 0 1",
+        "vac shifted 0 dc {vref-vsg} ac 1",
+        "* one capacitor unit, for its value at this corner",
+        "vunit unit 0 dc 0 ac 1",
+        f"xunit unit 0 cap_cmim w={unit[0]}u l={unit[1]}u",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "ac dec 20 1 1g",
+        "meas ac ota_gain_db find vdb(out) at=1",
+        "meas ac gbw_hz when vdb(out)=0",
+        "let input_capacitance = abs(imag(vac#branch)) / (2 * pi * frequency)",
+        "let unit_capacitance = abs(imag(vunit#branch)) / (2 * pi * frequency)",
+        "meas ac input_cap_f find input_capacitance at=1e6",
+        "meas ac unit_cap_f find unit_capacitance at=1e6",
+        "print ota_gain_db gbw_hz input_cap_f unit_cap_f",
+        "* inn is the inverting input, so the open-loop gain is the output with its sign turned",
+        "let gain_real = -real(v(out))",
+        "let gain_imag = -imag(v(out))",
+        "wrdata ota_gain.txt gain_real gain_imag",
+        "noise v(out) vac dec 20 10 1g",
+        "setplot noise1",
+        "wrdata ota_noise.txt inoise_spectrum",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def slew_deck(setting, options):
+    caps = ROOT / "circuits" / "cap_arrays.spice"
+    # timed between 20 and 80 % of the 0.35 V step
+    low, high = float(setting["vref"]) + 0.07, float(setting["vref"]) + 0.28
+    return "\n".join(preamble("model: ota slew rate in an integrator step", setting, options, [caps]) + [
+        "vdd vdd 0 {vdd}",
+        "vref inp 0 {vref}",
+        "iiref iref 0 {iref}",
+        "xbias vdd 0 iref vbp bias",
+        "xota vdd 0 vbp inp inn out vdd ota",
+        f"cload out 0 {OTA_LOAD}",
+        "* equal input and feedback arrays: the output steps from vref to vref+0.35 V and back",
+        "xcf inn out cap_array_32",
+        "xcin inn drive cap_array_32",
+        "rdc inn out 1g",
+        "vdrive drive 0 pulse({vsg} {vsg-0.35} 50n 1n 1n 300n 1u)",
+        "",
+        ".control",
+        "set num_threads=1",
+        "tran 0.1n 700n",
+        f"meas tran rise_start when v(out)={low:.4f} rise=1",
+        f"meas tran rise_stop when v(out)={high:.4f} rise=1",
+        f"meas tran fall_start when v(out)={high:.4f} fall=1",
+        f"meas tran fall_stop when v(out)={low:.4f} fall=1",
+        "let slew_rise = 0.21 / (rise_stop - rise_start)",
+        "let slew_fall = 0.21 / (fall_stop - fall_start)",
+        "print slew_rise slew_fall",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def macro_deck(setting, options):
+    circuits = ROOT / "circuits"
+    # the rtl sequencer's file names its vvp under $ROOT, which only plain decks get from signoff
+    sequencer = (circuits / "sequencer_rtl.spice").read_text().replace("$ROOT", str(ROOT))
+    sequencer_copy = Path(setting["dir"]) / "sequencer_rtl.spice"
+    sequencer_copy.write_text(sequencer)
+    extra = [setting["pdk"] / STANDARD_CELLS, circuits / "cap_arrays.spice", circuits / "biquad.spice",
+             circuits / "coobiq.spice", sequencer_copy, ROOT / "benches" / "fixture.spice"]
+    return "\n".join(preamble("model: macro gain at 50 kHz on transistors", setting, options, extra) + [
+        "vensrc ensrc 0 pwl(0 0 60n 0 61n {vdd})",
+        f"vinsrc vinsrc 0 dc {{vsg}} sin({{vsg}} {TONE_AMPLITUDE} {TONE_HZ:g})",
+        "xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(vin) v(vout) v(xdut.xcore.p1e) v(xdut.xcore.p2e) v(xdut.xcore.p2v)",
+        f"tran 5n {TONE_TO * 1e6:g}u",
+        "rusage all",
+        "let vin = v(vin)",
+        "let vout = v(vout)",
+        "let p1e = v(xdut.xcore.p1e)",
+        "let p2e = v(xdut.xcore.p2e)",
+        "let p2v = v(xdut.xcore.p2v)",
+        "wrdata macro_wave.txt vin vout p1e p2e p2v",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def unit_size(path=ROOT / "circuits" / "cap_arrays.spice"):
+    found = re.search(r"cap_cmim w=([0-9.]+)u l=([0-9.]+)u", Path(path).read_text())
+    if not found:
+        raise ModelError(f"{path} holds no cap_cmim unit")
+    return float(found[1]), float(found[2])
+
+
+# transistor results
+def tone_gain(path):
+    wave = measure_waveform(path, ["vin", "vout", "p1e", measure.OUTPUT_PHASE, "p2v"])
+    amplitudes = {}
+    try:
+        for signal, phase in (("vin", "p1e"), ("vout", measure.OUTPUT_PHASE)):
+            times, values = measure.window(wave, *measure.sampled(wave, signal, phase), TONE_FROM, TONE_TO, signal)
+            amplitudes[signal] = measure.fit_tones(times, values, [TONE_HZ])[1][0]
+        ratio = amplitudes["vout"] / amplitudes["vin"] if amplitudes["vin"] > 0 else 0.0
+        gain = measure.decibels(ratio, f"output over input at {TONE_HZ:g} Hz")
+
+        # transfer time, the width of the virtual-ground switch phase
+        rises = measure.edges(wave, "p2v", "rising")
+        falls = measure.edges(wave, "p2v", "falling")
+    except measure.MeasureError as error:
+        raise ModelError(f"{path}: {error}") from None
+    rises = rises[(rises > TONE_FROM) & (rises < TONE_TO)]
+    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if len(widths) < 10:
+        raise ModelError(f"{path}: {len(widths)} p2v pulses in the tone window")
+    return gain, float(np.median(widths))
+
+
+def simulate_blocks(setting, cells, options):
+    directory = Path(setting["dir"])
+    unit = unit_size()
+    decks = {
+        "ota": ota_deck(setting, options, unit),
+        "slew": slew_deck(setting, options),
+        "macro": macro_deck(setting, options),
+    }
+    results = {}
+    for name, text in decks.items():
+        deck = directory / f"{name}.sp"
+        deck.write_text(text)
+        check_definitions(deck, setting["netlist"], cells)
+    for name in decks:
+        results[name] = run(directory / f"{name}.sp", directory)
+
+    ota = read_figures(results["ota"], ["ota_gain_db", "gbw_hz", "input_cap_f", "unit_cap_f"])
+    slew = read_figures(results["slew"], ["slew_rise", "slew_fall"])
+    frequency, density = read_spectrum(directory / "ota_noise.txt", ["inoise_spectrum"])
+    if np.any(density <= 0):
+        raise ModelError(f"{directory / 'ota_noise.txt'}: a noise density that is not positive")
+    gain_frequency, gain = read_spectrum(directory / "ota_gain.txt", ["gain_real", "gain_imag"])
+    gain, transfer = tone_gain(directory / "macro_wave.txt")
+    return {
+        "ota": Ota(dc_gain=10 ** (ota["ota_gain_db"] / 20), gbw_hz=ota["gbw_hz"],
+                   slew_v_per_s=min(slew["slew_rise"], slew["slew_fall"]), input_cap_f=ota["input_cap_f"],
+                   noise_frequency_hz=frequency, noise_v_per_rthz=density[:, 0],
+                   gain_frequency_hz=gain_frequency, open_loop_gain=gain[:, 0] + 1j * gain[:, 1]),
+        "ota_gain_db": ota["ota_gain_db"],
+        "unit_cap_f": ota["unit_cap_f"],
+        "unit_sigma": unit_mismatch(setting["pdk"] / UNIT_LIBRARY, *unit),
+        "transistor_gain_50k_db": gain,
+        "transfer_s": transfer,
+    }
+
+
+# model at the corner
+def evaluate(blocks, fclk, temperature_c, biquad=ROOT / "circuits" / "biquad.spice"):
+    loop = read_loop(biquad)
+    options = {"transfer_time_s": blocks["transfer_s"], "temperature_k": temperature_c + 273.15}
+    model = FilterModel(loop, blocks["ota"], blocks["unit_cap_f"], fclk, **options)
+
+    gain_50k = float(model.gain_db(TONE_HZ)[0])
+    times, values = model.step(STEP_V, STEP_SPAN)
+    settle = settling_time(times, values, values[-1], STEP_BAND)
+    noise = model.noise(top_hz=NOISE_TOP_HZ)
+    spread = ratio_spread_db(loop, blocks["ota"], blocks["unit_cap_f"], fclk, blocks["unit_sigma"], RATIO_HZ, **options)
+
+    ota = blocks["ota"]
+    figures = {
+        "gain_error_50k_db": abs(gain_50k - blocks["transistor_gain_50k_db"]),
+        "settle_us": 1e6 * settle,
+        "noise_uvrms": 1e6 * noise["total_vrms"],
+        "model_gain_50k_db": gain_50k,
+        "transistor_gain_50k_db": blocks["transistor_gain_50k_db"],
+        "model_dc_gain_db": float(model.gain_db(0.0)[0]),
+        "model_gain_100k_db": float(model.gain_db(100e3)[0]),
+        "ktc_uvrms": 1e6 * noise["ktc_vrms"],
+        "ota_noise_uvrms": 1e6 * noise["ota_vrms"],
+        "ota_gain_db": blocks["ota_gain_db"],
+        "ota_gbw_mhz": ota.gbw_hz / 1e6,
+        "ota_slew_v_per_us": ota.slew_v_per_s / 1e6,
+        "transfer_ns": 1e9 * blocks["transfer_s"],
+        "unit_cap_ff": 1e15 * blocks["unit_cap_f"],
+        "ratio_sigma_dc_db": float(spread[0]),
+        "ratio_sigma_100k_db": float(spread[2]),
+    }
+    record = {
+        "ota": {"dc_gain_db": blocks["ota_gain_db"], "gbw_hz": ota.gbw_hz, "slew_v_per_us": ota.slew_v_per_s / 1e6,
+                "input_cap_f": ota.input_cap_f, "noise_frequency_hz": ota.noise_frequency_hz.tolist(),
+                "noise_v_per_rthz": ota.noise_v_per_rthz.tolist()},
+        "transistor": {"gain_50k_db": blocks["transistor_gain_50k_db"]},
+        "model": {
+            "gain_50k_db": gain_50k,
+            "response": {"frequency_hz": RESPONSE_HZ.tolist(), "gain_db": model.gain_db(RESPONSE_HZ).tolist()},
+            "step": {"time_us": (1e6 * times).tolist(), "output_v": values.tolist()},
+            "noise": {"ktc_uvrms": figures["ktc_uvrms"], "ota_uvrms": figures["ota_noise_uvrms"],
+                      "total_uvrms": figures["noise_uvrms"], "frequency_hz": noise["frequency_hz"].tolist(),
+                      "density_v_per_rthz": noise["density_v_per_rthz"].tolist()},
+        },
+        "figures": figures,
+    }
+    return figures, record
+
+
+def main():
+    try:
+        setting = environment()
+        cells, options = bench_entry()
+        blocks = simulate_blocks(setting, cells, options)
+        figures, record = evaluate(blocks, float(setting["fclk"]), float(setting["temp"]))
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    record["corner"] = setting["corner"]
+    # the model works about signal ground
+    record["model"]["step"]["output_v"] = [float(setting["vsg"]) + value for value in record["model"]["step"]["output_v"]]
+    Path(setting["dir"], "model.json").write_text(json.dumps(record, indent=1) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
