@@ -12,19 +12,23 @@ module sequencer (
 
     logic sync_first;
     logic gate_open;
-    logic counted;
 
     assign BIAS_EN = EN;
 
     // enable synchroniser
+    // the second stage samples on the falling edge, so CLK_EN rises half a period after the first
+    // stage and while CLK is low, which lets the clock gate open at once
     always_ff @(posedge CLK or negedge EN)
-        if (!EN) begin
+        if (!EN)
             sync_first <= 1'b0;
-            CLK_EN <= 1'b0;
-        end else begin
+        else
             sync_first <= EN;
+
+    always_ff @(negedge CLK or negedge EN)
+        if (!EN)
+            CLK_EN <= 1'b0;
+        else
             CLK_EN <= sync_first;
-        end
 
     // clock gate
     // the latch also clears on EN low so that GCLK falls at once, not at the next CLK low
@@ -36,17 +40,15 @@ module sequencer (
 
     assign GCLK = CLK & gate_open;
 
-    // preset count
+    // preset release
+    // the first GCLK rising edge ends the first phase 2 and releases preset
     // clear from CLK_EN rather than EN, because an EN held low from time zero gives simulation no edge
-    // while CLK_EN changes at the first CLK edge, and in silicon both clear these flops at once
+    // while CLK_EN changes at the first CLK edge, and in silicon both clear this flop at once
     always_ff @(posedge GCLK or negedge CLK_EN)
-        if (!CLK_EN) begin
-            counted <= 1'b0;
+        if (!CLK_EN)
             READY <= 1'b0;
-        end else begin
-            counted <= CLK_EN;
-            READY <= counted;
-        end
+        else
+            READY <= CLK_EN;
 
     assign PRESET = !READY;
 

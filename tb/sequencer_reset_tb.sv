@@ -3,7 +3,6 @@
 module sequencer_reset_tb;
 
     localparam real PERIOD = 200.0;
-    localparam int RESET_CLOCKS = 2;
     localparam int CHECKED_CLOCKS = 8;
 
     // EN starts low with no edge, the hardest case for an asynchronous clear in simulation
@@ -28,7 +27,10 @@ module sequencer_reset_tb;
     endtask
 
     initial begin
-        repeat (RESET_CLOCKS) @(posedge CLK);
+        // one rising and one falling CLK edge with EN low clear both synchroniser stages, the second
+        // stage samples on the falling edge
+        @(posedge CLK);
+        @(negedge CLK);
 
         // power-down with CLK running
         repeat (2 * CHECKED_CLOCKS) begin

@@ -21,10 +21,10 @@ module sequencer_tb;
     always #(PERIOD / 2) CLK = !CLK;
 
     // reference model
-    // counts the CLK rising edges that find EN high, of which the second sets CLK_EN,
-    // the third starts GCLK and the fourth raises READY
-    always @(posedge CLK)
-        if (EN && enabled_edges < 8)
+    // counts the CLK edges of either sense that find EN high, from the first rising one on:
+    // the falling edge after it sets CLK_EN, and the rising edge after that starts GCLK and raises READY
+    always @(CLK)
+        if (EN && (enabled_edges > 0 || CLK) && enabled_edges < 8)
             enabled_edges <= enabled_edges + 1;
 
     always @(negedge EN)
@@ -32,7 +32,7 @@ module sequencer_tb;
 
     function automatic logic [4:0] expected();
         logic ready;
-        ready = EN && enabled_edges >= 4;
+        ready = EN && enabled_edges >= 3;
         return {EN, EN && enabled_edges >= 2, EN && CLK && enabled_edges >= 3, !ready, ready};
     endfunction
 
@@ -52,9 +52,12 @@ module sequencer_tb;
     endtask
 
     // sampling at mid phase and just after EN falls
+    // checks start at the first CLK falling edge, because CLK_EN leaves its unknown state only
+    // at its own first clock edge with EN low (the reset test covers that start)
     always @(CLK) begin
         #(PERIOD / 4);
-        check("mid phase");
+        if ($realtime > PERIOD)
+            check("mid phase");
     end
 
     always @(negedge EN) begin
