@@ -9,14 +9,20 @@
 .include ../build/sequencer/sequencer.spice
 .include fixture.spice
 
-* tested macro a: enable 10 ns after a clock edge, the latest ready
-vensrc ensrc 0 pwl(0 0 3.06u 0 3.061u {vdd})
+* enable times
+* the synchroniser's first stage samples on the rising CLK edge, and the fixture's clock starts to
+* rise at 50 ns plus whole periods, so both enables are placed around the rising edge at 3.05 us.
+* they must follow that edge if the first stage ever moves to the falling one.
+.param sampled_edge = {50n + 15/fclk}
+
+* tested macro a: enable 10 ns after the sampled edge, the latest ready
+vensrc ensrc 0 pwl(0 0 {sampled_edge+10n} 0 {sampled_edge+11n} {vdd})
 vsig vinsrc 0 {vsg}
 xa vdd 0 clk en ready_a iref vsg vref vin vout coobiq
 
-* tested macro b: enable 10 ns before a clock edge, the earliest ready
+* tested macro b: enable 10 ns before the sampled edge, the earliest ready
 iiref_b iref_b 0 {iref}
-venb_src enb_src 0 pwl(0 0 3.04u 0 3.041u {vdd})
+venb_src enb_src 0 pwl(0 0 {sampled_edge-10n} 0 {sampled_edge-9n} {vdd})
 xenb_buf en_b enb_src vddb 0 sg13g2_buf_1
 rpre_b vsg vin_b 5k
 cpre_b vin_b 0 20p
@@ -41,7 +47,8 @@ set wr_vecnames
 save v(en) v(ready_a) v(xa.preset) v(xa.xcore.v1) v(vout) v(xa.xcore.xbq.xota1.ns) v(xa.xcore.xbq.xota1.nd) v(xa.xcore.xbq.xota2.ns) v(xa.xcore.xbq.xota2.nd) v(en_b) v(ready_b) v(xb.preset) v(xb.xcore.v1) v(vout_b) v(xb.xcore.xbq.xota1.ns)
 save v(xb.xcore.xbq.xota1.nd) v(xb.xcore.xbq.xota2.ns) v(xb.xcore.xbq.xota2.nd) v(en_r) v(ready_r) v(xr.preset) v(xr.xcore.v1) v(vout_r) v(xr.xcore.xbq.xota1.ns) v(xr.xcore.xbq.xota1.nd) v(xr.xcore.xbq.xota2.ns) v(xr.xcore.xbq.xota2.nd)
 * steps held to 1 ns: with longer ones the run stopped on a clock edge at sf_cold
-tran 2n 4.5u 0 1n
+* the run ends about 1.1 us after the later enable, so a ready beyond the 1 us row still reads
+tran 2n 4.2u 0 1n
 rusage all
 let en_a = v(en)
 let ready_a = v(ready_a)
