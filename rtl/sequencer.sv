@@ -43,7 +43,7 @@ module sequencer (
     // preset release
     // the first GCLK rising edge ends the first phase 2 and releases preset
     // clear from CLK_EN rather than EN, because an EN held low from time zero gives simulation no edge
-    // while CLK_EN changes at the first CLK edge, and in silicon both clear this flop at once
+    // while CLK_EN changes at the first falling CLK edge, and in silicon both clear this flop at once
     always_ff @(posedge GCLK or negedge CLK_EN)
         if (!CLK_EN)
             READY <= 1'b0;
