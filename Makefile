@@ -44,6 +44,11 @@ logic-bench:
 	iverilog -g2012 -o $(BUILD)/sequencer/sequencer_reset_tb.vvp rtl/sequencer.sv tb/sequencer_reset_tb.sv
 	vvp -n $(BUILD)/sequencer/sequencer_reset_tb.vvp
 
+.PHONY: flow-bench
+
+flow-bench:
+	scripts/flow_bench.sh
+
 process:
 	$(PYTHON) scripts/process_sweep.py
 
