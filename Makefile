@@ -44,10 +44,13 @@ logic-bench:
 	iverilog -g2012 -o $(BUILD)/sequencer/sequencer_reset_tb.vvp rtl/sequencer.sv tb/sequencer_reset_tb.sv
 	vvp -n $(BUILD)/sequencer/sequencer_reset_tb.vvp
 
-.PHONY: flow-bench
+.PHONY: flow-bench flow-plot
 
 flow-bench:
 	scripts/flow_bench.sh
+
+flow-plot:
+	klayout -zz -r scripts/flow_plot.py
 
 process:
 	$(PYTHON) scripts/process_sweep.py
