@@ -12,8 +12,7 @@ set_clock_uncertainty 0.2 [get_clocks CLK]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK EN}]
 set_load 0.01 [all_outputs]
 
-# EN is asynchronous to CLK: its release reaches the registers only through the two-flop
-# synchroniser, and its assertion clears every register and BIAS_EN at once
+# EN is asynchronous to CLK, and the two-flop synchroniser retimes its release
 set_false_path -from [get_ports EN]
 
 # BIAS_EN follows EN and GCLK is the clock itself, so neither has an output delay
