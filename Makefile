@@ -93,6 +93,14 @@ crossings: build
 offset-300: build
 	signoff sim $(SIGNOFF_CONFIG) offset --corner ff_hot --samples 300 --schematic -j $(JOBS) --out $(BUILD)/offset-300
 
+# the datasheet from one finished sign-off run of the macro and one of the ota, outside ci
+.PHONY: datasheet
+RUN ?= $(BUILD)/signoff/coobiq
+OTA_RUN ?= $(BUILD)/signoff/ota
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(RUN) --ota-run $(OTA_RUN)
+
 # pending and the cpu report are printed whatever the verdict, and the verdict decides the exit
 test: deps build pytest
 	@status=0; $(MAKE) -s signoff || status=1; \
