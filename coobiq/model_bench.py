@@ -320,13 +320,13 @@ def simulate_blocks(setting, cells, options):
     frequency, density = read_spectrum(directory / "ota_noise.txt", ["inoise_spectrum"])
     if np.any(density <= 0):
         raise ModelError(f"{directory / 'ota_noise.txt'}: a noise density that is not positive")
-    gain_frequency, gain = read_spectrum(directory / "ota_gain.txt", ["gain_real", "gain_imag"])
+    gain_frequency, open_loop = read_spectrum(directory / "ota_gain.txt", ["gain_real", "gain_imag"])
     gain, transfer = tone_gain(directory / "macro_wave.txt")
     return {
         "ota": Ota(dc_gain=10 ** (ota["ota_gain_db"] / 20), gbw_hz=ota["gbw_hz"],
                    slew_v_per_s=min(slew["slew_rise"], slew["slew_fall"]), input_cap_f=ota["input_cap_f"],
                    noise_frequency_hz=frequency, noise_v_per_rthz=density[:, 0],
-                   gain_frequency_hz=gain_frequency, open_loop_gain=gain[:, 0] + 1j * gain[:, 1]),
+                   gain_frequency_hz=gain_frequency, open_loop_gain=open_loop[:, 0] + 1j * open_loop[:, 1]),
         "ota_gain_db": ota["ota_gain_db"],
         "unit_cap_f": ota["unit_cap_f"],
         "unit_sigma": unit_mismatch(setting["pdk"] / UNIT_LIBRARY, *unit),
