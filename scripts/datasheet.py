@@ -40,7 +40,8 @@ SOURCES = {
     "stability": ("extracted OTA", "each OTA from the extracted layout in its own loops, switches, capacitors"
                   " and bias schematic"),
     "switches": ("schematic", "transmission gate with its capacitor, schematic"),
-    "model": ("model", "the filter's Python model (coobiq/model.py), an estimate"),
+    "model": ("model", "the filter's Python model (coobiq/model.py) with the extracted OTA's gain, bandwidth, slew"
+              " and .noise from its own block runs, against the macro at 50 kHz as in response; the noise is an estimate"),
     "logic": ("logic simulation", "the sequencer's self-checking bench and reset test in Icarus Verilog"),
     "flow": ("flow", "the sequencer's OpenROAD flow"),
 }
