@@ -419,7 +419,8 @@ class FilterModel:
         return power.sum(axis=1)
 
     # step from the preset state
-    def step(self, signal, duration_s, first_phase=OUTPUT_PHASE):
+    # READY rises on the clock edge that ends phase 2, so phase 1 comes first after preset
+    def step(self, signal, duration_s, first_phase=1):
         # preset leaves every output at signal ground, with the input already on its sampling capacitor
         state = np.zeros(self.size)
         for position, cap in enumerate(self.loop.caps):
