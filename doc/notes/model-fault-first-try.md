@@ -1,0 +1,13 @@
+# First try at the model's circuit fault
+
+## Failure
+
+The first fault planted for the model bench swapped the PMOS gate of the transmission gate (circuits/tgate.spice, `xmp A ON B VDD` in place of `xmp A ONB B VDD`), so that every gate also conducts in its opposite phase wherever its PMOS turns on. On a patched copy the model bench read a transistor gain at 50 kHz of -0.3226 dB at tt against the model's -0.2250 dB, an error of 0.098 dB, under the 0.2 dB of model_agreement (`signoff sim signoff/coobiq.toml model --corner tt` in a clone with the patch applied, both OTAs extracted). The other corners were not run.
+
+## Cause
+
+With its gate at 0 V, the wrongly driven PMOS conducts only while its source sits more than a threshold above ground. Around the 0.45 V signal ground that leaves it weak, so the NMOS of the correct phase still carries most of the charge and the loop only loses a little of each transfer. A fault that a row catches only by a margin of two at one corner is no test of the row.
+
+## Fix
+
+The planted fault is now tests/faults/cap_arrays_one_unit_short.patch, an off-by-one in scripts/cap_arrays.py that leaves every capacitor array one unit short of the count in its name, which the biquad and the model go by. On a patched copy, with the arrays regenerated, the model bench read -1.591 dB on the transistors against -0.222 dB from the model at ss_cold, an error of 1.37 dB (`signoff sim signoff/coobiq.toml model --corner ss_cold`). The model's own hand figure for the short arrays is -1.55 dB at 50 kHz with ideal OTAs.
