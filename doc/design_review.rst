@@ -24,8 +24,9 @@ fix, and the test or run that covers it. A row whose covering run does not exist
        OTA output opens in preset while the capacitor's output plate is tied to VSG. The
        capacitor stores VSG - VREF - Vos and each output starts at VSG.
      - The settling bench prints V1 and V2 at READY (v1_ready_v, v2_ready_v). The stability
-       bench includes the series gate in the integrating loops. The model, which must start
-       from the preset state, is not built yet.
+       bench includes the series gate in the integrating loops. The model starts its step from
+       the preset state, both outputs at VSG, with phase 1 first, and reads 10.8 us at every
+       corner against 10.8 us from the settling bench at tt.
    * - R2
      - About 1,580 us of simulated macro time at 10 s/us does not fit CI on two cores.
      - blocks CI
@@ -81,7 +82,10 @@ fix, and the test or run that covers it. A row whose covering run does not exist
      - The kT/C noise figure was low by 1.36.
      - minor, stretch row
      - Noise lines corrected to 95 uVrms at 27 C and 107 uVrms at 105 C with 50 fF units.
-     - Not covered yet: the model and its kT/C test are not built.
+     - tests/test_model.py checks the model's kT/C of one damped switched-capacitor integrator
+       against its closed form (to 0.1 %), and holds the biquad's kT/C with 50 fF units at
+       27 C between 90 and 105 uVrms (the model gives 99.1). The model bench reads 98.2 uVrms
+       at tt and 116.1 at ff_hot with the kit's unit capacitance at each corner.
    * - S1
      - The wake-up bench took every figure from the clock phase that gives the OTAs the most
        time. With EN just before a CLK edge READY comes 200 ns earlier, when an 80 ns settling
@@ -155,7 +159,10 @@ that reading.
        checks that a dip after the early edge does not move the offset reading. With the output read
        where P2E falls, the same CI run reads dc_gain -0.014 to -0.019 dB over the corners
        (-0.030 dB under mismatch), and THD at tt improves from -63.1 to -88.8 dBc, because the
-       dip was level-dependent.
+       dip was level-dependent. The model does not model the released charge, because the
+       output is read before it arrives. What is left is the finite gain, which the model
+       predicts: -0.015 dB of DC gain at tt, and its gain at 50 kHz agrees with the
+       transistors to within 0.001 dB at the four corners.
    * - V3
      - The OTA's DC gain was 56 to 58 dB against the plan's 70 dB.
      - Not reached, because the sg13_lv NMOS devices limit both stages
@@ -178,8 +185,13 @@ that reading.
    * - V5
      - A command bench that reaches the macro through the parent netlists would load the
        schematic OTA beside the extracted one.
-     - Not built yet. The parents still include the leaf cells, and no command bench exists.
-     - Not covered yet. It belongs with the model bench.
+     - circuits/biquad.spice and circuits/coobiq.spice include nothing. The plain decks
+       include the leaf cells, where signoff strips them. The model bench expands every
+       include of each deck that it writes and stops unless each cell that it lists (bias, ota,
+       tgate, clkgen) is defined exactly once, in the netlist that signoff hands it.
+     - The model bench at the four corners in the sign-off run, with the OTA's layout key.
+       pytest checks that the parents include nothing, and that a deck whose parent brings its
+       own OTA, or which takes a cell from another file, fails.
    * - V6
      - The planted power-down fault patched circuits/ota.spice, which no macro bench reads once
        the OTA is extracted.
@@ -198,6 +210,10 @@ that reading.
    * - V8
      - The wakeup bench's two EN times bracket the worst phase only while the first
        synchroniser stage samples on the rising CLK edge.
-     - Not built yet. The sequencer is unchanged, so its first stage still samples on the
-       rising edge and the two EN times still bracket the worst phase.
-     - Not covered yet. It belongs with the work on the 500 ns wake-up.
+     - The first stage stays on the rising edge and the second samples on the falling edge,
+       so READY rises on the first gated-clock edge, 200 to 400 ns after EN. The bench writes
+       both EN times from the sampled rising edge (10 ns after it for macro a, 10 ns before it
+       for macro b), so they move with it. Bias and OTA settling are read at the new earliest
+       READY, about 210 ns after EN, on the extracted OTA (doc/notes/wake-up-500ns.md).
+     - wakeup at the four corners in the sign-off run, and at the eight crossings
+       (doc/corners.rst).
