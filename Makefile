@@ -49,8 +49,10 @@ logic-bench:
 flow-bench:
 	scripts/flow_bench.sh
 
+# the routed block's picture, from the last flow-bench run
 flow-plot:
-	klayout -zz -r scripts/flow_plot.py
+	PLOT_GDS=$(BUILD)/flow/results/ihp-sg13g2/sequencer/base/6_final.gds PLOT_PNG=doc/plots/sequencer_routed.png \
+	    PLOT_SIZE=600 PLOT_LABELS=false klayout -zz -r layout/plot.py
 
 process:
 	$(PYTHON) scripts/process_sweep.py

@@ -61,12 +61,17 @@ def spice_value(text):
     return float(found[1]) * SUFFIX.get(found[2], 1.0)
 
 
-def subcircuit_lines(path, name):
+def read_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except OSError as error:
         raise ModelError(f"cannot read {path}: {error.strerror}") from None
+
+
+def subcircuit_lines(path, name):
+    path = Path(path)
+    text = read_text(path)
 
     lines = []
     for line in text.splitlines():
@@ -452,11 +457,7 @@ def ratio_spread_db(loop, ota, unit_cap_f, fclk_hz, unit_sigma, frequencies, dra
 
 def unit_mismatch(library, width_um, length_um):
     # relative sigma of one cap_cmim instance, from the kit's mismatch library
-    library = Path(library)
-    try:
-        text = library.read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read {library}: {error.strerror}") from None
+    text = read_text(library)
     found = re.search(r"\.subckt cap_cmim\b.*?cap_carea_mm\s*=\s*'agauss\(1,\s*([0-9.eE+-]+),.*?sqrt\(l\*w\*1e12\)", text, re.S)
     if not found:
         raise ModelError(f"{library} gives no area-scaled mismatch for cap_cmim")

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from coobiq import measure
-from coobiq.model import FilterModel, ModelError, Ota, ratio_spread_db, read_loop, settling_time, unit_mismatch
+from coobiq.model import (FilterModel, ModelError, Ota, ratio_spread_db, read_loop, read_text, settling_time,
+                          unit_mismatch)
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "coobiq.toml"
@@ -66,11 +67,7 @@ def expanded(path, seen=()):
     path = Path(path).resolve()
     if path in seen:
         raise ModelError(f"{path} includes itself")
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error.strerror}") from None
-    for line in text.splitlines():
+    for line in read_text(path).splitlines():
         found = re.match(r"\s*\.include\s+\"?([^\"\s]+)", line, re.I)
         if found:
             yield from expanded(path.parent / found[1], seen + (path,))
@@ -96,11 +93,7 @@ def check_definitions(deck, netlist, cells):
 
 # block results
 def read_figures(path, names):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    text = read_text(path)
     failed = re.findall(r"^\s*(?:Error|error)\b.*$|simulation\(s\) aborted|^.*\bfailed\b.*$", text, re.M)
     if failed:
         raise ModelError(f"{path}: {failed[0].strip()}")
@@ -116,11 +109,7 @@ def read_figures(path, names):
 
 
 def read_spectrum(path, names):
-    path = Path(path)
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
     if not lines or lines[0] != ["frequency", *names]:
         raise ModelError(f"{path} line 1: header is not 'frequency {' '.join(names)}'")
     rows = []
@@ -164,14 +153,19 @@ def preamble(title, setting, options, extra=()):
     return lines
 
 
+OTA_FIXTURE = [
+    "vdd vdd 0 {vdd}",
+    "vref inp 0 {vref}",
+    "iiref iref 0 {iref}",
+    "xbias vdd 0 iref vbp bias",
+    "xota vdd 0 vbp inp inn out vdd ota",
+    f"cload out 0 {OTA_LOAD}",
+]
+
+
 def ota_deck(setting, options, unit):
     return "\n".join(preamble("model: ota open-loop gain, bandwidth, noise and input capacitance", setting, options) + [
-        "vdd vdd 0 {vdd}",
-        "vref inp 0 {vref}",
-        "iiref iref 0 {iref}",
-        "xbias vdd 0 iref vbp bias",
-        "xota vdd 0 vbp inp inn out vdd ota",
-        f"cload out 0 {OTA_LOAD}",
+        *OTA_FIXTURE,
         "* the servo holds the output at signal ground at dc only, so inn carries the ac drive alone",
         "rservo out slow 1g",
         "cservo slow 0 1",
@@ -211,12 +205,7 @@ def slew_deck(setting, options):
     # timed between 20 and 80 % of the 0.35 V step
     low, high = float(setting["vref"]) + 0.07, float(setting["vref"]) + 0.28
     return "\n".join(preamble("model: ota slew rate in an integrator step", setting, options, [caps]) + [
-        "vdd vdd 0 {vdd}",
-        "vref inp 0 {vref}",
-        "iiref iref 0 {iref}",
-        "xbias vdd 0 iref vbp bias",
-        "xota vdd 0 vbp inp inn out vdd ota",
-        f"cload out 0 {OTA_LOAD}",
+        *OTA_FIXTURE,
         "* equal input and feedback arrays: the output steps from vref to vref+0.35 V and back",
         "xcf inn out cap_array_32",
         "xcin inn drive cap_array_32",
@@ -270,7 +259,7 @@ def macro_deck(setting, options):
 
 
 def unit_size(path=ROOT / "circuits" / "cap_arrays.spice"):
-    found = re.search(r"cap_cmim w=([0-9.]+)u l=([0-9.]+)u", Path(path).read_text())
+    found = re.search(r"cap_cmim w=([0-9.]+)u l=([0-9.]+)u", read_text(path))
     if not found:
         raise ModelError(f"{path} holds no cap_cmim unit")
     return float(found[1]), float(found[2])
