@@ -88,6 +88,7 @@ crossings: build
 	    signoff sim signoff/crossings.toml wakeup --corner $$corner --out $(BUILD)/crossings/$$corner-wakeup || status=1; \
 	    signoff sim signoff/crossings.toml opcheck --corner $$corner --schematic \
 	        --out $(BUILD)/crossings/$$corner-opcheck || status=1; \
+	    signoff sim signoff/crossings.toml model --corner $$corner --out $(BUILD)/crossings/$$corner-model || status=1; \
 	done; exit $$status
 
 # the schematic ota, because its extraction runs every finger as a device of its own and takes

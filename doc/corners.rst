@@ -56,8 +56,8 @@ signoff/coobiq.toml and adds them, so the locked corners of CI stay as they are.
      - worst case
 
 `make crossings` runs, at each crossing, every bench whose rows bind at every corner (response,
-dcgain, offset, stability, switches and wakeup) with nominal devices and both OTAs extracted,
-and opcheck on the schematic OTA with `--schematic`. scripts/crossings_table.py prints the table
+dcgain, offset, stability, switches, wakeup and model) with nominal devices and both OTAs
+extracted, and opcheck on the schematic OTA with `--schematic`. scripts/crossings_table.py prints the table
 below from the runs' spec/values.csv files.
 
 .. list-table::
@@ -105,34 +105,34 @@ below from the runs' spec/values.csv files.
      - -3.166
    * - wake_time
      - at most 1000 ns
-     - 790.3
-     - 790.4
-     - 790.5
-     - 790.1
-     - 790.4
-     - 790.1
-     - 790.7
-     - 790.2
+     - 390.1
+     - 390.4
+     - 390.2
+     - 390.1
+     - 390.2
+     - 390.1
+     - 390.6
+     - 390.3
    * - wake_bias
      - at most 1 %
-     - 0.02892
-     - 0.0007211
-     - 0.001007
-     - 0.01552
-     - 0.0001649
-     - 0.00125
-     - 0.000684
-     - 0.08842
+     - 0.09266
+     - 0.1263
+     - 0.08896
+     - 0.1251
+     - 0.007086
+     - 0.1275
+     - 0.1076
+     - 0.1329
    * - wake_ota
      - at most 2 mV
-     - 0.009784
-     - 0.0004458
-     - 0.0002864
-     - 0.0006362
-     - 9.57e-05
-     - 0.000397
-     - 0.00173
-     - 0.001761
+     - 0.1142
+     - 0.3034
+     - 0.2782
+     - 0.4183
+     - 0.0008599
+     - 0.3564
+     - 0.4383
+     - 0.2263
    * - stopband
      - at most -25 dB
      - -27.92
@@ -163,6 +163,26 @@ below from the runs' spec/values.csv files.
      - 70.46
      - 65.1
      - 76.67
+   * - model_agreement
+     - at most 0.2 dB
+     - 0.0007287
+     - 0.001585
+     - 9.612e-05
+     - 0.00151
+     - 8.707e-05
+     - 0.001027
+     - 0.001617
+     - 0.0003773
+   * - model_settling
+     - at most 13 us
+     - 10.8
+     - 10.8
+     - 10.8
+     - 10.8
+     - 10.8
+     - 10.8
+     - 10.8
+     - 10.8
    * - switch_tau
      - at most 5 ns
      - 0.6913
@@ -194,20 +214,26 @@ below from the runs' spec/values.csv files.
      - 51.57
      - 52.77
 
-Every row holds at every crossing, with nominal devices. The figures come from `make crossings
-JOBS=3` on 2026-12-25 at this design, and from the wakeup runs of that target
-(`signoff sim signoff/crossings.toml wakeup --corner CROSSING`), which were run again once the
-wakeup deck held its steps to 1 ns (doc/notes/wakeup-timestep-sf-cold.md), because its first run
-at sf_cold stopped on a clock edge. Each run's cells.spice holds the OTA as extracted by Magic
-from build/layout/ota.gds, although signoff sim labels the figures as schematic ones. opcheck
-judges the schematic OTA, whose operating point the capacitance-only extraction does not move.
+Every row holds at every crossing, with nominal devices. The figures of response, dcgain,
+offset, stability, switches and opcheck come from `make crossings JOBS=3` on 2026-12-25, before
+the sequencer took its shorter wake-up (doc/notes/wake-up-500ns.md). The wakeup and model rows
+come from runs made on the same day after that change (`signoff sim signoff/crossings.toml
+wakeup --corner CROSSING` and `... model --corner CROSSING`), which replace the earlier wakeup
+runs. The response, dcgain and offset benches read their figures some microseconds after READY,
+so the 400 ns that READY moved does not enter them, but they were not run again. Each run's
+cells.spice holds the OTA as extracted by Magic from build/layout/ota.gds, although signoff sim
+labels the figures as schematic ones. opcheck judges the schematic OTA, whose operating point
+the capacitance-only extraction does not move.
 
 The closest rows are the saturation margins at the hot crossings, where xm6 keeps 51.5 to 52.8 mV
 with the output at 0.25 V against 50 mV, as at ss_hot and ff_hot
 (doc/notes/ota-saturation-window.md), and the second OTA's phase margin of 65.1 deg in slow
 devices with best-case passives, against 55 deg. The switch time constant peaks at 2.4 ns in the
-same corner, well inside 5 ns. wake_time_stretch misses its 500 ns everywhere, as at the locked
-corners, and gates nothing.
+same corner, well inside 5 ns. Wake-up takes 390.1 to 390.6 ns, within the 500 ns of the stretch
+row, with at most 0.14 % of bias error and 0.44 mV of OTA error at READY. The model agrees with
+the transistors at 50 kHz to within 0.0016 dB. Its noise estimate, a stretch row that gates
+nothing, reads 221 to 256 uVrms against 200, highest in slow devices at 105 C with best-case
+capacitors (doc/notes/noise-stretch.md).
 
 Mismatch at the worst corner
 ----------------------------
