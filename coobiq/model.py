@@ -14,6 +14,8 @@ CLOSED_IN_OPERATION = {"presetb"}
 OTA_PINS = ("VDD", "VSS", "VBP", "INP", "INN", "OUT", "EN")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
+FLICKER_FLOOR_HZ = 10.0
+
 # the output is read at the end of phase 2, when the early phase 2 falls
 PERIOD_PHASES = (1, 2)
 OUTPUT_PHASE = 2
@@ -374,7 +376,8 @@ class FilterModel:
     def noise(self, top_hz=500e3, points=2001, image_count=400):
         transition, drive, charge, noise = self.matrices()
         selector = self.reader
-        frequency = np.linspace(0.0, top_hz, points)
+        # the ota's flicker noise is held flat below the lowest point of its .noise run
+        frequency = np.concatenate([[0.0], np.geomspace(FLICKER_FLOOR_HZ, top_hz, points - 1)])
         unity = abs(self.transfer(0.0, (transition, drive, charge, noise))[0])
 
         def gains(columns):

@@ -31,6 +31,9 @@ RESPONSE_HZ = np.geomspace(1e3, 2.5e6, 121)
 RATIO_HZ = [0.0, TONE_HZ, 100e3]
 
 OTA_LOAD = "1p"
+SLEW_STEP_V = 0.35
+SLEW_RISE_AT = 50e-9
+SLEW_HOLD = 300e-9
 UNIT_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -202,29 +205,45 @@ def ota_deck(setting, options, unit):
 
 def slew_deck(setting, options):
     caps = ROOT / "circuits" / "cap_arrays.spice"
-    # timed between 20 and 80 % of the 0.35 V step
-    low, high = float(setting["vref"]) + 0.07, float(setting["vref"]) + 0.28
     return "\n".join(preamble("model: ota slew rate in an integrator step", setting, options, [caps]) + [
         *OTA_FIXTURE,
-        "* equal input and feedback arrays: the output steps from vref to vref+0.35 V and back",
+        "* equal input and feedback arrays: the output steps up by 0.35 V and back",
         "xcf inn out cap_array_32",
         "xcin inn drive cap_array_32",
         "rdc inn out 1g",
-        "vdrive drive 0 pulse({vsg} {vsg-0.35} 50n 1n 1n 300n 1u)",
+        f"vdrive drive 0 pulse({{vsg}} {{vsg-{SLEW_STEP_V}}} {SLEW_RISE_AT * 1e9:g}n 1n 1n {SLEW_HOLD * 1e9:g}n 1u)",
         "",
         ".control",
         "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "tran 0.1n 700n",
-        f"meas tran rise_start when v(out)={low:.4f} rise=1",
-        f"meas tran rise_stop when v(out)={high:.4f} rise=1",
-        f"meas tran fall_start when v(out)={high:.4f} fall=1",
-        f"meas tran fall_stop when v(out)={low:.4f} fall=1",
-        "let slew_rise = 0.21 / (rise_stop - rise_start)",
-        "let slew_fall = 0.21 / (fall_stop - fall_start)",
-        "print slew_rise slew_fall",
+        "let out = v(out)",
+        "wrdata slew.txt out",
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def slew_rates(path):
+    # timed between 20 and 80 % of the output's own swing, because leakage at 105 C moves its
+    # starting level away from vref through the 1 GOhm that sets it
+    wave = measure_waveform(path, ["out"])
+    time, out = wave["time"], wave["out"]
+    start = out[(time > SLEW_RISE_AT - 20e-9) & (time < SLEW_RISE_AT - 2e-9)]
+    top = out[(time > SLEW_RISE_AT + SLEW_HOLD - 20e-9) & (time < SLEW_RISE_AT + SLEW_HOLD - 2e-9)]
+    if not start.size or not top.size:
+        raise ModelError(f"{path} does not cover the slew step")
+    swing = top.mean() - start.mean()
+    if swing < 0.5 * SLEW_STEP_V:
+        raise ModelError(f"{path}: the output swings {swing * 1e3:.0f} mV, less than half the {SLEW_STEP_V * 1e3:g} mV step")
+    rates = []
+    for edge, first, last in (("rising", 0.2, 0.8), ("falling", 0.8, 0.2)):
+        times = [measure.crossings(time, out, start.mean() + fraction * swing, edge) for fraction in (first, last)]
+        if not times[0].size or not times[1].size:
+            raise ModelError(f"{path}: the output has no {edge} edge through 20 and 80 % of its swing")
+        rates.append(0.6 * swing / (times[1][0] - times[0][0]))
+    return min(rates)
 
 
 def macro_deck(setting, options):
@@ -305,7 +324,7 @@ def simulate_blocks(setting, cells, options):
         results[name] = run(directory / f"{name}.sp", directory)
 
     ota = read_figures(results["ota"], ["ota_gain_db", "gbw_hz", "input_cap_f", "unit_cap_f"])
-    slew = read_figures(results["slew"], ["slew_rise", "slew_fall"])
+    slew = slew_rates(directory / "slew.txt")
     frequency, density = read_spectrum(directory / "ota_noise.txt", ["inoise_spectrum"])
     if np.any(density <= 0):
         raise ModelError(f"{directory / 'ota_noise.txt'}: a noise density that is not positive")
@@ -313,7 +332,7 @@ def simulate_blocks(setting, cells, options):
     gain, transfer = tone_gain(directory / "macro_wave.txt")
     return {
         "ota": Ota(dc_gain=10 ** (ota["ota_gain_db"] / 20), gbw_hz=ota["gbw_hz"],
-                   slew_v_per_s=min(slew["slew_rise"], slew["slew_fall"]), input_cap_f=ota["input_cap_f"],
+                   slew_v_per_s=slew, input_cap_f=ota["input_cap_f"],
                    noise_frequency_hz=frequency, noise_v_per_rthz=density[:, 0],
                    gain_frequency_hz=gain_frequency, open_loop_gain=open_loop[:, 0] + 1j * open_loop[:, 1]),
         "ota_gain_db": ota["ota_gain_db"],

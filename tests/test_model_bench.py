@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from coobiq.model import ModelError
-from coobiq.model_bench import bench_entry, check_definitions, read_figures, read_spectrum, tone_gain
+from coobiq.model_bench import bench_entry, check_definitions, read_figures, read_spectrum, slew_rates, tone_gain
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["bias", "ota", "tgate", "clkgen"]
@@ -118,3 +118,20 @@ def test_tone_gain_of_a_known_wave(tmp_path):
     assert transfer == pytest.approx(90e-9, abs=6e-9)
     with pytest.raises(ModelError, match="no column p2v"):
         tone_gain(write(tmp_path / "short.txt", "\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n"))
+
+
+def slew_wave(tmp_path, start, rate_rise, rate_fall, step=0.35):
+    # a ramp at the given rates from a start that leakage has moved away from vref
+    time = np.arange(0, 700e-9, 0.1e-9)
+    rise = np.clip((time - 51e-9) * rate_rise, 0, step)
+    fall = np.clip((time - 351e-9) * rate_fall, 0, step)
+    out = start + rise - fall
+    lines = ["time out"] + [f"{t:.6e} {v:.6e}" for t, v in zip(time, out)]
+    return write(tmp_path / "slew.txt", "\n".join(lines) + "\n")
+
+
+def test_slew_from_the_output_own_start(tmp_path):
+    assert slew_rates(slew_wave(tmp_path, 0.30, 10e6, 8e6)) == pytest.approx(8e6, rel=0.01)
+    assert slew_rates(slew_wave(tmp_path, 0.23, 8e6, 10e6)) == pytest.approx(8e6, rel=0.01)
+    with pytest.raises(ModelError, match="less than half"):
+        slew_rates(slew_wave(tmp_path, 0.30, 10e6, 10e6, step=0.1))
