@@ -82,14 +82,13 @@ CROSSINGS := ff_cold_high ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_hot_bcs ff
 JOBS ?= 4
 
 crossings: build
-	@status=0; for corner in $(CROSSINGS); do \
-	    signoff sim signoff/crossings.toml response dcgain offset stability switches --corner $$corner --samples 0 \
-	        -j $(JOBS) --out $(BUILD)/crossings/$$corner || status=1; \
-	    signoff sim signoff/crossings.toml wakeup --corner $$corner --out $(BUILD)/crossings/$$corner-wakeup || status=1; \
-	    signoff sim signoff/crossings.toml opcheck --corner $$corner --schematic \
-	        --out $(BUILD)/crossings/$$corner-opcheck || status=1; \
-	    signoff sim signoff/crossings.toml model --corner $$corner --out $(BUILD)/crossings/$$corner-model || status=1; \
-	done; exit $$status
+	@status=0; $(MAKE) -k -j $(JOBS) $(addprefix crossing-,$(CROSSINGS)) || status=1; \
+	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) || status=1; exit $$status
+
+crossing-%:
+	signoff sim signoff/crossings.toml response dcgain offset stability switches wakeup model --corner $* \
+	    --samples 0 -j 2 --out $(BUILD)/crossings/$*
+	signoff sim signoff/crossings.toml opcheck --corner $* --schematic --out $(BUILD)/crossings/$*-opcheck
 
 # the schematic ota, because its extraction runs every finger as a device of its own and takes
 # about 1.5 times as long, with the same dc operating point

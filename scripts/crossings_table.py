@@ -41,7 +41,7 @@ def main():
     values = {}
     for corner in arguments.corners:
         values[corner] = {}
-        for suffix in ("", "-wakeup", "-opcheck", "-model"):
+        for suffix in ("", "-opcheck"):
             values[corner] |= read_values(f"{arguments.runs}/{corner}{suffix}")
 
     names = [name for name in bounds if any(name in found for found in values.values())]
