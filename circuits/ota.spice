@@ -1,11 +1,10 @@
 .subckt ota VDD VSS VBP INP INN OUT EN
 
 * input pair, INN on the diode side of the mirror
-* three times the gate area that offset asks for, because the pair's flicker noise dominates the
-* filter's noise once the loop is narrowed; twelve fingers each for the common-centroid array
+* 0.12 V overdrive for gm1, 26.5 um2 of gate for offset, four fingers each for the common-centroid array
 * bulk on the tail to spare the ss_cold headroom
-xm1 n1 INN tail tail sg13_lv_pmos w=79.44u l=1u ng=12
-xm2 n2 INP tail tail sg13_lv_pmos w=79.44u l=1u ng=12
+xm1 n1 INN tail tail sg13_lv_pmos w=26.48u l=1u ng=4
+xm2 n2 INP tail tail sg13_lv_pmos w=26.48u l=1u ng=4
 
 * mirror load
 * 0.15 V overdrive keeps xm4's saturation voltage below the first-stage output at ff_hot with a 0.65 V output
@@ -23,14 +22,11 @@ xm7 OUT VBP VDD VDD sg13_lv_pmos w=60.48u l=1u ng=16
 * gate rests 9 mV above xm3's to keep xm4 saturated at ff_hot
 xm6 OUT n2 nd VSS sg13_lv_nmos w=31.56u l=1u ng=4
 
-* compensation
-* 1.16 kOhm, zero pushed up near 1/gm6: with 4.6 kOhm the open-loop gain levelled off at gm1 rz above
-* the zero, so the loop held wideband noise up to the output pole, and that noise folds into the filter's band
-xrz n2 nz VSS rppd w=0.5u l=2u
-* 2.5 pF, bottom plate on OUT where its parasitic joins the load
-* the larger cap narrows the loop for noise and buys back the phase that the lower zero
-* and the wider pair gave up
-xcc nz OUT cap_cmim w=40.8u l=40.8u
+* compensation, zero near the second pole of the preset load
+* 4.6 kOhm
+xrz n2 nz VSS rppd w=0.5u l=8.79u
+* 1.11 pF, bottom plate on OUT where its parasitic joins the load
+xcc nz OUT cap_cmim w=27.17u l=27.17u
 
 * power-down switches
 * short channel for low leakage, 4 mV drop at the tail current

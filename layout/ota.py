@@ -6,8 +6,8 @@ import klayout.db as db
 
 # device sizes in um, copied from circuits/ota.spice (ng is the finger count)
 SIZES = {
-    "xm1": dict(w=79.44, l=1.0, ng=12),
-    "xm2": dict(w=79.44, l=1.0, ng=12),
+    "xm1": dict(w=26.48, l=1.0, ng=4),
+    "xm2": dict(w=26.48, l=1.0, ng=4),
     "xm3": dict(w=8.84, l=2.0, ng=2),
     "xm4": dict(w=8.84, l=2.0, ng=2),
     "xm5": dict(w=18.9, l=1.0, ng=5),
@@ -15,8 +15,8 @@ SIZES = {
     "xm6": dict(w=31.56, l=1.0, ng=4),
     "xm9": dict(w=6.0, l=0.13, ng=1),
     "xm10": dict(w=16.0, l=0.13, ng=2),
-    "xrz": dict(w=0.5, l=2.0),
-    "xcc": dict(w=40.8, l=40.8),
+    "xrz": dict(w=0.5, l=8.79),
+    "xcc": dict(w=27.17, l=27.17),
 }
 
 OUTPUT = os.environ.get("OTA_GDS", "build/layout/ota.gds")
