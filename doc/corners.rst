@@ -57,8 +57,9 @@ signoff/coobiq.toml and adds them, so the locked corners of CI stay as they are.
 
 `make crossings` runs, at each crossing, every bench whose rows bind at every corner (response,
 dcgain, offset, stability, switches, wakeup and model) with nominal devices and both OTAs
-extracted, and opcheck on the schematic OTA with `--schematic`. scripts/crossings_table.py prints the table
-below from the runs' spec/values.csv files.
+extracted, and opcheck on the schematic OTA with `--schematic`, one make target a crossing
+(`make crossings JOBS=4`). scripts/crossings_table.py prints the table below from the runs'
+spec/values.csv files.
 
 .. list-table::
    :header-rows: 1
@@ -75,34 +76,34 @@ below from the runs' spec/values.csv files.
      - ff_hot_wcs
    * - gain_100k
      - -3.4 to -2.6 dB
-     - -2.995
-     - -3.017
-     - -3
-     - -3.015
+     - -2.994
+     - -3.016
+     - -2.999
+     - -3.014
      - -2.998
      - -3.013
-     - -3.014
-     - -3.011
+     - -3.013
+     - -3.01
    * - dc_gain
      - -0.1 to 0.1 dB
-     - -0.01485
-     - -0.0199
-     - -0.01458
-     - -0.01938
-     - -0.01359
-     - -0.01879
-     - -0.0185
-     - -0.01961
+     - -0.01987
+     - -0.02496
+     - -0.01956
+     - -0.02442
+     - -0.01873
+     - -0.02382
+     - -0.02347
+     - -0.02466
    * - offset
      - -30 to 30 mV
-     - -1.523
-     - -2.336
-     - 0.6253
-     - -0.7395
-     - -0.1353
-     - -1.652
-     - -0.1925
-     - -3.166
+     - -1.6
+     - -2.405
+     - 0.547
+     - -0.8152
+     - -0.2049
+     - -1.725
+     - -0.2707
+     - -3.235
    * - wake_time
      - at most 1000 ns
      - 390.1
@@ -138,7 +139,7 @@ below from the runs' spec/values.csv files.
      - -27.92
      - -27.93
      - -27.92
-     - -27.94
+     - -27.93
      - -27.92
      - -27.93
      - -27.93
@@ -214,35 +215,33 @@ below from the runs' spec/values.csv files.
      - 51.57
      - 52.77
 
-Every row holds at every crossing, with nominal devices. The figures of response, dcgain,
-offset, stability, switches and opcheck come from `make crossings JOBS=3` on 2026-12-25, before
-the sequencer took its shorter wake-up (doc/notes/wake-up-500ns.md). The wakeup and model rows
-come from runs made on the same day after that change (`signoff sim signoff/crossings.toml
-wakeup --corner CROSSING` and `... model --corner CROSSING`), which replace the earlier wakeup
-runs. The response, dcgain and offset benches read their figures some microseconds after READY,
-so the 400 ns that READY moved does not enter them, but they were not run again. Each run's
-cells.spice holds the OTA as extracted by Magic from build/layout/ota.gds, although signoff sim
-labels the figures as schematic ones. opcheck judges the schematic OTA, whose operating point
-the capacitance-only extraction does not move.
+Every row holds at every crossing, with nominal devices. The figures come from `make crossings
+JOBS=4` on 2026-12-25 at this design, with the 400 ns wake-up (doc/notes/wake-up-500ns.md).
+Each run's cells.spice holds the OTA as extracted by Magic from build/layout/ota.gds, although
+signoff sim labels the figures as schematic ones. opcheck judges the schematic OTA, whose
+operating point the capacitance-only extraction does not move.
 
-The closest rows are the saturation margins at the hot crossings, where xm6 keeps 51.5 to 52.8 mV
+The closest rows are the saturation margins at the hot crossings, where xm6 keeps 51.4 to 52.8 mV
 with the output at 0.25 V against 50 mV, as at ss_hot and ff_hot
 (doc/notes/ota-saturation-window.md), and the second OTA's phase margin of 65.1 deg in slow
 devices with best-case passives, against 55 deg. The switch time constant peaks at 2.4 ns in the
 same corner, well inside 5 ns. Wake-up takes 390.1 to 390.6 ns, within the 500 ns of the stretch
-row, with at most 0.14 % of bias error and 0.44 mV of OTA error at READY. The model agrees with
+row, with at most 0.13 % of bias error and 0.44 mV of OTA error at READY. The model agrees with
 the transistors at 50 kHz to within 0.0016 dB. Its noise estimate, a stretch row that gates
-nothing, reads 221 to 256 uVrms against 200, highest in slow devices at 105 C with best-case
+nothing, reads 207 to 236 uVrms against 200, highest in slow devices at 105 C with best-case
 capacitors (doc/notes/noise-stretch.md).
 
 Mismatch at the worst corner
 ----------------------------
 
-ff_hot has the largest nominal offset of the four locked corners (-3.53 mV with the extracted
+ff_hot has the largest nominal offset of the four locked corners (-3.60 mV with the extracted
 OTA in the sign-off run), so `make offset-300 JOBS=5` runs the offset bench there with 300
 fixed-seed mismatch samples (`signoff sim signoff/coobiq.toml offset --corner ff_hot --samples
 300 --schematic`). It takes the schematic OTA, whose extraction runs every finger as a device of
-its own and took about 1.5 times as long per run, with the same DC operating point.
+its own and took about 1.5 times as long per run, with the same DC operating point. The 300
+samples were run once, with the earlier sequencer whose READY came 400 ns later, and not again
+since. The offset bench reads its window 10 to 12 us into the run, by when either sequencer has long
+released preset.
 
 .. list-table::
    :header-rows: 1
@@ -252,13 +251,13 @@ its own and took about 1.5 times as long per run, with the same DC operating poi
      - 30 samples at tt, extracted OTA (sign-off run)
    * - Nominal offset
      - -3.73 mV
-     - -0.69 mV (-3.53 mV at ff_hot)
+     - -0.76 mV (-3.60 mV at ff_hot)
    * - Mean of the samples
      - -4.00 mV
-     - -0.33 mV
+     - -0.41 mV
    * - Sigma
      - 4.54 mV
-     - 3.64 mV
+     - 3.63 mV
    * - Range of the samples
      - -18.59 to 9.14 mV
      -

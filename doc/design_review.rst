@@ -161,8 +161,12 @@ that reading.
        (-0.030 dB under mismatch), and THD at tt improves from -63.1 to -88.8 dBc, because the
        dip was level-dependent. The model does not model the released charge, because the
        output is read before it arrives. What is left is the finite gain, which the model
-       predicts: -0.015 dB of DC gain at tt, and its gain at 50 kHz agrees with the
-       transistors to within 0.001 dB at the four corners.
+       predicts: -0.014 to -0.018 dB of DC gain over the corners, and its gain at 50 kHz
+       agrees with the transistors to within 0.001 dB at the four corners. Since READY comes
+       400 ns earlier, the dcgain bench reads -0.019 to -0.024 dB, because its two 2 us
+       windows now fall where the filter's ringing (pole radius 0.917 a period, 2.3 us time
+       constant) still leaves up to 0.45 mV of a 200 mV step. The model, stepped through the
+       bench's own timing, reads -0.022 dB at tt against the bench's -0.020 dB.
    * - V3
      - The OTA's DC gain was 56 to 58 dB against the plan's 70 dB.
      - Not reached, because the sg13_lv NMOS devices limit both stages
@@ -179,9 +183,10 @@ that reading.
        xm10 (nets ns and nd, labelled in the layout). opcheck and the two saturation rows moved
        to signoff/opcheck.toml, which lists the OTA without a layout, because a
        capacitance-only extraction moves no DC operating point.
-     - wakeup at the four corners with both OTAs extracted, in the sign-off run. In the clean-clone CI run wake_time
-       reads 790.4 to 790.8 ns, wake_bias 0.056 % at worst and wake_ota 0.004 mV at worst
-       (ff_hot). opcheck passes in its own configuration.
+     - wakeup at the four corners with both OTAs extracted, in the sign-off run. In the
+       clean-clone CI run of 2026-12-25 with the 400 ns wake-up, wake_time reads 390.3 to
+       390.7 ns, wake_bias 0.143 % at worst and wake_ota 0.537 mV at worst (ss_hot). opcheck
+       passes in its own configuration.
    * - V5
      - A command bench that reaches the macro through the parent netlists would load the
        schematic OTA beside the extracted one.
@@ -215,5 +220,7 @@ that reading.
        both EN times from the sampled rising edge (10 ns after it for macro a, 10 ns before it
        for macro b), so they move with it. Bias and OTA settling are read at the new earliest
        READY, about 210 ns after EN, on the extracted OTA (doc/notes/wake-up-500ns.md).
-     - wakeup at the four corners in the sign-off run, and at the eight crossings
-       (doc/corners.rst).
+     - wakeup at the four corners in the sign-off run: READY 390.3 to 390.7 ns after EN at
+       the latest phase and 210.1 to 210.7 ns at the earliest, errors at the earliest READY at
+       most 0.143 % and 0.537 mV (ss_hot). At the eight crossings 390.1 to 390.6 ns, 0.13 % and
+       0.44 mV (doc/corners.rst).

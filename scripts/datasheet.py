@@ -240,16 +240,22 @@ def read_model(run, corner):
     time = series(data, "model.step.time_us", path)
     noise_frequency = series(data, "model.noise.frequency_hz", path)
     for axis, label in ((frequency, "model.response.frequency_hz"), (noise_frequency, "model.noise.frequency_hz")):
-        if axis.min() <= 0 or np.any(np.diff(axis) <= 0):
-            raise DatasheetError(f"{path}: {label} is not positive and rising")
+        if axis.min() < 0 or np.any(np.diff(axis) <= 0):
+            raise DatasheetError(f"{path}: {label} is not rising from zero or above")
+    if frequency.min() <= 0:
+        raise DatasheetError(f"{path}: model.response.frequency_hz is not positive")
+
+    # the noise density starts at 0 Hz, which a logarithmic axis cannot show
+    density = series(data, "model.noise.density_v_per_rthz", path, noise_frequency.size)
+    shown = noise_frequency > 0
     return {
         "transistor_gain_50k_db": number(data, "transistor.gain_50k_db", path),
         "frequency_hz": frequency,
         "gain_db": series(data, "model.response.gain_db", path, frequency.size),
         "time_us": time,
         "output_v": series(data, "model.step.output_v", path, time.size),
-        "noise_frequency_hz": noise_frequency,
-        "density_v_per_rthz": series(data, "model.noise.density_v_per_rthz", path, noise_frequency.size),
+        "noise_frequency_hz": noise_frequency[shown],
+        "density_v_per_rthz": density[shown],
         "ktc_uvrms": number(data, "model.noise.ktc_uvrms", path),
         "ota_uvrms": number(data, "model.noise.ota_uvrms", path),
         "total_uvrms": number(data, "model.noise.total_uvrms", path),

@@ -11,7 +11,7 @@ with a 5 MHz clock, and the power manager powers it down between sample bursts.
             ┌──────────────────────────────┐
             │ sequencer (sg13g2_stdcell)   │── READY
             │ sync ─> bias_en, clk_en      │
-            │ gated clock ─> preset count  │
+            │ gated clock ─> READY flop    │
             └──┬──────────┬────────────┬───┘
         bias_en│    clk_en│gclk  preset│
                v          v            v
@@ -38,9 +38,12 @@ around 0.45 V. The two OTAs are Miller-compensated two-stage amplifiers whose de
 from a differential-evolution sizer (coobiq/sizer.py), which works from the kit's own saturation
 voltages. The OTA is drawn (layout/ota.py), and every macro bench simulates both OTAs from the
 extraction of that drawing. The bias cell's master device, the switches, the capacitor arrays
-and the clock generator are still schematics. On enable the sequencer releases the bias
-and the clock generator, holds both integrators in their common-mode preset for two counted
-clocks of the gated clock, and then raises READY.
+and the clock generator are still schematics. On enable the sequencer releases the bias and the
+clock generator at once, holds both integrators in their common-mode preset through the first
+phase 2 of the gated clock, and raises READY on the clock edge that ends it, 200 to 400 ns after
+EN. A Python model (coobiq/model.py) predicts the response, the step and the noise from the
+OTA's own block simulations, and the datasheet (doc/datasheet.md) is generated from the sign-off
+run.
 
 ## Ports
 
@@ -62,55 +65,154 @@ it there (doc/notes/measure-output-sample-instant.md).
 
 ## Results
 
-Every figure below comes from transistor-level simulation in ngspice, with both OTAs taken from
-the capacitance-only extraction of their layout. The bias cell, the switches, the capacitor
-arrays and the clock generator stay schematics, with junction areas and estimated wire loads
-between the blocks, and the sequencer runs as kit standard cells or through d_cosim. The figures
-are those of one run, `make test` in a clean clone (.ci/run) on 2026-12-25, at the corners tt,
-ss_cold, ss_hot and ff_hot, with fixed-seed mismatch samples at tt. The saturation rows judge
-the schematic OTA in signoff/opcheck.toml, and the phase margin of the drawn OTA alone is given
-under "OTA layout".
+Every transistor figure below comes from ngspice, with both OTAs taken from the capacitance-only
+extraction of their layout. The bias cell, the switches, the capacitor arrays and the clock
+generator stay schematics, with junction areas and estimated wire loads between the blocks, and
+the sequencer runs as kit standard cells or through d_cosim. The model rows come from
+coobiq/model.py fed by block runs of the extracted OTA at the same corner. The figures are those
+of one run, `make test` in a clean clone (.ci/run) on 2026-12-25, at the corners tt, ss_cold,
+ss_hot and ff_hot, with fixed-seed mismatch samples at tt. The saturation rows judge the
+schematic OTA in signoff/opcheck.toml, and the phase margin of the drawn OTA alone is given under
+"OTA layout".
 
 | Row | Limit | tt | Worst over corners and samples | Status |
 |---|---|---|---|---|
-| Gain at 100 kHz | -3.0 dB within 0.4 dB | -3.002 dB | -3.012 dB (ff_hot), -3.026 dB (mismatch) | met |
-| DC gain | 0 dB within 0.1 dB | -0.015 dB | -0.019 dB (ff_hot), -0.030 dB (mismatch) | met |
+| Gain at 100 kHz | -3.0 dB within 0.4 dB | -3.001 dB | -3.011 dB (ff_hot), -3.025 dB (mismatch) | met |
+| DC gain | 0 dB within 0.1 dB | -0.020 dB | -0.024 dB (ff_hot), -0.035 dB (mismatch) | met |
 | THD, 40 kHz, 400 mVpp | at most -55 dBc, tt | -88.8 dBc | | met |
-| Output offset, nominal devices | within 30 mV | -0.69 mV | -3.53 mV (ff_hot) | met |
+| Output offset, nominal devices | within 30 mV | -0.76 mV | -3.60 mV (ff_hot) | met |
 | Output offset, mean magnitude plus 3 sigma, 30 samples | within 30 mV | -11.3 mV | | met at tt |
 | Worst-corner offset plus the tt run's 3 sigma (project's own goal) | at most 30 mV | | 14.5 mV (ff_hot) | met |
-| Enable to READY, worst clock phase | at most 1000 ns | 790 ns | 791 ns (ss_cold) | met |
-| Bias current error at READY, earlier phase | at most 1 % | 0.0009 % | 0.056 % (ff_hot) | met |
-| OTA output error at READY, earlier phase | at most 2 mV | 0.00003 mV | 0.004 mV (ff_hot) | met |
+| Enable to READY, worst clock phase | at most 1000 ns | 390 ns | 391 ns (ss_cold) | met |
+| Bias current error at READY, earlier phase | at most 1 % | 0.104 % | 0.143 % (ss_hot) | met |
+| OTA output error at READY, earlier phase | at most 2 mV | 0.153 mV | 0.537 mV (ss_hot) | met |
 | Enabled supply current | at most 600 uA, tt | 228.6 uA | | met |
-| Power-down current, clock running | at most 2 uA, ff_hot | | 0.90 uA (ff_hot) | met |
-| Gain at 500 kHz | at most -25 dB | -27.93 dB | -27.93 dB (ss_cold) | met |
-| Step settling from READY to 2 mV | at most 13 us, tt | 11.0 us | | met |
+| Power-down current, clock running | at most 2 uA, ff_hot | | 0.92 uA (ff_hot) | met |
+| Gain at 500 kHz | at most -25 dB | -27.92 dB | -27.92 dB (ss_cold) | met |
+| Step settling from READY to 2 mV | at most 13 us, tt | 10.8 us | | met |
 | Phase margin, OTA1 and OTA2 in the filter | at least 55 deg | 80.3, 75.2 deg | 73.2, 67.3 deg (ff_hot) | met |
+| Model gain at 50 kHz against the transistors | at most 0.2 dB | 0.00002 dB | 0.0007 dB (ff_hot) | met |
+| Model step settling from READY to 2 mV | at most 13 us | 10.8 us | 10.8 us (every corner) | met |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | met |
+| Flow setup and hold slack, slow and fast with 5 % derate | at least 0 ns | | 0 ns setup, 0.173 ns hold | met |
+| Flow detailed-route violations | 0 | | 0 | met |
 | Worst switch time constant (project's own row) | at most 5 ns | 1.28 ns | 3.62 ns (ss_cold) | met |
 | OTA saturation margin, output at 0.30 and 0.45 V (project's own row, schematic) | at least 50 mV | 140.7 mV | 63.6 mV (ff_hot) | met |
 | OTA saturation margin, output at 0.25 and 0.65 V (project's own row, schematic) | at least 50 mV | 89.9 mV | 51.6 mV (ss_hot) | met |
-| Wake-up, stretch | at most 500 ns | 790 ns | | missed |
-| Input-referred noise, stretch | at most 200 uVrms | | | not measured, no model yet |
+| Wake-up, stretch | at most 500 ns | 390 ns | 391 ns (ss_cold) | met |
+| Input-referred noise, 0 to 500 kHz, model estimate, stretch | at most 200 uVrms | 217.6 uVrms | 234.7 uVrms (ss_hot) | missed |
 
 The wake-up errors are taken at the READY of the earlier clock phase, 1 ns before preset ends,
-and the wake-up time at the later one. The bias currents are read as the drops across the
-power-down switches xm9 and xm10, which carry the tail and second-stage currents, because the
-extraction keeps the labelled nets but renumbers the devices.
+and the wake-up time at the later one. At READY they are set by the clock generator's first
+phase 2, which switches C2, C3 and C4 onto the OTA outputs, not by the bias settling from EN.
+The bias currents are read as the drops across the power-down switches xm9 and xm10, which
+carry the tail and second-stage currents, because the extraction keeps the labelled nets but
+renumbers the devices. The dcgain bench reads 0.005 dB more than the finite gain alone, because
+its windows fall in the last of the filter's ringing after READY and after its step
+(doc/design_review.rst, V2).
+
+The noise row is a stretch row and gates nothing. The estimate is 86 to 116 uVrms of kT/C and
+193 to 210 uVrms from the OTA, whose first integrator reaches the input through
+(C1 + C3 + C4)/C1 = 3.2 and whose wideband noise above its compensation zero folds into the
+band. Three recorded attempts on the OTA are in doc/notes/noise-stretch.md. The best, a wider
+pair with a 2.5 pF Miller capacitor and a 1.16 kOhm zero resistor, reads 142 to 183 uVrms at
+every corner and crossing with the OTA drawn and extracted, but lies outside the sizer's own
+bandwidth and slew ranges, so it waits for the sizer to take a noise range.
 
 The same rows hold at eight crossings of supply, temperature, skewed process and passives
 (doc/corners.rst), and a 300-sample offset run at ff_hot reads 17.6 mV of mean magnitude plus 3
-sigma (sigma 4.54 mV) on the schematic OTA.
-
-Rows not met or not built yet are listed, with their reasons, in signoff/pending, which
-`make test` prints at its end. The model, the sequencer's OpenROAD flow and the datasheet are
-not built yet.
+sigma (sigma 4.54 mV) on the schematic OTA, with the earlier sequencer. Rows not met are listed,
+with their reasons, in signoff/pending, which `make test` prints at its end.
 
 ![Response to the 100 kHz and 500 kHz tones at tt](doc/plots/response_tt.png)
 
 The plot comes from `make demo`: VIN is the input pin behind the 5 kOhm, 20 pF source, and the
 dots are VOUT where the early phase 2 falls at the end of each clock period, where the next
 stage samples it. Both OTAs are extracted.
+
+## Model
+
+coobiq/model.py is the filter's error and noise model. It reads the loop from
+circuits/biquad.spice (which OTA each capacitor array feeds, its unit count, and in which phase
+each plate meets the input, signal ground, an OTA output or the virtual ground) and steps the
+charge equations of each phase, so the phasing of the netlist is what it models. Each transfer
+conserves charge at the OTA's inverting input with the virtual ground at -Vout/A. Incomplete
+settling leaves exp(-t/tau) of each step, with tau = 1/(2 pi GBW beta) over the measured width of
+the virtual-ground phase, and slewing at the measured rate eats into that time for large steps.
+The response is the z-domain transfer of the resulting one-period state map. Capacitor-ratio
+error is the spread of that response when each unit strays by the kit's cap_cmim mismatch
+(1 % over the square root of its area in um2, read from the kit's mismatch library), as a sigma
+from 500 fixed-seed draws. The charge that C3's output switch releases at the end of phase 2
+(review finding V2) is not modelled, because the output is read before it arrives. The step
+response starts from the preset state, both outputs at signal ground, with phase 1 first.
+
+Noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent
+in transient. Every switched capacitor leaves kTC of charge as it samples and again as it
+transfers. The OTA's input-referred .noise density, limited by the loop of each transfer
+(|beta A / (1 + beta A)| with the OTA's simulated open-loop gain), is held at the end of each
+transfer and folded into the first Nyquist band, and the output OTA's own noise is added as the
+next stage samples it. The output density is integrated from 0 to 500 kHz and divided by the DC
+gain, with the OTA's flicker noise held flat below 10 Hz, where its .noise run starts.
+
+The command bench `model` (coobiq/model_bench.py) writes its own decks at each corner through
+signoff's header and netlist: the drawn OTA (extracted) open loop with its bias cell and a 1 pF
+load, for DC gain, GBW, input capacitance, the unit capacitor's value and .noise; the OTA in a
+capacitor integrator step for the slew rate, timed between 20 and 80 % of the output's own
+swing; and the whole macro with a 50 kHz, 100 mV tone,
+whose gain and phase-2 width it reads like the response bench. It stops unless every cell that
+it lists is defined exactly once in each deck, from signoff's netlist (review finding V5).
+
+## Sequencer
+
+rtl/sequencer.sv synchronises EN with two flip-flops that EN low clears, the first on the rising
+CLK edge and the second on the falling edge. BIAS_EN follows EN at once, so the bias and both
+OTAs start settling from EN. The synchronised enable (CLK_EN) opens a latch-based clock gate
+while CLK is low, so the clock generator starts at once with phase 2 while both integrators sit
+in preset. The next rising CLK edge is the first edge of the gated clock. It ends that phase 2,
+and a flip-flop on the gated clock raises READY and takes PRESET low on it, so preset always ends
+where phase 1 begins. READY therefore rises 200 to 400 ns after EN, depending on the phase of EN
+against CLK. EN low clears both synchroniser stages and the latch at once, and the READY
+flip-flop with CLK_EN (doc/notes/wake-up-500ns.md).
+
+The self-checking bench (tb/sequencer_tb.sv) drives 300 EN pulses of seeded random length and
+phase, checks every output against a reference model in the middle of each clock phase and just
+after EN falls, and checks that GCLK moves only with CLK.
+The reset test (tb/sequencer_reset_tb.sv) holds EN low from time zero, with no edge to clear
+from, and fails on any unknown output. The planted fault
+tests/faults/sequencer_first_stage_unclear.patch leaves the first synchroniser stage out of EN's
+clear, and the bench catches it.
+
+The sequencer goes through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2,
+sg13g2_stdcell) with `make flow-bench`, which signoff runs as the bench flow. flow/config.mk reads
+rtl/sequencer.sv with Yosys's own SystemVerilog reader, which keeps the clock-gate latch's clear as
+the reset of one sg13g2_dllrq_1, and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners in one session. flow/constraint.sdc sets a 200 ns clock on CLK, a 5 % derate
+(early 0.95, late 1.05), a false path from the asynchronous EN and a 20 ns output delay on
+CLK_EN, PRESET and READY. The counter flip-flop on GCLK is timed against CLK through the gating
+AND, so no generated clock is needed. Each run starts from an empty build/flow/ and uses two
+threads. The die is 95 by 95 um, because the platform's power grid needs a core of at least
+53.6 um each way (doc/notes/flow-pdn-core-width.md).
+
+Synthesis gives eight cells (three sg13g2_dfrbpq_1, one sg13g2_dllrq_1, one sg13g2_and2_1, two
+sg13g2_inv_1 and one sg13g2_buf_1, 203 um2), and the routed block holds 22 cells of 323 um2 with
+its clock-tree, port and hold buffers. In the clean-clone run the flow read 0 ns of worst setup
+slack, 0.173 ns of worst hold slack and 0 detailed-route violations. The setup figure is 0 at
+both corners because the worst path ends at the clock-gate latch: CLK_EN arrives 0.55 ns after
+the latch opens on the falling CLK edge, and OpenSTA borrows that time from the latch's 99.9 ns
+window and reports the borrowing path with zero slack (the flow's final report,
+6_finish.rpt).
+
+![Routed sequencer](doc/plots/sequencer_routed.png)
+
+## Datasheet
+
+doc/datasheet.md and its plots in doc/plots/ are generated by `make datasheet` (scripts/datasheet.py)
+from one finished sign-off run: build/signoff/coobiq/spec/table.md and values.csv, the model
+bench's model.json at each corner, the settling and wakeup waveforms at tt, and the OTA's own
+run for its area. It gives each row's minimum, typical and maximum over the corners and under
+mismatch, says which figures come from the extracted OTA, the schematic or the model, and
+fails on a missing or garbled input. The committed copy was generated from the clean-clone run
+named under Results.
 
 ## OTA layout
 
@@ -136,10 +238,10 @@ extraction took its place. The bias cell's master device stays a schematic.
 
 ## Set-up and use
 
-The project needs ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, netgen, GNU make, patch,
-Python 3.11 with the packages in requirements.txt, the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. Only a run whose last line reads
-SIGNOFF PASS is signed off.
+The project needs ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, netgen, OpenROAD with its
+flow scripts in $FLOW_HOME, GNU make, patch, Python 3.11 with the packages in requirements.txt,
+the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. Only a run
+whose last line reads SIGNOFF PASS is signed off.
 
 ```
 make demo    # the macro filtering the 100 kHz and 500 kHz tones at tt, figures and plot in build/demo
@@ -147,31 +249,37 @@ make test    # pytest, the whole sign-off run of every configuration, then signo
 ```
 
 `make test` is what CI runs (.ci/run). It signs off three configurations in turn:
-signoff/coobiq.toml (the macro's rows), signoff/ota.toml (the drawn OTA alone) and
-signoff/opcheck.toml (the schematic OTA's operating point). Other targets:
+signoff/coobiq.toml (the macro's rows, the model, the sequencer's bench and flow), signoff/ota.toml
+(the drawn OTA alone) and signoff/opcheck.toml (the schematic OTA's operating point). Other
+targets:
 
 | Target | Does |
 |---|---|
 | `make process` | sweeps the kit models in ngspice and writes coobiq/sg13_lv_process.toml |
 | `make size` | reruns the sizer that chose the OTA (seed 1) |
 | `make logic-bench` | the sequencer's self-checking bench and reset test in Icarus |
+| `make flow-bench`, `make flow-plot` | the sequencer through the OpenROAD flow in build/flow, and the routed block's picture |
+| `make datasheet` | doc/datasheet.md and its plots from build/signoff/coobiq and build/signoff/ota (`RUN=`, `OTA_RUN=` for other run folders) |
 | `make cpu-report` | CPU seconds per simulated microsecond of each bench run |
 | `make layout`, `make layout-plot` | draws the OTA into build/layout/ota.gds, and its picture |
-| `make crossings` | the crossing corners of doc/corners.rst, outside CI (`JOBS=3`) |
+| `make crossings` | the crossing corners of doc/corners.rst, outside CI (`JOBS=4`) |
 | `make offset-300` | 300 offset mismatch samples at ff_hot, outside CI |
 
 ## Simulation cost
 
-The CPU times are ngspice's own analysis times from a clean-clone run of .ci/run with nothing
-else on the machine, one thread per run (`make cpu-report`). The extraction runs every finger of
-the drawn OTA as a device of its own (48 transistors per OTA against 9 in the schematic), so
-with both OTAs extracted a macro costs 5.5 to 7.1 CPU seconds per simulated microsecond at about
-325 time steps per 200 ns clock period (median response at tt 6.8 s/us, dcgain 7.1, offset 6.6,
-thd 6.7 over 120 us, supply 5.5 with the gate-level sequencer, 4.1 in power-down), against 3.4
-to 4.5 s/us with the schematic OTA before. The wakeup bench, with three macros and its steps
-held to 1 ns, reads 25 s/us. The whole run took 124 ngspice CPU-minutes over 68 runs, and
-.ci/run took 21 minutes of wall time on eight cores, 19 of them in the macro's specification
-rows.
+The CPU times are ngspice's own analysis times from a clean-clone run of .ci/run on 2026-12-25
+with nothing else on the machine, one thread per run (`make cpu-report`). The extraction runs
+every finger of the drawn OTA as a device of its own (48 transistors per OTA against 9 in the
+schematic), so with both OTAs extracted a macro costs 5.2 to 6.2 CPU seconds per simulated
+microsecond at about 330 time steps per 200 ns clock period (median response 6.1 s/us, dcgain
+5.9, offset 5.8, thd 6.0 over 120 us, settling 6.0, supply 5.2 with the gate-level sequencer,
+3.1 in power-down). The wakeup bench, with three macros and its steps held to 1 ns, reads 17 to
+19 s/us over 4.2 us. The model bench's macro run at 50 kHz takes 185 to 218 s for 35 us, and its
+OTA block runs take seconds. The plain decks took 106 ngspice CPU-minutes over 68 runs, and the
+model bench and the planted faults about 30 more. The whole of .ci/run took 25.8 minutes of wall
+time and 137 CPU-minutes on eight cores, of which 17 minutes of wall time went to the macro's
+specification rows and 7.4 to its planted faults. The flow bench took 52 to 64 s of wall time on
+two threads when it was set up.
 
 ## Layout of the repository
 
@@ -179,11 +287,12 @@ rows.
 |---|---|
 | circuits/ | one SPICE subcircuit a block: bias, ota, tgate, clkgen, biquad, the top level coobiq and the sequencer's d_cosim view; cap_arrays.spice is generated by scripts/cap_arrays.py |
 | rtl/ | the sequencer in SystemVerilog |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and report hook |
 | tb/ | the sequencer's Icarus benches and its d_cosim wrapper |
-| benches/ | ngspice decks, one per row of the specification, the switch and operating-point checks, the drawn OTA's loop and the excess block bench |
-| layout/ | the OTA's klayout.db drawing script and its plot script |
-| coobiq/ | the sizer, process-parameter reader, waveform measurements and the charge fit of the excess bench |
-| scripts/ | generators (process sweep, capacitor arrays, sequencer netlist), reports and the demo plot |
+| benches/ | ngspice decks, one per row of the specification, the switch and operating-point checks, the drawn OTA's loop and the excess block bench; the model writes its own decks |
+| layout/ | the OTA's klayout.db drawing script and the layout plot script |
+| coobiq/ | the sizer, process-parameter reader, waveform measurements, the charge fit of the excess bench, the filter model and its command bench, and the flow's figure reader |
+| scripts/ | generators (process sweep, capacitor arrays, sequencer netlist), the flow bench, the datasheet, reports and the demo plot |
 | signoff/ | the sign-off configurations (coobiq, ota, opcheck, and crossings outside CI), the specification's limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table, the corner and mismatch record, notes on design failures and plots |
+| doc/ | the datasheet, the design review table, the corner and mismatch record, notes on design failures and plots |

@@ -92,8 +92,20 @@ A1 meets the row at tt only. Its OTA noise at the hot corners is still about 190
 
 The slew rate that the model reads at ff_hot is 1.9 V/us for A2 and 2.5 V/us for A3, against 8.8 V/us as drawn. It is an artefact of the model's slew deck, not a slower OTA. That deck holds the inverting input by 1 GOhm, so the input's leakage at 105 C moves the starting output below VREF (to 0.232 V for A2), while the rise is timed at fixed levels of VREF + 0.07 V and VREF + 0.28 V. For A2 the upper level is the final value itself. In the waveform the output of A2 rises at 9.4 V/us between 60 and 70 ns, as fast as A1's 10.1 V/us.
 
-## Fix
+## Best attempt
 
 A2 brings the estimate to 164.6, 149.3, 184.0 and 189.7 uVrms at tt, ss_cold, ss_hot and ff_hot on the schematic OTA, with every phase margin above 61 degrees and the saturation rows within 0.3 mV of their present figures. After A2 the OTA noise at ff_hot is still led by the pair's flicker (64.8 uVrms), the bias master xm8 (53.3), xm7 (53.0), the mirror (55 uVrms of flicker) and Rz (42.7), with kT/C at 116 uVrms. Its costs are the loop bandwidth (8.3 MHz at ss_hot against 14.8, about 4.8 time constants in the 91 ns transfer phase), the slew rate (5.0 V/us at ss_hot against 7.5), a 0.045 dB lower model gain at 100 kHz at ss_hot, about 930 um² more capacitor per OTA and a pair with three times the gate area and about 260 fF of input capacitance instead of 100 fF.
 
-A2 has not been adopted. Adopting it needs the layout of layout/ota.py redrawn with its SIZES table, and the response, dcgain, thd, offset, settling and wakeup benches, none of which were run on it, nor was any extracted OTA. The wake-up rows need the closest look, because the OTA with the larger capacitor slews more slowly out of power-down.
+## Trial of A2 on the drawn OTA
+
+A2 was then drawn with the same layout script (SIZES table with 12 fingers a pair device, a 2 um zero resistor and a 40.8 um capacitor). The cell passed DRC and LVS at 83.67 by 70.40 um (5890 um2, 162 fF of wiring), and `signoff run signoff/ota.toml` passed with 62.3, 61.6, 60.2 and 58.9 degrees of phase margin in the preset loops at tt, ss_cold, ss_hot and ff_hot. With both OTAs extracted, `signoff sim signoff/coobiq.toml model --corner ss_hot` read 173.1 uVrms, wakeup at ss_hot read 0.213 % and 0.538 mV at READY, and stability read 62.7 and 59.5 degrees at ff_hot. `make crossings JOBS=4` held every row at the eight crossings, with the noise at 142 to 183 uVrms, the second OTA's phase margin down to 56.1 degrees (ss_hot_bcs) and the model within 0.0015 dB of the transistors. These runs used the model after the two changes below.
+
+Two faults of the model that this work found were mended before the trial. The slew deck now times the output between 20 and 80 % of its own swing, so leakage at 105 C no longer moves the levels. The noise integration now runs on a logarithmic grid from 10 Hz with the OTA's flicker noise held flat below 10 Hz, where its .noise run starts, instead of giving the first 125 Hz the density at 10 Hz. Both lower the figures of this note's tables, which were made before the changes.
+
+## Why A2 is not adopted
+
+A2 lies outside the sizer's own ranges. Its loop crosses over at 8 to 17 MHz against the sizer's ugf_min of 20 to 30 MHz, and it slews at about 5 V/us against slew_min of 20 V/us. The sizer has no noise range, and pytest holds circuits/ota.spice to the sizer's chosen sizing, which A2 changes in the pair width and fingers, the zero resistor and the Miller capacitor. Adopting it therefore means re-deriving ugf_min and slew_min from the filter's settling (the model shows 4.8 time constants in the transfer phase at ss_hot to be enough for 0.06 dB at 100 kHz), adding a noise range to the sizer, and sizing again, which moves the other devices as well. The saturation rows leave 1.2 to 2.8 mV at the hot corners, so every device that moves needs opcheck again. That is left for the next change of the OTA.
+
+## Conclusion
+
+The noise row stays missed with the sized OTA. In the clean-clone sign-off run of 2026-12-25, after the two model changes, it reads 217.6, 211.0, 234.7 and 234.3 uVrms at tt, ss_cold, ss_hot and ff_hot (kT/C 98.2, 86.1, 105.2 and 116.1, OTA 194.2, 192.6, 209.8 and 203.6), and 207 to 236 uVrms at the eight crossings (`make crossings JOBS=4`). Three recorded attempts exist, and A2 meets it at every corner and crossing with the OTA drawn and extracted, so the row is not out of reach. It needs the sizer rework above.
