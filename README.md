@@ -142,7 +142,7 @@ the virtual-ground phase, and slewing at the measured rate eats into that time f
 The response is the z-domain transfer of the resulting one-period state map. Capacitor-ratio
 error is the spread of that response when each unit strays by the kit's cap_cmim mismatch
 (1 % over the square root of its area in um2, read from the kit's mismatch library), as a sigma
-from 500 fixed-seed draws. The charge that C3's output switch releases at the end of phase 2
+from 500 fixed-seed draws: 0.009 dB at DC and 0.013 dB at 100 kHz in the sign-off run. The charge that C3's output switch releases at the end of phase 2
 (review finding V2) is not modelled, because the output is read before it arrives. The step
 response starts from the preset state, both outputs at signal ground, with phase 1 first.
 
@@ -158,8 +158,8 @@ The command bench `model` (coobiq/model_bench.py) writes its own decks at each c
 signoff's header and netlist: the drawn OTA (extracted) open loop with its bias cell and a 1 pF
 load, for DC gain, GBW, input capacitance, the unit capacitor's value and .noise; the OTA in a
 capacitor integrator step for the slew rate, timed between 20 and 80 % of the output's own
-swing; and the whole macro with a 50 kHz, 100 mV tone,
-whose gain and phase-2 width it reads like the response bench. It stops unless every cell that
+swing; and the whole macro with a 50 kHz, 100 mV tone, whose gain and phase-2 width it reads
+like the response bench. It stops unless every cell that
 it lists is defined exactly once in each deck, from signoff's netlist (review finding V5).
 
 ## Sequencer
