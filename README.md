@@ -270,16 +270,16 @@ targets:
 The CPU times are ngspice's own analysis times from a clean-clone run of .ci/run on 2026-12-25
 with nothing else on the machine, one thread per run (`make cpu-report`). The extraction runs
 every finger of the drawn OTA as a device of its own (48 transistors per OTA against 9 in the
-schematic), so with both OTAs extracted a macro costs 5.2 to 6.2 CPU seconds per simulated
+schematic), so with both OTAs extracted a macro costs 5.4 to 6.5 CPU seconds per simulated
 microsecond at about 330 time steps per 200 ns clock period (median response 6.1 s/us, dcgain
-5.9, offset 5.8, thd 6.0 over 120 us, settling 6.0, supply 5.2 with the gate-level sequencer,
-3.1 in power-down). The wakeup bench, with three macros and its steps held to 1 ns, reads 17 to
-19 s/us over 4.2 us. The model bench's macro run at 50 kHz takes 185 to 218 s for 35 us, and its
-OTA block runs take seconds. The plain decks took 106 ngspice CPU-minutes over 68 runs, and the
-model bench and the planted faults about 30 more. The whole of .ci/run took 25.8 minutes of wall
-time and 137 CPU-minutes on eight cores, of which 17 minutes of wall time went to the macro's
-specification rows and 7.4 to its planted faults. The flow bench took 52 to 64 s of wall time on
-two threads when it was set up.
+6.2, offset 6.0, thd 6.2 over 120 us, settling 6.3, supply 5.5 with the gate-level sequencer,
+3.4 in power-down). The wakeup bench, with three macros and its steps held to 1 ns, reads a
+median of 20.5 s/us over 4.2 us. The model bench's macro run at 50 kHz takes 197 to 228 s for
+35 us, and its OTA block runs take seconds. The plain decks took 109 ngspice CPU-minutes over 68
+runs, and the model bench and the planted faults about 30 more. The whole of .ci/run took 26.3
+minutes of wall time and 141 CPU-minutes on eight cores, of which 17.4 minutes of wall time went
+to the macro's specification rows and 7.3 to its planted faults. The flow bench took 52 to 64 s
+of wall time on two threads when it was set up.
 
 ## Layout of the repository
 
