@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from coobiq import measure
+
 BOLTZMANN = 1.380649e-23
 
 # a switch gate named after a clock phase closes in that phase; any other gate is a preset
@@ -234,7 +236,6 @@ class FilterModel:
         self.fclk = fclk_hz
         self.transfer_time = 0.5 / fclk_hz if transfer_time_s is None else transfer_time_s
         self.temperature = temperature_k
-        self.unit = unit_cap_f
         unit_errors = unit_errors or {}
 
         # capacitors, each the sum of its units
@@ -243,13 +244,14 @@ class FilterModel:
                             for integrator in loop.integrators]
         self.parasitic = [integrator.parasitic_f + ota.input_cap_f for integrator in loop.integrators]
 
-        # feedback factor in the transfer phase, output to inverting input
+        # everything on each inverting input in its transfer phase, and the feedback factor there
+        self.total = []
         self.beta = []
         for index, integrator in enumerate(loop.integrators):
             into = loop.caps_into(index)
             damping = sum(self.cap[cap.name] for cap in into if cap.left[integrator.phase] == index)
-            total = sum(self.cap[cap.name] for cap in into) + self.integrating[index] + self.parasitic[index]
-            self.beta.append((self.integrating[index] + damping) / total)
+            self.total.append(sum(self.cap[cap.name] for cap in into) + self.integrating[index] + self.parasitic[index])
+            self.beta.append((self.integrating[index] + damping) / self.total[index])
 
         # an output in hold moves with its ota's noise by this much, against the value it held
         # when its transfer ended
@@ -265,8 +267,14 @@ class FilterModel:
 
     # state: ota outputs, the charge left on each switched capacitor's sample, and the ota
     # noise that each inverting input held when its last transfer ended
-    def outputs(self, state):
-        return state[:self.count]
+    def plate_voltage(self, plate, signal, x, held_noise, active):
+        if plate == "input":
+            return signal
+        if plate == "ground":
+            return 0.0
+        if plate in active:
+            return x[plate]
+        return x[plate] - self.hold_share[plate] * held_noise[plate]
 
     def settling_error(self, index, step, linear):
         if math.isinf(self.ota.gbw_hz):
@@ -293,29 +301,23 @@ class FilterModel:
             matrix = np.zeros((len(active), len(active)))
             right = np.zeros(len(active))
             for row, index in enumerate(active):
-                into = self.loop.caps_into(index)
-                total = sum(self.cap[cap.name] for cap in into) + self.integrating[index] + self.parasitic[index]
                 before = held_noise[index] - x[index] / gain
                 after_noise = 0.0 if noise is None else noise[index]
                 right[row] = (self.integrating[index] + self.parasitic[index]) * before \
-                    - self.integrating[index] * x[index] - total * after_noise
+                    - self.integrating[index] * x[index] - self.total[index] * after_noise
                 if charge is not None:
                     right[row] += charge[index]
-                matrix[row, row] -= total / gain + self.integrating[index]
+                matrix[row, row] -= self.total[index] / gain + self.integrating[index]
                 for position, cap in enumerate(self.loop.caps):
                     if cap.integrator != index:
                         continue
                     value = self.cap[cap.name]
                     right[row] -= value * sample[position]
                     plate = cap.left[phase]
-                    if plate == "input":
-                        right[row] += value * signal
-                    elif plate == "ground":
-                        pass
-                    elif plate in active:
+                    if plate in active:
                         matrix[row, active.index(plate)] -= value
                     else:
-                        right[row] += value * (x[plate] - self.hold_share[plate] * held_noise[plate])
+                        right[row] += value * self.plate_voltage(plate, signal, x, held_noise, active)
             ideal = np.linalg.solve(matrix, right)
 
             # incomplete settling
@@ -327,26 +329,16 @@ class FilterModel:
         # samples taken as the phase ends
         for position, cap in enumerate(self.loop.caps):
             if cap.sample_phase == phase:
-                plate = cap.left[phase]
-                if plate == "input":
-                    sample[position] = signal
-                elif plate == "ground":
-                    sample[position] = 0.0
-                elif plate in active:
-                    sample[position] = x[plate]
-                else:
-                    sample[position] = x[plate] - self.hold_share[plate] * held_noise[plate]
+                sample[position] = self.plate_voltage(cap.left[phase], signal, x, held_noise, active)
         return np.concatenate([x, sample, held_noise])
 
     def period(self, state, signal, charge=None, noise=None, linear=True, phases=PERIOD_PHASES):
         for phase in phases:
-            phase_charge = phase_noise = None
+            phase_charge = None
             if charge is not None:
                 phase_charge = [value if integrator.phase == phase else 0.0
                                 for value, integrator in zip(charge, self.loop.integrators)]
-            if noise is not None:
-                phase_noise = noise
-            state = self.phase(state, phase, signal, phase_charge, phase_noise, linear)
+            state = self.phase(state, phase, signal, phase_charge, noise, linear)
         return state
 
     # linear system, one period a step: s' = A s + B u + Q q + E e
@@ -468,10 +460,8 @@ def unit_mismatch(library, width_um, length_um):
 
 
 def settling_time(times, values, final, band):
-    outside = np.abs(values - final) > band
-    if not outside.any():
-        return 0.0
-    last = np.nonzero(outside)[0][-1]
-    if last == outside.size - 1:
-        raise ModelError(f"the model's output never enters the band of {band:g} V around {final:g} V")
-    return times[last + 1]
+    # the model's time starts at READY
+    try:
+        return measure.settling_time(times, values, 0.0, final, band)
+    except measure.MeasureError as error:
+        raise ModelError(f"the model's {error}") from None
