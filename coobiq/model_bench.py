@@ -344,12 +344,12 @@ def simulate_blocks(setting, cells, options):
 
 
 # model at the corner
-def evaluate(blocks, fclk, temperature_c, biquad=ROOT / "circuits" / "biquad.spice"):
+def evaluate(blocks, fclk, temperature_c, vsg, biquad=ROOT / "circuits" / "biquad.spice"):
     loop = read_loop(biquad)
     options = {"transfer_time_s": blocks["transfer_s"], "temperature_k": temperature_c + 273.15}
     model = FilterModel(loop, blocks["ota"], blocks["unit_cap_f"], fclk, **options)
 
-    gain_50k = float(model.gain_db(TONE_HZ)[0])
+    gain_50k, gain_dc, gain_100k = (float(value) for value in model.gain_db([TONE_HZ, 0.0, 100e3]))
     times, values = model.step(STEP_V, STEP_SPAN)
     settle = settling_time(times, values, values[-1], STEP_BAND)
     noise = model.noise(top_hz=NOISE_TOP_HZ)
@@ -362,8 +362,8 @@ def evaluate(blocks, fclk, temperature_c, biquad=ROOT / "circuits" / "biquad.spi
         "noise_uvrms": 1e6 * noise["total_vrms"],
         "model_gain_50k_db": gain_50k,
         "transistor_gain_50k_db": blocks["transistor_gain_50k_db"],
-        "model_dc_gain_db": float(model.gain_db(0.0)[0]),
-        "model_gain_100k_db": float(model.gain_db(100e3)[0]),
+        "model_dc_gain_db": gain_dc,
+        "model_gain_100k_db": gain_100k,
         "ktc_uvrms": 1e6 * noise["ktc_vrms"],
         "ota_noise_uvrms": 1e6 * noise["ota_vrms"],
         "ota_gain_db": blocks["ota_gain_db"],
@@ -382,7 +382,8 @@ def evaluate(blocks, fclk, temperature_c, biquad=ROOT / "circuits" / "biquad.spi
         "model": {
             "gain_50k_db": gain_50k,
             "response": {"frequency_hz": RESPONSE_HZ.tolist(), "gain_db": model.gain_db(RESPONSE_HZ).tolist()},
-            "step": {"time_us": (1e6 * times).tolist(), "output_v": values.tolist()},
+            # the model works about signal ground
+            "step": {"time_us": (1e6 * times).tolist(), "output_v": (vsg + values).tolist()},
             "noise": {"ktc_uvrms": figures["ktc_uvrms"], "ota_uvrms": figures["ota_noise_uvrms"],
                       "total_uvrms": figures["noise_uvrms"], "frequency_hz": noise["frequency_hz"].tolist(),
                       "density_v_per_rthz": noise["density_v_per_rthz"].tolist()},
@@ -397,14 +398,12 @@ def main():
         setting = environment()
         cells, options = bench_entry()
         blocks = simulate_blocks(setting, cells, options)
-        figures, record = evaluate(blocks, float(setting["fclk"]), float(setting["temp"]))
+        figures, record = evaluate(blocks, float(setting["fclk"]), float(setting["temp"]), float(setting["vsg"]))
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     record["corner"] = setting["corner"]
-    # the model works about signal ground
-    record["model"]["step"]["output_v"] = [float(setting["vsg"]) + value for value in record["model"]["step"]["output_v"]]
     Path(setting["dir"], "model.json").write_text(json.dumps(record, indent=1) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
