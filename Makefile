@@ -4,7 +4,8 @@ SIGNOFF_CONFIG := signoff/coobiq.toml
 SIGNOFF_CONFIGS := signoff/coobiq.toml signoff/ota.toml signoff/opcheck.toml
 BUILD := build
 
-.PHONY: all deps build layout layout-plot process size sequencer logic-bench demo test pytest signoff pending cpu-report crossings offset-300 clean
+.PHONY: all deps build layout layout-plot process size sequencer logic-bench flow-bench flow-plot demo test pytest signoff pending
+.PHONY: cpu-report crossings offset-300 datasheet clean
 
 all: build
 
@@ -43,8 +44,6 @@ logic-bench:
 	vvp -n $(BUILD)/sequencer/sequencer_tb.vvp
 	iverilog -g2012 -o $(BUILD)/sequencer/sequencer_reset_tb.vvp rtl/sequencer.sv tb/sequencer_reset_tb.sv
 	vvp -n $(BUILD)/sequencer/sequencer_reset_tb.vvp
-
-.PHONY: flow-bench flow-plot
 
 flow-bench:
 	scripts/flow_bench.sh
@@ -96,7 +95,6 @@ offset-300: build
 	signoff sim $(SIGNOFF_CONFIG) offset --corner ff_hot --samples 300 --schematic -j $(JOBS) --out $(BUILD)/offset-300
 
 # the datasheet from one finished sign-off run of the macro and one of the ota, outside ci
-.PHONY: datasheet
 RUN ?= $(BUILD)/signoff/coobiq
 OTA_RUN ?= $(BUILD)/signoff/ota
 
