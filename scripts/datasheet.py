@@ -23,28 +23,19 @@ TYPICAL = "tt"
 VALUE_FIELDS = ["row", "where", "value", "unit", "netlist"]
 TABLE_FIELDS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
-# signoff labels every row of a models configuration "schematic", so the netlist behind each
-# figure is kept here by bench and must follow signoff/coobiq.toml
-MACRO_RTL = "macro with both OTAs from the extracted layout, the rest schematic, sequencer RTL through d_cosim"
-MACRO_CELLS = "macro with both OTAs from the extracted layout, the rest schematic, sequencer as kit standard cells"
-SOURCES = {
-    "response": ("extracted OTA", MACRO_RTL),
-    "dcgain": ("extracted OTA", MACRO_RTL),
-    "offset": ("extracted OTA", MACRO_RTL),
-    "thd": ("extracted OTA", MACRO_RTL),
-    "settling": ("extracted OTA", MACRO_RTL),
-    "wakeup": ("extracted OTA", "two macros and a reference in preset, each with both OTAs from the extracted layout,"
-               " the rest schematic, sequencer as kit standard cells"),
-    "supply": ("extracted OTA", MACRO_CELLS),
-    "powerdown": ("extracted OTA", MACRO_CELLS),
-    "stability": ("extracted OTA", "each OTA from the extracted layout in its own loops, switches, capacitors"
-                  " and bias schematic"),
-    "switches": ("schematic", "transmission gate with its capacitor, schematic"),
-    "model": ("model", "the filter's Python model (coobiq/model.py) with the extracted OTA's gain, bandwidth, slew"
-              " and .noise from its own block runs, against the macro at 50 kHz as in response; the noise is an estimate"),
-    "logic": ("logic simulation", "the sequencer's self-checking bench and reset test in Icarus Verilog"),
-    "flow": ("flow", "the sequencer's OpenROAD flow"),
+# signoff labels every row of a models configuration "schematic" in table.md and values.csv, even where
+# its run simulated a drawn cell from its extraction, so each figure's source is read from the cells.spice
+# that signoff handed each run of its bench
+NETLIST = "cells.spice"
+
+# benches whose figures are not plainly those of the cells they simulate
+STATED = {
+    "model": "model",
+    "logic": "logic simulation",
+    "flow": "OpenROAD flow",
 }
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 STATISTICS = {"3sigma": "mean ± 3 sigma", "sigma": "sigma", "mean": "mean", "sigma/mean": "sigma over mean"}
 
@@ -59,7 +50,7 @@ PORTS = """\
 | VSG | input | 0.45 V | signal ground |
 | VREF | input | 0.30 V | OTA input reference |
 | VIN | input | 0.25 to 0.65 V | signal, through the off-macro prefilter |
-| VOUT | output | 0.25 to 0.65 V | filtered signal, valid at the end of each clock period until the early phase 2 (P2E) falls |"""
+| VOUT | output | 0.25 to 0.65 V | filtered signal, held in phase 2, valid from some tens of ns after CLK falls until a few ns after CLK rises (see Output window) |"""
 
 DC_PLOT_HZ = 1e3
 BIAS_COLUMNS = ("i1", "i2", "i3", "i4")
@@ -91,16 +82,33 @@ def load_config(path):
         included = [included]
 
     parts = [(load_toml(ROOT / name), False) for name in included] + [(main, bool(included))]
-    corners, rows = [], {}
+    corners, rows, cells, benches = [], {}, {}, {}
     for part, own in parts:
         corners += part.get("corner", [])
         for row in part.get("spec", []):
             if row["name"] in rows:
                 raise DatasheetError(f"{path}: row {row['name']} is defined twice")
             rows[row["name"]] = dict(row, own=own)
+        for kind, found in (("cell", cells), ("bench", benches)):
+            for entry in part.get(kind, []):
+                if entry["name"] in found:
+                    raise DatasheetError(f"{path}: {kind} {entry['name']} is defined twice")
+                found[entry["name"]] = entry
     if not any(corner["name"] == TYPICAL for corner in corners):
         raise DatasheetError(f"{path} has no corner {TYPICAL}")
-    return corners, rows
+    for name, row in rows.items():
+        if bench_of(row) not in benches:
+            raise DatasheetError(f"{path}: row {name} names bench {bench_of(row)}, which the configuration lacks")
+    return corners, rows, cells, benches
+
+
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
+def listed(entry, key):
+    value = entry.get(key, [])
+    return [value] if isinstance(value, str) else list(value)
 
 
 # run folder
@@ -280,6 +288,35 @@ def read_ota(folder):
     return result
 
 
+def read_printed(run, bench, corner):
+    # the figures that a bench's post script printed at one corner, rows or not
+    path = Path(run) / "spec" / bench / corner / "post.log"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    figures = {}
+    for line in lines:
+        found = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        if not found:
+            raise DatasheetError(f"{path}: cannot read {line!r}")
+        figures[found[1]] = float(found[2])
+    if not figures:
+        raise DatasheetError(f"{path} holds no figure")
+    return figures
+
+
+def printed(run, bench, corners, names):
+    table = {}
+    for corner in corners:
+        figures = read_printed(run, bench, corner)
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise DatasheetError(f"{bench} at {corner} printed no {', '.join(missing)}")
+        table[corner] = figures
+    return table
+
+
 def rows_by_figure(rows, figure):
     return [name for name, row in rows.items() if row["figure"] == figure and "samples" not in row]
 
@@ -299,6 +336,180 @@ def check_model_figures(rows, values, models):
                 f"model.json at {corner} gives {model['total_uvrms']:g} uVrms of noise, values.csv {value:g}, "
                 f"so they come from different runs"
             )
+
+
+# sources
+
+def statements(lines):
+    # ngspice ignores case, and signoff drops the inline comments that follow a dollar sign
+    found = []
+    for line in lines:
+        line = re.sub(r"\s\$.*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
+    return [" ".join(line.lower().split()) for line in found]
+
+
+def read_netlist(path, bench):
+    # signoff heads each subcircuit with a comment line: "* ota, extracted by Magic" over Magic's devices
+    # (X0, X1 and on, with Cw wiring capacitors), "* bias" over the schematic's lines less their comments.
+    # the body is also held against the schematic, so that neither view can pass for the other
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}, so the source of bench {bench}"
+                             f" is unknown") from None
+
+    title = f"* The cells of bench {bench}"
+    titled, views, inside, previous = False, {}, None, ""
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if inside is not None:
+            if keyword == ".subckt":
+                raise DatasheetError(f"{path} line {number}: a subcircuit opens inside {inside[0].split()[1]}")
+            inside.append(line)
+            if keyword == ".ends":
+                inside = None
+        elif keyword == ".subckt" and len(words) > 1:
+            name = words[1]
+            header = re.fullmatch(rf"\*\s*{re.escape(name)}(, extracted by \S.*)?", previous.strip())
+            if not titled:
+                raise DatasheetError(f"{path} line {number}: no title line '{title}' above the first subcircuit")
+            if header is None:
+                raise DatasheetError(f"{path} line {number}: subcircuit {name} is not headed '* {name}' or"
+                                     f" '* {name}, extracted by ...', so its source is unknown")
+            if name in views:
+                raise DatasheetError(f"{path} line {number}: second subcircuit {name}")
+            inside = [line]
+            views[name] = {"extracted": header.group(1) is not None, "lines": inside}
+        elif line.strip() == title:
+            titled = True
+        elif keyword and not keyword.startswith("*"):
+            raise DatasheetError(f"{path} line {number}: {line.strip()!r} lies outside every subcircuit")
+        previous = line
+    if inside is not None:
+        raise DatasheetError(f"{path}: subcircuit {inside[0].split()[1]} has no .ends")
+    if not titled:
+        raise DatasheetError(f"{path} has no title line '{title}'")
+    for view in views.values():
+        view["statements"] = statements(view.pop("lines"))
+    return views
+
+
+def schematic_of(cell, cache):
+    if cell["name"] not in cache:
+        path = ROOT / cell["schematic"]
+        try:
+            lines = path.read_text().splitlines()
+        except OSError as error:
+            raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+        body, inside = [], False
+        for line in lines:
+            words = line.split()
+            if words[:1] and words[0].lower() == ".subckt" and words[1:2] == [cell["name"]]:
+                inside = True
+            if inside:
+                body.append(line)
+                if words[:1] and words[0].lower() == ".ends":
+                    break
+        if not body:
+            raise DatasheetError(f"{path} defines no subcircuit {cell['name']}")
+        cache[cell["name"]] = statements(body)
+    return cache[cell["name"]]
+
+
+def check_view(name, view, cells, cache, where):
+    cell = cells[name]
+    if "schematic" in cell:
+        same = view["statements"] == schematic_of(cell, cache)
+        if view["extracted"] and same:
+            raise DatasheetError(f"{where}: {name} is headed as extracted but holds the lines of its schematic")
+        if not view["extracted"] and not same:
+            raise DatasheetError(f"{where}: {name} is headed as a schematic but differs from {cell['schematic']},"
+                                 f" so the run is not of the present schematic")
+    # signoff simulates a cell from its layout, or from the project's own extraction, once either key is set
+    drawn = bool(cell.get("layout") or cell.get("extracted"))
+    if drawn and not view["extracted"]:
+        raise DatasheetError(f"{where} holds the schematic of {name}, but the configuration gives {name} a layout,"
+                             f" so its figures are not of the drawn cell")
+    if view["extracted"] and not drawn:
+        raise DatasheetError(f"{where} holds an extraction of {name}, but the configuration gives {name} no layout")
+
+
+def netlist_source(views, cells):
+    extracted = [name for name in cells if name in views and views[name]["extracted"]]
+    schematic = [name for name in cells if name in views and not views[name]["extracted"]]
+    kit = {True: 0, False: 0}
+    for name, view in views.items():
+        if name not in cells:
+            kit[view["extracted"]] += 1
+    for flag, names in ((True, extracted), (False, schematic)):
+        if kit[flag]:
+            names.append(f"{kit[flag]} kit cell" + ("s" if kit[flag] > 1 else ""))
+    return {"extracted": extracted, "schematic": schematic}
+
+
+def bench_sources(run, rows, values, cells, benches):
+    measured = {bench_of(row) for name, row in rows.items()
+                if values[name]["corners"] or values[name]["samples"] or values[name]["statistic_values"]}
+    held = {}
+    for name, row in rows.items():
+        held.setdefault(bench_of(row), set()).update(listed(row, "cell"))
+
+    sources, cache = {}, {}
+    for bench, needed in held.items():
+        folder = Path(run) / "spec" / bench
+        runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+        if not runs:
+            if bench in measured:
+                raise DatasheetError(f"values.csv holds figures of bench {bench}, but {folder} holds no run folder")
+            sources[bench] = None
+            continue
+
+        command_cells = listed(benches[bench], "cell") if "command" in benches[bench] else None
+        found = None
+        for folder in runs:
+            where = str(folder / NETLIST)
+            views = read_netlist(folder / NETLIST, bench)
+            for name, view in views.items():
+                if name in cells:
+                    check_view(name, view, cells, cache, where)
+            if command_cells is not None and set(views) != set(command_cells):
+                raise DatasheetError(f"{where} holds {', '.join(views) or 'no cell'}, but the configuration gives bench"
+                                     f" {bench} the cells {', '.join(command_cells) or 'none'}")
+            if not views and bench not in STATED:
+                raise DatasheetError(f"{where} holds no cell, and no source is stated for bench {bench}")
+            missing = sorted(needed - set(views))
+            if missing:
+                raise DatasheetError(f"{where} lacks {', '.join(missing)}, which a row of bench {bench} needs")
+            source = netlist_source(views, cells)
+            if found is not None and source != found[1]:
+                raise DatasheetError(f"the runs of bench {bench} disagree on their cells: {found[0]} and {where}")
+            found = (where, source)
+        sources[bench] = found[1]
+    return sources
+
+
+def source_label(bench, sources):
+    if bench in STATED:
+        return STATED[bench]
+    if sources.get(bench) is None:
+        return "not run"
+    extracted = sources[bench]["extracted"]
+    return f"extracted {', '.join(extracted)}" if extracted else "schematic"
+
+
+def netlist_text(bench, sources):
+    source = sources.get(bench)
+    if source is None:
+        return "not run"
+    parts = [f"{view}: {', '.join(source[view])}" for view in ("extracted", "schematic") if source[view]]
+    return "; ".join(parts) or "no cell"
 
 
 # plots
@@ -463,7 +674,7 @@ def row_status(name, status, row, corners):
     return text
 
 
-def corner_table(rows, values, status, corners):
+def corner_table(rows, values, status, corners, sources):
     names = [corner["name"] for corner in corners]
     lines = [
         "| Row | Parameter | Limit | Min | Typ | Max | Unit | Corners | Source | Status |",
@@ -484,13 +695,13 @@ def corner_table(rows, values, status, corners):
         where = "all" if list(expected) == names else ", ".join(expected)
         lines.append(
             f"| {row_label(name, row)} | {row.get('about', '')} | {limit_text(row)} | {low} | {typical} | {high}"
-            f" | {row.get('unit', '')} | {where} | {SOURCES[row['figure'].split('.')[0]][0]}"
+            f" | {row.get('unit', '')} | {where} | {source_label(bench_of(row), sources)}"
             f" | {row_status(name, status, row, missing)} |"
         )
     return lines
 
 
-def mismatch_table(rows, values, status):
+def mismatch_table(rows, values, status, sources):
     lines = [
         "| Row | Parameter | Limit | Samples | Statistic | Least | Greatest | Unit | Source | Status |",
         "|---|---|---|---|---|---|---|---|---|---|",
@@ -514,7 +725,7 @@ def mismatch_table(rows, values, status):
         lines.append(
             f"| {row_label(name, row)} | {row.get('about', '')} | {limit_text(row)} | {count} at {TYPICAL}"
             f" | {statistic} | {low} | {high} | {row.get('unit', '')}"
-            f" | {SOURCES[row['figure'].split('.')[0]][0]} | {row_status(name, status, row, [])} |"
+            f" | {source_label(bench_of(row), sources)} | {row_status(name, status, row, [])} |"
         )
     return lines
 
@@ -527,14 +738,14 @@ def corners_table(corners):
     return lines
 
 
-def sources_table(rows):
+def sources_table(rows, sources):
     benches = {}
     for name, row in rows.items():
-        benches.setdefault(row["figure"].split(".")[0], []).append(name)
+        benches.setdefault(bench_of(row), []).append(name)
     lines = ["| Bench | Source | Netlist | Rows |", "|---|---|---|---|"]
     for bench, names in benches.items():
-        label, netlist = SOURCES[bench]
-        lines.append(f"| {bench} | {label} | {netlist} | {', '.join(names)} |")
+        lines.append(f"| {bench} | {source_label(bench, sources)} | {netlist_text(bench, sources)}"
+                     f" | {', '.join(names)} |")
     return lines
 
 
@@ -545,7 +756,77 @@ def noise_table(models):
     return lines
 
 
-def document(arguments, corners, rows, values, status, models, ota, plots):
+def interface(run, corners):
+    names = [corner["name"] for corner in corners]
+    window = printed(run, "window", names, ["window_start_ns", "window_end_ns", "window_length_ns"])
+    dcgain = printed(run, "dcgain", names, ["gain_db", "source_gain_db", "input_resistance_kohm"])
+    wakeup = printed(run, "wakeup", names, ["vout_powerdown_low_v", "vout_powerdown_high_v", "vout_wake_low_v",
+                                             "vout_wake_high_v"])
+    clock = {corner["name"]: corner.get("params", {}).get("fclk") for corner in corners}
+    if any(not value for value in clock.values()):
+        raise DatasheetError("a corner of the configuration gives no fclk")
+
+    lines = [
+        "## Interface",
+        "",
+        "### Output window",
+        "",
+        "VOUT is held in phase 2 and must be sampled inside the window in which it stays within 0.25 mV of its"
+        " held value, read where P2E starts to fall. The window is given from the CLK pin's falling edge, which"
+        " starts phase 2, to its rising edge, which ends it. Each figure is the worst over the periods of the"
+        " window bench at both ends of the output range (0.25 and 0.65 V).",
+        "",
+        "| Corner | Start after CLK falls | End after CLK rises | Length |",
+        "|---|---|---|---|",
+    ]
+    for name in names:
+        figures = window[name]
+        lines.append(f"| {name} | {figures['window_start_ns']:.1f} ns | {figures['window_end_ns']:.2f} ns"
+                     f" | {figures['window_length_ns']:.1f} ns |")
+    latest = max(figures["window_start_ns"] for figures in window.values())
+    earliest = min(figures["window_end_ns"] for figures in window.values())
+    lines += [
+        "",
+        f"An ADC that samples between {latest:.0f} ns after the CLK fall and {earliest:.1f} ns after the CLK rise"
+        " reads the held value at every corner, for example on the rising CLK edge with up to"
+        f" {math.floor(10 * earliest) / 10:.1f} ns of delay of its own.",
+        "",
+        "### Input",
+        "",
+        "The input is a switched capacitor. C1 takes its charge from the pin once a period, which the off-macro"
+        " prefilter's 20 pF supplies, so the pin draws a mean current as through a resistance to signal ground."
+        " The gains of the specification are taken at the pin. Referred to the source behind the 5 kOhm, the DC"
+        " gain is lower by the divider of the prefilter's resistance and the input's. The charge is the one"
+        " that C1 takes each period at the ends of the input range, 0.2 V from signal ground.",
+        "",
+        "| Corner | Equivalent input resistance | Charge a period at 0.2 V | DC gain at the pin | DC gain from the source |",
+        "|---|---|---|---|---|",
+    ]
+    for name in names:
+        figures = dcgain[name]
+        charge = 0.2 / (1e3 * figures["input_resistance_kohm"] * clock[name])
+        lines.append(f"| {name} | {figures['input_resistance_kohm']:.0f} kOhm | {1e15 * charge:.0f} fC"
+                     f" | {figures['gain_db']:.3f} dB | {figures['source_gain_db']:.3f} dB |")
+    lines += [
+        "",
+        "### Output in power-down and through wake-up",
+        "",
+        "In power-down the second OTA's current source stays on while its low side is cut, so VOUT sits near"
+        " VDD. Between EN and READY it passes through the levels below before the preset holds it at VREF, and"
+        " it leaves the signal range of 0.25 to 0.65 V on the way. The next stage must ignore VOUT until READY"
+        " and the filter's settling after it.",
+        "",
+        "| Corner | VOUT in power-down | Lowest from EN to READY | Highest from EN to READY |",
+        "|---|---|---|---|",
+    ]
+    for name in names:
+        figures = wakeup[name]
+        lines.append(f"| {name} | {figures['vout_powerdown_low_v']:.3f} to {figures['vout_powerdown_high_v']:.3f} V"
+                     f" | {figures['vout_wake_low_v']:.3f} V | {figures['vout_wake_high_v']:.3f} V |")
+    return lines
+
+
+def document(arguments, corners, rows, values, status, sources, models, ota, plots):
     def plot(name):
         return Path(os.path.relpath(plots / name, arguments.out.parent)).as_posix()
 
@@ -564,8 +845,9 @@ def document(arguments, corners, rows, values, status, models, ota, plots):
         "",
         PORTS,
         "",
-        "VOUT dips by a few millivolts for about 3 ns after P2 falls, so the next stage must sample it before P2E"
-        " falls. Every bench reads it there.",
+        "VOUT steps by a fraction of a millivolt as P2E falls and dips by a few millivolts for about 3 ns after"
+        " P2 falls, so the next stage must sample it inside the window given under Interface. Every bench reads"
+        " it where P2E falls.",
         "",
         "## Characteristics",
         "",
@@ -574,7 +856,7 @@ def document(arguments, corners, rows, values, status, models, ota, plots):
         "",
         *corners_table(corners),
         "",
-        *corner_table(rows, values, status, corners),
+        *corner_table(rows, values, status, corners, sources),
         "",
         "Rows marked stretch are goals beyond the specification and gate nothing. Rows marked own are the"
         " project's additions to the specification. A dash marks a typical value that the row does not"
@@ -584,15 +866,18 @@ def document(arguments, corners, rows, values, status, models, ota, plots):
         "",
         f"Mismatch rows are simulated with fixed seeds at {TYPICAL}.",
         "",
-        *mismatch_table(rows, values, status),
+        *mismatch_table(rows, values, status, sources),
         "",
         "### Sources",
         "",
-        "The source of a figure follows from its bench. The OTA is the only drawn cell, and its capacitance-only"
-        " extraction replaces the OTA schematic wherever a bench instantiates it. The model figures are"
+        f"The source of each figure is read from the netlists ({NETLIST}) that signoff handed the runs of its"
+        " bench. A cell with a layout in the configuration is simulated from its extraction and every other"
+        " listed cell from its schematic. Kit cells are the kit's standard cells. The model figures are"
         " estimates.",
         "",
-        *sources_table(rows),
+        *sources_table(rows, sources),
+        "",
+        *interface(arguments.run, corners),
         "",
         "## Frequency response",
         "",
@@ -640,16 +925,13 @@ def document(arguments, corners, rows, values, status, models, ota, plots):
 
 
 def generate(arguments):
-    corners, rows = load_config(arguments.config)
+    corners, rows, cells, benches = load_config(arguments.config)
     corner_names = [corner["name"] for corner in corners]
-    for name, row in rows.items():
-        bench = row["figure"].split(".")[0]
-        if bench not in SOURCES:
-            raise DatasheetError(f"row {name}: no source is known for bench {bench}")
 
     values = read_values(arguments.run, rows, corner_names)
     status = read_table(arguments.run, rows)
     check_status(status, values)
+    sources = bench_sources(arguments.run, rows, values, cells, benches)
 
     listed = {corner for found in values.values() for corner in found["corners"]}
     if not listed:
@@ -667,7 +949,7 @@ def generate(arguments):
     plot_wakeup(plots / "datasheet_wakeup.png", arguments.run)
     plot_noise(plots / "datasheet_noise.png", models)
 
-    text = document(arguments, corners, rows, values, status, models, ota, plots)
+    text = document(arguments, corners, rows, values, status, sources, models, ota, plots)
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(text)
 

@@ -11,6 +11,7 @@ CASES = Path(__file__).parent / "cases"
 RUN = CASES / "datasheet_run"
 OTA_RUN = CASES / "datasheet_ota"
 CONFIG = CASES / "datasheet_config.toml"
+SCHEMATIC_OTA = CASES / "datasheet_schematic_ota" / "cells.spice"
 PLOTS = ("datasheet_response.png", "datasheet_step.png", "datasheet_wakeup.png", "datasheet_noise.png")
 
 spec = importlib.util.spec_from_file_location("datasheet", ROOT / "scripts" / "datasheet.py")
@@ -18,18 +19,32 @@ datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
 
-def arguments(run, out):
-    return [run, "--ota-run", OTA_RUN, "--config", CONFIG, "--out", out / "datasheet.md", "--plots", out / "plots"]
+def arguments(run, out, config):
+    return [run, "--ota-run", OTA_RUN, "--config", config, "--out", out / "datasheet.md", "--plots", out / "plots"]
 
 
-def generate(run, out):
-    status = datasheet.main([str(argument) for argument in arguments(run, out)])
+def generate(run, out, config=CONFIG):
+    status = datasheet.main([str(argument) for argument in arguments(run, out, config)])
     assert status == 0
     return (out / "datasheet.md").read_text()
 
 
-def fail(capsys, run, out):
-    return failed_command(datasheet.main, capsys, arguments(run, out), "datasheet: ")
+def fail(capsys, run, out, config=CONFIG):
+    return failed_command(datasheet.main, capsys, arguments(run, out, config), "datasheet: ")
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def config_copy(tmp_path, old="", new=""):
+    copy = tmp_path / "config.toml"
+    copy.write_text(CONFIG.read_text())
+    if old:
+        edit(copy, old, new)
+    return copy
 
 
 def table_rows(text):
@@ -73,7 +88,7 @@ def test_unmeasured_stretch_and_sources_are_marked(tmp_path):
     assert rows["flow_setup"][-1] == "not measured"
     assert rows["switch_tau"][-2:] == ["schematic", "not measured"]
     assert rows["noise_stretch (stretch)"][-2:] == ["model", "met, stretch"]
-    assert rows["gain_100k"][-2] == "extracted OTA"
+    assert rows["gain_100k"][-2] == "extracted ota"
     assert "on the schematic" not in text
     assert "4312 um2" in text
 
@@ -153,3 +168,141 @@ def test_table_and_values_that_disagree_fail(run_copy, tmp_path, capsys):
     text = path.read_text().replace("| 11 | 11 | met on the schematic |", "|  |  | not measured |")
     path.write_text(text)
     assert "gives step_settling as not measured" in fail(capsys, run_copy, tmp_path)
+
+
+# sources
+
+def test_sources_name_the_extracted_cell_of_each_run(tmp_path):
+    rows = table_rows(generate(RUN, tmp_path))
+
+    assert rows["response"][1:3] == ["extracted ota", "extracted: ota; schematic: bias, tgate, clkgen"]
+    assert rows["powerdown"][2] == "extracted: ota; schematic: bias, tgate, clkgen, 1 kit cell"
+    assert rows["switches"][1:3] == ["schematic", "schematic: tgate"]
+    assert rows["model"][1] == "model"
+    assert rows["logic"][1:3] == ["logic simulation", "no cell"]
+    assert rows["gain_100k_mismatch"][-2] == "extracted ota"
+
+
+def test_schematic_of_the_drawn_ota_fails(run_copy, tmp_path, capsys):
+    (run_copy / "spec" / "response" / "tt" / "cells.spice").write_text(SCHEMATIC_OTA.read_text())
+    error = fail(capsys, run_copy, tmp_path)
+    assert "response/tt/cells.spice holds the schematic of ota, but the configuration gives ota a layout" in error
+    assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_extraction_of_a_cell_without_layout_fails(tmp_path, capsys):
+    config = config_copy(tmp_path, 'layout = "build/layout/ota.gds"\n')
+    error = fail(capsys, RUN, tmp_path, config)
+    assert "holds an extraction of ota, but the configuration gives ota no layout" in error
+
+
+def test_second_drawn_cell_is_taken_from_the_configuration(tmp_path, capsys):
+    config = config_copy(tmp_path, 'name = "tgate"\n', 'name = "tgate"\nlayout = "build/layout/tgate.gds"\n')
+    error = fail(capsys, RUN, tmp_path, config)
+    assert "holds the schematic of tgate, but the configuration gives tgate a layout" in error
+
+
+@pytest.mark.parametrize(
+    "folder, old, new, message",
+    [
+        ("response/tt", "* ota, extracted by Magic\n", "* ota\n", "ota is headed as a schematic but differs"),
+        ("response/tt", "* bias\n", "* bias, extracted by Magic\n", "bias is headed as extracted but holds"),
+        ("response/tt", "* bias\n", "", "subcircuit bias is not headed '* bias'"),
+        ("response/tt", "xrb IREF", "xrb IREF2", "bias is headed as a schematic but differs"),
+        ("response/tt", "bench response", "bench dcgain", "no title line '* The cells of bench response'"),
+        ("response/tt", ".ends tgate", "", "line 24: a subcircuit opens inside tgate"),
+        ("response/tt", ".ends clkgen", "", "subcircuit clkgen has no .ends"),
+        ("model/ss_cold", "* clkgen\n.subckt clkgen", "* clkgen2\n.subckt clkgen2", "gives bench model the cells"),
+        ("logic/tt", "logic", "logic\n* sg13g2_inv_1\n.subckt sg13g2_inv_1 Y A\n.ends",
+         "gives bench logic the cells none"),
+        ("powerdown/ff_hot", "* tgate\n", "", "tgate is not headed"),
+    ],
+)
+def test_garbled_netlists_fail(run_copy, tmp_path, capsys, folder, old, new, message):
+    edit(run_copy / "spec" / folder / "cells.spice", old, new)
+    assert message in fail(capsys, run_copy, tmp_path)
+
+
+def test_run_folder_without_its_netlist_fails(run_copy, tmp_path, capsys):
+    (run_copy / "spec" / "wakeup" / "tt" / "cells.spice").unlink()
+    error = fail(capsys, run_copy, tmp_path)
+    assert "wakeup/tt/cells.spice" in error
+    assert "so the source of bench wakeup is unknown" in error
+
+
+def test_measured_bench_without_run_folders_fails(run_copy, tmp_path, capsys):
+    shutil.rmtree(run_copy / "spec" / "dcgain")
+    assert "values.csv holds figures of bench dcgain, but" in fail(capsys, run_copy, tmp_path)
+
+
+def test_model_block_runs_on_the_ota_schematic_fail(run_copy, tmp_path, capsys):
+    netlist = SCHEMATIC_OTA.read_text().replace("bench response", "bench model")
+    (run_copy / "spec" / "model" / "ff_hot" / "cells.spice").write_text(netlist)
+    assert "model/ff_hot/cells.spice holds the schematic of ota" in fail(capsys, run_copy, tmp_path)
+
+
+def test_runs_of_one_bench_that_disagree_fail(run_copy, tmp_path, capsys):
+    response = run_copy / "spec" / "response"
+    inverter = (run_copy / "spec" / "powerdown" / "ff_hot" / "cells.spice").read_text().split("\n\n")[1]
+    (response / "ss_cold").mkdir()
+    (response / "ss_cold" / "cells.spice").write_text((response / "tt" / "cells.spice").read_text() + "\n" + inverter)
+    error = fail(capsys, run_copy, tmp_path)
+    assert "the runs of bench response disagree on their cells" in error
+    assert "response/ss_cold/cells.spice" in error
+
+
+def test_new_bench_needs_no_stated_source(run_copy, tmp_path):
+    config = config_copy(tmp_path)
+    with config.open("a") as handle:
+        handle.write(
+            '\n[[bench]]\nname = "window"\ndeck = "benches/window.sp"\n'
+            '\n[[bench]]\nname = "rejection"\ndeck = "benches/rejection.sp"\n'
+            '\n[[spec]]\nname = "window_gain"\nfigure = "window.gain_db"\nmax = 1\nunit = "dB"\n'
+            'corners = ["tt"]\nabout = "gain in the window"\n'
+        )
+    spec = run_copy / "spec"
+    for bench in ("window", "rejection"):
+        (spec / bench / "tt").mkdir(parents=True, exist_ok=True)
+        netlist = (spec / "response" / "tt" / "cells.spice").read_text()
+        for folder in (spec / bench).iterdir():
+            (folder / "cells.spice").write_text(netlist.replace("bench response", f"bench {bench}"))
+    (spec / "rejection" / "tt" / "run.log").write_text("rejection_db = -61.2\nwindow_ms = 3.1\n")
+    with (spec / "values.csv").open("a") as handle:
+        handle.write("window_gain,tt,0.2,dB,schematic\n")
+    with (spec / "table.md").open("a") as handle:
+        handle.write("| gain in the window | at most 1 | 0.2 | dB | tt | 0.2 | 0.2 | met on the schematic |\n")
+
+    rows = table_rows(generate(run_copy, tmp_path / "out", config))
+    assert rows["window_gain"][-2:] == ["extracted ota", "met"]
+    assert rows["window"][1:3] == ["extracted ota", "extracted: ota; schematic: bias, tgate, clkgen"]
+    assert "rejection" not in rows
+
+
+# interface
+
+def test_interface_tables_come_from_the_printed_figures(tmp_path):
+    text = generate(RUN, tmp_path)
+    assert "| tt | 41.3 ns | 4.61 ns | 63.5 ns |" in text
+    assert "| ss_cold | 56.2 ns | 5.12 ns | 49.1 ns |" in text
+    # the latest start and the earliest end over the corners
+    assert "between 56 ns after the CLK fall and 3.3 ns after the CLK rise" in text
+    # 0.2 V over 786 kOhm for one 200 ns period is 50.9 fC
+    assert "| tt | 786 kOhm | 51 fC | -0.020 dB | -0.075 dB |" in text
+    assert "| ff_hot | 1.320 to 1.320 V | 0.158 V | 1.320 V |" in text
+
+
+@pytest.mark.parametrize("bench, name", [("window", "window_end_ns"), ("dcgain", "input_resistance_kohm")])
+def test_interface_figure_missing_fails(run_copy, tmp_path, capsys, bench, name):
+    log = run_copy / "spec" / bench / "ss_cold" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith(name)) + "\n")
+    assert f"{bench} at ss_cold printed no {name}" in fail(capsys, run_copy, tmp_path)
+
+
+def test_interface_run_missing_fails(run_copy, tmp_path, capsys):
+    (run_copy / "spec" / "window" / "ff_hot" / "post.log").unlink()
+    assert "window/ff_hot/post.log" in fail(capsys, run_copy, tmp_path)
+
+
+def test_interface_garbled_figure_fails(run_copy, tmp_path, capsys):
+    edit(run_copy / "spec" / "window" / "tt" / "post.log", "window_end_ns = 4.61", "window_end_ns = four")
+    assert "cannot read 'window_end_ns = four'" in fail(capsys, run_copy, tmp_path)

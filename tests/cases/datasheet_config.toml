@@ -3,6 +3,7 @@ name = "tt"
 process = "tt"
 vdd = 1.20
 temp = 27
+params = { fclk = 5e6 }
 
 [[corner]]
 name = "ss_cold"
@@ -11,6 +12,7 @@ vdd = 1.08
 temp = -20
 res = "wcs"
 cap = "wcs"
+params = { fclk = 5e6 }
 
 [[corner]]
 name = "ff_hot"
@@ -19,6 +21,7 @@ vdd = 1.32
 temp = 105
 res = "bcs"
 cap = "bcs"
+params = { fclk = 5e6 }
 
 [[spec]]
 name = "gain_100k"
@@ -122,3 +125,63 @@ figure = "switches.worst_tau_ns"
 max = 5
 unit = "ns"
 about = "worst switch time constant"
+
+[[cell]]
+name = "bias"
+schematic = "tests/cases/datasheet_cells/bias.spice"
+
+[[cell]]
+name = "ota"
+schematic = "tests/cases/datasheet_cells/ota.spice"
+layout = "build/layout/ota.gds"
+
+[[cell]]
+name = "tgate"
+schematic = "tests/cases/datasheet_cells/tgate.spice"
+
+[[cell]]
+name = "clkgen"
+schematic = "tests/cases/datasheet_cells/clkgen.spice"
+
+[[bench]]
+name = "response"
+deck = "benches/response.sp"
+
+[[bench]]
+name = "dcgain"
+deck = "benches/dcgain.sp"
+
+[[bench]]
+name = "offset"
+deck = "benches/offset.sp"
+
+[[bench]]
+name = "settling"
+deck = "benches/settling.sp"
+
+[[bench]]
+name = "wakeup"
+deck = "benches/wakeup.sp"
+
+[[bench]]
+name = "powerdown"
+deck = "benches/powerdown.sp"
+
+[[bench]]
+name = "switches"
+deck = "benches/switches.sp"
+
+[[bench]]
+name = "model"
+cell = ["bias", "ota", "tgate", "clkgen"]
+command = "python3 -m coobiq.model_bench"
+
+[[bench]]
+name = "logic"
+command = "make -s logic-bench"
+no_corners = "digital simulation"
+
+[[bench]]
+name = "flow"
+command = "make -s flow-bench"
+no_corners = "the flow times its own corners"
