@@ -4,8 +4,8 @@ SIGNOFF_CONFIG := signoff/coobiq.toml
 SIGNOFF_CONFIGS := signoff/coobiq.toml signoff/ota.toml signoff/opcheck.toml
 BUILD := build
 
-.PHONY: all deps build layout layout-plot process size sequencer logic-bench flow-bench flow-plot demo test pytest signoff pending
-.PHONY: cpu-report crossings offset-300 datasheet clean
+.PHONY: all deps build layout layout-plot latchup process size sequencer logic-bench flow-bench flow-plot demo test pytest signoff pending
+.PHONY: cpu-report crossings offset-300 wake-sweep datasheet clean
 
 all: build
 
@@ -21,6 +21,10 @@ layout:
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py
+
+# every drawn cell of the signed-off configurations
+latchup: layout
+	$(PYTHON) layout/latchup.py $(SIGNOFF_CONFIGS)
 
 circuits/cap_arrays.spice: scripts/cap_arrays.py
 	$(PYTHON) scripts/cap_arrays.py $@
@@ -94,6 +98,10 @@ crossing-%:
 offset-300: build
 	signoff sim $(SIGNOFF_CONFIG) offset --corner ff_hot --samples 300 --schematic -j $(JOBS) --out $(BUILD)/offset-300
 
+# outside ci, results in doc/corners.rst: EN stepped across one clock period at tt and the slow corners
+wake-sweep: build
+	$(PYTHON) scripts/wake_sweep.py --jobs $(JOBS)
+
 # the datasheet from one finished sign-off run of the macro and one of the ota, outside ci
 RUN ?= $(BUILD)/signoff/coobiq
 OTA_RUN ?= $(BUILD)/signoff/ota
@@ -102,7 +110,7 @@ datasheet:
 	$(PYTHON) scripts/datasheet.py $(RUN) --ota-run $(OTA_RUN)
 
 # pending and the cpu report are printed whatever the verdict, and the verdict decides the exit
-test: deps build pytest
+test: deps build pytest latchup
 	@status=0; $(MAKE) -s signoff || status=1; \
 	$(MAKE) -s pending; \
 	$(MAKE) -s cpu-report || status=1; \

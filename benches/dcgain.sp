@@ -16,13 +16,14 @@ xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(xdut.xcore.p1e) v(xdut.xcore.p2e)
+save v(vinsrc) v(vin) v(vout) v(xdut.xcore.p1e) v(xdut.xcore.p2e)
 tran 5n 28u
 rusage all
+let vinsrc = v(vinsrc)
 let vin = v(vin)
 let vout = v(vout)
 let p1e = v(xdut.xcore.p1e)
 let p2e = v(xdut.xcore.p2e)
-wrdata wave.txt vin vout p1e p2e
+wrdata wave.txt vinsrc vin vout p1e p2e
 .endc
 .end

@@ -3,7 +3,17 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vsg vsg 0 {vsg}
 vref vref 0 {vref}
-iiref iref 0 {iref}
+viref iref iref_source 0
+xiref iref_source reference_mirror
+
+* the reference comes from a mirror in the power manager, with its output resistance and the
+* wiring capacitance of the pin; without them the pin has no capacitance and ngspice can stop
+* at the enable instant with "timestep too small" at node iref
+.subckt reference_mirror PIN
+iout PIN 0 {iref}
+rout PIN 0 20meg $ a long-channel mirror, 33 nA more at the pin's 0.65 V
+cwire PIN 0 0.2p
+.ends reference_mirror
 
 * clock and enable through kit buffers on the bench supply
 vclksrc clksrc 0 pulse(0 {vdd} 50n 1n 1n {0.5/fclk-1n} {1/fclk})

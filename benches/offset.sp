@@ -16,11 +16,14 @@ xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xdut.xcore.p2e)
+save v(vout) v(ready) v(xdut.xcore.v1) v(xdut.xcore.p1e) v(xdut.xcore.p2e)
 tran 5n 12u
 rusage all
 let vout = v(vout)
+let v1 = v(xdut.xcore.v1)
+let ready = v(ready)
+let p1e = v(xdut.xcore.p1e)
 let p2e = v(xdut.xcore.p2e)
-wrdata wave.txt vout p2e
+wrdata wave.txt vout v1 ready p1e p2e
 .endc
 .end

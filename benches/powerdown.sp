@@ -15,7 +15,8 @@ xdut vdd 0 clk en ready iref vsg vref vin vout coobiq
 
 * second macro with its clock held low
 vdd_stopped vdd_stopped 0 {vdd}
-iiref_stopped iref_stopped 0 {iref}
+viref_stopped iref_stopped iref_source_stopped 0
+xiref_stopped iref_source_stopped reference_mirror
 xclk_stopped clk_stopped 0 vddb 0 sg13g2_buf_1
 xen_stopped en_stopped 0 vddb 0 sg13g2_buf_1
 rpre_stopped vsg vin_stopped 5k
@@ -23,11 +24,14 @@ cpre_stopped vin_stopped 0 20p
 cload_stopped vout_stopped 0 1p
 xstopped vdd_stopped 0 clk_stopped en_stopped ready_stopped iref_stopped vsg vref vin_stopped vout_stopped coobiq
 
-.save i(vdd) i(vdd_stopped)
+* the reference current is taken as it flows out of each pin
+.save i(vdd) i(vdd_stopped) i(viref) i(viref_stopped)
 .tran 5n 4.55u
 .meas tran running_mean avg i(vdd) from=0.55u to=4.55u
 .meas tran stopped_mean avg i(vdd_stopped) from=0.55u to=4.55u
-.meas tran ipd_ua param='(-running_mean-iref)*1e6'
-.meas tran ipd_stopped_ua param='(-stopped_mean-iref)*1e6'
+.meas tran reference_mean avg i(viref) from=0.55u to=4.55u
+.meas tran reference_stopped_mean avg i(viref_stopped) from=0.55u to=4.55u
+.meas tran ipd_ua param='(-running_mean-reference_mean)*1e6'
+.meas tran ipd_stopped_ua param='(-stopped_mean-reference_stopped_mean)*1e6'
 .meas tran ipd_clocked_ua param='ipd_ua-ipd_stopped_ua'
 .end

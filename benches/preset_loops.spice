@@ -1,10 +1,10 @@
-* ota1 in preset: unity gain through its nmos switch, c2 sampling v1
+* ota1 in preset: unity gain through its nmos switch, c2 sampling the tied a1
 xo1p vdd 0 vbp vref g1p v1p vdd ota
 vinj1p g1p n1p dc 0 ac 1
 xf1p v1p vdd n1p 0 sg13_lv_nmos w=1u l=0.13u
 xca1p n1p a1p cap_array_32
 xp1p a1p vsg vdd 0 vdd 0 tgate
-xt2_1p l2_1p v1p vdd 0 vdd 0 tgate
+xt2_1p l2_1p a1p vdd 0 vdd 0 tgate
 xc2_1p r2_1p l2_1p cap_array_3
 xr2_1p r2_1p vdd vref 0 sg13_lv_nmos w=1u l=0.13u
 cw_n1p n1p 0 15f

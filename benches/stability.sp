@@ -29,7 +29,7 @@ xt3_1i l3_1i vsg vdd 0 vdd 0 tgate
 xr4_1i r4_1i vdd n1i 0 sg13_lv_nmos w=1u l=0.13u
 xc4_1i r4_1i l4_1i cap_array_6
 xt4_1i l4_1i v1i vdd 0 vdd 0 tgate
-xt2_1i l2_1i v1i vdd 0 vdd 0 tgate
+xt2_1i l2_1i a1i vdd 0 vdd 0 tgate
 xc2_1i r2_1i l2_1i cap_array_3
 xr2_1i r2_1i vdd vref 0 sg13_lv_nmos w=1u l=0.13u
 cw_n1i n1i 0 15f

@@ -13,16 +13,19 @@
 * the synchroniser's first stage samples on the rising CLK edge, and the fixture's clock starts to
 * rise at 50 ns plus whole periods, so both enables are placed around the rising edge at 3.05 us.
 * they must follow that edge if the first stage ever moves to the falling one.
+* make wake-sweep sets both enables, to step them across one period.
 .param sampled_edge = {50n + 15/fclk}
+.param enable_a = 10n
+.param enable_b = {enable_a - 20n}
 
 * tested macro a: enable 10 ns after the sampled edge, the latest ready
-vensrc ensrc 0 pwl(0 0 {sampled_edge+10n} 0 {sampled_edge+11n} {vdd})
+vensrc ensrc 0 pwl(0 0 {sampled_edge+enable_a} 0 {sampled_edge+enable_a+1n} {vdd})
 vsig vinsrc 0 {vsg}
 xa vdd 0 clk en ready_a iref vsg vref vin vout coobiq
 
 * tested macro b: enable 10 ns before the sampled edge, the earliest ready
-iiref_b iref_b 0 {iref}
-venb_src enb_src 0 pwl(0 0 {sampled_edge-10n} 0 {sampled_edge-9n} {vdd})
+xiref_b iref_b reference_mirror
+venb_src enb_src 0 pwl(0 0 {sampled_edge+enable_b} 0 {sampled_edge+enable_b+1n} {vdd})
 xenb_buf en_b enb_src vddb 0 sg13g2_buf_1
 rpre_b vsg vin_b 5k
 cpre_b vin_b 0 20p
@@ -30,7 +33,7 @@ cload_b vout_b 0 1p
 xb vdd 0 clk en_b ready_b iref_b vsg vref vin_b vout_b coobiq
 
 * reference: enabled at once with its clock held low, so it stays in preset
-iiref_r iref_r 0 {iref}
+xiref_r iref_r reference_mirror
 venr_src enr_src 0 pwl(0 0 10n 0 11n {vdd})
 xenr_buf en_r enr_src vddb 0 sg13g2_buf_1
 xclkr_buf clk_r 0 vddb 0 sg13g2_buf_1
@@ -38,6 +41,10 @@ rpre_r vsg vin_r 5k
 cpre_r vin_r 0 20p
 cload_r vout_r 0 1p
 xr vdd 0 clk_r en_r ready_r iref_r vsg vref vin_r vout_r coobiq
+
+* gear integration: with the trapezoidal rule the clock-gate latch of the macro enabled before the
+* sampled edge lost its state as CLK rose at tt, so READY came one period late
+.option method=gear
 
 * the drops across xm9 and xm10 stand for the tail and second-stage currents: extraction
 * renumbers the devices but keeps the nets that the layout labels

@@ -1,16 +1,22 @@
 .subckt clkgen VDD VSS CK EN PRESET P1 P1B P2 P2B P1E P2E P1V P2V
 
 * inputs
-xck_n ckb CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one start gate only
-xck_p ckb CK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the nmos for a balanced edge
+* both phases follow CK by about 4 ns, so that VOUT still holds its phase-2 value for some
+* nanoseconds after the CLK pin rises and an adc can sample it on that edge
+xrck CK ck_rc VSS rppd w=0.5u l=86u $ about 45 kOhm, as the return resistors
+xcck ck_rc VSS cap_cmim w=9u l=9u $ 120 fF, crosses mid-supply 3 to 5 ns after CK
+xck_n ckb ck_rc VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one start gate and one inverter
+xck_p ckb ck_rc VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the nmos for a balanced edge
+xckd_n ckd ckb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives one start gate only
+xckd_p ckd ckb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the nmos for a balanced edge
 xen_n enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ static while running, kept small for leakage
 xen_p enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static while running, kept small for leakage
 
 * preset release
-* delay PRESET by about a nanosecond, because it falls only 0.1 to 0.3 ns after the CK edge that ends phase 2
-* and would otherwise race P2E's fall and leave a runt on P2V
-xrpreset PRESET preset_late VSS rppd w=0.5u l=48u $ about 25 kOhm, with the capacitor below a delay of 1 to 2 ns
-xcpreset preset_late VSS cap_cmim w=6.3u l=6.3u $ 60 fF, keeps the delay well under the 3.2 ns least non-overlap
+* delay PRESET past the end of the preset's phase 2, because it falls only 0.1 to 0.3 ns after the CK
+* edge that ends that phase, which the phases follow by about 4 ns, and would otherwise leave a runt on P2V
+xrpreset PRESET preset_late VSS rppd w=0.5u l=86u $ about 45 kOhm, as the input resistor
+xcpreset preset_late VSS cap_cmim w=11u l=11u $ 180 fF, one and a half times the input delay
 
 * phase 1 start
 * a phase starts only once the other phase's return node falls below the nmos threshold, so the
@@ -45,11 +51,11 @@ xrreturn1 P1 return1 VSS rppd w=0.5u l=86u $ about 45 kOhm, sets the non-overlap
 xcreturn1 return1 VSS cap_cmim w=9u l=9u $ 120 fF, non-overlap of 3.2 ns at ff and -20 C
 
 * phase 2 start
-xstart2_na start2 CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, loaded by one inverter
+xstart2_na start2 ckd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, loaded by one inverter
 xstart2_nb start2 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, loaded by one inverter
 xstart2_nc start2 return1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, loaded by one inverter
 xstart2_pa start2_top enb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ three in series, rise close to the nmos fall
-xstart2_pb start2_middle CK start2_top VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ three in series, rise close to the nmos fall
+xstart2_pb start2_middle ckd start2_top VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ three in series, rise close to the nmos fall
 xstart2_pc start2 return1 start2_middle VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ three in series, rise close to the nmos fall
 
 * phase 2 early outputs

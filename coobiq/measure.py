@@ -19,6 +19,14 @@ MACRO_COLUMNS = ("en", "ready", "preset", "ota1", "ota2", "i1", "i2", "i3", "i4"
 PRESET_RELEASE_FRACTION = 0.9
 PRESET_RELEASE_LEAD = 1e-9
 
+# the output's held value is read where the early phase starts to fall
+HELD_FRACTION = 0.9
+# and that instant must lie within a quarter period of a clk rise
+PERIOD_FRACTION_NEAR = 0.25
+
+# the power-down level of the output is read this long before enable crosses half its level
+POWERDOWN_LEAD = 10e-9
+
 # the output is read where the early phase 2 falls, because for about 3 ns after p2 falls the
 # switch from C3 to V2 releases its channel charge onto the output, by an amount that depends
 # on the output level
@@ -263,24 +271,66 @@ def measure_response(arguments):
 
 
 def measure_dcgain(arguments):
-    wave = read_waveform(arguments.file, ["vin", "vout", "p1e", OUTPUT_PHASE])
+    wave = read_waveform(arguments.file, ["vinsrc", "vin", "vout", "p1e", OUTPUT_PHASE])
     means = {}
-    for signal, phase in (("vin", "p1e"), ("vout", OUTPUT_PHASE)):
+    for signal, phase in (("vinsrc", "p1e"), ("vin", "p1e"), ("vout", OUTPUT_PHASE)):
         instants, values = sampled(wave, signal, phase)
         for level, (start, stop) in (("low", arguments.low), ("high", arguments.high)):
             means[signal, level] = window(wave, instants, values, start, stop, signal)[1].mean()
-
-    step_in = means["vin", "high"] - means["vin", "low"]
-    step_out = means["vout", "high"] - means["vout", "low"]
-    if step_in == 0:
+    step = {signal: means[signal, "high"] - means[signal, "low"] for signal in ("vinsrc", "vin", "vout")}
+    if step["vin"] == 0 or step["vinsrc"] == 0:
         raise MeasureError("input does not step between the low and high windows")
-    return {"gain_db": decibels(step_out / step_in, "output step over input step")}
+
+    # the switched input draws its current through the source resistance, so the pin steps less
+    # than the source, and the ratio gives the input's equivalent resistance
+    drop = step["vinsrc"] - step["vin"]
+    if not drop * step["vinsrc"] > 0:
+        raise MeasureError(f"the pin steps {1e3 * step['vin']:.4f} mV for {1e3 * step['vinsrc']:.4f} mV at the source,"
+                           " so the input draws no current")
+    return {
+        "gain_db": decibels(step["vout"] / step["vin"], "output step over input step"),
+        "source_gain_db": decibels(step["vout"] / step["vinsrc"], "output step over source step"),
+        "input_resistance_kohm": 1e-3 * arguments.source_ohm * step["vin"] / drop,
+    }
+
+
+def first_period_after(wave, instants, ready, periods=0.5):
+    # the p2e fall that ends the preset's own phase 2 lies within a few ns of ready, on either
+    # side, so the first output sample one period on is the first fall half a period past ready
+    if instants.size < 2:
+        raise MeasureError(f"{OUTPUT_PHASE} falls {instants.size} times, too few to give its period")
+    later = instants[instants > ready + periods * np.median(np.diff(instants))]
+    if not later.size:
+        raise MeasureError(f"no {OUTPUT_PHASE} fall one period after ready")
+    return later[0]
+
+
+def preset_start(wave, instants, vsg):
+    # each integrator output is read at the end of its own hold phase, the first one that ends a
+    # period or more after ready: V2 where p2e falls, V1 where p1e falls; V1 steps by about
+    # 1.5 mV while it integrates in phase 2, and back as phase 1 begins
+    ready = first_edge(wave, "ready", "rising")
+    output_instant = first_period_after(wave, instants, ready)
+    period = np.median(np.diff(instants))
+    holds = edges(wave, "p1e", "falling")
+    holds = holds[holds > ready + period]
+    if not holds.size:
+        raise MeasureError("no p1e fall one period after ready")
+    at = {"v1": holds[0], "vout": output_instant}
+    start = {name: 1000 * (float(np.interp(at[name], wave["time"], wave[name])) - vsg) for name in at}
+    return {"v1_start_mv": start["v1"], "v2_start_mv": start["vout"],
+            "preset_start_mv": max(abs(value) for value in start.values())}
 
 
 def measure_offset(arguments):
-    wave = read_waveform(arguments.file, ["vout", OUTPUT_PHASE])
-    _, values = window(wave, *sampled(wave, "vout", OUTPUT_PHASE), arguments.start, arguments.stop, "vout")
-    return {"offset_mv": 1000 * (values.mean() - arguments.vsg)}
+    columns = ["vout", OUTPUT_PHASE] + (["v1", "ready", "p1e"] if arguments.preset_start else [])
+    wave = read_waveform(arguments.file, columns)
+    instants, values = sampled(wave, "vout", OUTPUT_PHASE)
+    _, inside = window(wave, instants, values, arguments.start, arguments.stop, "vout")
+    figures = {"offset_mv": 1000 * (inside.mean() - arguments.vsg)}
+    if arguments.preset_start:
+        figures.update(preset_start(wave, instants, arguments.vsg))
+    return figures
 
 
 def measure_thd(arguments):
@@ -315,6 +365,73 @@ def measure_settling(arguments):
     }
 
 
+def band_crossing(time, values, instant, reference, band, direction):
+    # walks from the instant, forwards or backwards, until the output leaves the band around its
+    # value there, and interpolates the crossing
+    side = time > instant if direction > 0 else time < instant
+    order = slice(None) if direction > 0 else slice(None, None, -1)
+    times = np.concatenate([[instant], time[side][order]])
+    offsets = np.concatenate([[0.0], values[side][order] - reference])
+    outside = np.abs(offsets) > band
+    if not outside.any():
+        raise MeasureError(f"the output stays within {1e3 * band:g} mV of {reference:.4f} V to the end of the data")
+    k = int(np.argmax(outside))
+    limit = math.copysign(band, offsets[k])
+    return times[k - 1] + (limit - offsets[k - 1]) / (offsets[k] - offsets[k - 1]) * (times[k] - times[k - 1])
+
+
+def output_windows(wave, signal, phase, start, stop, band):
+    # the span around each fall of the phase in which the output stays within the band of its value there
+    time, values = wave["time"], wave[signal]
+    # the p2v switches open with p2e and kick V2 through C3 by about 0.5 mV within the edge, so
+    # the held value is read where p2e starts to fall, not halfway down
+    halfway = edges(wave, phase, "falling")
+    high = np.median(wave[phase][wave[phase] > logic_level(wave, phase)])
+    starts = crossings(time, wave[phase], HELD_FRACTION * high, "falling")
+    instants = np.array([starts[starts < edge][-1] for edge in halfway if np.any(starts < edge)])
+    instants = instants[(instants >= start) & (instants < stop)]
+    if instants.size < MEAN_SAMPLES_MIN:
+        raise MeasureError(f"{instants.size} falls of {phase} in {span(start, stop)}, at least {MEAN_SAMPLES_MIN} needed")
+    rises, falls = edges(wave, "clk", "rising"), edges(wave, "clk", "falling")
+
+    windows = []
+    for instant in instants:
+        reference = float(np.interp(instant, time, values))
+        begin = band_crossing(time, values, instant, reference, band, -1)
+        end = band_crossing(time, values, instant, reference, band, 1)
+        # the clk rise that ends phase 2 comes a fraction of a ns before p2e starts to fall, so
+        # it is taken as the rise nearest to that instant
+        if not rises.size:
+            raise MeasureError("clk never rises")
+        rise = rises[np.argmin(np.abs(rises - instant))]
+        fall = falls[falls < rise]
+        if abs(rise - instant) > PERIOD_FRACTION_NEAR * np.median(np.diff(rises)) or not fall.size:
+            raise MeasureError(f"no clk edges around the {phase} fall at {instant * 1e9:.1f} ns")
+        windows.append((begin - fall[-1], end - rise, end - begin))
+    return np.array(windows)
+
+
+def measure_window(arguments):
+    levels = arguments.levels
+    wave = read_waveform(arguments.file, ["clk"] + [f"{kind}_{level}" for level in levels for kind in ("vout", "p2e")])
+    figures = {}
+    worst = []
+    for level in levels:
+        windows = output_windows(wave, f"vout_{level}", f"p2e_{level}", arguments.start, arguments.stop, arguments.band)
+        begin, end, length = windows[:, 0].max(), windows[:, 1].min(), windows[:, 2].min()
+        figures[f"window_start_{level}_ns"] = 1e9 * begin
+        figures[f"window_end_{level}_ns"] = 1e9 * end
+        figures[f"window_length_{level}_ns"] = 1e9 * length
+        worst.append((begin, end, length))
+    worst = np.array(worst)
+    return {
+        "window_start_ns": 1e9 * worst[:, 0].max(),
+        "window_end_ns": 1e9 * worst[:, 1].min(),
+        "window_length_ns": 1e9 * worst[:, 2].min(),
+        **figures,
+    }
+
+
 def measure_wakeup(arguments):
     names = [f"{column}_{macro}" for macro in "abr" for column in MACRO_COLUMNS]
     wave = read_waveform(arguments.file, names)
@@ -327,6 +444,12 @@ def measure_wakeup(arguments):
     bias_early, ota_early = errors_against_reference(wave, early, events[early][2])
     bias_late, ota_late = errors_against_reference(wave, late, events[late][2])
 
+    # the output pin in power-down, just before each enable, and its range from enable to ready
+    time = wave["time"]
+    through = np.concatenate([wave[f"ota2_{macro}"][(time >= events[macro][0]) & (time <= events[macro][1])]
+                              for macro in "ab"])
+    parked = [float(np.interp(events[macro][0] - POWERDOWN_LEAD, time, wave[f"ota2_{macro}"])) for macro in "ab"]
+
     return {
         "wake_ns": 1e9 * max(wake.values()),
         "wake_a_ns": 1e9 * wake["a"],
@@ -335,6 +458,14 @@ def measure_wakeup(arguments):
         "ota_error_mv": ota_early,
         "bias_error_late_pct": bias_late,
         "ota_error_late_mv": ota_late,
+        "bias_error_a_pct": bias_early if early == "a" else bias_late,
+        "ota_error_a_mv": ota_early if early == "a" else ota_late,
+        "bias_error_b_pct": bias_early if early == "b" else bias_late,
+        "ota_error_b_mv": ota_early if early == "b" else ota_late,
+        "vout_powerdown_low_v": min(parked),
+        "vout_powerdown_high_v": max(parked),
+        "vout_wake_low_v": float(through.min()),
+        "vout_wake_high_v": float(through.max()),
     }
 
 
@@ -388,11 +519,14 @@ def parser():
     sub = command("dcgain", measure_dcgain, "gain between two DC levels")
     sub.add_argument("--low", type=float, nargs=2, metavar=("FROM", "TO"), required=True)
     sub.add_argument("--high", type=float, nargs=2, metavar=("FROM", "TO"), required=True)
+    sub.add_argument("--source-ohm", dest="source_ohm", type=positive, default=5e3)
 
     sub = command("offset", measure_offset, "mean output less signal ground")
     sub.add_argument("--from", dest="start", type=float, required=True)
     sub.add_argument("--to", dest="stop", type=float, required=True)
     sub.add_argument("--vsg", type=float, default=0.45)
+    sub.add_argument("--preset-start", dest="preset_start", action="store_true",
+                     help="also v1 and v2 against signal ground one period after ready")
 
     sub = command("thd", measure_thd, "harmonic distortion over whole periods")
     sub.add_argument("--from", dest="start", type=float, required=True)
@@ -404,6 +538,12 @@ def parser():
     sub.add_argument("--final-span", dest="final_span", type=positive, default=1e-6)
 
     command("wakeup", measure_wakeup, "wake time and errors against a reference in preset")
+
+    sub = command("window", measure_window, "span in which the output holds its sampled value, from the clk edges")
+    sub.add_argument("--from", dest="start", type=float, required=True)
+    sub.add_argument("--to", dest="stop", type=float, required=True)
+    sub.add_argument("--band", type=positive, default=0.25e-3)
+    sub.add_argument("--levels", nargs="+", default=["low", "high"])
     return top
 
 

@@ -46,6 +46,7 @@ class SwitchedCap:
     sample_phase: int
     transfer_phase: int
     left: dict
+    preset: str = "ground"
 
 
 @dataclass
@@ -133,6 +134,18 @@ def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF",
         if gate in CLOSED_IN_OPERATION and root(a) != root(b):
             alias[root(a)] = root(b)
 
+    # nodes joined while preset holds: the other preset controls
+    held = {}
+
+    def preset_root(node):
+        while node in held:
+            node = held[node]
+        return node
+
+    for a, b, gate in switches:
+        if gate not in PHASE_OF_GATE and gate not in CLOSED_IN_OPERATION and preset_root(a) != preset_root(b):
+            held[preset_root(a)] = preset_root(b)
+
     def reached(node, phase):
         found = set()
         for a, b, gate in switches:
@@ -165,6 +178,19 @@ def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF",
             return by_output[root(node)]
         raise ModelError(f"{path}: a capacitor plate reaches {node}, which is neither input, ground nor an ota output")
 
+    # the level that a plate samples in the preset's own phases: a node tied to signal ground,
+    # or an ota output, which sits at the reference while its ota is in unity gain
+    unity = {pins["OUT"] for pins in otas.values() if preset_root(pins["OUT"]) == preset_root(pins["INN"])}
+
+    def preset_of(node):
+        if node == signal:
+            return "input"
+        if preset_root(node) == preset_root(ground):
+            return "ground"
+        if node in unity:
+            return "reference"
+        raise ModelError(f"{path}: a capacitor plate samples {node} in preset, which holds no defined level there")
+
     # switched capacitors
     caps = []
     inverting_nodes = {integrator.inverting: index for index, integrator in enumerate(integrators)}
@@ -183,7 +209,8 @@ def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF",
                 raise ModelError(f"{path}: the left plate of {cap} reaches {len(nodes)} nodes in phase {phase}")
             plates[phase] = signal_of(nodes.pop())
         index = inverting_nodes[transfer[0][1]]
-        caps.append(SwitchedCap(cap, units, index, sample[0], transfer[0][0], plates))
+        sampled_node = next(iter(reached(left, sample[0])))
+        caps.append(SwitchedCap(cap, units, index, sample[0], transfer[0][0], plates, preset_of(sampled_node)))
 
     for index, integrator in enumerate(integrators):
         phases = {cap.transfer_phase for cap in caps if cap.integrator == index}
@@ -418,23 +445,34 @@ class FilterModel:
         power = self.ota.noise_power(shifted) * self.ota.closed_loop_power(shifted, beta)
         return power.sum(axis=1)
 
-    # step from the preset state
-    # READY rises on the clock edge that ends phase 2, so phase 1 comes first after preset
-    def step(self, signal, duration_s, first_phase=1):
-        # preset leaves every output at signal ground, with the input already on its sampling capacitor
+    # preset state
+    # every output starts at signal ground, and each capacitor holds what its plate sampled in
+    # the preset's last phase: the input, signal ground, or the reference of an ota in unity gain
+    def preset_state(self, signal, reference):
         state = np.zeros(self.size)
+        level = {"input": signal, "ground": 0.0, "reference": reference}
         for position, cap in enumerate(self.loop.caps):
-            if cap.left[cap.sample_phase] == "input":
-                state[self.count + position] = signal
-        times, values = [], []
-        time = 0.5 / self.fclk if first_phase == OUTPUT_PHASE else 1 / self.fclk
-        state = self.period(state, signal, linear=False, phases=PERIOD_PHASES[PERIOD_PHASES.index(first_phase):])
-        while time <= duration_s:
-            times.append(time)
+            state[self.count + position] = level[cap.preset]
+        return state
+
+    # run from the preset state, one input sample a period, the output read as each period ends
+    # READY rises on the clock edge that ends phase 2, so phase 1 comes first after preset
+    def run(self, signals, reference, first_phase=1):
+        signals = np.atleast_1d(np.asarray(signals, dtype=float))
+        state = self.preset_state(signals[0], reference)
+        values = []
+        phases = PERIOD_PHASES[PERIOD_PHASES.index(first_phase):]
+        for signal in signals:
+            state = self.period(state, signal, linear=False, phases=phases)
             values.append(self.reader @ state)
-            state = self.period(state, signal, linear=False)
-            time += 1 / self.fclk
-        return np.array(times), np.array(values)
+            phases = PERIOD_PHASES
+        return np.array(values)
+
+    def step(self, signal, duration_s, reference, first_phase=1):
+        first = 0.5 / self.fclk if first_phase == OUTPUT_PHASE else 1 / self.fclk
+        count = int(math.floor((duration_s - first) * self.fclk + 1e-9)) + 1
+        times = first + np.arange(count) / self.fclk
+        return times, self.run(np.full(count, float(signal)), reference, first_phase)
 
 
 def ratio_spread_db(loop, ota, unit_cap_f, fclk_hz, unit_sigma, frequencies, draws=500, seed=1, **options):

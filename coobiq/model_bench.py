@@ -23,6 +23,9 @@ TONE_AMPLITUDE = 0.1
 TONE_FROM = 15e-6
 TONE_TO = 35e-6
 
+# the model against the transistors from the preset state, over the first samples after READY
+START_SPAN = 2e-6
+
 STEP_V = 0.2
 STEP_BAND = 0.002
 STEP_SPAN = 40e-6
@@ -263,15 +266,16 @@ def macro_deck(setting, options):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(vin) v(vout) v(xdut.xcore.p1e) v(xdut.xcore.p2e) v(xdut.xcore.p2v)",
+        "save v(vin) v(vout) v(ready) v(xdut.xcore.p1e) v(xdut.xcore.p2e) v(xdut.xcore.p2v)",
         f"tran 5n {TONE_TO * 1e6:g}u",
         "rusage all",
         "let vin = v(vin)",
         "let vout = v(vout)",
+        "let ready = v(ready)",
         "let p1e = v(xdut.xcore.p1e)",
         "let p2e = v(xdut.xcore.p2e)",
         "let p2v = v(xdut.xcore.p2v)",
-        "wrdata macro_wave.txt vin vout p1e p2e p2v",
+        "wrdata macro_wave.txt vin vout ready p1e p2e p2v",
         ".endc",
         ".end",
     ]) + "\n"
@@ -307,6 +311,29 @@ def tone_gain(path):
     return gain, float(np.median(widths))
 
 
+def start_samples(path, span=START_SPAN):
+    # each output sample one period or more after READY, with the input that C1 took in the same period
+    wave = measure_waveform(path, ["vin", "vout", "ready", "p1e", measure.OUTPUT_PHASE])
+    try:
+        ready = measure.first_edge(wave, "ready", "rising")
+        outputs = measure.edges(wave, measure.OUTPUT_PHASE, "falling")
+        first = measure.first_period_after(wave, outputs, ready)
+        outputs = outputs[(outputs >= first) & (outputs <= ready + span)]
+        inputs = measure.edges(wave, "p1e", "falling")
+        taken = []
+        for instant in outputs:
+            before = inputs[(inputs > ready) & (inputs < instant)]
+            if not before.size:
+                raise measure.MeasureError(f"no p1e fall between ready and the output sample at {instant * 1e9:.1f} ns")
+            taken.append(before[-1])
+        if len(outputs) < 2 or len(set(taken)) != len(taken):
+            raise measure.MeasureError("the output samples after ready do not each follow their own p1e fall")
+        return (measure.sample_at(wave["time"], wave["vin"], taken),
+                measure.sample_at(wave["time"], wave["vout"], outputs))
+    except measure.MeasureError as error:
+        raise ModelError(f"{path}: {error}") from None
+
+
 def simulate_blocks(setting, cells, options):
     directory = Path(setting["dir"])
     unit = unit_size()
@@ -330,6 +357,7 @@ def simulate_blocks(setting, cells, options):
         raise ModelError(f"{directory / 'ota_noise.txt'}: a noise density that is not positive")
     gain_frequency, open_loop = read_spectrum(directory / "ota_gain.txt", ["gain_real", "gain_imag"])
     gain, transfer = tone_gain(directory / "macro_wave.txt")
+    start_inputs, start_outputs = start_samples(directory / "macro_wave.txt")
     return {
         "ota": Ota(dc_gain=10 ** (ota["ota_gain_db"] / 20), gbw_hz=ota["gbw_hz"],
                    slew_v_per_s=slew, input_cap_f=ota["input_cap_f"],
@@ -340,17 +368,21 @@ def simulate_blocks(setting, cells, options):
         "unit_sigma": unit_mismatch(setting["pdk"] / UNIT_LIBRARY, *unit),
         "transistor_gain_50k_db": gain,
         "transfer_s": transfer,
+        "start_inputs_v": start_inputs,
+        "start_outputs_v": start_outputs,
     }
 
 
 # model at the corner
-def evaluate(blocks, fclk, temperature_c, vsg, biquad=ROOT / "circuits" / "biquad.spice"):
+def evaluate(blocks, fclk, temperature_c, vsg, vref, biquad=ROOT / "circuits" / "biquad.spice"):
     loop = read_loop(biquad)
     options = {"transfer_time_s": blocks["transfer_s"], "temperature_k": temperature_c + 273.15}
     model = FilterModel(loop, blocks["ota"], blocks["unit_cap_f"], fclk, **options)
 
     gain_50k, gain_dc, gain_100k = (float(value) for value in model.gain_db([TONE_HZ, 0.0, 100e3]))
-    times, values = model.step(STEP_V, STEP_SPAN)
+    times, values = model.step(STEP_V, STEP_SPAN, vref - vsg)
+    start = vsg + model.run(blocks["start_inputs_v"] - vsg, vref - vsg)
+    start_difference = np.abs(start - blocks["start_outputs_v"])
     settle = settling_time(times, values, values[-1], STEP_BAND)
     noise = model.noise(top_hz=NOISE_TOP_HZ)
     spread = ratio_spread_db(loop, blocks["ota"], blocks["unit_cap_f"], fclk, blocks["unit_sigma"], RATIO_HZ, **options)
@@ -359,6 +391,7 @@ def evaluate(blocks, fclk, temperature_c, vsg, biquad=ROOT / "circuits" / "biqua
     figures = {
         "gain_error_50k_db": abs(gain_50k - blocks["transistor_gain_50k_db"]),
         "settle_us": 1e6 * settle,
+        "start_difference_mv": 1e3 * float(start_difference.max()),
         "noise_uvrms": 1e6 * noise["total_vrms"],
         "model_gain_50k_db": gain_50k,
         "transistor_gain_50k_db": blocks["transistor_gain_50k_db"],
@@ -378,9 +411,11 @@ def evaluate(blocks, fclk, temperature_c, vsg, biquad=ROOT / "circuits" / "biqua
         "ota": {"dc_gain_db": blocks["ota_gain_db"], "gbw_hz": ota.gbw_hz, "slew_v_per_us": ota.slew_v_per_s / 1e6,
                 "input_cap_f": ota.input_cap_f, "noise_frequency_hz": ota.noise_frequency_hz.tolist(),
                 "noise_v_per_rthz": ota.noise_v_per_rthz.tolist()},
-        "transistor": {"gain_50k_db": blocks["transistor_gain_50k_db"]},
+        "transistor": {"gain_50k_db": blocks["transistor_gain_50k_db"],
+                       "start_output_v": blocks["start_outputs_v"].tolist()},
         "model": {
             "gain_50k_db": gain_50k,
+            "start_output_v": start.tolist(),
             "response": {"frequency_hz": RESPONSE_HZ.tolist(), "gain_db": model.gain_db(RESPONSE_HZ).tolist()},
             # the model works about signal ground
             "step": {"time_us": (1e6 * times).tolist(), "output_v": (vsg + values).tolist()},
@@ -398,7 +433,8 @@ def main():
         setting = environment()
         cells, options = bench_entry()
         blocks = simulate_blocks(setting, cells, options)
-        figures, record = evaluate(blocks, float(setting["fclk"]), float(setting["temp"]), float(setting["vsg"]))
+        figures, record = evaluate(blocks, float(setting["fclk"]), float(setting["temp"]), float(setting["vsg"]),
+                                   float(setting["vref"]))
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -121,19 +121,36 @@ def test_response_window_without_whole_period(tmp_path, capsys):
 
 # dcgain
 
-def dcgain_wave(path, output_step):
+def dcgain_wave(path, output_step, pin_share=0.99):
+    # the source steps 200 mV, and the pin a share of it, as a switched input behind 5 kOhm does
     time = grid(28e-6)
     level = np.where(time < 14e-6, -1.0, 1.0)
-    vin = 0.45 + 0.1 * level * (1 + away(time, P1E_FALL))
+    vinsrc = 0.45 + 0.1 * level
+    vin = 0.45 + 0.1 * pin_share * level * (1 + away(time, P1E_FALL))
     vout = 0.45 + output_step / 2 * level * (1 + away(time, P2_FALL))
-    return write_wave(path, {"time": time, "vin": vin, "vout": vout, **phases(time)})
+    return write_wave(path, {"time": time, "vinsrc": vinsrc, "vin": vin, "vout": vout, **phases(time)})
 
 
 @pytest.mark.parametrize("output_step", [0.196, 0.2, 0.2046])
 def test_dcgain(tmp_path, capsys, output_step):
     path = dcgain_wave(tmp_path / "wave.txt", output_step)
     figures = run(capsys, "dcgain", path, "--low", 4e-6, 12e-6, "--high", 16e-6, 26e-6)
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(output_step / 0.2), abs=1e-4)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(output_step / 0.198), abs=1e-4)
+
+
+@pytest.mark.parametrize("pin_share, resistance", [(0.99, 495.0), (0.995, 995.0)])
+def test_dcgain_referred_to_the_source(tmp_path, capsys, pin_share, resistance):
+    # the pin steps a share s of the source, so the input is 5 kOhm times s / (1 - s)
+    path = dcgain_wave(tmp_path / "wave.txt", 0.198, pin_share=pin_share)
+    figures = run(capsys, "dcgain", path, "--low", 4e-6, 12e-6, "--high", 16e-6, 26e-6, "--source-ohm", 5e3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.198 / (0.2 * pin_share)), abs=1e-4)
+    assert figures["source_gain_db"] == pytest.approx(20 * math.log10(0.198 / 0.2), abs=1e-4)
+    assert figures["input_resistance_kohm"] == pytest.approx(resistance, rel=1e-3)
+
+
+def test_dcgain_pin_without_drop_fails(tmp_path, capsys):
+    path = dcgain_wave(tmp_path / "wave.txt", 0.2, pin_share=1.0)
+    assert "draws no current" in fail(capsys, "dcgain", path, "--low", 4e-6, 12e-6, "--high", 16e-6, 26e-6)
 
 
 def test_dcgain_inverted_output_fails(tmp_path, capsys):
@@ -187,6 +204,124 @@ def test_offset_clock_never_rises(tmp_path, capsys):
     time = grid(12e-6)
     path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": 0.45 + 0 * time, "p2e": 1e-6 * np.sin(1e7 * time)})
     assert "p2e never rises" in fail(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6)
+
+
+def preset_start_wave(path, ready_at, v1_start, v2_start):
+    # each output holds a distinct level through the hold phase that it must be read in, and
+    # other levels in the phases before and after, so a sample taken in the wrong phase reads wrong
+    time = grid(12e-6)
+    v2_read = P2_FALL + PERIOD * math.ceil((ready_at + PERIOD / 2 - P2_FALL) / PERIOD)
+    v1_read = P1E_FALL + PERIOD * math.ceil((ready_at + PERIOD - P1E_FALL) / PERIOD)
+    v1 = 0.45 + np.where(np.abs(time - v1_read) < PERIOD / 4, v1_start, -0.002)
+    vout = 0.45 + np.where(np.abs(time - v2_read) < PERIOD / 4, v2_start, -0.15 * (time < v2_read) + 0.004)
+    return write_wave(path, {"time": time, "vout": vout, "v1": v1, "ready": ramp(time, ready_at), **phases(time)})
+
+
+@pytest.mark.parametrize("ready_at", [P2_FALL - 1e-9 + 2 * PERIOD, P2_FALL + 1e-9 + 2 * PERIOD])
+@pytest.mark.parametrize("v1_start, v2_start", [(0.0003, -0.0017), (-0.0017, 0.0003)])
+def test_offset_preset_start(tmp_path, capsys, ready_at, v1_start, v2_start):
+    path = preset_start_wave(tmp_path / "wave.txt", ready_at, v1_start, v2_start)
+    figures = run(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6, "--preset-start")
+    assert figures["v1_start_mv"] == pytest.approx(1000 * v1_start, abs=1e-3)
+    assert figures["v2_start_mv"] == pytest.approx(1000 * v2_start, abs=1e-3)
+    assert figures["preset_start_mv"] == pytest.approx(1.7, abs=1e-3)
+
+
+def test_offset_preset_start_needs_ready(tmp_path, capsys):
+    path = offset_wave(tmp_path / "wave.txt", 0.0)
+    assert "no column v1, ready, p1e" in fail(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6, "--preset-start")
+
+
+def test_offset_preset_start_ready_at_the_end(tmp_path, capsys):
+    path = preset_start_wave(tmp_path / "wave.txt", 11.95e-6, 0.0, 0.0)
+    assert "one period after ready" in fail(capsys, "offset", path, "--from", 4e-6, "--to", 11e-6, "--preset-start")
+
+
+# window
+
+CLK_RISE = 50e-9
+BAND_MV = 0.25
+
+
+def early_phase(since_rise):
+    # p2e rises 5 ns after clk falls and falls linearly from 3 to 4 ns after clk rises
+    return HIGH * np.where(since_rise < PERIOD / 4, np.clip((4e-9 - since_rise) / 1e-9, 0, 1),
+                           since_rise >= PERIOD / 2 + 5e-9)
+
+
+def window_output(time, level, settle, step_mv, dip_at):
+    # phase 2 starts as clk falls, with a 5 mV kick that decays with the given time constant; the
+    # output steps down with p2e's fall, then dips by 3 mV over 1 ns from dip_at after the clk rise
+    since_rise = np.mod(time - CLK_RISE, PERIOD)
+    since_fall = since_rise - PERIOD / 2
+    kick = np.where(since_fall >= 0, 0.005 * np.exp(-np.clip(since_fall, 0, None) / settle), 0.0)
+    step = -1e-3 * step_mv * (1 - early_phase(since_rise) / HIGH) * (since_rise < PERIOD / 4)
+    dip = -0.003 * np.clip((since_rise - dip_at) / 1e-9, 0, 1) * (since_rise < PERIOD / 2)
+    return level + kick + step + dip
+
+
+def window_wave(path, low, high, clk_lag=0.0):
+    time = grid(6e-6, step=0.25e-9)
+    since_rise = np.mod(time - CLK_RISE, PERIOD)
+    clk = HIGH * (np.mod(time - CLK_RISE - clk_lag, PERIOD) < PERIOD / 2)
+    p2e = early_phase(since_rise)
+    return write_wave(path, {"time": time, "clk": clk, "vout_low": window_output(time, 0.25, *low),
+                             "vout_high": window_output(time, 0.65, *high), "p2e_low": p2e, "p2e_high": p2e})
+
+
+def expected_window(settle, step_mv, dip_at):
+    # the held value is read where p2e has fallen a tenth, a tenth of the way down the step
+    held = -0.1 * step_mv
+    start = 1e9 * settle * math.log(5 / (BAND_MV + held))
+    if 0.9 * step_mv > BAND_MV:
+        end = 3 + (BAND_MV - held) / step_mv
+    else:
+        end = 1e9 * dip_at + (BAND_MV - 0.9 * step_mv) / 3
+    return start, end, 100 - start + end
+
+
+# the high end's step is larger than the band, so its window ends on p2e's edge; read halfway
+# down that edge, its held value would lie outside the band
+WINDOW_CASES = [((8e-9, 0.2, 7e-9), (12e-9, 0.6, 6e-9)), ((12e-9, 0.6, 6e-9), (8e-9, 0.2, 7e-9))]
+
+
+@pytest.mark.parametrize("low, high", WINDOW_CASES)
+def test_window(tmp_path, capsys, low, high):
+    path = window_wave(tmp_path / "wave.txt", low, high)
+    figures = run(capsys, "window", path, "--from", 2e-6, "--to", 6e-6)
+    expected = {"low": expected_window(*low), "high": expected_window(*high)}
+    for level, (start, end, length) in expected.items():
+        assert figures[f"window_start_{level}_ns"] == pytest.approx(start, abs=0.2)
+        # a clk that steps between samples places its edge within an eighth of a ns
+        assert figures[f"window_end_{level}_ns"] == pytest.approx(end, abs=0.15)
+        assert figures[f"window_length_{level}_ns"] == pytest.approx(length, abs=0.3)
+    assert figures["window_start_ns"] == pytest.approx(max(value[0] for value in expected.values()), abs=0.2)
+    assert figures["window_end_ns"] == pytest.approx(min(value[1] for value in expected.values()), abs=0.15)
+    assert figures["window_length_ns"] == pytest.approx(min(value[2] for value in expected.values()), abs=0.3)
+
+
+def test_window_clk_rise_just_after_the_held_instant(tmp_path, capsys):
+    # clk rises 0.2 ns after p2e starts to fall, which still ends that phase 2
+    path = window_wave(tmp_path / "wave.txt", *WINDOW_CASES[0], clk_lag=3.3e-9)
+    figures = run(capsys, "window", path, "--from", 2e-6, "--to", 6e-6)
+    start, end, length = expected_window(*WINDOW_CASES[0][1])
+    assert figures["window_end_high_ns"] == pytest.approx(end - 3.3, abs=0.15)
+    assert figures["window_start_high_ns"] == pytest.approx(start - 3.3, abs=0.2)
+
+
+def test_window_output_that_never_leaves_the_band(tmp_path, capsys):
+    time = grid(6e-6, step=0.25e-9)
+    since_rise = np.mod(time - CLK_RISE, PERIOD)
+    flat = 0.45 + 0 * time
+    p2e = early_phase(since_rise)
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "clk": HIGH * (since_rise < PERIOD / 2),
+                                              "vout_low": flat, "vout_high": flat, "p2e_low": p2e, "p2e_high": p2e})
+    assert "stays within 0.25 mV" in fail(capsys, "window", path, "--from", 2e-6, "--to", 6e-6)
+
+
+def test_window_missing_level(tmp_path, capsys):
+    path = window_wave(tmp_path / "wave.txt", *WINDOW_CASES[0])
+    assert "no column vout_middle" in fail(capsys, "window", path, "--from", 2e-6, "--to", 6e-6, "--levels", "low", "middle")
 
 
 # thd
@@ -345,6 +480,31 @@ def test_wakeup(tmp_path, capsys, scenario, largest):
     assert figures["ota_error_mv"] == pytest.approx(ota_early, rel=1e-4)
     assert figures["bias_error_late_pct"] == pytest.approx(bias_late, rel=1e-4)
     assert figures["ota_error_late_mv"] == pytest.approx(ota_late, rel=1e-4)
+    for name in "ab":
+        bias, ota = expected_errors(*macros[name])
+        assert figures[f"bias_error_{name}_pct"] == pytest.approx(bias, rel=1e-4)
+        assert figures[f"ota_error_{name}_mv"] == pytest.approx(ota, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_wakeup_output_range(tmp_path, capsys, order):
+    # each output sits at its own power-down level until enable, dips once after it, and one
+    # excursion falls after ready, where it must not count
+    macros = SCENARIOS["b_later"]
+    time = grid(4.5e-6, step=1e-9)
+    columns = wakeup_columns(time, macros, 1, 1)
+    levels = dict(zip(order, [(1.20, 0.175, 0.70), (1.10, 0.21, 0.66)]))
+    for name, (parked, low, high) in levels.items():
+        enable, wake, _ = macros[name]
+        after = time >= enable
+        dip = np.where(np.abs(time - enable - 20e-9) < 2e-9, low, np.where(np.abs(time - enable - 100e-9) < 2e-9, high, 0.45))
+        columns[f"ota2_{name}"] = np.where(after, dip, parked)
+        columns[f"ota2_{name}"][time > enable + wake + 10e-9] = 0.9
+    figures = run(capsys, "wakeup", write_wave(tmp_path / "wave.txt", columns))
+    assert figures["vout_powerdown_low_v"] == pytest.approx(1.10, abs=1e-9)
+    assert figures["vout_powerdown_high_v"] == pytest.approx(1.20, abs=1e-9)
+    assert figures["vout_wake_low_v"] == pytest.approx(0.175, abs=1e-9)
+    assert figures["vout_wake_high_v"] == pytest.approx(0.70, abs=1e-9)
 
 
 def test_wakeup_compares_current_magnitudes(tmp_path, capsys):

@@ -12,6 +12,8 @@ BIQUAD = ROOT / "circuits" / "biquad.spice"
 CASES = ROOT / "tests" / "cases"
 UNIT = 50e-15
 FCLK = 5e6
+# vref less vsg, the level of an ota output in unity gain about signal ground
+REFERENCE = -0.15
 
 
 def plan_response(frequency, c1=5, c2=3, c3=5, c4=6, ca=32, cb=28):
@@ -69,11 +71,47 @@ def test_slow_settling_moves_the_response(loop):
 def test_slew_lengthens_the_step(loop):
     quick = FilterModel(loop, Ota(gbw_hz=30e6, slew_v_per_s=10e6), UNIT, FCLK)
     sluggish = FilterModel(loop, Ota(gbw_hz=30e6, slew_v_per_s=0.05e6), UNIT, FCLK)
-    times, values = quick.step(0.2, 30e-6)
+    times, values = quick.step(0.2, 30e-6, REFERENCE)
     assert values[-1] == pytest.approx(0.2, abs=1e-4)
     assert settling_time(times, values, values[-1], 0.002) == pytest.approx(10.7e-6, abs=0.3e-6)
-    late_times, late_values = sluggish.step(0.2, 30e-6)
+    late_times, late_values = sluggish.step(0.2, 30e-6, REFERENCE)
     assert settling_time(late_times, late_values, late_values[-1], 0.002) > settling_time(times, values, values[-1], 0.002)
+
+
+def test_preset_holds_c2_at_signal_ground(loop):
+    caps = {cap.name: cap for cap in loop.caps}
+    assert caps["xc2"].sample_phase == 2 and caps["xc2"].preset == "ground"
+    model = FilterModel(loop, Ota(), UNIT, FCLK)
+    assert np.allclose(model.run(np.zeros(10), REFERENCE), 0.0, atol=1e-12)
+
+
+def test_c2_sampling_the_ota_output_in_preset_starts_low(tmp_path):
+    # c2 on V1, which sits at VREF while the ota is in unity gain: the first phase 1 puts
+    # C2 (VSG - VREF) into CB, so V2 starts 3/28 of 150 mV low
+    changed = tmp_path / "biquad.spice"
+    changed.write_text(BIQUAD.read_text().replace("xs2a l2 a1 P2", "xs2a l2 V1 P2"))
+    loop = read_loop(changed)
+    assert {cap.name: cap.preset for cap in loop.caps}["xc2"] == "reference"
+    values = FilterModel(loop, Ota(), UNIT, FCLK).run(np.zeros(10), REFERENCE)
+    assert values[0] == pytest.approx(REFERENCE * 3 / 28, rel=1e-9)
+    assert values[1] == pytest.approx(REFERENCE * 3 / 28 * (1 - 5 * 3 / 28 / 38), rel=1e-6)
+
+
+def test_a_plate_with_no_level_in_preset_fails(tmp_path):
+    changed = tmp_path / "biquad.spice"
+    changed.write_text(BIQUAD.read_text().replace("xpa1 a1 VSG presetd", "xpa1 a1 nowhere presetd"))
+    with pytest.raises(ModelError, match="samples a1 in preset"):
+        read_loop(changed)
+
+
+def test_run_follows_the_input_sequence(loop):
+    model = FilterModel(loop, Ota(), UNIT, FCLK)
+    times, stepped = model.step(0.2, 3e-6, REFERENCE)
+    assert np.allclose(model.run(np.full(times.size, 0.2), REFERENCE), stepped)
+    assert times[0] == pytest.approx(1 / FCLK) and times.size == 15
+    # the first output sees no input: C1 delivers it in the first phase 2, C2 one period later
+    ramp = model.run(np.array([0.0, 0.2, 0.2]), REFERENCE)
+    assert ramp[0] == 0.0 and ramp[1] == 0.0 and ramp[2] == pytest.approx(0.2 * 5 / 38 * 3 / 28, rel=1e-9)
 
 
 def test_step_that_never_settles_fails():

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from coobiq.model import ModelError
-from coobiq.model_bench import bench_entry, check_definitions, read_figures, read_spectrum, slew_rates, tone_gain
+from coobiq.model_bench import (bench_entry, check_definitions, read_figures, read_spectrum, slew_rates, start_samples,
+                                tone_gain)
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["bias", "ota", "tgate", "clkgen"]
@@ -118,6 +119,37 @@ def test_tone_gain_of_a_known_wave(tmp_path):
     assert transfer == pytest.approx(90e-9, abs=6e-9)
     with pytest.raises(ModelError, match="no column p2v"):
         tone_gain(write(tmp_path / "short.txt", "\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n"))
+
+
+def start_wave(tmp_path, ready_at):
+    # vin steps by 1 mV a period and vout holds the step's count read at each p2e fall, so
+    # pairing an output with the wrong period's input shows at once
+    period, time = 200e-9, np.arange(0, 4e-6, 2.5e-9)
+    phase = (time % period) / period
+    count = np.floor(time / period)
+    vin = 0.45 + 1e-3 * count
+    vout = 0.45 + 1e-3 * count
+    ready = np.where(time >= ready_at, 1.2, 0.0)
+    p1e = np.where((phase >= 0.05) & (phase < 0.45), 1.2, 0.0)
+    p2e = np.where((phase >= 0.55) & (phase < 0.95), 1.2, 0.0)
+    lines = ["time vin vout ready p1e p2e"] + [" ".join(f"{v:.9e}" for v in row)
+                                              for row in zip(time, vin, vout, ready, p1e, p2e)]
+    return write(tmp_path / "wave.txt", "\n".join(lines) + "\n")
+
+
+# p2e falls at 0.59 us, just after or just before READY
+@pytest.mark.parametrize("ready_at, count", [(0.5875e-6, 9), (0.5925e-6, 10)])
+def test_start_samples_pair_each_output_with_its_own_input(tmp_path, ready_at, count):
+    inputs, outputs = start_samples(start_wave(tmp_path, ready_at), span=2e-6)
+    # the first output sample is the p2e fall one period after ready, at 0.79 us
+    assert outputs[0] == pytest.approx(0.45 + 3e-3, abs=1e-9)
+    assert np.allclose(outputs - inputs, 0.0, atol=1e-9)
+    assert outputs.size == count
+
+
+def test_start_samples_need_ready(tmp_path):
+    with pytest.raises(ModelError, match="no rising edge of ready|never rises"):
+        start_samples(start_wave(tmp_path, 9e-6), span=2e-6)
 
 
 def slew_wave(tmp_path, start, rate_rise, rate_fall, step=0.35):
