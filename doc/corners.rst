@@ -273,3 +273,140 @@ spare. Its sigma is 25 % above the 30-sample figure at tt, so the CI goal
 offset_worst_corner_3sigma_mv, which adds three tt sigmas to the worst nominal offset (14.5 mV),
 reads 3.1 mV below the 300-sample figure. The goal's 30 mV bound still holds with that much
 added.
+
+Wake-up across the enable phase
+-------------------------------
+
+`make wake-sweep` runs the wakeup bench at tt, ss_cold and ss_hot with the two tested macros'
+enables moved together, so that EN steps across one clock period in eight steps of 25 ns. The
+errors are read 1 ns before each macro's own PRESET falls, against the reference macro held in
+preset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - EN after the sampled CLK edge
+     - EN to READY
+     - Bias error at READY
+     - OTA output error at READY
+   * - tt
+     - -20 ns
+     - 220.4 ns
+     - 0.0004 %
+     - 0.0001 mV
+   * - tt
+     - 5 ns
+     - 395.4 ns
+     - 0.0005 %
+     - 0.0001 mV
+   * - tt
+     - 30 ns
+     - 370.4 ns
+     - 0.0005 %
+     - 0.0001 mV
+   * - tt
+     - 55 ns
+     - 345.4 ns
+     - 0.0005 %
+     - 0.0001 mV
+   * - tt
+     - 80 ns
+     - 320.4 ns
+     - 0.0005 %
+     - 0.0001 mV
+   * - tt
+     - 105 ns
+     - 295.4 ns
+     - 0.0005 %
+     - 0.0001 mV
+   * - tt
+     - 130 ns
+     - 270.3 ns
+     - 0.0005 %
+     - 0.0001 mV
+   * - tt
+     - 155 ns
+     - 245.3 ns
+     - 0.0005 %
+     - 0.0001 mV
+   * - ss_cold
+     - -20 ns
+     - 220.7 ns
+     - 0.0055 %
+     - 0.0067 mV
+   * - ss_cold
+     - 5 ns
+     - 395.7 ns
+     - 0.0054 %
+     - 0.0068 mV
+   * - ss_cold
+     - 30 ns
+     - 370.7 ns
+     - 0.0054 %
+     - 0.0067 mV
+   * - ss_cold
+     - 55 ns
+     - 345.7 ns
+     - 0.0054 %
+     - 0.0067 mV
+   * - ss_cold
+     - 80 ns
+     - 320.7 ns
+     - 0.0055 %
+     - 0.0069 mV
+   * - ss_cold
+     - 105 ns
+     - 295.7 ns
+     - 0.0055 %
+     - 0.0069 mV
+   * - ss_cold
+     - 130 ns
+     - 270.7 ns
+     - 0.0053 %
+     - 0.0065 mV
+   * - ss_cold
+     - 155 ns
+     - 245.7 ns
+     - 0.0054 %
+     - 0.0065 mV
+   * - ss_hot
+     - -20 ns
+     - 220.6 ns
+     - 0.0293 %
+     - 0.0327 mV
+   * - ss_hot
+     - 5 ns
+     - 395.6 ns
+     - 0.0292 %
+     - 0.0324 mV
+   * - ss_hot
+     - 30 ns
+     - 370.6 ns
+     - 0.0287 %
+     - 0.0331 mV
+   * - ss_hot
+     - 55 ns
+     - 345.7 ns
+     - 0.0287 %
+     - 0.0331 mV
+   * - ss_hot
+     - 80 ns
+     - 320.6 ns
+     - 0.0287 %
+     - 0.0331 mV
+   * - ss_hot
+     - 105 ns
+     - 295.6 ns
+     - 0.0287 %
+     - 0.0331 mV
+   * - ss_hot
+     - 130 ns
+     - 270.6 ns
+     - 0.0287 %
+     - 0.0331 mV
+   * - ss_hot
+     - 155 ns
+     - 245.6 ns
+     - 0.0287 %
+     - 0.0331 mV
