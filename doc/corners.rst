@@ -216,7 +216,11 @@ spec/values.csv files.
      - 52.77
 
 Every row holds at every crossing, with nominal devices. The figures come from `make crossings
-JOBS=4` on 2026-12-25 at this design, with the 400 ns wake-up (doc/notes/wake-up-500ns.md).
+JOBS=4` on 2026-12-25 with the 400 ns wake-up (doc/notes/wake-up-500ns.md), before the preset
+and clock-generator changes for the preset's start and the output window
+(doc/notes/preset-start.md, doc/notes/output-window.md) and before the bench's IREF mirror
+model. The crossings have not been rerun since, and the rows added with those changes (preset
+start, output window, rejection) have no figure at the crossings yet.
 Each run's cells.spice holds the OTA as extracted by Magic from build/layout/ota.gds, although
 signoff sim labels the figures as schematic ones. opcheck judges the schematic OTA, whose
 operating point the capacitance-only extraction does not move.
