@@ -33,7 +33,7 @@ rsteps steps 0 1k
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vout) v(vout_high) v(xlow.xcore.p2e) v(xhigh.xcore.p2e)
-tran 5n 12u
+tran 5n 11u
 rusage all
 let clk = v(clk)
 let vout_low = v(vout)

@@ -35,6 +35,9 @@ STATED = {
     "flow": "OpenROAD flow",
 }
 
+# half an LSB of a 12-bit ADC over the 0.4 V output range
+HALF_LSB = 0.4 / 4096 / 2
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 STATISTICS = {"3sigma": "mean ± 3 sigma", "sigma": "sigma", "mean": "mean", "sigma/mean": "sigma over mean"}
@@ -826,6 +829,43 @@ def interface(run, corners):
     return lines
 
 
+def rejection(run, rows):
+    names = ["psrr_vdd_inband_db", "psrr_vdd_clock_db", "rejection_vref_db", "rejection_vsg_db"]
+    corners = []
+    for row in rows.values():
+        if bench_of(row) == "rejection":
+            corners += [corner for corner in listed(row, "corners") if corner not in corners]
+    if not corners:
+        raise DatasheetError("no row of the configuration runs the rejection bench")
+    figures = printed(run, "rejection", corners, names)
+    clock = min(figures[corner]["psrr_vdd_clock_db"] for corner in corners)
+    lines = [
+        "### Supply and reference rejection",
+        "",
+        "The rejection bench puts 10 mV of ripple on VDD at 25 kHz and at 5.05 MHz, which the sampling folds to"
+        " 50 kHz, and 2 mV on VREF at 100 kHz and on VSG at 75 kHz, with the input held at the DC level of VSG."
+        " Each figure is the ripple at the pin over the ripple at VOUT, in dB.",
+        "",
+        "| Corner | VDD, 25 kHz | VDD, 5.05 MHz | VREF, 100 kHz | VSG, 75 kHz |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        values = figures[corner]
+        lines.append(f"| {corner} | " + " | ".join(f"{values[name]:.2f} dB" for name in names) + " |")
+    lines += [
+        "",
+        f"The ADC's half LSB (48.8 uV over 0.4 V at 12 bits) allows {HALF_LSB * 10 ** (clock / 20) * 1e3:.2f} mV"
+        " of supply ripple near the clock frequency, from the worst figure above, against the 10 mV that holds"
+        " in band. VREF is in series with both OTAs' inputs and VSG reaches VOUT through the switched plates, so"
+        " neither is rejected. To keep VOUT within half an LSB, VREF may carry at most 24.4 uV and VSG 64.3 uV"
+        " of ripple in band, and at most 47.9 nV/rtHz (VREF) and 152 nV/rtHz (VSG) of noise, white up to"
+        " 2.5 MHz, each of which adds half an LSB rms to VOUT over 0 to 500 kHz. These limits follow from the"
+        " charge equations of the capacitor ratio set, which the VREF and VSG figures above hold to within"
+        " 0.4 dB (doc/notes/supply-reference-rejection.md).",
+    ]
+    return lines
+
+
 def document(arguments, corners, rows, values, status, sources, models, ota, plots):
     def plot(name):
         return Path(os.path.relpath(plots / name, arguments.out.parent)).as_posix()
@@ -878,6 +918,8 @@ def document(arguments, corners, rows, values, status, sources, models, ota, plo
         *sources_table(rows, sources),
         "",
         *interface(arguments.run, corners),
+        "",
+        *rejection(arguments.run, rows),
         "",
         "## Frequency response",
         "",

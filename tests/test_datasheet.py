@@ -256,17 +256,17 @@ def test_new_bench_needs_no_stated_source(run_copy, tmp_path):
     with config.open("a") as handle:
         handle.write(
             '\n[[bench]]\nname = "window"\ndeck = "benches/window.sp"\n'
-            '\n[[bench]]\nname = "rejection"\ndeck = "benches/rejection.sp"\n'
+            '\n[[bench]]\nname = "ripple"\ndeck = "benches/ripple.sp"\n'
             '\n[[spec]]\nname = "window_gain"\nfigure = "window.gain_db"\nmax = 1\nunit = "dB"\n'
             'corners = ["tt"]\nabout = "gain in the window"\n'
         )
     spec = run_copy / "spec"
-    for bench in ("window", "rejection"):
+    for bench in ("window", "ripple"):
         (spec / bench / "tt").mkdir(parents=True, exist_ok=True)
         netlist = (spec / "response" / "tt" / "cells.spice").read_text()
         for folder in (spec / bench).iterdir():
             (folder / "cells.spice").write_text(netlist.replace("bench response", f"bench {bench}"))
-    (spec / "rejection" / "tt" / "run.log").write_text("rejection_db = -61.2\nwindow_ms = 3.1\n")
+    (spec / "ripple" / "tt" / "run.log").write_text("ripple_db = -61.2\nwindow_ms = 3.1\n")
     with (spec / "values.csv").open("a") as handle:
         handle.write("window_gain,tt,0.2,dB,schematic\n")
     with (spec / "table.md").open("a") as handle:
@@ -275,7 +275,7 @@ def test_new_bench_needs_no_stated_source(run_copy, tmp_path):
     rows = table_rows(generate(run_copy, tmp_path / "out", config))
     assert rows["window_gain"][-2:] == ["extracted ota", "met"]
     assert rows["window"][1:3] == ["extracted ota", "extracted: ota; schematic: bias, tgate, clkgen"]
-    assert "rejection" not in rows
+    assert "ripple" not in rows
 
 
 # interface
@@ -306,3 +306,16 @@ def test_interface_run_missing_fails(run_copy, tmp_path, capsys):
 def test_interface_garbled_figure_fails(run_copy, tmp_path, capsys):
     edit(run_copy / "spec" / "window" / "tt" / "post.log", "window_end_ns = 4.61", "window_end_ns = four")
     assert "cannot read 'window_end_ns = four'" in fail(capsys, run_copy, tmp_path)
+
+
+def test_rejection_table_and_supply_allowance(tmp_path):
+    text = generate(RUN, tmp_path)
+    assert "| ss_cold | 47.11 dB | 28.70 dB | -5.74 dB | 3.48 dB |" in text
+    # half an LSB, 48.8 uV, raised by the worst near-clock figure of 28.7 dB
+    assert "allows 1.33 mV of supply ripple near the clock frequency" in text
+
+
+def test_rejection_figure_missing_fails(run_copy, tmp_path, capsys):
+    log = run_copy / "spec" / "rejection" / "tt" / "post.log"
+    edit(log, "rejection_vsg_db = 3.49\n", "")
+    assert "rejection at tt printed no rejection_vsg_db" in fail(capsys, run_copy, tmp_path)

@@ -120,6 +120,15 @@ unit = "uVrms"
 about = "input-referred noise, model estimate"
 
 [[spec]]
+name = "psrr_vdd"
+figure = "rejection.psrr_vdd_inband_db"
+min = 46.23
+corners = ["tt", "ss_cold"]
+reason = "a rejection run is long"
+unit = "dB"
+about = "VDD to VOUT in band"
+
+[[spec]]
 name = "switch_tau"
 figure = "switches.worst_tau_ns"
 max = 5
@@ -166,6 +175,10 @@ deck = "benches/wakeup.sp"
 [[bench]]
 name = "powerdown"
 deck = "benches/powerdown.sp"
+
+[[bench]]
+name = "rejection"
+deck = "benches/rejection.sp"
 
 [[bench]]
 name = "switches"

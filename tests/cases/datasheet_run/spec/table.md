@@ -13,3 +13,4 @@
 | worst setup slack | at least 0 |  | ns |  |  |  | not measured |
 | input-referred noise, model estimate | at most 200 | 115.4 | uVrms | ff_hot | 109.8 | 115.4 | met on the schematic (stretch) |
 | worst switch time constant | at most 5 |  | ns |  |  |  | not measured |
+| VDD to VOUT in band | at least 46.23 | 46.9 | dB | tt | 46.9 | 47.11 | met on the schematic |
