@@ -26,7 +26,7 @@ xhigh vdd 0 clk en ready_high iref_high vsg vref vin_high vout_high coobiq
 
 * the edges of this pulse hold the steps to 1 ns over the measured periods only, so that the
 * window's ends are resolved to a fraction of a nanosecond
-vsteps steps 0 pulse(0 1m 10u 1n 1n 0 2n)
+vsteps steps 0 pulse(0 1m 9.8u 1n 1n 0 2n)
 rsteps steps 0 1k
 
 .control
