@@ -100,6 +100,21 @@ def subcircuit_lines(path, name):
     raise ModelError(f"{path} has no subcircuit {name}")
 
 
+def joined(switches, closed):
+    # the node that stands for every node joined to this one by a closed switch
+    alias = {}
+
+    def root(node):
+        while node in alias:
+            node = alias[node]
+        return node
+
+    for a, b, gate in switches:
+        if closed(gate) and root(a) != root(b):
+            alias[root(a)] = root(b)
+    return root
+
+
 def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF", output="V2"):
     otas, arrays, switches, wires = {}, {}, [], []
     for words in subcircuit_lines(path, name):
@@ -122,29 +137,9 @@ def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF",
     if not otas:
         raise ModelError(f"{path}: subcircuit {name} holds no ota")
 
-    # nodes joined in operation
-    alias = {}
-
-    def root(node):
-        while node in alias:
-            node = alias[node]
-        return node
-
-    for a, b, gate in switches:
-        if gate in CLOSED_IN_OPERATION and root(a) != root(b):
-            alias[root(a)] = root(b)
-
-    # nodes joined while preset holds: the other preset controls
-    held = {}
-
-    def preset_root(node):
-        while node in held:
-            node = held[node]
-        return node
-
-    for a, b, gate in switches:
-        if gate not in PHASE_OF_GATE and gate not in CLOSED_IN_OPERATION and preset_root(a) != preset_root(b):
-            held[preset_root(a)] = preset_root(b)
+    # nodes joined in operation, and while preset holds (the other preset controls)
+    root = joined(switches, lambda gate: gate in CLOSED_IN_OPERATION)
+    preset_root = joined(switches, lambda gate: gate not in PHASE_OF_GATE and gate not in CLOSED_IN_OPERATION)
 
     def reached(node, phase):
         found = set()

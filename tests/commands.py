@@ -1,3 +1,6 @@
+import numpy as np
+
+
 def run_command(main, capsys, argv):
     status = main([str(argument) for argument in argv])
     captured = capsys.readouterr()
@@ -16,3 +19,11 @@ def failed_command(main, capsys, argv, prefix):
     assert captured.out == ""
     assert captured.err.startswith(prefix)
     return captured.err
+
+
+def write_wave(path, columns, digits=8):
+    names = list(columns)
+    header = " " + "".join(f"{name:<16}" for name in names)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, fmt=f"% .{digits}e", delimiter=" ", header=header, comments="")
+    return path

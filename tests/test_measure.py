@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from coobiq import measure
-from commands import failed_command, run_command
+from commands import failed_command, run_command, write_wave
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -43,12 +43,6 @@ def ramp(time, start, edge=2e-9):
     return HIGH * np.clip((time - start) / edge, 0, 1)
 
 
-def write_wave(path, columns):
-    names = list(columns)
-    header = " " + "".join(f"{name:<16}" for name in names)
-    data = np.column_stack([columns[name] for name in names])
-    np.savetxt(path, data, fmt="% .8e", delimiter=" ", header=header, comments="")
-    return path
 
 
 def run(capsys, *argv):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from coobiq import rejection
-from commands import failed_command, run_command
+from commands import failed_command, run_command, write_wave
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -37,12 +37,6 @@ def tone(time, frequency, amplitude, phase=0.0):
     return amplitude * np.sin(2 * np.pi * frequency * time + phase)
 
 
-def write_wave(path, columns):
-    names = list(columns)
-    header = " " + "".join(f"{name:<16}" for name in names)
-    data = np.column_stack([columns[name] for name in names])
-    np.savetxt(path, data, fmt="% .10e", delimiter=" ", header=header, comments="")
-    return path
 
 
 def wave_columns(outputs, vdd=(VDD_BAND, VDD_CLOCK), vref=VREF_TONE, vsg=VSG_TONE, duration=44e-6):
@@ -86,7 +80,7 @@ def expected(outputs):
     [(50e-6, 160e-6, 3.8e-3, 1.0e-3), (1.0e-3, 3.8e-3, 160e-6, 50e-6), (20e-6, 20e-6, 4e-3, 4e-3)],
 )
 def test_rejection_figures(tmp_path, capsys, outputs):
-    path = write_wave(tmp_path / "wave.txt", wave_columns(outputs))
+    path = write_wave(tmp_path / "wave.txt", wave_columns(outputs), digits=10)
     figures = run(capsys, path, *WINDOW)
     assert figures == pytest.approx(expected(outputs), abs=0.01)
 
