@@ -37,8 +37,6 @@ def tone(time, frequency, amplitude, phase=0.0):
     return amplitude * np.sin(2 * np.pi * frequency * time + phase)
 
 
-
-
 def wave_columns(outputs, vdd=(VDD_BAND, VDD_CLOCK), vref=VREF_TONE, vsg=VSG_TONE, duration=44e-6):
     # outputs are the output ripple amplitudes for vdd in band, vdd near the clock, vref and vsg
     time = grid(duration)
