@@ -61,8 +61,10 @@ fix, and the test or run that covers it. A row whose covering run does not exist
      - minor, risks model_agreement
      - Ratio set CA 32, CB 28, C1 = C3 = 5, C2 3, C4 6 units, with the damping on V1 of the
        same period.
-     - A pytest checks the unit counts in the biquad netlist. The model comparison is not built
-       yet.
+     - A pytest checks the unit counts in the biquad netlist. The model reads the unit counts
+       and phasing from the netlist, and row model_agreement compares its 50 kHz gain with
+       the transistors at every corner: at most 0.0013 dB (ss_hot) in the clean-clone CI run
+       of 2026-12-26.
    * - R6
      - A reference macro held with its clock stopped leaves its flip-flops undefined, so preset
        may read low and the comparison is meaningless.
@@ -224,3 +226,111 @@ that reading.
        the latest phase and 210.1 to 210.7 ns at the earliest, errors at the earliest READY at
        most 0.143 % and 0.537 mV (ss_hot). At the eight crossings 390.1 to 390.6 ns, 0.13 % and
        0.44 mV (doc/corners.rst).
+
+Review of the second build
+--------------------------
+
+The second build, with both OTAs drawn and extracted in every macro bench, the model, the
+sequencer through the stock flow and the generated datasheet, was read again with its netlists,
+the waveforms of a clean-clone CI run, the drawn OTA's LVS report and extraction, and short runs
+of its own decks. Findings W1 to W8 come from that reading. The figures below come from the
+clean-clone CI run of 2026-12-26 (`make test` through .ci/run) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - With the input at signal ground, VOUT's first samples after READY read -15.8 to -17.3
+       mV and took about 4.2 us to come within 2 mV, because C2 sampled V1 at VREF in the
+       preset's phase 2 and carried C2 (VREF - VSG) into CB.
+     - C2 samples a1, behind the series gate, which the preset ties to VSG. The preset
+       switches open from a delayed PRESET (45 kOhm, 250 fF and three inverters), after the
+       preset's last P2E, and the unity-gain switch opens before the series gate closes. The
+       OTA-side plates of C1, C3 and C4 are held at VREF in preset. The model reads from the
+       netlist what each capacitor samples in preset and starts from that state
+       (doc/notes/preset-start.md).
+     - Row preset_start (offset bench, V1 and V2 against VSG one period after READY, at most
+       1 mV): 0.24 mV at tt, 0.03 at ss_cold, 0.26 at ss_hot and 0.38 at ff_hot, against
+       16.6 mV at tt before the fix (`signoff sim signoff/coobiq.toml offset --corner tt` on
+       the earlier circuit). pytest shows that the model predicts 3/28 of 150 mV
+       with C2 on V1 and no step with C2 on a1. The model bench prints the largest difference
+       between the model's and the transistors' output over the first 2 us after READY of its
+       50 kHz tone: 1.14 mV at tt, 0.25 at ss_cold, 0.80 at ss_hot and 2.68 at ff_hot, which
+       is the OTA offset building up (-4.1 mV at ff_hot), which the model does not hold.
+   * - W2
+     - With EN 130 ns after the sampled CLK edge, the wakeup deck stopped at tt with
+       "timestep too small" at node iref, at the enable instant.
+     - The fixture draws IREF from a model of the reference mirror (10 uA, 20 MOhm, 0.2 pF on
+       the pin). The wakeup deck integrates with gear, because with the trapezoidal rule and
+       1 ns steps the clock-gate latch of the macro enabled before the sampled edge lost its
+       state at tt once the clock generator's input delay was added
+       (doc/notes/wakeup-enable-phase.md).
+     - `make wake-sweep` (outside CI): EN stepped across one period in eight steps of 25 ns at
+       tt, ss_cold and ss_hot. All 24 steps ran, READY 220.4 to 395.7 ns after EN, errors at
+       most 0.029 % and 0.033 mV (doc/corners.rst). The sign-off wakeup bench keeps its two
+       extreme phases: READY 390.2 to 390.7 ns at the latest and 210.3 to 210.7 ns at the
+       earliest.
+   * - W3
+     - VOUT's valid window was stated only as "until P2E falls", an internal node. It is
+       already 1.0 to 2.6 mV off 2 ns after that.
+     - A window bench and two rows of the project's own. The window in which VOUT stays within
+       0.25 mV of its held value (read where P2E starts to fall) ended 0.19 ns after the CLK
+       rise at tt, because the P2V switches kick V2 through C3 within P2E's own edge. The
+       clock generator now delays CK by about 4 ns (45 kOhm, 120 fF), which moves the whole
+       window later against the CLK pin (doc/notes/output-window.md).
+     - Rows output_window (length at least 40 ns) and output_window_end (end at least 1 ns
+       after the CLK rise), at 0.25 and 0.65 V: 63.5 ns and 4.6 ns at tt, 50.3 and 7.7 at
+       ss_cold, 48.1 and 6.9 at ss_hot, 63.5 and 3.3 at ff_hot. The window starts 40 to 59 ns
+       after the CLK fall. The README's port table and the datasheet give it in CLK terms.
+   * - W4
+     - Supply and reference rejection were not characterised: 46.6 dB from VDD at 20 kHz and
+       35.7 dB near the clock, and VREF reaches VOUT like OTA input noise.
+     - A rejection bench (benches/rejection.sp, coobiq/rejection.py) with 10 mV on VDD at
+       25 kHz and at 5.05 MHz, 2 mV on VREF at 100 kHz and on VSG at 75 kHz, at tt, ss_cold
+       and ss_hot. The VDD rows hold half an LSB of a 12-bit ADC over 0.4 V from 10 mV of
+       ripple (46.2 dB). The VREF and VSG rows hold the charge equations' transfer within 0.4
+       dB. The near-clock row cannot be met by a single-ended design and stands in
+       signoff/pending (doc/notes/supply-reference-rejection.md).
+     - Rows psrr_vdd, psrr_vdd_clock, rejection_vref and rejection_vsg: in band 46.9, 47.1
+       and 46.6 dB; near the clock 32.1, 33.1 and 28.7 dB (missed, listed); VREF -5.75 to
+       -5.71 dB; VSG 3.48 to 3.50 dB (tt, ss_cold, ss_hot). The datasheet gives the ripple and
+       noise that VREF and VSG may carry.
+   * - W5
+     - The input's switched resistance against the 5 kOhm source lowers the gain referred to
+       the source, which the datasheet did not say.
+     - dcgain also prints the gain over the source step and the input's equivalent resistance
+       from the pin's drop. The datasheet gives both and the charge that C1 takes a period.
+     - dcgain: -0.079 to -0.091 dB from the source against -0.018 to -0.027 dB at the pin,
+       654 to 815 kOhm over the four corners.
+   * - W6
+     - VOUT sat at VDD in power-down and undershot to 0.175 V after EN, which the datasheet
+       did not say.
+     - The wakeup bench prints VOUT just before EN and its range from EN to READY, and the
+       datasheet gives both. VOUT is not parked at VSG in power-down.
+     - wakeup: VOUT at VDD in power-down (1.08 to 1.32 V), 0.133 to 0.157 V at its lowest
+       between EN and READY over the four corners (0.133 V at ff_hot).
+   * - W7
+     - The kit deck's LU.b flags only an N+ area that touches no grown tie, so an area
+       partly beyond 20 um passes, and no check of the project's own stood in.
+     - layout/latchup.py subtracts the ties grown by 20 um from every N+ area outside NWell
+       in each drawn cell of the signed-off configurations, and prints the worst distance.
+       `make test` runs it. The pending row kit_lu_b_partial starts with 'tool:'.
+     - The drawn OTA: 18.50 um at worst. pytest draws a copy of layout/ota.py patched by
+       tests/faults/ota_ptap_far.patch (the upper ptap row 5 um higher), which the script
+       fails at 21.46 um while the area still touches the grown tie, so the kit deck passes it.
+   * - W8
+     - signoff labels every row of the macro's configuration "met on the schematic" although
+       it simulates the OTA from its extraction, and the datasheet kept a hand-written table
+       of sources by bench.
+     - The datasheet reads each bench's cells.spice in the run folder, where signoff heads an
+       extracted cell "extracted by Magic", holds the schematic cells against their files,
+       and fails where a netlist and the configuration's layout keys disagree. The pending row
+       tool_source_label starts with 'tool:'.
+     - pytest on small run folders: a response netlist that holds only the OTA's schematic
+       fails, and so do a model run on the schematic OTA and a second drawn cell without
+       its extraction. `make datasheet` on the CI run's folder.

@@ -41,7 +41,12 @@ extraction of that drawing. The bias cell's master device, the switches, the cap
 and the clock generator are still schematics. On enable the sequencer releases the bias and the
 clock generator at once, holds both integrators in their common-mode preset through the first
 phase 2 of the gated clock, and raises READY on the clock edge that ends it, 200 to 400 ns after
-EN. A Python model (coobiq/model.py) predicts the response, the step and the noise from the
+EN. In that phase 2 every switched capacitor samples a defined level (C2 takes signal ground from
+the preset tie behind the series gate, and the OTA-side plates are held at VREF), and the preset
+switches open only once the phase has ended, so both outputs start at signal ground
+(doc/notes/preset-start.md). The clock generator follows CLK by about 4 ns, so that VOUT still
+holds its value for some nanoseconds after the CLK pin rises (doc/notes/output-window.md). A
+Python model (coobiq/model.py) predicts the response, the step and the noise from the
 OTA's own block simulations, and the datasheet (doc/datasheet.md) is generated from the sign-off
 run.
 
@@ -57,11 +62,18 @@ run.
 | VSG | input | 0.45 V | signal ground |
 | VREF | input | 0.30 V | OTA input reference |
 | VIN | input | 0.25 to 0.65 V | signal, through the off-macro prefilter |
-| VOUT | output | 0.25 to 0.65 V | filtered signal, valid at the end of each clock period until the early phase 2 (P2E) falls |
+| VOUT | output | 0.25 to 0.65 V | filtered signal, held in phase 2, valid from 60 ns after CLK falls to 3 ns after CLK rises at every corner |
 
-VOUT dips by 2 to 4 mV for about 3 ns after P2 falls, while the switch from C3 to the output
-releases its channel charge, so the next stage must sample it before P2E falls. The benches read
-it there (doc/notes/measure-output-sample-instant.md).
+VOUT is held through phase 2 (CLK low). As phase 2 begins, C3 joins the output and kicks it by
+up to about 20 mV at the ends of the range, and as phase 2 ends it steps by about 0.5 mV with
+P2E and dips by 1 to 3 mV as the switch from C3 releases its charge. In between it stays within
+0.25 mV of its held value, from at most 60 ns after the CLK pin falls to at least 3 ns after it
+rises at every corner and at both ends of the output range (the window bench,
+doc/notes/output-window.md), so an ADC may sample it on the rising CLK edge with up to 3 ns of
+delay of its own. The benches read VOUT where P2E falls
+(doc/notes/measure-output-sample-instant.md). In power-down VOUT sits at VDD, and between EN and
+READY it swings from VDD down to about 0.13 V before the preset holds it, so the next stage must
+ignore it until READY and the filter's settling after it.
 
 ## Results
 
@@ -70,46 +82,64 @@ extraction of their layout. The bias cell, the switches, the capacitor arrays an
 generator stay schematics, with junction areas and estimated wire loads between the blocks, and
 the sequencer runs as kit standard cells or through d_cosim. The model rows come from
 coobiq/model.py fed by block runs of the extracted OTA at the same corner. The figures are those
-of one run, `make test` in a clean clone (.ci/run) on 2026-12-25, at the corners tt, ss_cold,
+of one run, `make test` in a clean clone (.ci/run) on 2026-12-26, at the corners tt, ss_cold,
 ss_hot and ff_hot, with fixed-seed mismatch samples at tt. The saturation rows judge the
 schematic OTA in signoff/opcheck.toml, and the phase margin of the drawn OTA alone is given under
 "OTA layout".
 
 | Row | Limit | tt | Worst over corners and samples | Status |
 |---|---|---|---|---|
-| Gain at 100 kHz | -3.0 dB within 0.4 dB | -3.001 dB | -3.011 dB (ff_hot), -3.025 dB (mismatch) | met |
-| DC gain | 0 dB within 0.1 dB | -0.020 dB | -0.024 dB (ff_hot), -0.035 dB (mismatch) | met |
-| THD, 40 kHz, 400 mVpp | at most -55 dBc, tt | -88.8 dBc | | met |
-| Output offset, nominal devices | within 30 mV | -0.76 mV | -3.60 mV (ff_hot) | met |
-| Output offset, mean magnitude plus 3 sigma, 30 samples | within 30 mV | -11.3 mV | | met at tt |
-| Worst-corner offset plus the tt run's 3 sigma (project's own goal) | at most 30 mV | | 14.5 mV (ff_hot) | met |
+| Gain at 100 kHz | -3.0 dB within 0.4 dB | -2.998 dB | -3.009 dB (ss_hot), -3.020 dB (mismatch) | met |
+| DC gain | 0 dB within 0.1 dB | -0.021 dB | -0.027 dB (ff_hot), -0.033 dB (mismatch) | met |
+| THD, 40 kHz, 400 mVpp | at most -55 dBc, tt | -88.6 dBc | | met |
+| Output offset, nominal devices | within 30 mV | -0.97 mV | -4.10 mV (ff_hot) | met |
+| Output offset, mean magnitude plus 3 sigma, 30 samples | within 30 mV | -13.8 mV | | met at tt |
+| Worst-corner offset plus the tt run's 3 sigma (project's own goal) | at most 30 mV | | 16.6 mV (ff_hot) | met |
 | Enable to READY, worst clock phase | at most 1000 ns | 390 ns | 391 ns (ss_cold) | met |
-| Bias current error at READY, earlier phase | at most 1 % | 0.104 % | 0.143 % (ss_hot) | met |
-| OTA output error at READY, earlier phase | at most 2 mV | 0.153 mV | 0.537 mV (ss_hot) | met |
-| Enabled supply current | at most 600 uA, tt | 228.6 uA | | met |
-| Power-down current, clock running | at most 2 uA, ff_hot | | 0.92 uA (ff_hot) | met |
+| Bias current error at READY, earlier phase | at most 1 % | 0.0004 % | 0.029 % (ss_hot) | met |
+| OTA output error at READY, earlier phase | at most 2 mV | 0.0001 mV | 0.032 mV (ss_hot) | met |
+| Enabled supply current | at most 600 uA, tt | 230.3 uA | | met |
+| Power-down current, clock running | at most 2 uA, ff_hot | | 0.94 uA (ff_hot) | met |
 | Gain at 500 kHz | at most -25 dB | -27.92 dB | -27.92 dB (ss_cold) | met |
 | Step settling from READY to 2 mV | at most 13 us, tt | 10.8 us | | met |
-| Phase margin, OTA1 and OTA2 in the filter | at least 55 deg | 80.3, 75.2 deg | 73.2, 67.3 deg (ff_hot) | met |
-| Model gain at 50 kHz against the transistors | at most 0.2 dB | 0.00002 dB | 0.0007 dB (ff_hot) | met |
+| Phase margin, OTA1 and OTA2 in the filter | at least 55 deg | 81.7, 75.2 deg | 74.6, 67.3 deg (ff_hot) | met |
+| Model gain at 50 kHz against the transistors | at most 0.2 dB | 0.0012 dB | 0.0013 dB (ss_hot) | met |
 | Model step settling from READY to 2 mV | at most 13 us | 10.8 us | 10.8 us (every corner) | met |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | met |
 | Flow setup and hold slack, slow and fast with 5 % derate | at least 0 ns | | 0 ns setup, 0.173 ns hold | met |
 | Flow detailed-route violations | 0 | | 0 | met |
 | Worst switch time constant (project's own row) | at most 5 ns | 1.28 ns | 3.62 ns (ss_cold) | met |
+| V1 and V2 against VSG one period after READY (project's own row) | at most 1 mV | 0.24 mV | 0.38 mV (ff_hot) | met |
+| Output window, VOUT within 0.25 mV of its held value, at 0.25 and 0.65 V (project's own row) | at least 40 ns | 63.5 ns | 48.1 ns (ss_hot) | met |
+| End of the output window after the CLK rise (project's own row) | at least 1 ns | 4.6 ns | 3.3 ns (ff_hot) | met |
+| VDD rejection, 10 mV at 25 kHz (project's own row, tt and slow corners) | at least 46.2 dB | 46.9 dB | 46.6 dB (ss_hot) | met |
+| VDD rejection, 10 mV at 5.05 MHz read at 50 kHz (project's own row, tt and slow corners) | at least 46.2 dB | 32.1 dB | 28.7 dB (ss_hot) | missed, listed |
+| VREF to VOUT at 100 kHz (project's own row, tt and slow corners) | -5.64 dB within 0.4 dB | -5.75 dB | -5.75 dB (tt) | met |
+| VSG to VOUT at 75 kHz (project's own row, tt and slow corners) | 3.45 dB within 0.4 dB | 3.49 dB | 3.50 dB (ss_hot) | met |
 | OTA saturation margin, output at 0.30 and 0.45 V (project's own row, schematic) | at least 50 mV | 140.7 mV | 63.6 mV (ff_hot) | met |
 | OTA saturation margin, output at 0.25 and 0.65 V (project's own row, schematic) | at least 50 mV | 89.9 mV | 51.6 mV (ss_hot) | met |
 | Wake-up, stretch | at most 500 ns | 390 ns | 391 ns (ss_cold) | met |
 | Input-referred noise, 0 to 500 kHz, model estimate, stretch | at most 200 uVrms | 217.6 uVrms | 234.7 uVrms (ss_hot) | missed |
 
 The wake-up errors are taken at the READY of the earlier clock phase, 1 ns before preset ends,
-and the wake-up time at the later one. At READY they are set by the clock generator's first
-phase 2, which switches C2, C3 and C4 onto the OTA outputs, not by the bias settling from EN.
+and the wake-up time at the later one. They fell from 0.143 % and 0.537 mV to 0.029 % and
+0.032 mV once C2 stopped sampling V1 in preset and the OTA-side plates were held at VREF, because
+the preset's phase 2 no longer loads the OTA outputs with floating capacitors. `make wake-sweep`
+steps EN across one clock period at tt, ss_cold and ss_hot and reads READY 220 to 396 ns after
+EN with errors of at most 0.029 % and 0.033 mV (doc/corners.rst).
 The bias currents are read as the drops across the power-down switches xm9 and xm10, which
 carry the tail and second-stage currents, because the extraction keeps the labelled nets but
 renumbers the devices. The dcgain bench reads 0.005 dB more than the finite gain alone, because
 its windows fall in the last of the filter's ringing after READY and after its step
 (doc/design_review.rst, V2).
+
+The near-clock VDD rejection row cannot be met by a single-ended design: ripple near 5 MHz enters
+the OTAs and switches as signal does and folds into the band when sampled, so 10 mV there leaves
+221 to 367 uV at VOUT. It stands in signoff/pending, so `signoff run signoff/coobiq.toml` ends
+in SIGNOFF OPEN rather than PASS, and the datasheet gives the supply ripple near the clock that
+the macro tolerates (1.33 mV). The rejection bench and the derivation of its limits are in
+doc/notes/supply-reference-rejection.md, and the datasheet gives the ripple and noise that VREF
+and VSG may carry.
 
 The noise row is a stretch row and gates nothing. The estimate is 86 to 116 uVrms of kT/C and
 193 to 210 uVrms from the OTA, whose first integrator reaches the input through
@@ -119,8 +149,9 @@ pair with a 2.5 pF Miller capacitor and a 1.16 kOhm zero resistor, reads 142 to 
 every corner and crossing with the OTA drawn and extracted, but lies outside the sizer's own
 bandwidth and slew ranges, so it waits for the sizer to take a noise range.
 
-The same rows hold at eight crossings of supply, temperature, skewed process and passives
-(doc/corners.rst), and a 300-sample offset run at ff_hot reads 17.6 mV of mean magnitude plus 3
+The rows of the specification held at eight crossings of supply, temperature, skewed process and
+passives (doc/corners.rst) in a run made before the preset and clock-generator changes, which has
+not been repeated since, and a 300-sample offset run at ff_hot reads 17.6 mV of mean magnitude plus 3
 sigma (sigma 4.54 mV) on the schematic OTA, with the earlier sequencer. Rows not met are listed,
 with their reasons, in signoff/pending, which `make test` prints at its end.
 
@@ -144,7 +175,13 @@ error is the spread of that response when each unit strays by the kit's cap_cmim
 (1 % over the square root of its area in um2, read from the kit's mismatch library), as a sigma
 from 500 fixed-seed draws: 0.009 dB at DC and 0.013 dB at 100 kHz in the sign-off run. The charge that C3's output switch releases at the end of phase 2
 (review finding V2) is not modelled, because the output is read before it arrives. The step
-response starts from the preset state, both outputs at signal ground, with phase 1 first.
+response starts from the preset state that the netlist sets: both outputs at signal ground, and
+each switched capacitor holding what its plate sampled in the preset's phase 2 (the input,
+signal ground, or VREF where a plate meets an OTA output in unity gain), with phase 1 first. The
+model bench also runs the model from that state on the input samples of its 50 kHz transistor
+run and prints the largest difference over the first 2 us after READY (start_difference_mv):
+0.25 to 2.68 mV over the corners, which is the OTA offset building up (-4.1 mV at ff_hot) and
+which the model does not hold.
 
 Noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent
 in transient. Every switched capacitor leaves kTC of charge as it samples and again as it
@@ -210,8 +247,11 @@ doc/datasheet.md and its plots in doc/plots/ are generated by `make datasheet` (
 from one finished sign-off run: build/signoff/coobiq/spec/table.md and values.csv, the model
 bench's model.json at each corner, the settling and wakeup waveforms at tt, and the OTA's own
 run for its area. It gives each row's minimum, typical and maximum over the corners and under
-mismatch, says which figures come from the extracted OTA, the schematic or the model, and
-fails on a missing or garbled input. The committed copy was generated from the clean-clone run
+mismatch, and gives the output window, the input's load, the output through wake-up and the
+supply and reference rejection from the benches' printed figures. It takes each figure's source
+from the netlists (cells.spice) that signoff handed the runs of its bench, because signoff labels
+every row of a models configuration "schematic" (pending row tool_source_label), and fails where
+a netlist and the configuration's layout keys disagree, or on a missing or garbled input. The committed copy was generated from the clean-clone run
 named under Results.
 
 ## OTA layout
@@ -231,7 +271,11 @@ The cell measures 61.25 by 70.40 um (4312 um2).
 LVS matches, the extraction carries 119 fF of wiring capacitance, and the OTA in its preset
 unity-gain loops with the preset load keeps 74.9 deg of phase margin at tt, 78.5 at ss_cold, 73.4
 at ss_hot and 67.0 at ff_hot (benches/loop.sp, at least 55 deg), with SIGNOFF PASS. The DRC log
-shows the latch-up rule LU.b and the wide-line spacing rules M1.e to M5.e run. The planted fault
+shows the latch-up rule LU.b and the wide-line spacing rules M1.e to M5.e run. The deck's LU.b
+flags only an N+ area that touches no tie grown by 20 um, so layout/latchup.py measures the rule
+over the whole area on every drawn cell (`make latchup`): the OTA's farthest N+ lies 18.5 um from
+a substrate tie, and a copy of the layout script with one ptap row moved 5 um (a planted case in
+pytest) reads 21.5 um and fails while the kit deck passes it. The planted fault
 tests/faults/ota_pair_well_open.patch leaves out the via from the pair's guard ring to the tail,
 and LVS catches it. The OTA schematic had no wire loads of its own, so none was removed when the
 extraction took its place. The bias cell's master device stays a schematic.
@@ -264,22 +308,27 @@ targets:
 | `make layout`, `make layout-plot` | draws the OTA into build/layout/ota.gds, and its picture |
 | `make crossings` | the crossing corners of doc/corners.rst, outside CI (`JOBS=4`) |
 | `make offset-300` | 300 offset mismatch samples at ff_hot, outside CI |
+| `make wake-sweep` | the wakeup bench with EN stepped across one clock period at tt, ss_cold and ss_hot, outside CI, into doc/corners.rst |
+| `make latchup` | the latch-up rule LU.b measured on every drawn cell by layout/latchup.py, also part of `make test` |
 
 ## Simulation cost
 
-The CPU times are ngspice's own analysis times from a clean-clone run of .ci/run on 2026-12-25
+The CPU times are ngspice's own analysis times from a clean-clone run of .ci/run on 2026-12-26
 with nothing else on the machine, one thread per run (`make cpu-report`). The extraction runs
 every finger of the drawn OTA as a device of its own (48 transistors per OTA against 9 in the
-schematic), so with both OTAs extracted a macro costs 5.4 to 6.5 CPU seconds per simulated
-microsecond at about 330 time steps per 200 ns clock period (median response 6.1 s/us, dcgain
-6.2, offset 6.0, thd 6.2 over 120 us, settling 6.3, supply 5.5 with the gate-level sequencer,
-3.4 in power-down). The wakeup bench, with three macros and its steps held to 1 ns, reads a
-median of 20.5 s/us over 4.2 us. The model bench's macro run at 50 kHz takes 197 to 228 s for
-35 us, and its OTA block runs take seconds. The plain decks took 109 ngspice CPU-minutes over 68
-runs, and the model bench and the planted faults about 30 more. The whole of .ci/run took 26.3
-minutes of wall time and 141 CPU-minutes on eight cores, of which 17.4 minutes of wall time went
-to the macro's specification rows and 7.3 to its planted faults. The flow bench took 52 to 64 s
-of wall time on two threads when it was set up.
+schematic), so with both OTAs extracted a macro costs about 6.5 to 7.3 CPU seconds per simulated
+microsecond (median response 6.5 s/us, dcgain 6.8, offset 7.0, thd 7.0 over 120 us, settling
+7.3, supply 4.3 with the gate-level sequencer, 4.2 in power-down). The window bench holds its
+steps to 1 ns over its measured periods and reads 9.8 s/us over 11 us with two macros. The
+rejection bench runs at reltol 1e-4 for its microvolt tones and reads 9.6 s/us over 56.2 us, 1661
+CPU seconds at its three corners. The wakeup bench, with three macros, gear integration and its
+steps held to 1 ns, reads a median of 24.7 s/us over 4.2 us. The model bench's macro run at 50 kHz
+takes 206 to 242 s for 35 us. The plain decks took 158 ngspice CPU-minutes over 75 runs, planted
+faults included. The whole of .ci/run took 37.0 minutes of wall time and 190.5 CPU-minutes (user
+and system) on eight cores, of which 27.9 minutes of wall time went to the macro's
+specification rows and 7.6 to its planted faults. That is above the 180 CPU-minutes that keep CI
+within 120 minutes on two cores with margin. The flow bench took 52 to 64 s of wall time on two
+threads when it was set up.
 
 ## Layout of the repository
 

@@ -16,9 +16,9 @@ Coobiq is a switched-capacitor second-order Butterworth low-pass filter with a 1
 | VSG | input | 0.45 V | signal ground |
 | VREF | input | 0.30 V | OTA input reference |
 | VIN | input | 0.25 to 0.65 V | signal, through the off-macro prefilter |
-| VOUT | output | 0.25 to 0.65 V | filtered signal, valid at the end of each clock period until the early phase 2 (P2E) falls |
+| VOUT | output | 0.25 to 0.65 V | filtered signal, held in phase 2, valid from some tens of ns after CLK falls until a few ns after CLK rises (see Output window) |
 
-VOUT dips by a few millivolts for about 3 ns after P2 falls, so the next stage must sample it before P2E falls. Every bench reads it there.
+VOUT steps by a fraction of a millivolt as P2E falls and dips by a few millivolts for about 3 ns after P2 falls, so the next stage must sample it inside the window given under Interface. Every bench reads it where P2E falls.
 
 ## Characteristics
 
@@ -33,28 +33,35 @@ Every figure in the tables below comes from the sign-off run in build/signoff/co
 
 | Row | Parameter | Limit | Min | Typ | Max | Unit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_100k | gain at 100 kHz, output over input pin, 5 MHz clock | -3.4 to -2.6 | -3.011 | -3.001 | -2.998 | dB | all | extracted OTA | met |
-| dc_gain | DC gain, output over input pin | -0.1 to 0.1 | -0.02447 | -0.02036 | -0.01899 | dB | all | extracted OTA | met |
-| thd | THD, 40 kHz 400 mVpp about 0.45 V, four periods after settling | at most -55 | -88.76 | -88.76 | -88.76 | dBc | tt | extracted OTA | met |
-| offset | output offset from signal ground, input at signal ground, nominal devices | -30 to 30 | -3.601 | -0.762 | 1.048 | mV | all | extracted OTA | met |
-| wake_time | enable to ready, input at signal ground, worst clock phase | at most 1000 | 390.3 | 390.4 | 390.7 | ns | all | extracted OTA | met |
-| wake_bias | largest bias current error at ready against its settled value | at most 1 | 0.001817 | 0.1036 | 0.1428 | % | all | extracted OTA | met |
-| wake_ota | largest OTA output error at ready against its settled value in preset | at most 2 | 0.001643 | 0.153 | 0.5374 | mV | all | extracted OTA | met |
-| supply_current | enabled supply current, clock running | at most 600 | 228.6 | 228.6 | 228.6 | uA | tt | extracted OTA | met |
-| powerdown_current | power-down supply-pin current, reference current excluded, clock running | at most 2 | 0.921 | – | 0.921 | uA | ff_hot | extracted OTA | met |
-| stopband | gain at 500 kHz, output over input pin | at most -25 | -27.93 | -27.92 | -27.92 | dB | all | extracted OTA | met |
-| step_settling | ready to within 2 mV of the final output, input held 200 mV above signal ground | at most 13 | 10.8 | 10.8 | 10.8 | us | tt | extracted OTA | met |
-| phase_margin_ota1 | first OTA, worst feedback configuration with its real load | at least 55 | 73.2 | 80.3 | 83.23 | deg | all | extracted OTA | met |
-| phase_margin_ota2 | second OTA, worst feedback configuration with its real load | at least 55 | 67.3 | 75.16 | 78.83 | deg | all | extracted OTA | met |
-| model_agreement | model gain at 50 kHz against the transistors | at most 0.2 | 2.346e-05 | 2.346e-05 | 0.0007356 | dB | all | model | met |
+| gain_100k | gain at 100 kHz, output over input pin, 5 MHz clock | -3.4 to -2.6 | -3.009 | -2.998 | -2.996 | dB | all | extracted ota | met |
+| dc_gain | DC gain, output over input pin | -0.1 to 0.1 | -0.02657 | -0.0206 | -0.01849 | dB | all | extracted ota | met |
+| thd | THD, 40 kHz 400 mVpp about 0.45 V, four periods after settling | at most -55 | -88.58 | -88.58 | -88.58 | dBc | tt | extracted ota | met |
+| offset | output offset from signal ground, input at signal ground, nominal devices | -30 to 30 | -4.101 | -0.9747 | 0.8512 | mV | all | extracted ota | met |
+| wake_time | enable to ready, input at signal ground, worst clock phase | at most 1000 | 390.2 | 390.4 | 390.7 | ns | all | extracted ota | met |
+| wake_bias | largest bias current error at ready against its settled value | at most 1 | 0.0004048 | 0.0004048 | 0.02945 | % | all | extracted ota | met |
+| wake_ota | largest OTA output error at ready against its settled value in preset | at most 2 | 0.0001376 | 0.0001376 | 0.03235 | mV | all | extracted ota | met |
+| supply_current | enabled supply current, clock running | at most 600 | 230.3 | 230.3 | 230.3 | uA | tt | extracted ota | met |
+| powerdown_current | power-down supply-pin current, reference current excluded, clock running | at most 2 | 0.9446 | – | 0.9446 | uA | ff_hot | extracted ota | met |
+| stopband | gain at 500 kHz, output over input pin | at most -25 | -27.93 | -27.92 | -27.92 | dB | all | extracted ota | met |
+| step_settling | ready to within 2 mV of the final output, input held 200 mV above signal ground | at most 13 | 10.81 | 10.81 | 10.81 | us | tt | extracted ota | met |
+| phase_margin_ota1 | first OTA, worst feedback configuration with its real load | at least 55 | 74.63 | 81.72 | 84.45 | deg | all | extracted ota | met |
+| phase_margin_ota2 | second OTA, worst feedback configuration with its real load | at least 55 | 67.29 | 75.15 | 78.82 | deg | all | extracted ota | met |
+| model_agreement | model gain at 50 kHz against the transistors | at most 0.2 | 6.928e-06 | 0.001187 | 0.001252 | dB | all | model | met |
 | model_settling | model, ready to within 2 mV of the final output, input held 200 mV above signal ground, from the preset state | at most 13 | 10.8 | 10.8 | 10.8 | us | all | model | met |
 | logic_bench | self-checking bench failures against the sequencer model | at most 0 | 0 | 0 | 0 |  | tt | logic simulation | met |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | tt | logic simulation | met |
-| flow_setup | worst setup slack over the slow and fast corners | at least 0 | 0 | 0 | 0 | ns | tt | flow | met |
-| flow_hold | worst hold slack over the slow and fast corners | at least 0 | 0.1734 | 0.1734 | 0.1734 | ns | tt | flow | met |
-| flow_routing | detailed-route violations after the stock flow | at most 0 | 0 | 0 | 0 |  | tt | flow | met |
+| flow_setup | worst setup slack over the slow and fast corners | at least 0 | 0 | 0 | 0 | ns | tt | OpenROAD flow | met |
+| flow_hold | worst hold slack over the slow and fast corners | at least 0 | 0.1734 | 0.1734 | 0.1734 | ns | tt | OpenROAD flow | met |
+| flow_routing | detailed-route violations after the stock flow | at most 0 | 0 | 0 | 0 |  | tt | OpenROAD flow | met |
 | noise_stretch (stretch) | input-referred noise, 0 to 500 kHz, model estimate from .noise and kT/C | at most 200 | 211 | 217.6 | 234.7 | uVrms | all | model | missed, stretch |
-| wake_time_stretch (stretch) | enable to ready | at most 500 | 390.3 | 390.4 | 390.7 | ns | all | extracted OTA | met, stretch |
+| wake_time_stretch (stretch) | enable to ready | at most 500 | 390.2 | 390.4 | 390.7 | ns | all | extracted ota | met, stretch |
+| preset_start (own) | V1 and V2 against signal ground one clock period after READY, input at signal ground | at most 1 | 0.03437 | 0.2449 | 0.3807 | mV | all | extracted ota | met |
+| output_window (own) | span in which VOUT stays within 0.25 mV of its value where P2E falls, at 0.25 and 0.65 V | at least 40 | 48.06 | 63.49 | 63.49 | ns | all | extracted ota | met |
+| output_window_end (own) | end of that span after the CLK pin's rising edge, at 0.25 and 0.65 V | at least 1 | 3.326 | 4.607 | 7.656 | ns | all | extracted ota | met |
+| psrr_vdd (own) | VDD to VOUT, 10 mV at 25 kHz, input at signal ground | at least 46.23 | 46.61 | 46.9 | 47.11 | dB | tt, ss_cold, ss_hot | extracted ota | met |
+| psrr_vdd_clock (own) | VDD to VOUT, 10 mV at 5.05 MHz read at its 50 kHz alias | at least 46.23 | 28.7 | 32.13 | 33.12 | dB | tt, ss_cold, ss_hot | extracted ota | missed |
+| rejection_vref (own) | VREF to VOUT, 2 mV at 100 kHz, where the charge equations give -5.64 dB | -6.04 to -5.24 | -5.746 | -5.746 | -5.712 | dB | tt, ss_cold, ss_hot | extracted ota | met |
+| rejection_vsg (own) | VSG to VOUT, 2 mV at 75 kHz with the input at the DC level of VSG, where the charge equations give 3.45 dB | 3.05 to 3.85 | 3.485 | 3.486 | 3.496 | dB | tt, ss_cold, ss_hot | extracted ota | met |
 | switch_tau (own) | worst switch time constant with its capacitor, passed level 0.25 to 0.65 V | at most 5 | 0.8089 | 1.275 | 3.623 | ns | all | schematic | met |
 
 Rows marked stretch are goals beyond the specification and gate nothing. Rows marked own are the project's additions to the specification. A dash marks a typical value that the row does not specify.
@@ -65,30 +72,81 @@ Mismatch rows are simulated with fixed seeds at tt.
 
 | Row | Parameter | Limit | Samples | Statistic | Least | Greatest | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_100k_mismatch | gain at 100 kHz under mismatch | -3.4 to -2.6 | 5 at tt | every sample | -3.025 | -2.999 | dB | extracted OTA | met |
-| dc_gain_mismatch | DC gain under mismatch | -0.1 to 0.1 | 5 at tt | every sample | -0.03544 | -0.01933 | dB | extracted OTA | met |
-| offset_mismatch | untrimmed output offset, mean magnitude plus three sigma | -30 to 30 | 30 at tt | mean ± 3 sigma | -11.3 | 10.48 | mV | extracted OTA | met |
-| offset_sigma (own) | sigma of the output offset under mismatch, at tt | at most 10 | 30 at tt | sigma | 3.63 | 3.63 | mV | extracted OTA | met |
+| gain_100k_mismatch | gain at 100 kHz under mismatch | -3.4 to -2.6 | 5 at tt | every sample | -3.02 | -2.979 | dB | extracted ota | met |
+| dc_gain_mismatch | DC gain under mismatch | -0.1 to 0.1 | 5 at tt | every sample | -0.0332 | -0.02463 | dB | extracted ota | met |
+| offset_mismatch | untrimmed output offset, mean magnitude plus three sigma | -30 to 30 | 30 at tt | mean ± 3 sigma | -13.77 | 11.24 | mV | extracted ota | met |
+| offset_sigma (own) | sigma of the output offset under mismatch, at tt | at most 10 | 30 at tt | sigma | 4.168 | 4.168 | mV | extracted ota | met |
 
 ### Sources
 
-The source of a figure follows from its bench. The OTA is the only drawn cell, and its capacitance-only extraction replaces the OTA schematic wherever a bench instantiates it. The model figures are estimates.
+The source of each figure is read from the netlists (cells.spice) that signoff handed the runs of its bench. A cell with a layout in the configuration is simulated from its extraction and every other listed cell from its schematic. Kit cells are the kit's standard cells. The model figures are estimates.
 
 | Bench | Source | Netlist | Rows |
 |---|---|---|---|
-| response | extracted OTA | macro with both OTAs from the extracted layout, the rest schematic, sequencer RTL through d_cosim | gain_100k, gain_100k_mismatch, stopband |
-| dcgain | extracted OTA | macro with both OTAs from the extracted layout, the rest schematic, sequencer RTL through d_cosim | dc_gain, dc_gain_mismatch |
-| thd | extracted OTA | macro with both OTAs from the extracted layout, the rest schematic, sequencer RTL through d_cosim | thd |
-| offset | extracted OTA | macro with both OTAs from the extracted layout, the rest schematic, sequencer RTL through d_cosim | offset, offset_mismatch, offset_sigma |
-| wakeup | extracted OTA | two macros and a reference in preset, each with both OTAs from the extracted layout, the rest schematic, sequencer as kit standard cells | wake_time, wake_bias, wake_ota, wake_time_stretch |
-| supply | extracted OTA | macro with both OTAs from the extracted layout, the rest schematic, sequencer as kit standard cells | supply_current |
-| powerdown | extracted OTA | macro with both OTAs from the extracted layout, the rest schematic, sequencer as kit standard cells | powerdown_current |
-| settling | extracted OTA | macro with both OTAs from the extracted layout, the rest schematic, sequencer RTL through d_cosim | step_settling |
-| stability | extracted OTA | each OTA from the extracted layout in its own loops, switches, capacitors and bias schematic | phase_margin_ota1, phase_margin_ota2 |
-| model | model | the filter's Python model (coobiq/model.py) with the extracted OTA's gain, bandwidth, slew and .noise from its own block runs, against the macro at 50 kHz as in response; the noise is an estimate | model_agreement, model_settling, noise_stretch |
-| logic | logic simulation | the sequencer's self-checking bench and reset test in Icarus Verilog | logic_bench, logic_reset |
-| flow | flow | the sequencer's OpenROAD flow | flow_setup, flow_hold, flow_routing |
-| switches | schematic | transmission gate with its capacitor, schematic | switch_tau |
+| response | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | gain_100k, gain_100k_mismatch, stopband |
+| dcgain | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | dc_gain, dc_gain_mismatch |
+| thd | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | thd |
+| offset | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | offset, offset_mismatch, offset_sigma, preset_start |
+| wakeup | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 5 kit cells | wake_time, wake_bias, wake_ota, wake_time_stretch |
+| supply | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 5 kit cells | supply_current |
+| powerdown | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 5 kit cells | powerdown_current |
+| settling | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | step_settling |
+| stability | extracted ota | extracted: ota; schematic: bias, tgate | phase_margin_ota1, phase_margin_ota2 |
+| model | model | extracted: ota; schematic: bias, tgate, clkgen | model_agreement, model_settling, noise_stretch |
+| logic | logic simulation | no cell | logic_bench, logic_reset |
+| flow | OpenROAD flow | no cell | flow_setup, flow_hold, flow_routing |
+| window | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 5 kit cells | output_window, output_window_end |
+| rejection | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | psrr_vdd, psrr_vdd_clock, rejection_vref, rejection_vsg |
+| switches | schematic | schematic: tgate | switch_tau |
+
+## Interface
+
+### Output window
+
+VOUT is held in phase 2 and must be sampled inside the window in which it stays within 0.25 mV of its held value, read where P2E starts to fall. The window is given from the CLK pin's falling edge, which starts phase 2, to its rising edge, which ends it. Each figure is the worst over the periods of the window bench at both ends of the output range (0.25 and 0.65 V).
+
+| Corner | Start after CLK falls | End after CLK rises | Length |
+|---|---|---|---|
+| tt | 41.3 ns | 4.61 ns | 63.5 ns |
+| ss_cold | 57.6 ns | 7.66 ns | 50.3 ns |
+| ss_hot | 59.0 ns | 6.94 ns | 48.1 ns |
+| ff_hot | 40.0 ns | 3.33 ns | 63.5 ns |
+
+An ADC that samples between 59 ns after the CLK fall and 3.3 ns after the CLK rise reads the held value at every corner, for example on the rising CLK edge with up to 3.3 ns of delay of its own.
+
+### Input
+
+The input is a switched capacitor. C1 takes its charge from the pin once a period, which the off-macro prefilter's 20 pF supplies, so the pin draws a mean current as through a resistance to signal ground. The gains of the specification are taken at the pin. Referred to the source behind the 5 kOhm, the DC gain is lower by the divider of the prefilter's resistance and the input's. The charge is the one that C1 takes each period at the ends of the input range, 0.2 V from signal ground.
+
+| Corner | Equivalent input resistance | Charge a period at 0.2 V | DC gain at the pin | DC gain from the source |
+|---|---|---|---|---|
+| tt | 743 kOhm | 54 fC | -0.021 dB | -0.079 dB |
+| ss_cold | 660 kOhm | 61 fC | -0.018 dB | -0.084 dB |
+| ss_hot | 654 kOhm | 61 fC | -0.025 dB | -0.091 dB |
+| ff_hot | 815 kOhm | 49 fC | -0.027 dB | -0.080 dB |
+
+### Output in power-down and through wake-up
+
+In power-down the second OTA's current source stays on while its low side is cut, so VOUT sits near VDD. Between EN and READY it passes through the levels below before the preset holds it at VREF, and it leaves the signal range of 0.25 to 0.65 V on the way. The next stage must ignore VOUT until READY and the filter's settling after it.
+
+| Corner | VOUT in power-down | Lowest from EN to READY | Highest from EN to READY |
+|---|---|---|---|
+| tt | 1.200 to 1.200 V | 0.157 V | 1.200 V |
+| ss_cold | 1.080 to 1.080 V | 0.156 V | 1.080 V |
+| ss_hot | 1.080 to 1.080 V | 0.152 V | 1.080 V |
+| ff_hot | 1.320 to 1.320 V | 0.133 V | 1.320 V |
+
+### Supply and reference rejection
+
+The rejection bench puts 10 mV of ripple on VDD at 25 kHz and at 5.05 MHz, which the sampling folds to 50 kHz, and 2 mV on VREF at 100 kHz and on VSG at 75 kHz, with the input held at the DC level of VSG. Each figure is the ripple at the pin over the ripple at VOUT, in dB.
+
+| Corner | VDD, 25 kHz | VDD, 5.05 MHz | VREF, 100 kHz | VSG, 75 kHz |
+|---|---|---|---|---|
+| tt | 46.90 dB | 32.13 dB | -5.75 dB | 3.49 dB |
+| ss_cold | 47.11 dB | 33.12 dB | -5.74 dB | 3.48 dB |
+| ss_hot | 46.61 dB | 28.70 dB | -5.71 dB | 3.50 dB |
+
+The ADC's half LSB (48.8 uV over 0.4 V at 12 bits) allows 1.33 mV of supply ripple near the clock frequency, from the worst figure above, against the 10 mV that holds in band. VREF is in series with both OTAs' inputs and VSG reaches VOUT through the switched plates, so neither is rejected. To keep VOUT within half an LSB, VREF may carry at most 24.4 uV and VSG 64.3 uV of ripple in band, and at most 47.9 nV/rtHz (VREF) and 152 nV/rtHz (VSG) of noise, white up to 2.5 MHz, each of which adds half an LSB rms to VOUT over 0 to 500 kHz. These limits follow from the charge equations of the capacitor ratio set, which the VREF and VSG figures above hold to within 0.4 dB (doc/notes/supply-reference-rejection.md).
 
 ## Frequency response
 
