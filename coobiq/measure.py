@@ -294,12 +294,16 @@ def measure_dcgain(arguments):
     }
 
 
-def first_period_after(wave, instants, ready, periods=0.5):
-    # the p2e fall that ends the preset's own phase 2 lies within a few ns of ready, on either
-    # side, so the first output sample one period on is the first fall half a period past ready
+def sample_period(instants):
     if instants.size < 2:
         raise MeasureError(f"{OUTPUT_PHASE} falls {instants.size} times, too few to give its period")
-    later = instants[instants > ready + periods * np.median(np.diff(instants))]
+    return np.median(np.diff(instants))
+
+
+def first_period_after(instants, ready):
+    # the p2e fall that ends the preset's own phase 2 lies within a few ns of ready, on either
+    # side, so the first output sample one period on is the first fall half a period past ready
+    later = instants[instants > ready + sample_period(instants) / 2]
     if not later.size:
         raise MeasureError(f"no {OUTPUT_PHASE} fall one period after ready")
     return later[0]
@@ -310,13 +314,11 @@ def preset_start(wave, instants, vsg):
     # period or more after ready: V2 where p2e falls, V1 where p1e falls; V1 steps by about
     # 1.5 mV while it integrates in phase 2, and back as phase 1 begins
     ready = first_edge(wave, "ready", "rising")
-    output_instant = first_period_after(wave, instants, ready)
-    period = np.median(np.diff(instants))
     holds = edges(wave, "p1e", "falling")
-    holds = holds[holds > ready + period]
+    holds = holds[holds > ready + sample_period(instants)]
     if not holds.size:
         raise MeasureError("no p1e fall one period after ready")
-    at = {"v1": holds[0], "vout": output_instant}
+    at = {"v1": holds[0], "vout": first_period_after(instants, ready)}
     start = {name: 1000 * (float(np.interp(at[name], wave["time"], wave[name])) - vsg) for name in at}
     return {"v1_start_mv": start["v1"], "v2_start_mv": start["vout"],
             "preset_start_mv": max(abs(value) for value in start.values())}
@@ -393,6 +395,9 @@ def output_windows(wave, signal, phase, start, stop, band):
     if instants.size < MEAN_SAMPLES_MIN:
         raise MeasureError(f"{instants.size} falls of {phase} in {span(start, stop)}, at least {MEAN_SAMPLES_MIN} needed")
     rises, falls = edges(wave, "clk", "rising"), edges(wave, "clk", "falling")
+    if rises.size < 2:
+        raise MeasureError(f"clk rises {rises.size} times, too few to give its period")
+    near = PERIOD_FRACTION_NEAR * np.median(np.diff(rises))
 
     windows = []
     for instant in instants:
@@ -401,11 +406,9 @@ def output_windows(wave, signal, phase, start, stop, band):
         end = band_crossing(time, values, instant, reference, band, 1)
         # the clk rise that ends phase 2 comes a fraction of a ns before p2e starts to fall, so
         # it is taken as the rise nearest to that instant
-        if not rises.size:
-            raise MeasureError("clk never rises")
         rise = rises[np.argmin(np.abs(rises - instant))]
         fall = falls[falls < rise]
-        if abs(rise - instant) > PERIOD_FRACTION_NEAR * np.median(np.diff(rises)) or not fall.size:
+        if abs(rise - instant) > near or not fall.size:
             raise MeasureError(f"no clk edges around the {phase} fall at {instant * 1e9:.1f} ns")
         windows.append((begin - fall[-1], end - rise, end - begin))
     return np.array(windows)
@@ -441,8 +444,7 @@ def measure_wakeup(arguments):
     early, late = sorted("ab", key=lambda macro: events[macro][1])
     for macro in (early, late):
         check_reference(wave, events[macro][2])
-    bias_early, ota_early = errors_against_reference(wave, early, events[early][2])
-    bias_late, ota_late = errors_against_reference(wave, late, events[late][2])
+    errors = {macro: errors_against_reference(wave, macro, events[macro][2]) for macro in "ab"}
 
     # the output pin in power-down, just before each enable, and its range from enable to ready
     time = wave["time"]
@@ -454,14 +456,14 @@ def measure_wakeup(arguments):
         "wake_ns": 1e9 * max(wake.values()),
         "wake_a_ns": 1e9 * wake["a"],
         "wake_b_ns": 1e9 * wake["b"],
-        "bias_error_pct": bias_early,
-        "ota_error_mv": ota_early,
-        "bias_error_late_pct": bias_late,
-        "ota_error_late_mv": ota_late,
-        "bias_error_a_pct": bias_early if early == "a" else bias_late,
-        "ota_error_a_mv": ota_early if early == "a" else ota_late,
-        "bias_error_b_pct": bias_early if early == "b" else bias_late,
-        "ota_error_b_mv": ota_early if early == "b" else ota_late,
+        "bias_error_pct": errors[early][0],
+        "ota_error_mv": errors[early][1],
+        "bias_error_late_pct": errors[late][0],
+        "ota_error_late_mv": errors[late][1],
+        "bias_error_a_pct": errors["a"][0],
+        "ota_error_a_mv": errors["a"][1],
+        "bias_error_b_pct": errors["b"][0],
+        "ota_error_b_mv": errors["b"][1],
         "vout_powerdown_low_v": min(parked),
         "vout_powerdown_high_v": max(parked),
         "vout_wake_low_v": float(through.min()),

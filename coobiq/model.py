@@ -46,7 +46,7 @@ class SwitchedCap:
     sample_phase: int
     transfer_phase: int
     left: dict
-    preset: str = "ground"
+    preset: str
 
 
 @dataclass
@@ -197,15 +197,15 @@ def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF",
         transfer = [(phase, node) for phase in (1, 2) for node in reached(right, phase) if node in inverting_nodes]
         if len(sample) != 1 or len(transfer) != 1 or sample[0] == transfer[0][0]:
             raise ModelError(f"{path}: {cap} is not switched between {reference} and one ota input in opposite phases")
-        plates = {}
+        ends = {}
         for phase in (1, 2):
             nodes = reached(left, phase)
             if len(nodes) != 1:
                 raise ModelError(f"{path}: the left plate of {cap} reaches {len(nodes)} nodes in phase {phase}")
-            plates[phase] = signal_of(nodes.pop())
+            ends[phase] = nodes.pop()
+        plates = {phase: signal_of(node) for phase, node in ends.items()}
         index = inverting_nodes[transfer[0][1]]
-        sampled_node = next(iter(reached(left, sample[0])))
-        caps.append(SwitchedCap(cap, units, index, sample[0], transfer[0][0], plates, preset_of(sampled_node)))
+        caps.append(SwitchedCap(cap, units, index, sample[0], transfer[0][0], plates, preset_of(ends[sample[0]])))
 
     for index, integrator in enumerate(integrators):
         phases = {cap.transfer_phase for cap in caps if cap.integrator == index}

@@ -317,7 +317,7 @@ def start_samples(path, span=START_SPAN):
     try:
         ready = measure.first_edge(wave, "ready", "rising")
         outputs = measure.edges(wave, measure.OUTPUT_PHASE, "falling")
-        first = measure.first_period_after(wave, outputs, ready)
+        first = measure.first_period_after(outputs, ready)
         outputs = outputs[(outputs >= first) & (outputs <= ready + span)]
         inputs = measure.edges(wave, "p1e", "falling")
         taken = []
