@@ -14,4 +14,4 @@ The same kick made the first definition of the window meaningless. Read where P2
 
 The clock generator delays CK by about 4 ns (45 kOhm of rppd and 120 fF of cap_cmim ahead of its input inverter), so both phases, and with them the whole window, move 4 ns later against the CLK pin. At tt the window now runs from 41.3 ns after the CLK fall to 4.6 ns after the CLK rise, 63.5 ns in all. The clock generator's delayed PRESET (now 45 kOhm and 180 fF) and the biquad's preset release (45 kOhm and 250 fF) were lengthened with it, so that both still fall after the preset's last P2E, with the same resistor so that they track the input delay over the corners.
 
-The window's start is set by the kick that C3 puts on V2 as phase 2 begins (up to about 20 mV at the ends of the range), which OTA2 must recover to within the band. In the clean-clone CI run of 2026-12-26 the window starts 40.0 to 59.0 ns after the CLK fall and ends 3.3 to 7.7 ns after the CLK rise over the four corners, 48.1 to 63.5 ns long (shortest at ss_hot at the 0.65 V end).
+The window's start is set by the kick that C3 puts on V2 as phase 2 begins (up to about 20 mV at the ends of the range), which OTA2 must recover to within the band. In the clean-clone CI run of 2026-12-26 (both OTAs from their extracted layout, the other blocks schematic) the window starts 40.0 to 59.0 ns after the CLK fall and ends 3.3 to 7.7 ns after the CLK rise over the four corners, 48.1 to 63.5 ns long (shortest at ss_hot at the 0.65 V end).

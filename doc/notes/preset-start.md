@@ -19,4 +19,4 @@ Two more faults showed on the way, each in a run of the same offset bench at the
 
 V1 moves by about 1.5 mV between its hold phase (phase 1) and its integrating phase, in steady operation as well, so the offset bench reads each output at the end of its own hold phase: V2 where P2E falls and V1 where P1E falls, at the first such edge one period or more after READY. The model reads from the netlist which level each switched capacitor samples in preset (the input, signal ground, or VREF where the plate meets an OTA output in unity gain), and starts from that state. With the old wiring it predicts the -16.1 mV start.
 
-With the fix, the preset_start row reads 0.24 mV at tt, 0.03 at ss_cold, 0.26 at ss_hot and 0.38 mV at ff_hot (V1 -0.24 mV and V2 0.04 mV at tt) in the clean-clone CI run of 2026-12-26, against the 1 mV that the row allows.
+With the fix, the preset_start row reads 0.24 mV at tt, 0.03 at ss_cold, 0.26 at ss_hot and 0.38 mV at ff_hot (V1 -0.24 mV and V2 0.04 mV at tt) in the clean-clone CI run of 2026-12-26 (both OTAs from their extracted layout, the other blocks schematic), against the 1 mV that the row allows.

@@ -18,4 +18,4 @@ The fixture draws IREF from a model of the power manager's reference mirror (ben
 
 The wakeup deck integrates with gear (`.option method=gear`) and keeps its 1 ns steps. It costs about 15 % more time than the trapezoidal rule.
 
-`make wake-sweep` runs the deck at tt, ss_cold and ss_hot with EN stepped across one clock period in eight steps of 25 ns, including the 130 ns that stopped. All 24 steps ran, with READY 220.4 to 395.7 ns after EN and errors of at most 0.029 % and 0.033 mV. The results are in doc/corners.rst.
+`make wake-sweep` runs the deck at tt, ss_cold and ss_hot with EN stepped across one clock period in eight steps of 25 ns, including the 130 ns that stopped. All 24 steps ran (both OTAs from their extracted layout), with READY 220.4 to 395.7 ns after EN and errors of at most 0.029 % and 0.033 mV. The results are in doc/corners.rst.
