@@ -28,7 +28,7 @@ xdut vdd_macro 0 clk en ready iref vsg_macro vref_macro vin vout coobiq_rtl
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.xcore.p2e) v(vdd_macro) v(vref_macro) v(vsg_macro)
-tran 5n 56.2u
+tran 5n 42.2u
 rusage all
 let vout = v(vout)
 let p2e = v(xdut.xcore.p2e)

@@ -17,7 +17,7 @@ xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(ready) v(xdut.xcore.v1) v(xdut.xcore.p2e)
-tran 5n 20u
+tran 5n 13.5u
 rusage all
 let vout = v(vout)
 let ready = v(ready)

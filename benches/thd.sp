@@ -17,7 +17,7 @@ xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.xcore.p2e)
-tran 5n 120.1u
+tran 5n 108.1u
 rusage all
 let vout = v(vout)
 let p2e = v(xdut.xcore.p2e)

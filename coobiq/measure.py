@@ -5,6 +5,7 @@ from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 # a logic column that never switches would put half its maximum inside numerical
 # noise, so its maximum must reach this level before half of it counts as an edge
@@ -31,6 +32,15 @@ POWERDOWN_LEAD = 10e-9
 # switch from C3 to V2 releases its channel charge onto the output, by an amount that depends
 # on the output level
 OUTPUT_PHASE = "p2e"
+
+
+# the filter's slow pole pair, one clock period apart, from the ratio set's difference equations
+SLOW_POLE = 0.9140 + 0.0819j
+# and how far the transistors may move it in a fit
+POLE_RANGE = 0.01
+# the transistor records leave a few microvolts, so a fit that leaves more has met something
+# that is neither a tone nor the slow mode, such as a step inside its window
+SETTLING_RESIDUAL = 20e-6
 
 
 class MeasureError(Exception):
@@ -160,22 +170,61 @@ def common_period(frequencies):
     return denominator / (divisor * frequencies[0])
 
 
-def fit_tones(times, values, frequencies):
-    frequencies = np.asarray(frequencies, dtype=float)
-    unknowns = 1 + 2 * frequencies.size
-    if times.size < unknowns:
-        raise MeasureError(f"{times.size} samples cannot fit {unknowns} unknowns")
-    sample_rate = 1 / np.median(np.diff(times))
-    if frequencies.max() >= sample_rate / 2:
-        raise MeasureError(f"tone at {frequencies.max():g} Hz is not below half the sample rate ({sample_rate:g} Hz)")
-
+def tone_columns(times, frequencies):
     phase = 2 * np.pi * np.outer(times - times[0], frequencies)
-    matrix = np.column_stack([np.ones_like(times), np.cos(phase), np.sin(phase)])
+    return [np.ones_like(times), *np.cos(phase).T, *np.sin(phase).T]
+
+
+def mode_columns(times, pole):
+    periods = (times - times[0]) / np.median(np.diff(times))
+    decay = np.abs(pole) ** periods
+    return [decay * np.cos(np.angle(pole) * periods), decay * np.sin(np.angle(pole) * periods)]
+
+
+def solve(columns, values, unknowns):
+    matrix = np.column_stack(columns)
     solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
     if rank < unknowns:
         raise MeasureError("the tones cannot be told apart with these sample instants")
-    cosine, sine = np.split(solution[1:], 2)
+    return solution, matrix @ solution - values
+
+
+def fit_tones(times, values, frequencies, settling=False):
+    frequencies = np.asarray(frequencies, dtype=float)
+    unknowns = 1 + 2 * frequencies.size + (2 if settling else 0)
+    if times.size < unknowns + (2 if settling else 0):
+        raise MeasureError(f"{times.size} samples cannot fit {unknowns} unknowns")
+    sample_rate = 1 / np.median(np.diff(times))
+    if frequencies.size and frequencies.max() >= sample_rate / 2:
+        raise MeasureError(f"tone at {frequencies.max():g} Hz is not below half the sample rate ({sample_rate:g} Hz)")
+
+    tones = tone_columns(times, frequencies)
+    if settling:
+        # the filter's slow pole pair is fitted with the tones, so that its decaying ringing
+        # after ready needs no waiting out; the pole moves only a little from the ratio set's
+        # in microvolts, so that the solver's gradient tests see numbers near one
+        def residual(polar):
+            pole = polar[0] * np.exp(1j * polar[1])
+            return 1e6 * solve(tones + mode_columns(times, pole), values, unknowns)[1]
+
+        start = [abs(SLOW_POLE), np.angle(SLOW_POLE)]
+        bounds = ([start[0] - POLE_RANGE, start[1] - POLE_RANGE], [start[0] + POLE_RANGE, start[1] + POLE_RANGE])
+        polar = least_squares(residual, start, bounds=bounds, x_scale=POLE_RANGE, xtol=1e-12, ftol=1e-15, gtol=1e-12).x
+        pole = polar[0] * np.exp(1j * polar[1])
+        tones = tones + mode_columns(times, pole)
+
+    solution, residual = solve(tones, values, unknowns)
+    if settling and np.sqrt(np.mean(residual ** 2)) > SETTLING_RESIDUAL:
+        raise MeasureError(
+            f"the fit of the tones and the slow mode leaves {1e6 * np.sqrt(np.mean(residual ** 2)):.3g} uV rms,"
+            f" more than {1e6 * SETTLING_RESIDUAL:g} uV, so the record holds more than these"
+        )
+    cosine, sine = solution[1:1 + frequencies.size], solution[1 + frequencies.size:1 + 2 * frequencies.size]
     return solution[0], np.hypot(cosine, sine)
+
+
+def settled(times, values):
+    return fit_tones(times, values, [], settling=True)[0]
 
 
 def decibels(ratio, what):
@@ -184,11 +233,11 @@ def decibels(ratio, what):
     return 20 * math.log10(ratio)
 
 
-def thd(times, values, fundamental, sample_rate):
+def thd(times, values, fundamental, sample_rate, settling=False):
     top = math.ceil(sample_rate / (2 * fundamental)) - 1
     if top < 2:
         raise MeasureError(f"no harmonic of {fundamental:g} Hz lies below half the sample rate")
-    _, amplitudes = fit_tones(times, values, fundamental * np.arange(1, top + 1))
+    _, amplitudes = fit_tones(times, values, fundamental * np.arange(1, top + 1), settling=settling)
     harmonic_power = np.sum(amplitudes[1:] ** 2)
     if not harmonic_power > 0 or not amplitudes[0] > 0:
         raise MeasureError("fundamental or harmonic power is zero")
@@ -259,7 +308,7 @@ def measure_response(arguments):
     amplitudes = {}
     for signal, phase in (("vin", "p1e"), ("vout", OUTPUT_PHASE)):
         times, values = window(wave, *sampled(wave, signal, phase), arguments.start, stop, signal)
-        amplitudes[signal] = fit_tones(times, values, frequencies)[1]
+        amplitudes[signal] = fit_tones(times, values, frequencies, settling=arguments.settling and signal == "vout")[1]
 
     figures = {}
     for frequency, amplitude_in, amplitude_out in zip(frequencies, amplitudes["vin"], amplitudes["vout"]):
@@ -276,7 +325,8 @@ def measure_dcgain(arguments):
     for signal, phase in (("vinsrc", "p1e"), ("vin", "p1e"), ("vout", OUTPUT_PHASE)):
         instants, values = sampled(wave, signal, phase)
         for level, (start, stop) in (("low", arguments.low), ("high", arguments.high)):
-            means[signal, level] = window(wave, instants, values, start, stop, signal)[1].mean()
+            times, inside = window(wave, instants, values, start, stop, signal)
+            means[signal, level] = settled(times, inside) if arguments.settling and signal == "vout" else inside.mean()
     step = {signal: means[signal, "high"] - means[signal, "low"] for signal in ("vinsrc", "vin", "vout")}
     if step["vin"] == 0 or step["vinsrc"] == 0:
         raise MeasureError("input does not step between the low and high windows")
@@ -328,8 +378,9 @@ def measure_offset(arguments):
     columns = ["vout", OUTPUT_PHASE] + (["v1", "ready", "p1e"] if arguments.preset_start else [])
     wave = read_waveform(arguments.file, columns)
     instants, values = sampled(wave, "vout", OUTPUT_PHASE)
-    _, inside = window(wave, instants, values, arguments.start, arguments.stop, "vout")
-    figures = {"offset_mv": 1000 * (inside.mean() - arguments.vsg)}
+    times, inside = window(wave, instants, values, arguments.start, arguments.stop, "vout")
+    level = settled(times, inside) if arguments.settling else inside.mean()
+    figures = {"offset_mv": 1000 * (level - arguments.vsg)}
     if arguments.preset_start:
         figures.update(preset_start(wave, instants, arguments.vsg))
     return figures
@@ -339,7 +390,7 @@ def measure_thd(arguments):
     wave = read_waveform(arguments.file, ["vout", OUTPUT_PHASE])
     length = arguments.periods / arguments.f0
     times, values = window(wave, *sampled(wave, "vout", OUTPUT_PHASE), arguments.start, arguments.start + length, "vout")
-    return {"thd_dbc": thd(times, values, arguments.f0, times.size / length)}
+    return {"thd_dbc": thd(times, values, arguments.f0, times.size / length, settling=arguments.settling)}
 
 
 def measure_settling(arguments):
@@ -352,7 +403,12 @@ def measure_settling(arguments):
     if span_start <= ready:
         raise MeasureError(f"ready rises at {ready * 1e6:g} us, inside the final span")
     _, tail = window(wave, instants, values, span_start, end, "vout")
-    final = tail.mean()
+    if arguments.final_from is None:
+        final = tail.mean()
+    else:
+        if arguments.final_from <= ready:
+            raise MeasureError(f"ready rises at {ready * 1e6:g} us, inside the fit of the final value")
+        final = settled(*window(wave, instants, values, arguments.final_from, end, "vout"))
     if np.any(np.abs(tail - final) > arguments.band):
         raise MeasureError(
             f"vout is still outside {arguments.band:g} V of its final value {final:.4f} V"
@@ -362,6 +418,7 @@ def measure_settling(arguments):
     settle = settling_time(instants, values, ready, final, arguments.band)
     return {
         "settle_us": 1e6 * settle,
+        "final_v": final,
         "v1_ready_v": float(np.interp(ready, wave["time"], wave["v1"])),
         "v2_ready_v": float(np.interp(ready, wave["time"], wave["v2"])),
     }
@@ -517,11 +574,15 @@ def parser():
     sub.add_argument("--to", dest="stop", type=float, required=True)
     sub.add_argument("--f1", type=positive, default=100e3)
     sub.add_argument("--f2", type=positive, default=500e3)
+    sub.add_argument("--settling", action="store_true",
+                     help="fit the filter's slow pole pair with the output, so its ringing need not be waited out")
 
     sub = command("dcgain", measure_dcgain, "gain between two DC levels")
     sub.add_argument("--low", type=float, nargs=2, metavar=("FROM", "TO"), required=True)
     sub.add_argument("--high", type=float, nargs=2, metavar=("FROM", "TO"), required=True)
     sub.add_argument("--source-ohm", dest="source_ohm", type=positive, default=5e3)
+    sub.add_argument("--settling", action="store_true",
+                     help="fit the filter's slow pole pair with the output, so its ringing need not be waited out")
 
     sub = command("offset", measure_offset, "mean output less signal ground")
     sub.add_argument("--from", dest="start", type=float, required=True)
@@ -529,15 +590,21 @@ def parser():
     sub.add_argument("--vsg", type=float, default=0.45)
     sub.add_argument("--preset-start", dest="preset_start", action="store_true",
                      help="also v1 and v2 against signal ground one period after ready")
+    sub.add_argument("--settling", action="store_true",
+                     help="fit the filter's slow pole pair with the output, so its ringing need not be waited out")
 
     sub = command("thd", measure_thd, "harmonic distortion over whole periods")
     sub.add_argument("--from", dest="start", type=float, required=True)
     sub.add_argument("--f0", type=positive, default=40e3)
     sub.add_argument("--periods", type=positive_count, default=4)
+    sub.add_argument("--settling", action="store_true",
+                     help="fit the filter's slow pole pair with the harmonics, so the window may start soon after ready")
 
     sub = command("settling", measure_settling, "step settling from ready")
     sub.add_argument("--band", type=positive, default=0.002)
     sub.add_argument("--final-span", dest="final_span", type=positive, default=1e-6)
+    sub.add_argument("--final-from", dest="final_from", type=positive,
+                     help="take the final value from a fit of the slow mode from this time to the end")
 
     command("wakeup", measure_wakeup, "wake time and errors against a reference in preset")
 

@@ -19,9 +19,9 @@ BENCH = "model"
 
 TONE_HZ = 50e3
 TONE_AMPLITUDE = 0.1
-# one whole period of the tone, after the filter's own transient has died to 0.1 %
-TONE_FROM = 15e-6
-TONE_TO = 35e-6
+# one whole period of the tone, fitted with the filter's slow mode from a few microseconds after ready
+TONE_FROM = 3e-6
+TONE_TO = 23e-6
 
 # the model against the transistors from the preset state, over the first samples after READY
 START_SPAN = 2e-6
@@ -295,7 +295,7 @@ def tone_gain(path):
     try:
         for signal, phase in (("vin", "p1e"), ("vout", measure.OUTPUT_PHASE)):
             times, values = measure.window(wave, *measure.sampled(wave, signal, phase), TONE_FROM, TONE_TO, signal)
-            amplitudes[signal] = measure.fit_tones(times, values, [TONE_HZ])[1][0]
+            amplitudes[signal] = measure.fit_tones(times, values, [TONE_HZ], settling=signal == "vout")[1][0]
         ratio = amplitudes["vout"] / amplitudes["vin"] if amplitudes["vin"] > 0 else 0.0
         gain = measure.decibels(ratio, f"output over input at {TONE_HZ:g} Hz")
 

@@ -20,6 +20,9 @@ from coobiq.measure import (
 # instead of reading as a rejection
 RIPPLE_FLOOR = 1e-4
 
+# the measured sample rate must lie this close to a given clock frequency
+CLOCK_MATCH = 1e-3
+
 # an output tone below this is taken as missing rather than as a rejection above 100 dB,
 # because the simulator does not resolve it
 OUTPUT_FLOOR = 1e-8
@@ -51,6 +54,12 @@ def measure(arguments):
     if inside.size < 2:
         raise MeasureError(f"{inside.size} output samples between {arguments.start:g} and {arguments.stop:g} s")
     sample_rate = (inside.size - 1) / (inside[-1] - inside[0])
+    # the ripple moves the phase edges by a few hundred picoseconds, which moves the clock tone's
+    # measured alias by tens of Hz, so the bench's own clock frequency is taken where it is given
+    if arguments.clock is not None:
+        if abs(sample_rate / arguments.clock - 1) > CLOCK_MATCH:
+            raise MeasureError(f"output samples come at {sample_rate:g} Hz, not at the given clock of {arguments.clock:g} Hz")
+        sample_rate = arguments.clock
 
     # tones as the output samples see them
     tones = {
@@ -71,7 +80,7 @@ def measure(arguments):
     stop = arguments.start + periods * period
 
     times, values = window(wave, instants, values, arguments.start, stop, "vout")
-    output = fit_tones(times, values, seen)[1]
+    output = fit_tones(times, values, seen, settling=arguments.settling)[1]
     for frequency, amplitude in zip(seen, output):
         if amplitude < OUTPUT_FLOOR:
             raise MeasureError(
@@ -101,6 +110,9 @@ def main(argv=None):
     parser.add_argument("--vdd-clock", dest="vdd_clock", type=positive, default=5.05e6, help="vdd tone near the clock")
     parser.add_argument("--vref", type=positive, default=100e3)
     parser.add_argument("--vsg", type=positive, default=75e3)
+    parser.add_argument("--clock", type=positive, help="the bench's clock frequency, which the output samples follow")
+    parser.add_argument("--settling", action="store_true",
+                        help="fit the filter's slow pole pair with the tones, so the window may start soon after ready")
     arguments = parser.parse_args(argv)
     return report("rejection", lambda: measure(arguments))
 

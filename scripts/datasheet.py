@@ -60,7 +60,6 @@ BIAS_COLUMNS = ("i1", "i2", "i3", "i4")
 WAKE_MACRO = "a"
 WAKE_MARGIN = (0.1e-6, 0.2e-6)
 SETTLE_BAND_MV = 2.0
-FINAL_SPAN = 1e-6
 
 
 class DatasheetError(Exception):
@@ -570,10 +569,9 @@ def plot_step(path, run, rows, values, model):
     instants, samples = measure.sampled(wave, "vout", measure.OUTPUT_PHASE)
     after = instants >= ready
     instants, samples = 1e6 * (instants[after] - ready), samples[after]
-    tail = samples[instants >= 1e6 * (wave["time"][-1] - FINAL_SPAN - ready)]
-    if tail.size == 0:
-        raise DatasheetError(f"settling wave at {TYPICAL} holds no output sample in its last {FINAL_SPAN * 1e6:g} us")
-    final = tail.mean()
+    final = read_printed(run, "settling", TYPICAL).get("final_v")
+    if final is None:
+        raise DatasheetError(f"settling at {TYPICAL} printed no final_v")
     trace = wave["time"] >= ready
 
     def label(what, figure):

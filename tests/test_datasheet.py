@@ -298,6 +298,12 @@ def test_interface_figure_missing_fails(run_copy, tmp_path, capsys, bench, name)
     assert f"{bench} at ss_cold printed no {name}" in fail(capsys, run_copy, tmp_path)
 
 
+def test_step_final_value_missing_fails(run_copy, tmp_path, capsys):
+    log = run_copy / "spec" / "settling" / "tt" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("final_v")) + "\n")
+    assert "settling at tt printed no final_v" in fail(capsys, run_copy, tmp_path)
+
+
 def test_interface_run_missing_fails(run_copy, tmp_path, capsys):
     (run_copy / "spec" / "window" / "ff_hot" / "post.log").unlink()
     assert "window/ff_hot/post.log" in fail(capsys, run_copy, tmp_path)

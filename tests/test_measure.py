@@ -57,6 +57,16 @@ def tone(time, frequency, amplitude, phase=0.0):
     return amplitude * np.sin(2 * np.pi * frequency * time + phase)
 
 
+# the filter's ringing after ready, a complex pole pair a period apart, near but not on the
+# ratio set's pole, as the transistors give it
+RINGING_POLE = 0.9175 * np.exp(0.0885j)
+
+
+def ringing(time, start, amplitude, pole=RINGING_POLE):
+    periods = np.maximum(time - start, 0) / PERIOD
+    return np.where(time >= start, np.real(amplitude * pole ** periods), 0.0)
+
+
 # response
 
 def response_wave(path, gain_100k_db, gain_500k_db, duration=26e-6):
@@ -95,6 +105,23 @@ def test_response_fits_whole_periods(tmp_path, capsys):
     figures = run(capsys, "response", path, "--from", 15e-6, "--to", 27e-6)
     assert figures["gain_100k_db"] == pytest.approx(20 * math.log10(0.7), abs=1e-3)
     assert figures["gain_500k_db"] == pytest.approx(20 * math.log10(0.04), abs=1e-3)
+
+
+@pytest.mark.parametrize("gains", [(-3.0, -28.0), (-2.6, -25.5)])
+@pytest.mark.parametrize("amplitude", [0.03 + 0.02j, -0.02 - 0.03j])
+def test_response_settling(tmp_path, capsys, gains, amplitude):
+    # the output still rings from ready, which a plain fit over a short record reads as gain
+    time = grid(14e-6)
+    gain_100k, gain_500k = 10 ** (gains[0] / 20), 10 ** (gains[1] / 20)
+    vin = 0.45 + tone(time, 100e3, 0.1) + tone(time, 500e3, 0.1, 0.4)
+    vout = (0.45 + tone(time, 100e3, 0.1 * gain_100k, -0.9) + tone(time, 500e3, 0.1 * gain_500k, -2.5)
+            + ringing(time, 0.4e-6, amplitude))
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vin": vin, "vout": vout, **phases(time)})
+    figures = run(capsys, "response", path, "--from", 3e-6, "--to", 13e-6, "--settling")
+    assert figures["gain_100k_db"] == pytest.approx(gains[0], abs=1e-4)
+    assert figures["gain_500k_db"] == pytest.approx(gains[1], abs=1e-3)
+    plain = run(capsys, "response", path, "--from", 3e-6, "--to", 13e-6)
+    assert abs(plain["gain_100k_db"] - gains[0]) > 0.01
 
 
 def test_response_same_tone_twice(tmp_path, capsys):
@@ -142,6 +169,31 @@ def test_dcgain_referred_to_the_source(tmp_path, capsys, pin_share, resistance):
     assert figures["input_resistance_kohm"] == pytest.approx(resistance, rel=1e-3)
 
 
+@pytest.mark.parametrize("output_step", [0.196, 0.2046])
+def test_dcgain_settling(tmp_path, capsys, output_step):
+    # a short record, ringing from ready at the low level and again from the step
+    time = grid(8e-6)
+    level = np.where(time < 4e-6, -1.0, 1.0)
+    vinsrc = 0.45 + 0.1 * level
+    vin = 0.45 + 0.099 * level
+    vout = (0.45 + output_step / 2 * level + ringing(time, 0.4e-6, -output_step / 2)
+            + ringing(time, 4e-6, -output_step * (1 + 0.5j)))
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vinsrc": vinsrc, "vin": vin, "vout": vout, **phases(time)})
+    figures = run(capsys, "dcgain", path, "--low", 1e-6, 4e-6, "--high", 4.6e-6, 8e-6, "--settling")
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(output_step / 0.198), abs=1e-4)
+    plain = run(capsys, "dcgain", path, "--low", 1e-6, 4e-6, "--high", 4.6e-6, 8e-6)
+    assert abs(plain["gain_db"] - figures["gain_db"]) > 0.01
+
+
+def test_dcgain_step_inside_a_settling_window_fails(tmp_path, capsys):
+    time = grid(8e-6)
+    level = np.where(time < 4e-6, -1.0, 1.0)
+    columns = {"time": time, "vinsrc": 0.45 + 0.1 * level, "vin": 0.45 + 0.099 * level, "vout": 0.45 + 0.1 * level}
+    path = write_wave(tmp_path / "wave.txt", {**columns, **phases(time)})
+    message = fail(capsys, "dcgain", path, "--low", 1e-6, 5e-6, "--high", 5e-6, 8e-6, "--settling")
+    assert "more than these" in message
+
+
 def test_dcgain_pin_without_drop_fails(tmp_path, capsys):
     path = dcgain_wave(tmp_path / "wave.txt", 0.2, pin_share=1.0)
     assert "draws no current" in fail(capsys, "dcgain", path, "--low", 4e-6, 12e-6, "--high", 16e-6, 26e-6)
@@ -165,6 +217,32 @@ def test_offset_sign_and_size(tmp_path, capsys, offset):
     path = offset_wave(tmp_path / "wave.txt", offset)
     figures = run(capsys, "offset", path, "--from", 4e-6, "--to", 12e-6)
     assert figures["offset_mv"] == pytest.approx(1000 * offset, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset", [-0.0061, 0.0013])
+@pytest.mark.parametrize("amplitude", [0.005, -0.004 + 0.003j])
+def test_offset_settling(tmp_path, capsys, offset, amplitude):
+    # the output leaves the preset at signal ground and reaches its offset with the slow mode
+    time = grid(3e-6)
+    vout = 0.45 + offset + ringing(time, 0.4e-6, amplitude - offset) + 0.03 * away(time, P2_FALL)
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": vout, "p2e": phases(time)["p2e"]})
+    figures = run(capsys, "offset", path, "--from", 1e-6, "--to", 3e-6, "--settling")
+    assert figures["offset_mv"] == pytest.approx(1000 * offset, abs=1e-3)
+    plain = run(capsys, "offset", path, "--from", 1e-6, "--to", 3e-6)
+    assert abs(plain["offset_mv"] - 1000 * offset) > 0.1
+
+
+def test_offset_settling_far_pole_fails(tmp_path, capsys):
+    # a mode far from the filter's own cannot be taken for its settling
+    time = grid(3e-6)
+    vout = 0.45 + ringing(time, 0.4e-6, 0.005, pole=0.8 * np.exp(0.3j))
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": vout, "p2e": phases(time)["p2e"]})
+    assert "more than these" in fail(capsys, "offset", path, "--from", 0.6e-6, "--to", 3e-6, "--settling")
+
+
+def test_offset_settling_too_few_samples(tmp_path, capsys):
+    path = offset_wave(tmp_path / "wave.txt", 0.0)
+    assert "cannot fit" in fail(capsys, "offset", path, "--from", 4e-6, "--to", 4.8e-6, "--settling")
 
 
 def test_offset_read_before_the_output_switch_releases(tmp_path, capsys):
@@ -341,6 +419,21 @@ def test_thd(tmp_path, capsys):
     assert figures["thd_dbc"] == pytest.approx(10 * math.log10(harmonic_power / 0.2**2), abs=0.01)
 
 
+@pytest.mark.parametrize("amplitude", [0.1 + 0.2j, -0.3j])
+def test_thd_settling(tmp_path, capsys, amplitude):
+    # the fundamental starts with the ringing of the filter's slow mode still on it
+    time = grid(110e-6)
+    vout = 0.45 + tone(time, 40e3, 0.2) + ringing(time, 0.4e-6, amplitude)
+    for order, (harmonic, phase) in HARMONICS.items():
+        vout += tone(time, order * 40e3, harmonic, phase)
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": vout, "p2e": phases(time)["p2e"]})
+    harmonic_power = sum(harmonic**2 for harmonic, _ in HARMONICS.values())
+    figures = run(capsys, "thd", path, "--from", 8e-6, "--settling")
+    assert figures["thd_dbc"] == pytest.approx(10 * math.log10(harmonic_power / 0.2**2), abs=0.01)
+    plain = run(capsys, "thd", path, "--from", 8e-6)
+    assert abs(plain["thd_dbc"] - figures["thd_dbc"]) > 0.1
+
+
 def test_thd_window_holds_500_samples(tmp_path):
     wave = measure.read_waveform(thd_wave(tmp_path / "wave.txt"), ["vout", "p2e"])
     times, _ = measure.window(wave, *measure.sampled(wave, "vout", "p2e"), 10e-6, 110e-6, "vout")
@@ -381,6 +474,26 @@ def test_settling(tmp_path, capsys, band):
     assert figures["settle_us"] == pytest.approx(1e6 * expected, abs=1e-3)
     assert figures["v1_ready_v"] == pytest.approx(0.45 + 0.05 * 2.0025, abs=1e-6)
     assert figures["v2_ready_v"] == pytest.approx(0.60 - 0.03 * 2.0025, abs=1e-6)
+
+
+@pytest.mark.parametrize("band", [0.002, 0.004])
+def test_settling_final_value_fitted(tmp_path, capsys, band):
+    # a record that ends before the ringing dies, so its last microsecond is no final value
+    ready_start = 0.4e-6
+    path = settling_wave(tmp_path / "wave.txt", lambda elapsed: 0.65 + ringing(elapsed, 0, -0.2 * (1 + 0.5j)),
+                         ready_start=ready_start, duration=13e-6)
+    figures = run(capsys, "settling", path, "--band", band, "--final-from", 3e-6)
+
+    instants = np.arange(65) * PERIOD + P2_FALL
+    instants = instants[instants > ready_start + 2.5e-9]
+    error = np.abs(ringing(instants - ready_start - 2.5e-9, 0, -0.2 * (1 + 0.5j)))
+    expected = instants[np.nonzero(error > band)[0][-1] + 1] - (ready_start + 2.5e-9)
+    assert figures["settle_us"] == pytest.approx(1e6 * expected, abs=1e-3)
+
+
+def test_settling_fit_before_ready_fails(tmp_path, capsys):
+    path = settling_wave(tmp_path / "wave.txt", lambda elapsed: 0.55 + 0 * elapsed)
+    assert "inside the fit" in fail(capsys, "settling", path, "--final-from", 1e-6)
 
 
 def test_settling_inside_at_ready(tmp_path, capsys):

@@ -83,6 +83,32 @@ def test_rejection_figures(tmp_path, capsys, outputs):
     assert figures == pytest.approx(expected(outputs), abs=0.01)
 
 
+@pytest.mark.parametrize("amplitude", [2e-3 + 1e-3j, -1e-3 - 2e-3j])
+def test_rejection_with_settling(tmp_path, capsys, amplitude):
+    # the output rings from ready towards its offset, near the ratio set's slow pole
+    outputs = (50e-6, 160e-6, 3.8e-3, 1.0e-3)
+    columns = wave_columns(outputs)
+    periods = np.maximum(columns["time"] - 0.4e-6, 0) / PERIOD
+    columns["vout"] = columns["vout"] + np.real(amplitude * (0.9175 * np.exp(0.0885j)) ** periods)
+    path = write_wave(tmp_path / "wave.txt", columns, digits=10)
+    figures = run(capsys, path, *WINDOW, "--settling")
+    assert figures == pytest.approx(expected(outputs), abs=0.01)
+    plain = run(capsys, path, *WINDOW)
+    assert abs(plain["psrr_vdd_inband_db"] - figures["psrr_vdd_inband_db"]) > 1
+
+
+def test_given_clock(tmp_path, capsys):
+    outputs = (50e-6, 160e-6, 3.8e-3, 1.0e-3)
+    path = write_wave(tmp_path / "wave.txt", wave_columns(outputs), digits=10)
+    figures = run(capsys, path, *WINDOW, "--clock", 5e6)
+    assert figures == pytest.approx(expected(outputs), abs=0.01)
+
+
+def test_clock_unlike_the_samples_fails(tmp_path, capsys):
+    path = write_wave(tmp_path / "wave.txt", wave_columns((50e-6, 160e-6, 3.8e-3, 1.0e-3)))
+    assert "not at the given clock" in fail(capsys, path, *WINDOW, "--clock", 4.99e6)
+
+
 def test_window_cut_to_whole_periods(tmp_path, capsys):
     outputs = (50e-6, 160e-6, 3.8e-3, 1.0e-3)
     columns = wave_columns(outputs, duration=56e-6)
