@@ -34,10 +34,12 @@ POWERDOWN_LEAD = 10e-9
 OUTPUT_PHASE = "p2e"
 
 
-# the filter's slow pole pair, one clock period apart, from the ratio set's difference equations
+# the filter's slow pole pair, one clock period apart, from the ratio set's difference equations,
+# where a fit starts; a fit looks for it over a decaying, oscillating range, since a slip in
+# the capacitor arrays moves it well away (0.928 at 0.057 rad with every array one unit short)
 SLOW_POLE = 0.9140 + 0.0819j
-# and how far the transistors may move it in a fit
-POLE_RANGE = 0.01
+POLE_MAGNITUDE = (0.5, 0.999)
+POLE_ANGLE = (0.01, 1.5)
 # the transistor records leave a few microvolts, so a fit that leaves more has met something
 # that is neither a tone nor the slow mode, such as a step inside its window
 SETTLING_RESIDUAL = 20e-6
@@ -208,8 +210,8 @@ def fit_tones(times, values, frequencies, settling=False):
             return 1e6 * solve(tones + mode_columns(times, pole), values, unknowns)[1]
 
         start = [abs(SLOW_POLE), np.angle(SLOW_POLE)]
-        bounds = ([start[0] - POLE_RANGE, start[1] - POLE_RANGE], [start[0] + POLE_RANGE, start[1] + POLE_RANGE])
-        polar = least_squares(residual, start, bounds=bounds, x_scale=POLE_RANGE, xtol=1e-12, ftol=1e-15, gtol=1e-12).x
+        bounds = ([POLE_MAGNITUDE[0], POLE_ANGLE[0]], [POLE_MAGNITUDE[1], POLE_ANGLE[1]])
+        polar = least_squares(residual, start, bounds=bounds, x_scale=0.01, xtol=1e-12, ftol=1e-15, gtol=1e-12).x
         pole = polar[0] * np.exp(1j * polar[1])
         tones = tones + mode_columns(times, pole)
 

@@ -232,12 +232,21 @@ def test_offset_settling(tmp_path, capsys, offset, amplitude):
     assert abs(plain["offset_mv"] - 1000 * offset) > 0.1
 
 
-def test_offset_settling_far_pole_fails(tmp_path, capsys):
-    # a mode far from the filter's own cannot be taken for its settling
+def test_offset_settling_follows_a_moved_pole(tmp_path, capsys):
+    # every capacitor array one unit short moves the slow pole to 0.928 at 0.057 rad
     time = grid(3e-6)
-    vout = 0.45 + ringing(time, 0.4e-6, 0.005, pole=0.8 * np.exp(0.3j))
+    vout = 0.4477 + ringing(time, 0.4e-6, 0.005, pole=0.928 * np.exp(0.057j))
     path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": vout, "p2e": phases(time)["p2e"]})
-    assert "more than these" in fail(capsys, "offset", path, "--from", 0.6e-6, "--to", 3e-6, "--settling")
+    figures = run(capsys, "offset", path, "--from", 0.8e-6, "--to", 3e-6, "--settling")
+    assert figures["offset_mv"] == pytest.approx(-2.3, abs=1e-3)
+
+
+def test_offset_settling_second_mode_fails(tmp_path, capsys):
+    # a second ringing beside the slow mode is more than the fit holds
+    time = grid(3e-6)
+    vout = 0.45 + ringing(time, 0.4e-6, 0.005) + ringing(time, 0.4e-6, 0.003, pole=0.85 * np.exp(0.8j))
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": vout, "p2e": phases(time)["p2e"]})
+    assert "more than these" in fail(capsys, "offset", path, "--from", 0.8e-6, "--to", 3e-6, "--settling")
 
 
 def test_offset_settling_too_few_samples(tmp_path, capsys):
