@@ -32,6 +32,25 @@ POWERDOWN_LEAD = 10e-9
 # on the output level
 OUTPUT_PHASE = "p2e"
 
+ADC_COLUMNS = ("clk", "vout_loaded", "vout_unloaded", "sample", "track", "trackb", "p2e", "p2v", "n1_loaded", "n1_unloaded")
+
+# the two gates of the adc switch must start to move within this of each other
+GATE_SKEW_MAX = 2e-9
+
+# the adc switch's gates couple into VOUT from the first millivolts of their swing, so VOUT is read
+# this long before the earlier gate has moved a tenth of its swing
+READ_LEAD = 0.5e-9
+
+# the sampling capacitor is read for its pedestal this long after its switch's gate is halfway down
+PEDESTAL_DELAY = 2e-9
+
+# just before its switch opens, the capacitor must sit this close to the loaded output, or it never tracked
+TRACK_BAND = 5e-3
+
+# the settled shift is fitted over at least this many periods, with the pole pair of the output's own step
+FIT_SAMPLES_MIN = 12
+POLE_MAGNITUDE_RANGE = (0.8, 0.99)
+
 
 class MeasureError(Exception):
     pass
@@ -382,15 +401,21 @@ def band_crossing(time, values, instant, reference, band, direction):
     return times[k - 1] + (limit - offsets[k - 1]) / (offsets[k] - offsets[k - 1]) * (times[k] - times[k - 1])
 
 
+def edge_starts(wave, name, edge):
+    # where each edge leaves the last tenth of its swing before it
+    halfway = edges(wave, name, edge)
+    high = np.median(wave[name][wave[name] > logic_level(wave, name)])
+    level = HELD_FRACTION * high if edge == "falling" else (1 - HELD_FRACTION) * high
+    starts = crossings(wave["time"], wave[name], level, edge)
+    return np.array([starts[starts < instant][-1] for instant in halfway if np.any(starts < instant)])
+
+
 def output_windows(wave, signal, phase, start, stop, band):
     # the span around each fall of the phase in which the output stays within the band of its value there
     time, values = wave["time"], wave[signal]
     # the p2v switches open with p2e and kick V2 through C3 by about 0.5 mV within the edge, so
     # the held value is read where p2e starts to fall, not halfway down
-    halfway = edges(wave, phase, "falling")
-    high = np.median(wave[phase][wave[phase] > logic_level(wave, phase)])
-    starts = crossings(time, wave[phase], HELD_FRACTION * high, "falling")
-    instants = np.array([starts[starts < edge][-1] for edge in halfway if np.any(starts < edge)])
+    instants = edge_starts(wave, phase, "falling")
     instants = instants[(instants >= start) & (instants < stop)]
     if instants.size < MEAN_SAMPLES_MIN:
         raise MeasureError(f"{instants.size} falls of {phase} in {span(start, stop)}, at least {MEAN_SAMPLES_MIN} needed")
@@ -471,6 +496,123 @@ def measure_wakeup(arguments):
     }
 
 
+def pole_pair(values):
+    # the slow pole pair by linear prediction on the period-to-period steps of a ringing output
+    steps = np.diff(values)
+    if steps.size < FIT_SAMPLES_MIN - 1:
+        raise MeasureError(f"{values.size} output samples cannot give the pole pair, at least {FIT_SAMPLES_MIN} needed")
+    matrix = np.column_stack([steps[1:-1], steps[:-2]])
+    (trace, determinant), _, rank, _ = np.linalg.lstsq(matrix, steps[2:], rcond=None)
+    if rank < 2:
+        raise MeasureError("the unloaded output does not ring in the window, so its pole pair cannot be fitted")
+    discriminant = trace ** 2 + 4 * determinant
+    if discriminant >= 0:
+        raise MeasureError("the unloaded output's steps show no complex pole pair")
+    pole = complex(trace / 2, math.sqrt(-discriminant) / 2)
+    low, high = POLE_MAGNITUDE_RANGE
+    if not low < abs(pole) < high:
+        raise MeasureError(f"the fitted pole pair has magnitude {abs(pole):.4f}, outside {low} to {high}")
+    return pole
+
+
+def settled_value(values, pole):
+    # a forcing that follows the output's own step rings at the filter's poles, which makes the
+    # response of the difference resonant, so n p^n terms join the p^n terms
+    n = np.arange(values.size)
+    powers = pole ** n
+    matrix = np.column_stack([np.ones(n.size), powers.real, powers.imag, n * powers.real, n * powers.imag])
+    if values.size < FIT_SAMPLES_MIN:
+        raise MeasureError(f"{values.size} samples cannot give a settled value, at least {FIT_SAMPLES_MIN} needed")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    if rank < matrix.shape[1]:
+        raise MeasureError("the settled value cannot be fitted with these samples")
+    return solution[0], float(np.sqrt(np.mean((values - matrix @ solution) ** 2)))
+
+
+def worst(values):
+    return float(values[np.argmax(np.abs(values))])
+
+
+def periodic(wave, instants, start, stop, label):
+    chosen = instants[(instants >= start) & (instants <= stop)]
+    if chosen.size < FIT_SAMPLES_MIN:
+        raise MeasureError(f"{chosen.size} {label} in {span(start, stop)}, at least {FIT_SAMPLES_MIN} needed")
+    return chosen
+
+
+def measure_adc(arguments):
+    wave = read_waveform(arguments.file, list(ADC_COLUMNS))
+    time = wave["time"]
+    stop = time[-1] if arguments.stop is None else arguments.stop
+    check_window(wave, arguments.start, stop)
+
+    def difference(name, instants):
+        return sample_at(time, wave[f"{name}_loaded"], instants) - sample_at(time, wave[f"{name}_unloaded"], instants)
+
+    # adc read, just before its switch opens, and the pedestal it leaves
+    # the pmos gate's inverter is one stage ahead of the nmos gate's buffer, so the switch starts
+    # to open, and to kick VOUT, on whichever gate moves first
+    falls = periodic(wave, edge_starts(wave, "track", "falling"), arguments.start, stop, "openings of the adc switch")
+    rises = edge_starts(wave, "trackb", "rising")
+    if not rises.size:
+        raise MeasureError("the adc switch's pmos gate never rises")
+    partners = rises[np.argmin(np.abs(rises[None, :] - falls[:, None]), axis=1)]
+    skew = np.abs(partners - falls)
+    if skew.max() > GATE_SKEW_MAX:
+        k = int(np.argmax(skew))
+        raise MeasureError(f"the adc switch's gates start to move {1e9 * skew[k]:.1f} ns apart at {falls[k] * 1e9:.1f} ns")
+    opens = np.minimum(falls, partners) - READ_LEAD
+    halfway = edges(wave, "track", "falling")
+    halfway = np.array([halfway[halfway > instant][0] for instant in opens if np.any(halfway > instant)])
+    if halfway.size < opens.size:
+        raise MeasureError("the adc switch's gate starts to fall at the end of the data")
+    tracked = sample_at(time, wave["sample"], opens)
+    loaded = sample_at(time, wave["vout_loaded"], opens)
+    apart = np.abs(tracked - loaded)
+    if apart.max() > TRACK_BAND:
+        k = int(np.argmax(apart))
+        raise MeasureError(f"the sampling capacitor sits {1e3 * apart[k]:.2f} mV from VOUT as its switch opens"
+                           f" at {opens[k] * 1e9:.1f} ns, so it did not track")
+    pedestal = sample_at(time, wave["sample"], halfway + PEDESTAL_DELAY) - tracked
+    read = difference("vout", opens)
+
+    # held output where p2e starts to fall, and n1 where p2v falls
+    held_at = periodic(wave, edge_starts(wave, "p2e", "falling"), arguments.start, stop, "falls of p2e")
+    held = difference("vout", held_at)
+    residual_at = periodic(wave, edges(wave, "p2v", "falling"), arguments.start, stop, "falls of p2v")
+    residual = difference("n1", residual_at)
+
+    # the switch's opening and p2v's fall against the clk rise that ends phase 2
+    rises = edges(wave, "clk", "rising")
+    ends = rises[np.argmin(np.abs(rises[None, :] - residual_at[:, None]), axis=1)]
+    lead = residual_at - opens[np.argmin(np.abs(opens[None, :] - residual_at[:, None]), axis=1)]
+
+    # settled values, with the pole pair of the unloaded output's step
+    pole = pole_pair(sample_at(time, wave["vout_unloaded"], held_at))
+    held_settled, held_rms = settled_value(held, pole)
+    read_settled, read_rms = settled_value(read, pole)
+
+    # the early reads follow the output's own step, so only the final span's reads stand beside the settled value
+    final = read[opens >= stop - arguments.final_span]
+    if not final.size:
+        raise MeasureError(f"no adc read in the last {arguments.final_span * 1e6:g} us of the window")
+
+    return {
+        "read_error_uv": 1e6 * worst(np.append(final, read_settled)),
+        "read_error_settled_uv": 1e6 * read_settled,
+        "read_error_final_uv": 1e6 * worst(final),
+        "pedestal_mv": 1e3 * worst(pedestal),
+        "held_shift_uv": 1e6 * held_settled,
+        "held_shift_last_uv": 1e6 * held[-1],
+        "n1_residual_uv": 1e6 * worst(residual),
+        "fit_rms_uv": 1e6 * max(held_rms, read_rms),
+        "p2v_after_clk_ns": 1e9 * float(np.median(residual_at - ends)),
+        "open_before_p2v_ns": 1e9 * float(np.median(lead)),
+        "pole_magnitude": abs(pole),
+        "pole_angle_deg": math.degrees(math.atan2(pole.imag, pole.real)),
+    }
+
+
 # command line
 def report(label, compute):
     # prints the figures as "name = value", or the error with exit status 1
@@ -546,6 +688,11 @@ def parser():
     sub.add_argument("--to", dest="stop", type=float, required=True)
     sub.add_argument("--band", type=positive, default=0.25e-3)
     sub.add_argument("--levels", nargs="+", default=["low", "high"])
+
+    sub = command("adc", measure_adc, "the adc's read error and its shift of the held output, loaded against unloaded")
+    sub.add_argument("--from", dest="start", type=float, required=True)
+    sub.add_argument("--to", dest="stop", type=float)
+    sub.add_argument("--final-span", dest="final_span", type=positive, default=1e-6)
     return top
 
 

@@ -539,6 +539,165 @@ def test_wakeup_missing_column(tmp_path, capsys):
     assert "no column i3_b" in fail(capsys, "wakeup", path)
 
 
+# adc load
+
+POLE = 0.914 + 0.082j
+CLK_FALL = 150e-9
+
+
+def adc_sequence(count, settled, amplitude, resonant=0.0):
+    n = np.arange(count)
+    return settled + (amplitude * POLE ** n).real + (resonant * n * POLE ** n).real
+
+
+def adc_wave(path, held, read, pedestal, residual, track_inverted=False, ringing=0.05, drop=(), pmos_lead=1.5e-9):
+    # per period from one clk fall to the next: the adc tracks from 20 ns to 98.5 ns, its pmos gate
+    # starts to rise 1.5 ns before the nmos gate falls and kicks VOUT by 1 mV from 96.5 ns, 0.1 ns
+    # before it passes a tenth of its swing, clk rises at 100 ns, p2e and p2v fall from 103.5 to
+    # 104.5 ns and the capacitor is reset from 140 ns
+    time = grid(8e-6, step=0.25e-9)
+    since = np.mod(time - CLK_FALL, PERIOD)
+    period = np.clip(np.floor((time - CLK_FALL) / PERIOD).astype(int), 0, None)
+    ns = 1e-9
+
+    clk = HIGH * ((since >= PERIOD / 2) | (time < CLK_FALL))
+    track = HIGH * np.clip(np.minimum((since - 19.5 * ns) / ns, (99 * ns - since) / ns), 0, 1)
+    trackb = HIGH - HIGH * np.clip(np.minimum((since - 19.5 * ns) / ns, (99 * ns - pmos_lead - since) / ns), 0, 1)
+    if track_inverted:
+        track, trackb = HIGH - track, HIGH - trackb
+    p2 = HIGH * np.clip(np.minimum((since - 5 * ns) / ns, (104.5 * ns - since) / ns), 0, 1)
+
+    unloaded = 0.65 + (ringing * POLE ** period).real
+    difference = np.where(since >= 100 * ns, held[period], np.where(since >= 20 * ns, read[period], -500e-6))
+    difference = difference + 1e-3 * ((since >= 96.5 * ns) & (since < 100 * ns))
+    loaded = unloaded + difference
+    hold = unloaded + read[period] + pedestal[period] * np.clip((since - 98.5 * ns) / (0.5 * ns), 0, 1)
+    charged = np.clip((since - 19.5 * ns) / ns, 0, 1)
+    sample = np.where(since < 98.5 * ns, charged * loaded, np.where(since < 140 * ns, hold, 0.0))
+    n1 = 0.3 + np.where((since >= 100 * ns) & (since < 110 * ns), residual[period], 0.0)
+    n1 = n1 + np.where((since >= 20 * ns) & (since < 30 * ns), 0.02, 0.0)
+
+    columns = {"time": time, "clk": clk, "vout_loaded": loaded, "vout_unloaded": unloaded, "sample": sample,
+               "track": track, "trackb": trackb, "p2e": p2, "p2v": p2, "n1_loaded": n1, "n1_unloaded": 0.3 + 0 * time}
+    for name in drop:
+        del columns[name]
+    return write_wave(path, columns, digits=10)
+
+
+def in_window(values, start=2e-6, stop=8e-6):
+    # the periods whose p2e falls inside the window
+    ends = CLK_FALL + np.arange(values.size) * PERIOD + 103.6e-9
+    return values[(ends >= start) & (ends <= stop)]
+
+
+ADC_COUNT = 40
+
+# in the first case every worst lies among the samples (the reads of the last microsecond), in
+# the second the read error's worst is its settled value and the other worsts change sign
+ADC_CASES = [
+    dict(held=(-30e-6, 40e-6 + 20e-6j, 5e-6j), read=(-80e-6, -200e-6, 30e-6), pedestal=(3.3e-3, 30, -3.7e-3),
+         residual=(10e-6, 25, -15e-6)),
+    dict(held=(45e-6, -20e-6, -3e-6 + 2e-6j), read=(60e-6, 50e-6), pedestal=(-3.3e-3, 20, 3.7e-3),
+         residual=(-10e-6, 35, 15e-6)),
+]
+
+
+def adc_case(case):
+    held = adc_sequence(ADC_COUNT, *case["held"])
+    read = adc_sequence(ADC_COUNT, *case["read"])
+    pedestal = np.full(ADC_COUNT, case["pedestal"][0])
+    pedestal[case["pedestal"][1]] = case["pedestal"][2]
+    residual = np.full(ADC_COUNT, case["residual"][0])
+    residual[case["residual"][1]] = case["residual"][2]
+    return held, read, pedestal, residual
+
+
+@pytest.mark.parametrize("case", ADC_CASES)
+def test_adc(tmp_path, capsys, case):
+    held, read, pedestal, residual = adc_case(case)
+    path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual)
+    figures = run(capsys, "adc", path, "--from", 2e-6)
+
+    samples = np.append(in_window(read, start=7e-6), case["read"][0])
+    assert figures["held_shift_uv"] == pytest.approx(1e6 * case["held"][0], abs=0.05)
+    assert figures["held_shift_last_uv"] == pytest.approx(1e6 * in_window(held)[-1], abs=0.05)
+    assert figures["read_error_uv"] == pytest.approx(1e6 * samples[np.argmax(np.abs(samples))], abs=0.05)
+    assert figures["read_error_settled_uv"] == pytest.approx(1e6 * case["read"][0], abs=0.05)
+    final = in_window(read, start=7e-6)
+    assert figures["read_error_final_uv"] == pytest.approx(1e6 * final[np.argmax(np.abs(final))], abs=0.05)
+    assert figures["pedestal_mv"] == pytest.approx(1e3 * case["pedestal"][2], abs=1e-4)
+    assert figures["n1_residual_uv"] == pytest.approx(1e6 * case["residual"][2], abs=0.05)
+    assert figures["pole_magnitude"] == pytest.approx(abs(POLE), abs=1e-5)
+    assert figures["pole_angle_deg"] == pytest.approx(math.degrees(np.angle(POLE)), abs=1e-3)
+    assert figures["fit_rms_uv"] < 0.01
+    # a clk that steps between samples places its edge within an eighth of a ns
+    assert figures["p2v_after_clk_ns"] == pytest.approx(4.0, abs=0.15)
+    assert figures["open_before_p2v_ns"] == pytest.approx(7.9, abs=0.01)
+
+
+def test_adc_worst_read_is_a_sample(tmp_path, capsys):
+    held, read, pedestal, residual = adc_case(ADC_CASES[0])
+    figures = run(capsys, "adc", adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual), "--from", 2e-6)
+    assert abs(figures["read_error_uv"]) > abs(figures["read_error_settled_uv"]) + 10
+
+
+def test_adc_window_end(tmp_path, capsys):
+    # the worst residual lies after the window's end, so it is not seen
+    held, read, pedestal, residual = adc_case(ADC_CASES[1])
+    path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual)
+    figures = run(capsys, "adc", path, "--from", 2e-6, "--to", 6.5e-6)
+    assert figures["n1_residual_uv"] == pytest.approx(-10, abs=0.05)
+
+
+def test_adc_switch_that_never_tracks(tmp_path, capsys):
+    held, read, pedestal, residual = adc_case(ADC_CASES[0])
+    path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual, track_inverted=True)
+    assert "did not track" in fail(capsys, "adc", path, "--from", 2e-6)
+
+
+def test_adc_gates_apart(tmp_path, capsys):
+    held, read, pedestal, residual = adc_case(ADC_CASES[0])
+    path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual, pmos_lead=5e-9)
+    assert "gates start to move 5.0 ns apart" in fail(capsys, "adc", path, "--from", 2e-6)
+
+
+def test_adc_output_without_ringing(tmp_path, capsys):
+    held, read, pedestal, residual = adc_case(ADC_CASES[0])
+    path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual, ringing=0.0)
+    assert "does not ring" in fail(capsys, "adc", path, "--from", 2e-6)
+
+
+def test_adc_too_few_periods(tmp_path, capsys):
+    held, read, pedestal, residual = adc_case(ADC_CASES[0])
+    path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual)
+    assert "at least 12 needed" in fail(capsys, "adc", path, "--from", 6e-6)
+
+
+def test_adc_missing_column(tmp_path, capsys):
+    held, read, pedestal, residual = adc_case(ADC_CASES[0])
+    path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual, drop=["n1_unloaded"])
+    assert "no column n1_unloaded" in fail(capsys, "adc", path, "--from", 2e-6)
+
+
+def test_adc_gate_never_rises(tmp_path, capsys):
+    held, read, pedestal, residual = adc_case(ADC_CASES[0])
+    path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual)
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("track")
+    edited = [lines[0]] + [" ".join(field if k != column else "0" for k, field in enumerate(line.split()))
+                           for line in lines[1:]]
+    path.write_text("\n".join(edited) + "\n")
+    assert "track never rises" in fail(capsys, "adc", path, "--from", 2e-6)
+
+
+def test_adc_garbled_file(tmp_path, capsys):
+    held, read, pedestal, residual = adc_case(ADC_CASES[0])
+    path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:5000] + [lines[5000].replace("e", "x", 1)] + lines[5001:]) + "\n")
+    assert "line 5001: not a number" in fail(capsys, "adc", path, "--from", 2e-6)
+
+
 # broken input
 
 def test_missing_file(tmp_path, capsys):
