@@ -8,10 +8,19 @@
 .include ../circuits/coobiq.spice
 .include ../build/sequencer/sequencer.spice
 .include fixture.spice
+.include adc_front_end.spice
 
 vensrc ensrc 0 0
 vsig vinsrc 0 {vsg}
 xdut vdd 0 clk en ready iref vsg vref vin vout coobiq
+
+* the adc's front end on VOUT, idle: its switch stays open while EN is low and its capacitor is
+* held at the reset level, so only the off switch's leakage reaches VOUT
+.param sample_cap=1p
+vtrack track_source 0 0
+vreset reset_source 0 {vdd}
+vlevel level 0 0
+xadc vout sample track_source reset_source level vddb 0 adc_front_end
 
 * second macro with its clock held low
 vdd_stopped vdd_stopped 0 {vdd}
