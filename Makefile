@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := signoff/coobiq.toml signoff/ota.toml signoff/opcheck.toml
 BUILD := build
 
 .PHONY: all deps build layout layout-plot latchup process size sequencer logic-bench flow-bench flow-plot demo test pytest signoff pending
-.PHONY: cpu-report crossings offset-300 wake-sweep datasheet clean
+.PHONY: cpu-report crossings offset-300 wake-sweep adc-sweep datasheet clean
 
 all: build
 
@@ -101,6 +101,12 @@ offset-300: build
 # outside ci, results in doc/corners.rst: EN stepped across one clock period at tt and the slow corners
 wake-sweep: build
 	$(PYTHON) scripts/wake_sweep.py --jobs $(JOBS)
+
+# outside ci, results in doc/adc_sweep.csv: the adc front end's capacitor, reset level and timing at
+# tt and ss_hot, 48 runs of 140 to 200 CPU seconds each (ADC_SUBSET=1 runs six of them at tt)
+ADC_JOBS ?= 3
+adc-sweep: build
+	$(PYTHON) scripts/adc_sweep.py --jobs $(ADC_JOBS) $(if $(ADC_SUBSET),--subset --corners tt)
 
 # the datasheet from one finished sign-off run of the macro and one of the ota, outside ci
 RUN ?= $(BUILD)/signoff/coobiq
