@@ -6,7 +6,7 @@
 .include ../circuits/cap_arrays.spice
 .include ../circuits/biquad.spice
 .include ../circuits/coobiq.spice
-.include ../circuits/sequencer_rtl.spice
+.include ../build/sequencer/sequencer.spice
 .include fixture.spice
 .include adc_front_end.spice
 
@@ -18,14 +18,21 @@
 .param reset_after=40n
 .param reset_gap=2n
 .param input_level={vsg+0.2}
-.param stop_time=8u
+.param stop_time=10u
 .csparam stop_time={stop_time}
+
+* the shifts are tens of microvolts on a VOUT that the adc's switch has just kicked by millivolts,
+* and at reltol 1e-3 the held value scatters by up to 100 uV from period to period at ss_cold, so
+* this deck tightens reltol
+.option reltol=1e-4
 
 vensrc ensrc 0 pwl(0 0 60n 0 61n {vdd})
 vsig vinsrc 0 {input_level}
 
-* one d_cosim sequencer serves both cores, so that both see the same edges
-xseq vdd 0 clk en bias_en clk_en gclk preset ready sequencer_rtl
+* one gate-level sequencer serves both cores, so that both see the same edges
+* the adc's timing is set from the CLK pin, and d_cosim's bridges would delay GCLK by some ns
+* against it, so the gate netlist is used, whose buffers carry the second core's gate and wire load
+xseq vdd 0 clk en bias_en clk_en gclk preset ready sequencer
 
 * loaded core on the fixture's pins
 xloaded vdd 0 iref vsg vref vin vout bias_en clk_en gclk preset coobiq_core

@@ -50,6 +50,7 @@ TRACK_BAND = 5e-3
 # the settled shift is fitted over at least this many periods, with the pole pair of the output's own step
 FIT_SAMPLES_MIN = 12
 POLE_MAGNITUDE_RANGE = (0.8, 0.99)
+FIT_SCATTER_MAX = 10e-6
 
 
 class MeasureError(Exception):
@@ -516,17 +517,18 @@ def pole_pair(values):
 
 
 def settled_value(values, pole):
-    # a forcing that follows the output's own step rings at the filter's poles, which makes the
-    # response of the difference resonant, so n p^n terms join the p^n terms
-    n = np.arange(values.size)
-    powers = pole ** n
-    matrix = np.column_stack([np.ones(n.size), powers.real, powers.imag, n * powers.real, n * powers.imag])
     if values.size < FIT_SAMPLES_MIN:
         raise MeasureError(f"{values.size} samples cannot give a settled value, at least {FIT_SAMPLES_MIN} needed")
+    powers = pole ** np.arange(values.size)
+    matrix = np.column_stack([np.ones(values.size), powers.real, powers.imag])
     solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
     if rank < matrix.shape[1]:
         raise MeasureError("the settled value cannot be fitted with these samples")
-    return solution[0], float(np.sqrt(np.mean((values - matrix @ solution) ** 2)))
+    scatter = float(np.sqrt(np.mean((values - matrix @ solution) ** 2)))
+    if scatter > FIT_SCATTER_MAX:
+        raise MeasureError(f"the per-period differences scatter by {1e6 * scatter:.1f} uV rms about the fit,"
+                           f" more than {1e6 * FIT_SCATTER_MAX:g} uV, so no settled value is given")
+    return solution[0], scatter
 
 
 def worst(values):

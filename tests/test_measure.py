@@ -545,9 +545,8 @@ POLE = 0.914 + 0.082j
 CLK_FALL = 150e-9
 
 
-def adc_sequence(count, settled, amplitude, resonant=0.0):
-    n = np.arange(count)
-    return settled + (amplitude * POLE ** n).real + (resonant * n * POLE ** n).real
+def adc_sequence(count, settled, amplitude):
+    return settled + (amplitude * POLE ** np.arange(count)).real
 
 
 def adc_wave(path, held, read, pedestal, residual, track_inverted=False, ringing=0.05, drop=(), pmos_lead=1.5e-9):
@@ -595,9 +594,9 @@ ADC_COUNT = 40
 # in the first case every worst lies among the samples (the reads of the last microsecond), in
 # the second the read error's worst is its settled value and the other worsts change sign
 ADC_CASES = [
-    dict(held=(-30e-6, 40e-6 + 20e-6j, 5e-6j), read=(-80e-6, -200e-6, 30e-6), pedestal=(3.3e-3, 30, -3.7e-3),
+    dict(held=(-30e-6, 40e-6 + 20e-6j), read=(-80e-6, 800e-6), pedestal=(3.3e-3, 30, -3.7e-3),
          residual=(10e-6, 25, -15e-6)),
-    dict(held=(45e-6, -20e-6, -3e-6 + 2e-6j), read=(60e-6, 50e-6), pedestal=(-3.3e-3, 20, 3.7e-3),
+    dict(held=(45e-6, -20e-6 + 3e-6j), read=(60e-6, 50e-6), pedestal=(-3.3e-3, 20, 3.7e-3),
          residual=(-10e-6, 35, 15e-6)),
 ]
 
@@ -659,6 +658,13 @@ def test_adc_gates_apart(tmp_path, capsys):
     held, read, pedestal, residual = adc_case(ADC_CASES[0])
     path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual, pmos_lead=5e-9)
     assert "gates start to move 5.0 ns apart" in fail(capsys, "adc", path, "--from", 2e-6)
+
+
+def test_adc_scattered_differences_fail(tmp_path, capsys):
+    held, read, pedestal, residual = adc_case(ADC_CASES[0])
+    held = held + 20e-6 * (-1) ** np.arange(held.size)
+    path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual)
+    assert "scatter by 20.0 uV rms" in fail(capsys, "adc", path, "--from", 2e-6)
 
 
 def test_adc_output_without_ringing(tmp_path, capsys):
