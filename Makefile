@@ -103,7 +103,8 @@ wake-sweep: build
 	$(PYTHON) scripts/wake_sweep.py --jobs $(JOBS)
 
 # outside ci, results in doc/adc_sweep.csv: the adc front end's capacitor, reset level and timing at
-# tt and ss_hot, 48 runs of 140 to 200 CPU seconds each (ADC_SUBSET=1 runs six of them at tt)
+# tt and ss_hot, 54 runs of 270 to 340 CPU seconds each, about 4.8 CPU-hours (ADC_SUBSET=1 runs six of
+# them at tt)
 ADC_JOBS ?= 3
 adc-sweep: build
 	$(PYTHON) scripts/adc_sweep.py --jobs $(ADC_JOBS) $(if $(ADC_SUBSET),--subset --corners tt)

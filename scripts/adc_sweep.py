@@ -43,11 +43,11 @@ def full_points():
         points.append(point("track time", track_start=HALF_PERIOD_NS - BASE["track_end"] - track))
 
     # track start after the clk fall, across the end of phase 1's transfer
-    for start in (5.0, 10.0, 15.0):
+    for start in (0.0, 2.5, 5.0, 10.0, 15.0):
         points.append(point("track start", track_start=start))
 
     # track end before the clk rise, negative once it lies after it, up to and across p2v's fall
-    for end in (20.0, 10.0, -2.0, -5.0, -8.0, -11.0, -14.0):
+    for end in (20.0, 10.0, 5.0, -2.0, -5.0, -8.0, -11.0, -14.0):
         points.append(point("track end", track_end=end))
     return points
 
@@ -114,6 +114,18 @@ def row(corner, values, folder, status):
             "status": "ok"}
 
 
+def read_results(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith(FIRST_LINE):
+        raise ValueError(f"{path} does not start with {FIRST_LINE!r}")
+    return [entry for entry in csv.DictReader(lines[1:]) if entry["status"] == "ok"]
+
+
+def key(entry):
+    return (entry["corner"], *(float(entry[name]) for name in ("sample_cap_pf", "reset_level_v", "input_v",
+                                                                 "track_start_ns", "track_end_ns")))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Sweep the adc front end's capacitor, reset level and timing.")
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot"])
@@ -121,23 +133,40 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--runs", default="build/adc-sweep")
     parser.add_argument("--results", default="doc/adc_sweep.csv")
+    parser.add_argument("--only", nargs="+", choices=["capacitor", "track time", "track start", "track end"],
+                        help="these groups of the sweep alone")
+    parser.add_argument("--points", nargs="+", help="these points alone, named as --list names them")
+    parser.add_argument("--merge", action="store_true",
+                        help="keep the good points of the results file and run only the others")
     parser.add_argument("--list", action="store_true", help="print the points and stop")
     arguments = parser.parse_args()
 
     points = subset_points() if arguments.subset else full_points()
+    if arguments.only:
+        points = [values for values in points if values["group"] in arguments.only]
     work = [(corner, values) for corner in arguments.corners for values in points]
+    if arguments.points:
+        unknown = set(arguments.points) - {label(corner, values) for corner, values in work}
+        if unknown:
+            parser.error(f"no such point: {', '.join(sorted(unknown))}")
+        work = [(corner, values) for corner, values in work if label(corner, values) in arguments.points]
+    kept = read_results(arguments.results) if arguments.merge else []
+    done_keys = {key(entry) for entry in kept}
+    work = [(corner, values) for corner, values in work
+            if (corner, *(values[name] for name in ("sample_cap", "reset_level", "input_level", "track_start",
+                                                   "track_end"))) not in done_keys]
     if arguments.list:
         for corner, values in work:
             print(label(corner, values))
-        print(f"{len(work)} runs of 8 us of two macros, 140 to 200 CPU seconds each")
+        print(f"{len(work)} runs of 10 us of two macros at reltol 1e-4, 270 to 340 CPU seconds each")
         return 0
 
     Path(arguments.runs).mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(arguments.jobs) as pool:
         done = list(pool.map(lambda item: simulate(*item, arguments.runs), work))
 
-    rows = [row(corner, values, *outcome) for (corner, values), outcome in zip(work, done)]
-    kind = "subset" if arguments.subset else "full sweep"
+    rows = kept + [row(corner, values, *outcome) for (corner, values), outcome in zip(work, done)]
+    kind = "subset" if arguments.subset or arguments.only else "full sweep"
     with open(arguments.results, "w", newline="") as handle:
         handle.write(f"{FIRST_LINE}, {kind}, {date.today().isoformat()}\n")
         writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")

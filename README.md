@@ -309,6 +309,7 @@ targets:
 | `make crossings` | the crossing corners of doc/corners.rst, outside CI (`JOBS=4`) |
 | `make offset-300` | 300 offset mismatch samples at ff_hot, outside CI |
 | `make wake-sweep` | the wakeup bench with EN stepped across one clock period at tt, ss_cold and ss_hot, outside CI, into doc/corners.rst |
+| `make adc-sweep` | the ADC load bench with the sampling capacitor, reset level, input and track timing stepped at tt and ss_hot, outside CI, into doc/adc_sweep.csv (`ADC_SUBSET=1` for six points at tt) |
 | `make latchup` | the latch-up rule LU.b measured on every drawn cell by layout/latchup.py, also part of `make test` |
 
 ## Simulation cost
