@@ -535,7 +535,7 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def periodic(wave, instants, start, stop, label):
+def periodic(instants, start, stop, label):
     chosen = instants[(instants >= start) & (instants <= stop)]
     if chosen.size < FIT_SAMPLES_MIN:
         raise MeasureError(f"{chosen.size} {label} in {span(start, stop)}, at least {FIT_SAMPLES_MIN} needed")
@@ -554,7 +554,7 @@ def measure_adc(arguments):
     # adc read, just before its switch opens, and the pedestal it leaves
     # the pmos gate's inverter is one stage ahead of the nmos gate's buffer, so the switch starts
     # to open, and to kick VOUT, on whichever gate moves first
-    falls = periodic(wave, edge_starts(wave, "track", "falling"), arguments.start, stop, "openings of the adc switch")
+    falls = periodic(edge_starts(wave, "track", "falling"), arguments.start, stop, "openings of the adc switch")
     rises = edge_starts(wave, "trackb", "rising")
     if not rises.size:
         raise MeasureError("the adc switch's pmos gate never rises")
@@ -579,20 +579,20 @@ def measure_adc(arguments):
     read = difference("vout", opens)
 
     # held output where p2e starts to fall, and n1 where p2v falls
-    held_at = periodic(wave, edge_starts(wave, "p2e", "falling"), arguments.start, stop, "falls of p2e")
+    held_at = periodic(edge_starts(wave, "p2e", "falling"), arguments.start, stop, "falls of p2e")
     held = difference("vout", held_at)
-    residual_at = periodic(wave, edges(wave, "p2v", "falling"), arguments.start, stop, "falls of p2v")
+    residual_at = periodic(edges(wave, "p2v", "falling"), arguments.start, stop, "falls of p2v")
     residual = difference("n1", residual_at)
 
     # the switch's opening and p2v's fall against the clk rise that ends phase 2
-    rises = edges(wave, "clk", "rising")
-    ends = rises[np.argmin(np.abs(rises[None, :] - residual_at[:, None]), axis=1)]
+    clk_rises = edges(wave, "clk", "rising")
+    ends = clk_rises[np.argmin(np.abs(clk_rises[None, :] - residual_at[:, None]), axis=1)]
     lead = residual_at - opens[np.argmin(np.abs(opens[None, :] - residual_at[:, None]), axis=1)]
 
     # settled values, with the pole pair of the unloaded output's step
     pole = pole_pair(sample_at(time, wave["vout_unloaded"], held_at))
-    held_settled, held_rms = settled_value(held, pole)
-    read_settled, read_rms = settled_value(read, pole)
+    held_settled, held_scatter = settled_value(held, pole)
+    read_settled, read_scatter = settled_value(read, pole)
 
     # the early reads follow the output's own step, so only the final span's reads stand beside the settled value
     final = read[opens >= stop - arguments.final_span]
@@ -607,7 +607,7 @@ def measure_adc(arguments):
         "held_shift_uv": 1e6 * held_settled,
         "held_shift_last_uv": 1e6 * held[-1],
         "n1_residual_uv": 1e6 * worst(residual),
-        "fit_rms_uv": 1e6 * max(held_rms, read_rms),
+        "fit_rms_uv": 1e6 * max(held_scatter, read_scatter),
         "p2v_after_clk_ns": 1e9 * float(np.median(residual_at - ends)),
         "open_before_p2v_ns": 1e9 * float(np.median(lead)),
         "pole_magnitude": abs(pole),
