@@ -104,11 +104,12 @@ def row(corner, values, folder, status):
              "reset_level_v": values["reset_level"], "input_v": values["input_level"],
              "track_start_ns": values["track_start"], "track_end_ns": values["track_end"],
              "track_ns": HALF_PERIOD_NS - values["track_start"] - values["track_end"]}
+    # signoff sim also exits with 1 when a row is missed, so a point stands on its printed figures
     try:
-        if status != 0:
-            raise ValueError(f"signoff sim exited with {status}, see {folder}.log")
         figures = read_figures(folder)
     except ValueError as error:
+        if status != 0:
+            error = f"{error} (signoff sim exited with {status}, see {folder}.log)"
         return {**entry, **{name: "" for name in (*FIGURES, "cpu_s")}, "status": f"failed: {error}"}
     return {**entry, **{name: f"{figures[name]:.6g}" for name in FIGURES}, "cpu_s": f"{figures['cpu_s']:.0f}",
             "status": "ok"}
@@ -138,6 +139,7 @@ def main():
     parser.add_argument("--points", nargs="+", help="these points alone, named as --list names them")
     parser.add_argument("--merge", action="store_true",
                         help="keep the good points of the results file and run only the others")
+    parser.add_argument("--collect", action="store_true", help="read the run folders of an earlier sweep, simulate nothing")
     parser.add_argument("--list", action="store_true", help="print the points and stop")
     arguments = parser.parse_args()
 
@@ -162,8 +164,11 @@ def main():
         return 0
 
     Path(arguments.runs).mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(arguments.jobs) as pool:
-        done = list(pool.map(lambda item: simulate(*item, arguments.runs), work))
+    if arguments.collect:
+        done = [(Path(arguments.runs) / label(corner, values), 0) for corner, values in work]
+    else:
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            done = list(pool.map(lambda item: simulate(*item, arguments.runs), work))
 
     rows = kept + [row(corner, values, *outcome) for (corner, values), outcome in zip(work, done)]
     kind = "subset" if arguments.subset or arguments.only else "full sweep"
