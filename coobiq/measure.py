@@ -50,7 +50,10 @@ TRACK_BAND = 5e-3
 # the settled shift is fitted over at least this many periods, with the pole pair of the output's own step
 FIT_SAMPLES_MIN = 12
 POLE_MAGNITUDE_RANGE = (0.8, 0.99)
+# and no settled value is given where the differences scatter about the fit by more than the
+# larger of these, a fifth of the rows' limit or a share of the value itself
 FIT_SCATTER_MAX = 10e-6
+FIT_SCATTER_SHARE = 0.05
 
 
 class MeasureError(Exception):
@@ -525,9 +528,10 @@ def settled_value(values, pole):
     if rank < matrix.shape[1]:
         raise MeasureError("the settled value cannot be fitted with these samples")
     scatter = float(np.sqrt(np.mean((values - matrix @ solution) ** 2)))
-    if scatter > FIT_SCATTER_MAX:
+    allowed = max(FIT_SCATTER_MAX, FIT_SCATTER_SHARE * abs(solution[0]))
+    if scatter > allowed:
         raise MeasureError(f"the per-period differences scatter by {1e6 * scatter:.1f} uV rms about the fit,"
-                           f" more than {1e6 * FIT_SCATTER_MAX:g} uV, so no settled value is given")
+                           f" more than {1e6 * allowed:.3g} uV, so no settled value is given")
     return solution[0], scatter
 
 

@@ -667,6 +667,15 @@ def test_adc_scattered_differences_fail(tmp_path, capsys):
     assert "scatter by 20.0 uV rms" in fail(capsys, "adc", path, "--from", 2e-6)
 
 
+def test_adc_large_shift_allows_a_share_of_scatter(tmp_path, capsys):
+    held, read, pedestal, residual = adc_case(ADC_CASES[0])
+    held = held - 2e-3 + 20e-6 * (-1) ** np.arange(held.size)
+    path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual)
+    figures = run(capsys, "adc", path, "--from", 2e-6)
+    assert figures["held_shift_uv"] == pytest.approx(-2030, abs=5)
+    assert figures["fit_rms_uv"] == pytest.approx(20, abs=0.5)
+
+
 def test_adc_output_without_ringing(tmp_path, capsys):
     held, read, pedestal, residual = adc_case(ADC_CASES[0])
     path = adc_wave(tmp_path / "wave.txt", held, read, pedestal, residual, ringing=0.0)
