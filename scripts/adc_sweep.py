@@ -18,6 +18,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 BASE = {"sample_cap": 1.0, "reset_level": 0.0, "input_level": 0.65, "track_start": 20.0, "track_end": 1.5}
 VSG = 0.45
 HALF_PERIOD_NS = 100.0
+CORNERS = ["tt", "ss_hot"]
 
 FIGURES = ("read_error_uv", "read_error_settled_uv", "held_shift_uv", "n1_residual_uv", "pedestal_mv",
            "open_before_p2v_ns", "p2v_after_clk_ns")
@@ -129,7 +130,7 @@ def key(entry):
 
 def main():
     parser = argparse.ArgumentParser(description="Sweep the adc front end's capacitor, reset level and timing.")
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot"])
+    parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--subset", action="store_true", help="1 pF at both reset levels, track start and end steps")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--runs", default="build/adc-sweep")
@@ -171,7 +172,8 @@ def main():
             done = list(pool.map(lambda item: simulate(*item, arguments.runs), work))
 
     rows = kept + [row(corner, values, *outcome) for (corner, values), outcome in zip(work, done)]
-    kind = "subset" if arguments.subset or arguments.only else "full sweep"
+    whole = len(full_points()) * len(CORNERS)
+    kind = "full sweep" if len(rows) >= whole else f"{len(rows)} of the full sweep's {whole} points"
     with open(arguments.results, "w", newline="") as handle:
         handle.write(f"{FIRST_LINE}, {kind}, {date.today().isoformat()}\n")
         writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
