@@ -940,7 +940,10 @@ def earliest_start(points):
 
 def adc_drive(path, corners):
     points = read_adc_sweep(path)
-    uv = "{:.0f} uV".format
+
+    def uv(value):
+        return f"{value / 1e3:.1f} mV" if abs(value) >= 1e4 else f"{value:.0f} uV"
+
     lines = [
         "### VOUT's drive",
         "",

@@ -329,7 +329,7 @@ def test_adc_drive_from_the_sweep(tmp_path):
     text = generate(RUN, tmp_path)
     section = text[text.index("### VOUT's drive"):]
     assert "| tt | 1 pF | 0.45 V | 0.65 V | -12 uV | -250 uV | 3.80 mV |" in section
-    assert "| ss_hot | 5 ns | 900 uV | -128000 uV |" in section
+    assert "| ss_hot | 5 ns | 900 uV | -128.0 mV |" in section
     assert "| tt | -11 ns | -6.8 ns | 400 uV | -20 uV |" in section
     assert "| tt | 40 ns | 58.5 ns | -60 uV | -700 uV |" in section
     assert "| tt | 78.5 ns | 20 ns | -29 uV | -585 uV |" in section
