@@ -1,0 +1,111 @@
+# ADC sampling load on VOUT
+
+VOUT drives the telemetry ADC's sampling capacitor with no buffer, so OTA2 is also the ADC's driver. The ADC load bench (benches/adc_load.sp) runs two filter cores from one gate-level sequencer, one fixture, one input and one clock. One core carries the ADC's sampling front end on VOUT and the other carries none, and both keep the fixture's static 1 pF load, so the difference between the two is the ADC's own effect. Each core has its own 5 kOhm and 20 pF prefilter and its own reference mirror. The input is held 0.2 V above VSG through enable, as in the settling bench.
+
+The front end (benches/adc_front_end.spice) is a 1 pF capacitor behind a transmission gate of sg13_lv_nmos 8 um and sg13_lv_pmos 16 um at 0.13 um, with a second gate of the same size that resets it to 0 V while it is not tracking. Each gate is driven by sg13g2_buf_1 (nmos) and sg13g2_inv_1 (pmos) on the bench supply vddb, from pulse sources that follow the fixture's clock source. The capacitor tracks VOUT from 20 ns after the CLK pin falls until 1.5 ns before it rises, and is reset from 40 ns after the CLK rise until 2 ns before the next track starts. The powerdown bench carries the same front end on the running macro's VOUT, idle with its track switch open and its capacitor held at 0 V.
+
+| Parameter of the deck | Default | Meaning |
+|---|---|---|
+| sample_cap | 1p | sampling capacitor |
+| reset_level | 0 | level the capacitor is reset to |
+| input_level | vsg+0.2 | input source |
+| track_start | 20n | start of tracking after the CLK fall |
+| track_end | 1.5n | end of tracking before the CLK rise, negative after it |
+| reset_after | 40n | start of the reset after the CLK rise |
+| reset_gap | 2n | end of the reset before tracking starts |
+| stop_time | 10u | record length |
+
+Any of them can be set for one run with `signoff sim signoff/coobiq.toml adc_load --corner tt --samples 0 --at track_end=-5n`, which is how the sweep runs them.
+
+## Measurement
+
+`python3 -m coobiq.measure adc` reads four sequences, one sample a clock period.
+
+| Figure | Read |
+|---|---|
+| read_error_uv | loaded less unloaded VOUT 0.5 ns before the first of the switch's two gates has moved a tenth of its swing; the worst of the last microsecond's reads and the settled value |
+| pedestal_mv | the capacitor 2 ns after the nmos gate is halfway down, less its value at the read; the worst over the window (the ADC's own error, no row) |
+| held_shift_uv | loaded less unloaded VOUT where P2E starts to fall, settled |
+| n1_residual_uv | loaded less unloaded n1 where P2V is halfway down; the worst over the window |
+
+The pmos gate's inverter is one stage ahead of the nmos gate's buffer, so the pmos starts to turn off about 0.2 ns first and its channel and overlap charge already kick VOUT by 1 to 1.4 mV while the nmos gate has barely moved. Both gates couple into VOUT from the first millivolts of their swing, hence the lead of 0.5 ns.
+
+The settled values come from a least-squares fit of d[n] = d_inf + Re(c p^n) to the per-period differences from 3 us to the end of the record, with the pole pair p fitted by linear prediction on the unloaded VOUT's own step (0.915 to 0.918 at 5.1 deg over the corners, as expected). The fit stops with an error when the differences scatter about it by more than 10 uV rms, or by more than 5 % of the settled value where that is larger (a start 2.5 ns after the CLK fall moves the output by 160 mV). The differences follow the output's own step, which still moves by millivolts at 8 us, so a record shorter than 10 us leaves the fit up to 10 % off. Before 3 us VOUT is still far down its step, where the differences do not yet follow the one pole pair, and a fit from 1.5 us reads 7 uV further out at tt.
+
+Check against one long record (`signoff sim signoff/coobiq.toml adc_load --corner tt --samples 0 --at stop_time=16u`, 2026-12-26): the fit from 3 to 10 us gives a held shift of -277.5 uV and a settled read error of +146.7 uV, and the same fit to 16 us gives -271.0 and +152.6 uV, where the mean of the last 2 us reads -268.5 and +155.4 uV. The 10 us figures are therefore within 9 uV (3 %) of the settled ones.
+
+The record is 10 us, longer than the 6 to 8 us planned, and at reltol 1e-4 a corner costs 268 to 334 CPU seconds, 1218 s (20.3 CPU-minutes) over the four corners. A shorter record does not save enough to pay for the fit's error, and reltol 1e-3 is wrong by a factor of two (see below).
+
+## Figures
+
+From `signoff sim signoff/coobiq.toml adc_load --corner CORNER --samples 0` on 2026-12-26, one run each, both OTAs from their extracted layout, the other blocks schematic, 10 us at reltol 1e-4. Row limits are ±48.8 uV.
+
+| Corner | Read error | Settled read | Held shift | n1 at P2V | Pedestal | P2V after CLK rise | Opening before P2V | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | +154.6 uV | +146.7 uV | -277.5 uV | -41.0 uV | 3.86 mV | 5.5 ns | 7.6 ns | 334 s |
+| ss_cold | +45.4 uV | +43.3 uV | +66.1 uV | -15.1 uV | 3.42 mV | 7.7 ns | 9.8 ns | 289 s |
+| ss_hot | -151.6 uV | -141.7 uV | -513.1 uV | -76.9 uV | 3.54 mV | 7.4 ns | 9.5 ns | 268 s |
+| ff_hot | -230.3 uV | -224.2 uV | -618.6 uV | -129.9 uV | 3.88 mV | 4.4 ns | 6.5 ns | 327 s |
+
+The read error meets its row at ss_cold only, and the held shift at no corner. Both rows are listed in signoff/pending.
+
+## Power-down
+
+With the idle front end on VOUT, the powerdown_current row reads 1.08 uA at ff_hot (`signoff sim signoff/coobiq.toml powerdown --corner ff_hot --samples 0`, 2026-12-26) against 0.94 uA without it in the clean-clone CI run and the 2 uA limit. The 0.14 uA is leakage through the open track switch from VOUT, which sits at VDD, into the capacitor held at 0 V. An ADC that kept sampling in power-down would take C (VOUT - reset level) from VDD every period, an estimate of 6.6 uA with 1 pF reset to 0 V at 1.32 V and 5 MHz, so the ADC's switch must stay open while EN is low. That estimate was not simulated.
+
+## Sweep
+
+`make adc-sweep` (scripts/adc_sweep.py) runs the bench with one parameter stepped at a time from its defaults, at tt and ss_hot, three runs at a time with one thread each, and writes doc/adc_sweep.csv, from which the datasheet takes VOUT's drive. The full sweep is 54 runs of 270 to 340 CPU seconds, about 4.8 CPU-hours, so only the points below were run (`python3 scripts/adc_sweep.py --subset --corners tt`, then `--merge --points ...` for the others, 2026-12-26, 16 runs, 4882 CPU seconds). Not run: 0.5 and 2 pF, the input at 0.25 V, the reset to VSG with that input, the 60 ns track, the track start at 15 ns, the track ends at -2, -8 and -14 ns, and at ss_hot every point but those listed.
+
+| Corner | Reset | Track start | Track end | Track | Opening before P2V | Read error | Held shift | n1 at P2V |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 V | 20 ns | 1.5 ns | 78.5 ns | 7.6 ns | +155 uV | -278 uV | -41 uV |
+| tt | 0.45 V | 20 ns | 1.5 ns | 78.5 ns | 7.6 ns | +194 uV | -238 uV | -30 uV |
+| tt | 0 V | 0 ns | 1.5 ns | 98.5 ns | 7.7 ns | -112.0 mV | -109.6 mV | +161 uV |
+| tt | 0 V | 2.5 ns | 1.5 ns | 96 ns | 7.7 ns | -163.0 mV | -159.9 mV | +138 uV |
+| tt | 0 V | 5 ns | 1.5 ns | 93.5 ns | 7.6 ns | +178 uV | -252 uV | -32 uV |
+| tt | 0 V | 10 ns | 1.5 ns | 88.5 ns | 7.6 ns | +177 uV | -254 uV | -35 uV |
+| tt | 0 V | 20 ns | 20 ns | 60 ns | 26.1 ns | +92 uV | -28 uV | -11 uV |
+| tt | 0 V | 20 ns | 10 ns | 70 ns | 16.1 ns | +12 uV | -64 uV | -19 uV |
+| tt | 0 V | 20 ns | 5 ns | 75 ns | 11.1 ns | +188 uV | +78 uV | +3 uV |
+| tt | 0 V | 20 ns | -5 ns | 85 ns | 1.1 ns | -411 uV | +2010 uV | +186 uV |
+| tt | 0 V | 20 ns | -11 ns | 91 ns | -4.9 ns | -175 uV | -47 uV | -13 uV |
+| tt | 0 V | 58.5 ns | 1.5 ns | 40 ns | 7.6 ns | +916 uV | -1177 uV | -262 uV |
+| ss_hot | 0 V | 20 ns | 1.5 ns | 78.5 ns | 9.5 ns | -152 uV | -513 uV | -77 uV |
+| ss_hot | 0 V | 5 ns | 1.5 ns | 93.5 ns | 9.6 ns | -147.4 mV | -144.6 mV | -163 uV |
+| ss_hot | 0 V | 20 ns | 20 ns | 60 ns | 28.1 ns | +334 uV | -142 uV | -39 uV |
+| ss_hot | 0 V | 20 ns | 10 ns | 70 ns | 18.1 ns | +52 uV | -119 uV | -41 uV |
+
+Capacitor and reset level. Reset to VSG instead of 0 V, the 1 pF capacitor takes less than a third of the charge from VOUT, and the held shift falls only from -278 to -238 uV at tt, because the switch's release at the end of the track, not the tracking charge, sets it.
+
+Track time. With 40 ns of track (from 58.5 ns after the CLK fall) OTA2 has not recovered the 0.24 V dip when the switch opens, and the read error rises to +916 uV and the held shift to -1177 uV at tt.
+
+Earliest track start. At tt the held shift stays within 26 uV of the 20 ns start's down to a start 5 ns after the CLK fall, and jumps to -160 mV at 2.5 ns and -110 mV at 0 ns, where the ADC connects while phase 1's transfer into the second integrator is still open (P1V falls about 5.5 ns after the CLK fall at tt, like P2V after the CLK rise). At ss_hot, where P1V falls about 7.4 ns after the CLK fall, a start at 5 ns already moves the held output by -145 mV. The earliest safe start is therefore 5 ns at tt and more than 5 ns at ss_hot (10 and 15 ns were not run there), and the default of 20 ns keeps a margin of 12 ns to P1V at the slow corners.
+
+Hold edge. The held shift depends on where the switch opens against P2V, and not monotonically, because OTA2 rings as it recovers the kick. At tt it reads -28 uV with the opening 26 ns before P2V (track ending 20 ns before the CLK rise), -64 uV at 16 ns, +78 uV at 11 ns, -278 uV at 7.6 ns (the default), +2010 uV at 1.1 ns and -47 uV with the opening 4.9 ns after P2V. After P2V the ADC reads VOUT in phase 1, outside the output window, and the read error is -175 uV. At ss_hot the opening 28 ns and 18 ns before P2V still leaves -142 and -119 uV. With today's OTAs the hold edge must therefore sit 10 to 20 ns before the CLK rise, which brings the held shift to within 1.3 times its limit at tt but not at ss_hot, and shortens the track to 60 to 70 ns, where the read error is +12 to +92 uV at tt and +52 to +334 uV at ss_hot. No swept placement meets both rows at both corners. A track that starts at 10 ns and ends 20 ns before the CLK rise (70 ns) was not run.
+
+## Failures
+
+### The ADC's own switch moves the held output
+
+Failure. With the default timing the held VOUT moves by -278 uV at tt and -619 uV at ff_hot, 6 to 13 times the half LSB, and the read error is -230 to +155 uV.
+
+Cause. The switch releases its channel and overlap charge onto VOUT as it opens, 6.5 ns (ff_hot) to 9.8 ns (ss_cold) before P2V falls, which kicks VOUT by about 2.5 mV while the capacitor takes its 3.4 to 3.9 mV pedestal. C3 still joins V2 to n1 until P2V falls, so what OTA2 has not recovered of the kick by then passes into CA as charge (n1 is left 15 to 130 uV off at P2V), and the loop holds the filter's state off by that amount in every period. The read error follows from the same state error. The corners with the shortest time from the opening to P2V (tt and ff_hot, where the clock generator is fastest) show the largest shifts, and ss_cold, which has the most time, the smallest.
+
+Fix. Not done here. The hold edge must either leave the kick time to decay before P2V falls or come after it (see the sweep), OTA2 must be resized to recover a 1 pF load within the phase, and OTA1 must hold n1's residual to about 15 uV at P2V (design review Y1 and Y2). The ADC's switch can also be made to inject less, with a smaller gate, balanced drivers or dummy halves, which is the ADC's side of the interface.
+
+### The d_cosim sequencer delays the phases
+
+Failure. The first runs of the bench used one d_cosim sequencer (sequencer_rtl) for both cores and read P2V falling 8.1 ns after the CLK pin rose at tt, against about 4 ns with the gate-level sequencer that the window bench uses, and the read error came out at +233 uV.
+
+Cause. The adc_bridge, the Icarus process and the dac_bridge with its 1 ns edges put some nanoseconds between the CLK pin and GCLK that the gate netlist does not have, and the ADC's timing is set from the CLK pin, so the ADC's opening sat 3 to 4 ns further from P2V than in silicon.
+
+Fix. The bench instantiates the gate-level sequencer once and connects both cores to its outputs. Its buffers carry the second core's load (BIAS_EN drives four OTA power-down gates and 40 fF of wire, GCLK only the clock generator's 45 kOhm input resistor), and it ran at 10 s/us at reltol 1e-3 against 20 s/us with d_cosim.
+
+### reltol 1e-3 moves P2V by 1.3 ns
+
+Failure. At the project's reltol of 1e-3 the bench read a held shift of -585 uV at tt and P2V falling 4.2 ns after the CLK rise, and at ss_cold the held difference jumped between -38 and +88 uV from one period to the next. At reltol 1e-4 the same deck reads -278 uV with P2V 5.5 ns after the CLK rise, and the period-to-period scatter falls to about 3 uV.
+
+Cause. The clock generator's delays are RC ramps of 45 kOhm into 100 to 250 fF, and at reltol 1e-3 the time steps across them are long enough to move the threshold crossings by more than a nanosecond. The held shift depends steeply on the time from the ADC's opening to P2V, so the error doubles it.
+
+Fix. The bench sets reltol 1e-4, as the rejection bench does, at three times the CPU time. The benches that place edges against the CLK pin at reltol 1e-3, the window bench among them, may carry the same error of about a nanosecond.
