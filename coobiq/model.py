@@ -4,7 +4,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from coobiq import measure
 
@@ -469,36 +468,6 @@ class FilterModel:
         count = int(math.floor((duration_s - first) * self.fclk + 1e-9)) + 1
         times = first + np.arange(count) / self.fclk
         return times, self.run(np.full(count, float(signal)), reference, first_phase)
-
-
-def quiet_start(model, frequencies, amplitudes, first_sample_s, prefilter_s, reference, largest_offset=0.0,
-                periods=60, lead=200):
-    """Phases of the source tones at t = 0, and a DC offset of the source within largest_offset,
-    that leave the filter's steady state at READY as near as they can to the state that the preset
-    leaves, so that the tones start with little ringing. Returns the phases, the offset and the
-    largest ringing left at the output. The input is sampled first at first_sample_s."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    times = first_sample_s + np.arange(-lead, periods) / model.fclk
-
-    # the prefilter's own lag and loss at each tone
-    lag = np.arctan(2 * np.pi * frequencies * prefilter_s)
-    loss = np.cos(lag)
-
-    def ringing(unknowns):
-        phases, level = unknowns[:-1], unknowns[-1]
-        samples = level + np.sum(amplitudes[:, None] * loss[:, None]
-                                 * np.sin(2 * np.pi * frequencies[:, None] * times + (phases - lag)[:, None]), axis=0)
-        settled = model.run(samples, reference)[lead:]
-        started = model.run(samples[lead:], reference)
-        return 1e3 * (started - settled)
-
-    # a few starting phases, because the ringing is periodic in each phase
-    bounds = ([-np.inf] * frequencies.size + [-largest_offset - 1e-12], [np.inf] * frequencies.size + [largest_offset + 1e-12])
-    fits = [least_squares(ringing, [start] * frequencies.size + [0.0], bounds=bounds, xtol=1e-12, ftol=1e-15, gtol=1e-12)
-            for start in np.arange(4) * np.pi / 2]
-    best = min(fits, key=lambda fit: fit.cost)
-    return np.mod(best.x[:-1], 2 * np.pi), float(best.x[-1]), float(np.abs(ringing(best.x)).max()) / 1e3
 
 
 def ratio_spread_db(loop, ota, unit_cap_f, fclk_hz, unit_sigma, frequencies, draws=500, seed=1, **options):
