@@ -11,10 +11,10 @@
 
 * enable times
 * the synchroniser's first stage samples on the rising CLK edge, and the fixture's clock starts to
-* rise at 50 ns plus whole periods, so both enables are placed around the rising edge at 3.05 us.
+* rise at 50 ns plus whole periods, so both enables are placed around the rising edge at 2.05 us.
 * they must follow that edge if the first stage ever moves to the falling one.
 * make wake-sweep sets both enables, to step them across one period.
-.param sampled_edge = {50n + 15/fclk}
+.param sampled_edge = {50n + 10/fclk}
 .param enable_a = 10n
 .param enable_b = {enable_a - 20n}
 
@@ -55,7 +55,7 @@ save v(en) v(ready_a) v(xa.preset) v(xa.xcore.v1) v(vout) v(xa.xcore.xbq.xota1.n
 save v(xb.xcore.xbq.xota1.nd) v(xb.xcore.xbq.xota2.ns) v(xb.xcore.xbq.xota2.nd) v(en_r) v(ready_r) v(xr.preset) v(xr.xcore.v1) v(vout_r) v(xr.xcore.xbq.xota1.ns) v(xr.xcore.xbq.xota1.nd) v(xr.xcore.xbq.xota2.ns) v(xr.xcore.xbq.xota2.nd)
 * steps held to 1 ns: with longer ones the run stopped on a clock edge at sf_cold
 * the run ends about 1.1 us after the later enable, so a ready beyond the 1 us row still reads
-tran 2n 4.2u 0 1n
+tran 2n 3.2u 0 1n
 rusage all
 let en_a = v(en)
 let ready_a = v(ready_a)
