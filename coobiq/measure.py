@@ -57,12 +57,12 @@ FIT_SCATTER_MAX = 10e-6
 FIT_SCATTER_SHARE = 0.05
 
 
-# the filter's slow pole pair, one clock period apart, from the ratio set's difference equations,
-# where a fit starts; a fit looks for it over a decaying, oscillating range, since a slip in
-# the capacitor arrays moves it well away (0.928 at 0.057 rad with every array one unit short)
+# the filter's slow pole pair, one clock period apart, from the ratio set's difference equations;
+# the transistors move it by less than 0.01 in magnitude and angle (rad), and a slip in the
+# capacitor arrays moves it well away (0.928 at 0.057 rad with every array one unit short)
 SLOW_POLE = 0.9140 + 0.0819j
-POLE_MAGNITUDE = (0.5, 0.999)
-POLE_ANGLE = (0.01, 1.5)
+POLE_NEAR = ([abs(SLOW_POLE) - 0.01, np.angle(SLOW_POLE) - 0.01], [abs(SLOW_POLE) + 0.01, np.angle(SLOW_POLE) + 0.01])
+POLE_ANYWHERE = ([0.5, 0.01], [0.999, 1.5])
 # the transistor records leave a few microvolts, so a fit that leaves more has met something
 # that is neither a tone nor the slow mode, such as a step inside its window
 SETTLING_RESIDUAL = 20e-6
@@ -224,28 +224,33 @@ def fit_tones(times, values, frequencies, settling=False):
         raise MeasureError(f"tone at {frequencies.max():g} Hz is not below half the sample rate ({sample_rate:g} Hz)")
 
     tones = tone_columns(times, frequencies)
-    if settling:
-        # the filter's slow pole pair is fitted with the tones, so that its decaying ringing
-        # after ready needs no waiting out; the pole moves only a little from the ratio set's
-        # in microvolts, so that the solver's gradient tests see numbers near one
-        def residual(polar):
-            pole = polar[0] * np.exp(1j * polar[1])
-            return 1e6 * solve(tones + mode_columns(times, pole), values, unknowns)[1]
-
-        start = [abs(SLOW_POLE), np.angle(SLOW_POLE)]
-        bounds = ([POLE_MAGNITUDE[0], POLE_ANGLE[0]], [POLE_MAGNITUDE[1], POLE_ANGLE[1]])
-        polar = least_squares(residual, start, bounds=bounds, x_scale=0.01, xtol=1e-12, ftol=1e-15, gtol=1e-12).x
-        pole = polar[0] * np.exp(1j * polar[1])
-        tones = tones + mode_columns(times, pole)
-
-    solution, residual = solve(tones, values, unknowns)
-    if settling and np.sqrt(np.mean(residual ** 2)) > SETTLING_RESIDUAL:
-        raise MeasureError(
-            f"the fit of the tones and the slow mode leaves {1e6 * np.sqrt(np.mean(residual ** 2)):.3g} uV rms,"
-            f" more than {1e6 * SETTLING_RESIDUAL:g} uV, so the record holds more than these"
-        )
+    if not settling:
+        solution = solve(tones, values, unknowns)[0]
+    else:
+        # the filter's slow pole pair is fitted with the tones, so that its decaying ringing after
+        # ready needs no waiting out; the pole is looked for near the ratio set's first, and over
+        # the whole decaying, oscillating range only where that leaves more than the records do
+        for bounds in (POLE_NEAR, POLE_ANYWHERE):
+            solution, residual = settling_fit(times, values, tones, unknowns, bounds)
+            spread = float(np.sqrt(np.mean(residual ** 2)))
+            if spread <= SETTLING_RESIDUAL:
+                break
+        else:
+            raise MeasureError(f"the fit of the tones and the slow mode leaves {1e6 * spread:.3g} uV rms,"
+                               f" more than {1e6 * SETTLING_RESIDUAL:g} uV, so the record holds more than these")
     cosine, sine = solution[1:1 + frequencies.size], solution[1 + frequencies.size:1 + 2 * frequencies.size]
     return solution[0], np.hypot(cosine, sine)
+
+
+def settling_fit(times, values, tones, unknowns, bounds):
+    # in microvolts, so that the solver's gradient tests see numbers near one
+    def residual(polar):
+        pole = polar[0] * np.exp(1j * polar[1])
+        return 1e6 * solve(tones + mode_columns(times, pole), values, unknowns)[1]
+
+    start = [abs(SLOW_POLE), np.angle(SLOW_POLE)]
+    polar = least_squares(residual, start, bounds=bounds, x_scale=0.01, xtol=1e-12, ftol=1e-15, gtol=1e-12).x
+    return solve(tones + mode_columns(times, polar[0] * np.exp(1j * polar[1])), values, unknowns)
 
 
 def settled(times, values):

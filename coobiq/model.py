@@ -18,6 +18,9 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 FLICKER_FLOOR_HZ = 10.0
 
+# the generated capacitor arrays, which the biquad instantiates by name
+ARRAYS = Path(__file__).resolve().parent.parent / "circuits" / "cap_arrays.spice"
+
 # the output is read at the end of phase 2, when the early phase 2 falls
 PERIOD_PHASES = (1, 2)
 OUTPUT_PHASE = 2
@@ -115,7 +118,21 @@ def joined(switches, closed):
     return root
 
 
-def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF", output="V2"):
+def array_units(path, name, arrays_path=ARRAYS):
+    # the units an array really holds, from its own subcircuit, in the loop's file or the generated arrays
+    for place in (Path(path), Path(arrays_path)):
+        try:
+            body = subcircuit_lines(place, name)
+        except ModelError:
+            continue
+        units = [words for words in body if words[0][0].lower() == "x" and "cap_cmim" in words]
+        if not units:
+            raise ModelError(f"{place}: subcircuit {name} holds no cap_cmim unit")
+        return len(units)
+    raise ModelError(f"no subcircuit {name} in {path} or {arrays_path}")
+
+
+def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF", output="V2", arrays_path=ARRAYS):
     otas, arrays, switches, wires = {}, {}, [], []
     for words in subcircuit_lines(path, name):
         positional = [word for word in words if "=" not in word]
@@ -129,7 +146,7 @@ def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF",
         if model == "ota":
             otas[words[0]] = dict(zip(OTA_PINS, nodes))
         elif re.fullmatch(r"cap_array_\d+", model):
-            arrays[words[0]] = (nodes[0], nodes[1], int(model.rsplit("_", 1)[1]))
+            arrays[words[0]] = (nodes[0], nodes[1], array_units(path, model, arrays_path))
         elif model == "tgate":
             switches.append((nodes[0], nodes[1], nodes[2]))
         elif model.startswith("sg13_lv_nmos"):

@@ -124,6 +124,19 @@ def test_response_settling(tmp_path, capsys, gains, amplitude):
     assert abs(plain["gain_100k_db"] - gains[0]) > 0.01
 
 
+def test_response_settling_follows_a_moved_pole(tmp_path, capsys):
+    # every capacitor array one unit short moves the slow pole to 0.928 at 0.057 rad, and a
+    # whole period of the 100 kHz tone still shows where
+    time = grid(14e-6)
+    vin = 0.45 + tone(time, 100e3, 0.1) + tone(time, 500e3, 0.1, 0.4)
+    vout = (0.45 + tone(time, 100e3, 0.05, -1.4) + tone(time, 500e3, 0.002, -2.9)
+            + ringing(time, 0.4e-6, 0.2 + 0.1j, pole=0.928 * np.exp(0.057j)))
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "vin": vin, "vout": vout, **phases(time)})
+    figures = run(capsys, "response", path, "--from", 3e-6, "--to", 13e-6, "--settling")
+    assert figures["gain_100k_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
+    assert figures["gain_500k_db"] == pytest.approx(20 * math.log10(0.02), abs=1e-3)
+
+
 def test_response_same_tone_twice(tmp_path, capsys):
     path = response_wave(tmp_path / "wave.txt", -3.0, -28.0)
     message = fail(capsys, "response", path, "--from", 15e-6, "--to", 25e-6, "--f2", 100e3)
@@ -230,15 +243,6 @@ def test_offset_settling(tmp_path, capsys, offset, amplitude):
     assert figures["offset_mv"] == pytest.approx(1000 * offset, abs=1e-3)
     plain = run(capsys, "offset", path, "--from", 1e-6, "--to", 3e-6)
     assert abs(plain["offset_mv"] - 1000 * offset) > 0.1
-
-
-def test_offset_settling_follows_a_moved_pole(tmp_path, capsys):
-    # every capacitor array one unit short moves the slow pole to 0.928 at 0.057 rad
-    time = grid(3e-6)
-    vout = 0.4477 + ringing(time, 0.4e-6, 0.005, pole=0.928 * np.exp(0.057j))
-    path = write_wave(tmp_path / "wave.txt", {"time": time, "vout": vout, "p2e": phases(time)["p2e"]})
-    figures = run(capsys, "offset", path, "--from", 0.8e-6, "--to", 3e-6, "--settling")
-    assert figures["offset_mv"] == pytest.approx(-2.3, abs=1e-3)
 
 
 def test_offset_settling_second_mode_fails(tmp_path, capsys):

@@ -1,4 +1,7 @@
 import math
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +12,7 @@ from coobiq.model import (BOLTZMANN, FilterModel, ModelError, Ota, read_loop, se
 
 ROOT = Path(__file__).resolve().parent.parent
 BIQUAD = ROOT / "circuits" / "biquad.spice"
+ARRAYS = ROOT / "circuits" / "cap_arrays.spice"
 CASES = ROOT / "tests" / "cases"
 UNIT = 50e-15
 FCLK = 5e6
@@ -47,11 +51,41 @@ def test_ideal_otas_give_the_z_domain_response(loop):
 def test_unit_counts_come_from_the_netlist(tmp_path):
     text = BIQUAD.read_text().replace("xcb n2 b2 cap_array_28", "xcb n2 b2 cap_array_24")
     changed = tmp_path / "biquad.spice"
-    changed.write_text(text)
+    units = "".join(f"xc{k} TOP BOTTOM cap_cmim w=5.77u l=5.77u\n" for k in range(1, 25))
+    changed.write_text(text + f"\n.subckt cap_array_24 TOP BOTTOM\n{units}.ends cap_array_24\n")
     model = FilterModel(read_loop(changed), Ota(), UNIT, FCLK)
     frequency = np.array([50e3, 100e3])
     assert np.allclose(model.transfer(frequency), plan_response(frequency, cb=24), rtol=1e-9)
     assert not np.allclose(model.transfer(frequency), plan_response(frequency), rtol=1e-3)
+
+
+def test_unit_counts_are_the_units_an_array_holds(tmp_path):
+    # the generated array, not its name, sets the count
+    arrays = tmp_path / "cap_arrays.spice"
+    last = "xc28 TOP BOTTOM cap_cmim w=5.77u l=5.77u\n.ends cap_array_28"
+    arrays.write_text(ARRAYS.read_text().replace(last, ".ends cap_array_28"))
+    model = FilterModel(read_loop(BIQUAD, arrays_path=arrays), Ota(), UNIT, FCLK)
+    frequency = np.array([50e3, 100e3])
+    assert np.allclose(model.transfer(frequency), plan_response(frequency, cb=27), rtol=1e-9)
+
+
+def test_planted_short_array_fault_moves_the_model(tmp_path):
+    # the generator stopping one unit short lowers the model's gain at 100 kHz by decibels
+    generator = tmp_path / "cap_arrays.py"
+    shutil.copy(ROOT / "scripts" / "cap_arrays.py", generator)
+    patch = ROOT / "tests" / "faults" / "cap_arrays_one_unit_short.patch"
+    subprocess.run(["patch", "-s", str(generator), str(patch)], check=True)
+    arrays = tmp_path / "cap_arrays.spice"
+    subprocess.run([sys.executable, str(generator), str(arrays)], check=True)
+    faulty = FilterModel(read_loop(BIQUAD, arrays_path=arrays), Ota(), UNIT, FCLK).gain_db(100e3)[0]
+    assert faulty < FilterModel(read_loop(BIQUAD), Ota(), UNIT, FCLK).gain_db(100e3)[0] - 1.0
+
+
+def test_array_without_its_subcircuit_fails(tmp_path):
+    changed = tmp_path / "biquad.spice"
+    changed.write_text(BIQUAD.read_text().replace("xcb n2 b2 cap_array_28", "xcb n2 b2 cap_array_24"))
+    with pytest.raises(ModelError, match="no subcircuit cap_array_24"):
+        read_loop(changed)
 
 
 def test_finite_gain_lowers_dc_gain_as_one_over_a(loop):
