@@ -18,7 +18,7 @@
 .param reset_after=40n
 .param reset_gap=2n
 .param input_level={vsg+0.2}
-.param stop_time=10u
+.param stop_time=8u
 .csparam stop_time={stop_time}
 
 * the shifts are tens of microvolts on a VOUT that the adc's switch has just kicked by millivolts,

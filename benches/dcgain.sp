@@ -10,14 +10,14 @@
 .include fixture.spice
 
 vensrc ensrc 0 pwl(0 0 60n 0 61n {vdd})
-vstep vinsrc 0 pwl(0 {vsg-0.1} 8u {vsg-0.1} 8.01u {vsg+0.1})
+vstep vinsrc 0 pwl(0 {vsg-0.1} 7u {vsg-0.1} 7.01u {vsg+0.1})
 xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vinsrc) v(vin) v(vout) v(xdut.xcore.p1e) v(xdut.xcore.p2e)
-tran 5n 15.65u
+tran 5n 14.65u
 rusage all
 let vinsrc = v(vinsrc)
 let vin = v(vin)

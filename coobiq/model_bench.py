@@ -20,8 +20,8 @@ BENCH = "model"
 TONE_HZ = 50e3
 TONE_AMPLITUDE = 0.1
 # one whole period of the tone, fitted with the filter's slow mode from a few microseconds after ready
-TONE_FROM = 3e-6
-TONE_TO = 23e-6
+TONE_FROM = 2e-6
+TONE_TO = 22e-6
 
 # the model against the transistors from the preset state, over the first samples after READY
 START_SPAN = 2e-6

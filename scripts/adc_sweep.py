@@ -19,6 +19,8 @@ BASE = {"sample_cap": 1.0, "reset_level": 0.0, "input_level": 0.65, "track_start
 VSG = 0.45
 HALF_PERIOD_NS = 100.0
 CORNERS = ["tt", "ss_hot"]
+# the sweep keeps the 10 us record that its results were made with; the sign-off bench reads 8 us
+STOP_TIME = "10u"
 
 FIGURES = ("read_error_uv", "read_error_settled_uv", "held_shift_uv", "n1_residual_uv", "pedestal_mv",
            "open_before_p2v_ns", "p2v_after_clk_ns")
@@ -69,7 +71,7 @@ def simulate(corner, values, runs):
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder),
                "--at", f"sample_cap={values['sample_cap']:g}p", "--at", f"reset_level={values['reset_level']:g}",
                "--at", f"input_level={values['input_level']:g}", "--at", f"track_start={values['track_start']:g}n",
-               "--at", f"track_end={values['track_end']:g}n"]
+               "--at", f"track_end={values['track_end']:g}n", "--at", f"stop_time={STOP_TIME}"]
     result = subprocess.run(command, capture_output=True, text=True)
     Path(f"{folder}.log").write_text(result.stdout + result.stderr)
     return folder, result.returncode
