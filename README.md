@@ -164,8 +164,9 @@ stage samples it. Both OTAs are extracted.
 ## Model
 
 coobiq/model.py is the filter's error and noise model. It reads the loop from
-circuits/biquad.spice (which OTA each capacitor array feeds, its unit count, and in which phase
-each plate meets the input, signal ground, an OTA output or the virtual ground) and steps the
+circuits/biquad.spice (which OTA each capacitor array feeds, how many cap_cmim units the array's
+own subcircuit in circuits/cap_arrays.spice holds, and in which phase each plate meets the input,
+signal ground, an OTA output or the virtual ground) and steps the
 charge equations of each phase, so the phasing of the netlist is what it models. Each transfer
 conserves charge at the OTA's inverting input with the virtual ground at -Vout/A. Incomplete
 settling leaves exp(-t/tau) of each step, with tau = 1/(2 pi GBW beta) over the measured width of
@@ -195,9 +196,10 @@ The command bench `model` (coobiq/model_bench.py) writes its own decks at each c
 signoff's header and netlist: the drawn OTA (extracted) open loop with its bias cell and a 1 pF
 load, for DC gain, GBW, input capacitance, the unit capacitor's value and .noise; the OTA in a
 capacitor integrator step for the slew rate, timed between 20 and 80 % of the output's own
-swing; and the whole macro with a 50 kHz, 100 mV tone, whose gain and phase-2 width it reads
-like the response bench. It stops unless every cell that
-it lists is defined exactly once in each deck, from signoff's netlist (review finding V5).
+swing; and the whole macro with a 50 kHz, 100 mV tone for 22 us, whose gain it reads over one
+period from 2 us with the filter's slow mode fitted, as the response bench does, and whose phase-2
+width it reads. It stops unless every cell that it lists is defined exactly once in each deck,
+from signoff's netlist (review finding V5).
 
 ## Sequencer
 

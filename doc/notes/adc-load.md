@@ -13,7 +13,7 @@ The front end (benches/adc_front_end.spice) is a 1 pF capacitor behind a transmi
 | track_end | 1.5n | end of tracking before the CLK rise, negative after it |
 | reset_after | 40n | start of the reset after the CLK rise |
 | reset_gap | 2n | end of the reset before tracking starts |
-| stop_time | 10u | record length |
+| stop_time | 8u | record length |
 
 Any of them can be set for one run with `signoff sim signoff/coobiq.toml adc_load --corner tt --samples 0 --at track_end=-5n`, which is how the sweep runs them.
 
@@ -30,11 +30,11 @@ Any of them can be set for one run with `signoff sim signoff/coobiq.toml adc_loa
 
 The pmos gate's inverter is one stage ahead of the nmos gate's buffer, so the pmos starts to turn off about 0.2 ns first and its channel and overlap charge already kick VOUT by 1 to 1.4 mV while the nmos gate has barely moved. Both gates couple into VOUT from the first millivolts of their swing, hence the lead of 0.5 ns.
 
-The settled values come from a least-squares fit of d[n] = d_inf + Re(c p^n) to the per-period differences from 3 us to the end of the record, with the pole pair p fitted by linear prediction on the unloaded VOUT's own step (0.915 to 0.918 at 5.1 deg over the corners, as expected). The fit stops with an error when the differences scatter about it by more than 10 uV rms, or by more than 5 % of the settled value where that is larger (a start 2.5 ns after the CLK fall moves the output by 160 mV). The differences follow the output's own step, which still moves by millivolts at 8 us, so a record shorter than 10 us leaves the fit up to 10 % off. Before 3 us VOUT is still far down its step, where the differences do not yet follow the one pole pair, and a fit from 1.5 us reads 7 uV further out at tt.
+The settled values come from a least-squares fit of d[n] = d_inf + Re(c p^n) to the per-period differences from 3 us to the end of the record, with the pole pair p fitted by linear prediction on the unloaded VOUT's own step (0.915 to 0.918 at 5.1 deg over the corners, as expected). The fit stops with an error when the differences scatter about it by more than 10 uV rms, or by more than 5 % of the settled value where that is larger (a start 2.5 ns after the CLK fall moves the output by 160 mV). The differences follow the output's own step, which still moves by millivolts at 8 us, so the fit of a short record is some percent off the settled value. Before 3 us VOUT is still far down its step, where the differences do not yet follow the one pole pair, and a fit from 1.5 us reads 7 uV further out at tt.
 
-Check against one long record (`signoff sim signoff/coobiq.toml adc_load --corner tt --samples 0 --at stop_time=16u`, 2026-12-26): the fit from 3 to 10 us gives a held shift of -277.5 uV and a settled read error of +146.7 uV, and the same fit to 16 us gives -271.0 and +152.6 uV, where the mean of the last 2 us reads -268.5 and +155.4 uV. The 10 us figures are therefore within 9 uV (3 %) of the settled ones.
+Check against one long record (`signoff sim signoff/coobiq.toml adc_load --corner tt --samples 0 --at stop_time=16u`, 2026-12-26): the fit from 3 to 10 us gives a held shift of -277.5 uV and a settled read error of +146.7 uV, and the same fit to 16 us gives -271.0 and +152.6 uV, where the mean of the last 2 us reads -268.5 and +155.4 uV. The same 10 us record cut at 8 us reads a held shift of -283.8 uV and a read error of +142.8 uV, 13 uV (5 to 9 %) from the 16 us figures, against 9 uV (3 %) at 10 us.
 
-The record is 10 us, longer than the 6 to 8 us planned, and at reltol 1e-4 a corner costs 268 to 334 CPU seconds, 1218 s (20.3 CPU-minutes) over the four corners. A shorter record does not save enough to pay for the fit's error, and reltol 1e-3 is wrong by a factor of two (see below).
+The sign-off bench keeps 8 us, because the whole run must fit its CPU budget (doc/notes/simulation-cost.md) and both rows miss by 1.3 to 13 times their limit. At reltol 1e-4 a 10 us corner cost 268 to 334 CPU seconds in runs made beside other simulations. reltol 3e-4 saved 36 % of the iterations but left the held differences scattering by 25 uV rms about the fit at tt, which the measurement refuses, and reltol 1e-3 is wrong by a factor of two (see below). `make adc-sweep` keeps 10 us.
 
 ## Figures
 
