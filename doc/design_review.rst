@@ -334,3 +334,103 @@ clean-clone CI run of 2026-12-26 (`make test` through .ci/run) unless a row name
      - pytest on small run folders: a response netlist that holds only the OTA's schematic
        fails, and so do a model run on the schematic OTA and a second drawn cell without
        its extraction. `make datasheet` on the CI run's folder.
+
+Review of the repairs, and of the OTA and ADC-drive plan
+--------------------------------------------------------
+
+The repairs of the second build were read again with a run of their own decks that carried an
+ADC's sampling load on VOUT (W9 to W12), and the plan for the ADC's load, the split sizing of the
+two OTAs and the sign-off run's cost was then reviewed by hand calculation before any design work
+(Y1 to Y5). The figures below come from the clean-clone CI run of 2026-12-26 at a647290 (`make
+test` through .ci/run, empty HOME) unless a row names another run. W11 and Y5 belong to the
+resizing of the two OTAs, which has not been done yet, so their covering runs do not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - W9
+     - A 1 pF sampling capacitor reset to 0 V on VOUT reached the filter's state: the ADC read
+       0.8 to 1.9 mV off the unloaded VOUT and the held output moved by up to 1.35 mV.
+     - The ADC load bench (benches/adc_load.sp, doc/notes/adc-load.md) runs two cores from one
+       gate-level sequencer, one of them loaded by a kit transmission gate (8 and 16 um at
+       0.13 um) and a 1 pF capacitor reset to 0 V that tracks from 20 ns after the CLK fall to
+       1.5 ns before its rise, with the input 0.2 V above VSG, at reltol 1e-4 for 8 us. Two
+       rows of the project's own hold the read error and the settled held shift to half an LSB
+       of 12 bits over 0.4 V (48.8 uV) at every corner. They miss and stand in signoff/pending,
+       waiting for OTA2 resized for this load and a hold edge placed against P2V.
+     - Rows adc_read_error and adc_held_shift: read error +142.8 uV at tt, +47.9 at ss_cold,
+       -150.2 at ss_hot and -229.5 at ff_hot; held shift -283.8, +62.3, -512.9 and -616.3 uV.
+       `make adc-sweep` (outside CI, 16 of its 54 points run) gives the read error and held
+       shift against reset level, track time, track start and track end (doc/adc_sweep.csv).
+   * - W10
+     - The sign-off run had grown to 198.5 CPU-minutes, against the 80 that leave room for the
+       fully differential configuration on a two-core CI machine.
+     - The filter's slow pole pair is fitted with the output rather than waited out, so the
+       response, dcgain, offset, THD, settling, rejection and model records are cut to what
+       their figures need; the window and wake-up records are shortened; the rejection bench
+       runs at reltol 3e-4; the planted short-array fault is checked on the short response
+       bench. Every figure was held to tolerances fixed before the first change
+       (doc/notes/simulation-cost.md).
+     - The CI run: 122.2 CPU-minutes and 22.7 minutes of wall time on eight cores, with the
+       ADC load bench's 16 CPU-minutes in it. The 80 and the 110 CPU-minutes are both missed;
+       the note gives each bench's cost, the largest movement of every figure against its
+       tolerance, and the step-control settings that were tried and why none was kept.
+   * - W11
+     - The crossings table and the 300-sample offset run predate the preset, clock-generator
+       and fixture changes.
+     - Rerun both on the resized OTAs, outside CI.
+     - Not run yet: it comes with the OTA resizing. doc/corners.rst still says that its tables
+       predate those changes.
+   * - W12
+     - An ADC that connects to VOUT 2.8 ns before P1V falls puts its charge into the second
+       integrator and moved the settled output by 148 mV.
+     - The ADC sweep steps the track start from the CLK fall, and the datasheet gives the
+       earliest start. The bench's default start of 20 ns keeps about 12 ns to P1V at the slow
+       corners.
+     - `make adc-sweep` at tt: starts 5, 10 and 20 ns after the CLK fall hold the held shift
+       within 26 uV of each other, and starts at 0 and 2.5 ns move the held output by -110 and
+       -160 mV; at ss_hot a start at 5 ns already moves it by -145 mV (doc/notes/adc-load.md).
+   * - Y1
+     - In phase 2 C3 joins V2 to n1, so the ADC's dip of V2 kicks OTA1's virtual ground, and
+       what is left at n1 when P2V falls moves the held output by 3.2 times that residual.
+     - The ADC bench prints n1 where P2V falls, loaded against unloaded. OTA1's bandwidth is
+       to be derived from this cascade when the OTAs are resized.
+     - n1_residual_uv: -41.0 uV at tt, -13.6 at ss_cold, -76.9 at ss_hot and -129.9 at
+       ff_hot, against about 15 uV that the held-shift row allows.
+   * - Y2
+     - The ADC's own switch releases its charge onto VOUT 5.5 to 9.5 ns before P2V falls, so
+       part of it reaches the filter's state; the earlier decks used an ideal switch.
+     - The bench's front end is a kit transmission gate with its real injection, and the sweep
+       steps the track end across P2V's fall.
+     - The bench reads the opening 6.5 (ff_hot) to 9.8 ns (ss_cold) before P2V and a pedestal
+       of 3.4 to 3.9 mV on the capacitor. At tt the held shift is -28 uV with the track ending
+       20 ns before the CLK rise, -278 uV at the default 1.5 ns and +2010 uV with the opening
+       1.1 ns before P2V; no swept hold edge meets both rows at tt and ss_hot
+       (doc/notes/adc-load.md).
+   * - Y3
+     - The simulation budgets contradicted each other, and the offset record could not simply
+       shrink, because a mismatch sample moved by 0.3 mV between 6 to 8 us and 10 to 12 us.
+     - The offset is read from a fit of the slow mode over 0.8 to 2.2 us, checked once against
+       longer records.
+     - The 30-sample band reads -13.81 to 11.28 mV (sigma 4.18 mV) against -13.77 to 11.24 mV
+       (sigma 4.17) from 12 us records. Against the 12 us records of the first five mismatch
+       samples the short fit reads within 0.05 mV for four of them and 0.20 mV off for the
+       fifth, whose output still swings by 1 mV across the short window
+       (doc/notes/simulation-cost.md).
+   * - Y4
+     - An ADC that kept sampling in power-down would draw 6.6 uA from VDD, against the 2 uA
+       row.
+     - The interface states that the ADC's switch stays open while EN is low; the powerdown
+       bench carries the ADC's front end, idle, with the clock running.
+     - Row powerdown_current at ff_hot: 1.08 uA with the idle front end, against 0.94 uA
+       without it. The 6.6 uA is an estimate, C (VOUT - reset level) fclk, and was not
+       simulated.
+   * - Y5
+     - The ADC recovery estimate ignored slew.
+     - Derive the OTAs' bandwidth and slew ranges together from the track time, in the sizer.
+     - Not run yet: it comes with the OTA resizing.

@@ -82,40 +82,42 @@ extraction of their layout. The bias cell, the switches, the capacitor arrays an
 generator stay schematics, with junction areas and estimated wire loads between the blocks, and
 the sequencer runs as kit standard cells or through d_cosim. The model rows come from
 coobiq/model.py fed by block runs of the extracted OTA at the same corner. The figures are those
-of one run, `make test` in a clean clone (.ci/run) on 2026-12-26, at the corners tt, ss_cold,
+of one run, `make test` in a clean clone (.ci/run) at a647290 on 2026-12-26, at the corners tt, ss_cold,
 ss_hot and ff_hot, with fixed-seed mismatch samples at tt. The saturation rows judge the
 schematic OTA in signoff/opcheck.toml, and the phase margin of the drawn OTA alone is given under
 "OTA layout".
 
 | Row | Limit | tt | Worst over corners and samples | Status |
 |---|---|---|---|---|
-| Gain at 100 kHz | -3.0 dB within 0.4 dB | -2.998 dB | -3.009 dB (ss_hot), -3.020 dB (mismatch) | met |
-| DC gain | 0 dB within 0.1 dB | -0.021 dB | -0.027 dB (ff_hot), -0.033 dB (mismatch) | met |
-| THD, 40 kHz, 400 mVpp | at most -55 dBc, tt | -88.6 dBc | | met |
-| Output offset, nominal devices | within 30 mV | -0.97 mV | -4.10 mV (ff_hot) | met |
+| Gain at 100 kHz | -3.0 dB within 0.4 dB | -3.007 dB | -3.016 dB (ff_hot), -3.023 dB (mismatch) | met |
+| DC gain | 0 dB within 0.1 dB | -0.016 dB | -0.019 dB (ss_hot), -0.028 dB (mismatch) | met |
+| THD, 40 kHz, 400 mVpp | at most -55 dBc, tt | -87.9 dBc | | met |
+| Output offset, nominal devices | within 30 mV | -0.99 mV | -4.11 mV (ff_hot) | met |
 | Output offset, mean magnitude plus 3 sigma, 30 samples | within 30 mV | -13.8 mV | | met at tt |
-| Worst-corner offset plus the tt run's 3 sigma (project's own goal) | at most 30 mV | | 16.6 mV (ff_hot) | met |
+| Worst-corner offset plus the tt run's 3 sigma (project's own goal) | at most 30 mV | | 16.7 mV (ff_hot) | met |
 | Enable to READY, worst clock phase | at most 1000 ns | 390 ns | 391 ns (ss_cold) | met |
 | Bias current error at READY, earlier phase | at most 1 % | 0.0004 % | 0.029 % (ss_hot) | met |
 | OTA output error at READY, earlier phase | at most 2 mV | 0.0001 mV | 0.032 mV (ss_hot) | met |
 | Enabled supply current | at most 600 uA, tt | 230.3 uA | | met |
-| Power-down current, clock running | at most 2 uA, ff_hot | | 0.94 uA (ff_hot) | met |
-| Gain at 500 kHz | at most -25 dB | -27.92 dB | -27.92 dB (ss_cold) | met |
+| Power-down current, clock running, ADC front end idle on VOUT | at most 2 uA, ff_hot | | 1.08 uA (ff_hot) | met |
+| Gain at 500 kHz | at most -25 dB | -27.94 dB | -27.94 dB (ff_hot) | met |
 | Step settling from READY to 2 mV | at most 13 us, tt | 10.8 us | | met |
 | Phase margin, OTA1 and OTA2 in the filter | at least 55 deg | 81.7, 75.2 deg | 74.6, 67.3 deg (ff_hot) | met |
-| Model gain at 50 kHz against the transistors | at most 0.2 dB | 0.0012 dB | 0.0013 dB (ss_hot) | met |
+| Model gain at 50 kHz against the transistors | at most 0.2 dB | 0.0026 dB | 0.0049 dB (ff_hot) | met |
 | Model step settling from READY to 2 mV | at most 13 us | 10.8 us | 10.8 us (every corner) | met |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | met |
 | Flow setup and hold slack, slow and fast with 5 % derate | at least 0 ns | | 0 ns setup, 0.173 ns hold | met |
 | Flow detailed-route violations | 0 | | 0 | met |
 | Worst switch time constant (project's own row) | at most 5 ns | 1.28 ns | 3.62 ns (ss_cold) | met |
 | V1 and V2 against VSG one period after READY (project's own row) | at most 1 mV | 0.24 mV | 0.38 mV (ff_hot) | met |
-| Output window, VOUT within 0.25 mV of its held value, at 0.25 and 0.65 V (project's own row) | at least 40 ns | 63.5 ns | 48.1 ns (ss_hot) | met |
+| Output window, VOUT within 0.25 mV of its held value, at 0.25 and 0.65 V (project's own row) | at least 40 ns | 63.4 ns | 47.6 ns (ss_hot) | met |
 | End of the output window after the CLK rise (project's own row) | at least 1 ns | 4.6 ns | 3.3 ns (ff_hot) | met |
-| VDD rejection, 10 mV at 25 kHz (project's own row, tt and slow corners) | at least 46.2 dB | 46.9 dB | 46.6 dB (ss_hot) | met |
-| VDD rejection, 10 mV at 5.05 MHz read at 50 kHz (project's own row, tt and slow corners) | at least 46.2 dB | 32.1 dB | 28.7 dB (ss_hot) | missed, listed |
-| VREF to VOUT at 100 kHz (project's own row, tt and slow corners) | -5.64 dB within 0.4 dB | -5.75 dB | -5.75 dB (tt) | met |
-| VSG to VOUT at 75 kHz (project's own row, tt and slow corners) | 3.45 dB within 0.4 dB | 3.49 dB | 3.50 dB (ss_hot) | met |
+| VDD rejection, 10 mV at 25 kHz (project's own row, tt and slow corners) | at least 46.2 dB | 47.2 dB | 46.6 dB (ss_hot) | met |
+| VDD rejection, 10 mV at 5.05 MHz read at 50 kHz (project's own row, tt and slow corners) | at least 46.2 dB | 32.2 dB | 28.7 dB (ss_hot) | missed, listed |
+| VREF to VOUT at 100 kHz (project's own row, tt and slow corners) | -5.64 dB within 0.4 dB | -5.74 dB | -5.74 dB (tt) | met |
+| VSG to VOUT at 75 kHz (project's own row, tt and slow corners) | 3.45 dB within 0.4 dB | 3.48 dB | 3.50 dB (ss_hot) | met |
+| ADC read error, 1 pF reset to 0 V, 78.5 ns track (project's own row) | within 48.8 uV | +142.8 uV | -229.5 uV (ff_hot) | missed, listed |
+| Held output shift with that ADC load (project's own row) | within 48.8 uV | -283.8 uV | -616.3 uV (ff_hot) | missed, listed |
 | OTA saturation margin, output at 0.30 and 0.45 V (project's own row, schematic) | at least 50 mV | 140.7 mV | 63.6 mV (ff_hot) | met |
 | OTA saturation margin, output at 0.25 and 0.65 V (project's own row, schematic) | at least 50 mV | 89.9 mV | 51.6 mV (ss_hot) | met |
 | Wake-up, stretch | at most 500 ns | 390 ns | 391 ns (ss_cold) | met |
@@ -129,13 +131,25 @@ steps EN across one clock period at tt, ss_cold and ss_hot and reads READY 220 t
 EN with errors of at most 0.029 % and 0.033 mV (doc/corners.rst).
 The bias currents are read as the drops across the power-down switches xm9 and xm10, which
 carry the tail and second-stage currents, because the extraction keeps the labelled nets but
-renumbers the devices. The dcgain bench reads 0.005 dB more than the finite gain alone, because
-its windows fall in the last of the filter's ringing after READY and after its step
-(doc/design_review.rst, V2).
+renumbers the devices. Every filter bench fits the filter's slow ringing after READY (and
+after the dcgain bench's step) rather than waiting it out, and so reads the settled figure, where
+the earlier 12 to 28 us records still held 0.005 to 0.02 dB of that ringing in their gains
+(doc/notes/simulation-cost.md).
+
+VOUT drives the ADC's sampling capacitor directly. With a 1 pF capacitor reset to 0 V through a
+kit transmission gate and tracking from 20 ns after the CLK fall to 1.5 ns before its rise, the
+ADC reads VOUT 48 to 230 uV off the unloaded filter and the held output moves by 62 to 616 uV
+over the corners, against half an LSB (48.8 uV), because the charge that the ADC's own switch
+releases 6.5 to 9.8 ns before P2V falls reaches the filter's state through C3. Both rows stand in
+signoff/pending until OTA2 is resized for this load. An ADC may start tracking 5 ns after the CLK
+fall at tt, later at ss_hot (20 ns keeps 12 ns to P1V at the slow corners), and its switch must
+stay open while EN is low, since an ADC that kept sampling in power-down would draw about 6.6 uA
+a picofarad from VDD (estimate). The ADC load bench, its sweep and the hold edge's placement are
+in doc/notes/adc-load.md.
 
 The near-clock VDD rejection row cannot be met by a single-ended design: ripple near 5 MHz enters
 the OTAs and switches as signal does and folds into the band when sampled, so 10 mV there leaves
-221 to 367 uV at VOUT. It stands in signoff/pending, so `signoff run signoff/coobiq.toml` ends
+220 to 367 uV at VOUT. It stands in signoff/pending, so `signoff run signoff/coobiq.toml` ends
 in SIGNOFF OPEN rather than PASS, and the datasheet gives the supply ripple near the clock that
 the macro tolerates (1.33 mV). The rejection bench and the derivation of its limits are in
 doc/notes/supply-reference-rejection.md, and the datasheet gives the ripple and noise that VREF
@@ -316,22 +330,27 @@ targets:
 
 ## Simulation cost
 
-The CPU times are ngspice's own analysis times from a clean-clone run of .ci/run on 2026-12-26
-with nothing else on the machine, one thread per run (`make cpu-report`). The extraction runs
-every finger of the drawn OTA as a device of its own (48 transistors per OTA against 9 in the
-schematic), so with both OTAs extracted a macro costs about 6.5 to 7.3 CPU seconds per simulated
-microsecond (median response 6.5 s/us, dcgain 6.8, offset 7.0, thd 7.0 over 120 us, settling
-7.3, supply 4.3 with the gate-level sequencer, 4.2 in power-down). The window bench holds its
-steps to 1 ns over its measured periods and reads 9.8 s/us over 11 us with two macros. The
-rejection bench runs at reltol 1e-4 for its microvolt tones and reads 9.6 s/us over 56.2 us, 1661
-CPU seconds at its three corners. The wakeup bench, with three macros, gear integration and its
-steps held to 1 ns, reads a median of 24.7 s/us over 4.2 us. The model bench's macro run at 50 kHz
-takes 206 to 242 s for 35 us. The plain decks took 158 ngspice CPU-minutes over 75 runs, planted
-faults included. The whole of .ci/run took 37.0 minutes of wall time and 190.5 CPU-minutes (user
-and system) on eight cores, of which 27.9 minutes of wall time went to the macro's
-specification rows and 7.6 to its planted faults. That is above the 180 CPU-minutes that keep CI
-within 120 minutes on two cores with margin. The flow bench took 52 to 64 s of wall time on two
-threads when it was set up.
+The CPU times are ngspice's own analysis times from the clean-clone run of .ci/run at a647290 on
+2026-12-26, with nothing else on the machine, one thread per run and eight runs at a time
+(`make cpu-report`). The extraction runs every finger of the drawn OTA as a device of its own (48
+transistors per OTA against 9 in the schematic), so with both OTAs extracted a macro costs about
+6.6 to 8.5 CPU seconds per simulated microsecond (medians: response 7.7 s/us over 12 us, dcgain
+7.8 over 14.7 us, offset 6.9 over 2.25 us, thd 7.9 over 108 us, settling 7.8 over 13.5 us, supply
+4.3 with the gate-level sequencer, powerdown 3.3). The window bench reads 9.1 s/us over 8 us with
+two macros, the wakeup bench 22.0 s/us over 3.2 us with three, the rejection bench 9.3 s/us over
+42.2 us at reltol 3e-4, and the ADC load bench 213 to 262 s over 8 us with two cores at reltol
+1e-4. The model bench's macro run at 50 kHz takes 146 to 173 s for 22 us. The filter benches fit
+the filter's slow ringing after READY instead of waiting it out, which is what cut their records
+(doc/notes/simulation-cost.md, with every figure old against new).
+
+The whole of .ci/run took 22.7 minutes of wall time and 122.2 CPU-minutes (user and system) on
+eight cores, of which ngspice took 117.6 (the ADC load bench 16.0, rejection 20.0, dcgain 16.9,
+THD 14.2, response 13.5, the model's macro runs 10.3, offset 8.8 and the planted faults 5.8), and
+everything else about 4.7. That is down from 198.5 CPU-minutes, but above the 80 CPU-minutes that
+leave room for the fully differential configuration on a two-core machine and above 110 as well;
+the note gives the cuts that would move a figure past its tolerance. The THD run alone takes 14.2
+CPU-minutes, because its row asks for four periods of 40 kHz after settling. The flow bench took
+52 to 64 s of wall time on two threads when it was set up.
 
 ## Layout of the repository
 

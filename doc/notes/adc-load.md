@@ -34,24 +34,24 @@ The settled values come from a least-squares fit of d[n] = d_inf + Re(c p^n) to 
 
 Check against one long record (`signoff sim signoff/coobiq.toml adc_load --corner tt --samples 0 --at stop_time=16u`, 2026-12-26): the fit from 3 to 10 us gives a held shift of -277.5 uV and a settled read error of +146.7 uV, and the same fit to 16 us gives -271.0 and +152.6 uV, where the mean of the last 2 us reads -268.5 and +155.4 uV. The same 10 us record cut at 8 us reads a held shift of -283.8 uV and a read error of +142.8 uV, 13 uV (5 to 9 %) from the 16 us figures, against 9 uV (3 %) at 10 us.
 
-The sign-off bench keeps 8 us, because the whole run must fit its CPU budget (doc/notes/simulation-cost.md) and both rows miss by 1.3 to 13 times their limit. At reltol 1e-4 a 10 us corner cost 268 to 334 CPU seconds in runs made beside other simulations. reltol 3e-4 saved 36 % of the iterations but left the held differences scattering by 25 uV rms about the fit at tt, which the measurement refuses, and reltol 1e-3 is wrong by a factor of two (see below). `make adc-sweep` keeps 10 us.
+The sign-off bench keeps 8 us, because the whole run must fit its CPU budget (doc/notes/simulation-cost.md) and both rows miss by 1.3 to 13 times their limit. At reltol 1e-4 a 10 us corner cost 268 to 334 CPU seconds in runs made beside other simulations. reltol 3e-4 saved 36 % of the iterations but left the held differences scattering by 25 uV rms about the fit at tt, which the measurement refuses. reltol 2e-4 saved about 21 % of the CPU time, but the measurement refused its ss_cold run for the same scatter and at tt it read a held shift of -304.9 uV against -283.8 uV at 1e-4. reltol 1e-3 is wrong by a factor of two (see below). `make adc-sweep` keeps 10 us.
 
 ## Figures
 
-From `signoff sim signoff/coobiq.toml adc_load --corner CORNER --samples 0` on 2026-12-26, one run each, both OTAs from their extracted layout, the other blocks schematic, 10 us at reltol 1e-4. Row limits are ±48.8 uV.
+From the clean-clone CI run at a647290 on 2026-12-26 (`make test` through .ci/run), one run a corner, both OTAs from their extracted layout, the other blocks schematic, 8 us at reltol 1e-4. Row limits are ±48.8 uV.
 
 | Corner | Read error | Settled read | Held shift | n1 at P2V | Pedestal | P2V after CLK rise | Opening before P2V | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | +154.6 uV | +146.7 uV | -277.5 uV | -41.0 uV | 3.86 mV | 5.5 ns | 7.6 ns | 334 s |
-| ss_cold | +45.4 uV | +43.3 uV | +66.1 uV | -15.1 uV | 3.42 mV | 7.7 ns | 9.8 ns | 289 s |
-| ss_hot | -151.6 uV | -141.7 uV | -513.1 uV | -76.9 uV | 3.54 mV | 7.4 ns | 9.5 ns | 268 s |
-| ff_hot | -230.3 uV | -224.2 uV | -618.6 uV | -129.9 uV | 3.88 mV | 4.4 ns | 6.5 ns | 327 s |
+| tt | +142.8 uV | +140.7 uV | -283.8 uV | -41.0 uV | 3.86 mV | 5.5 ns | 7.6 ns | 262 s |
+| ss_cold | +47.9 uV | +41.5 uV | +62.3 uV | -13.6 uV | 3.42 mV | 7.7 ns | 9.8 ns | 226 s |
+| ss_hot | -150.2 uV | -139.9 uV | -512.9 uV | -76.9 uV | 3.54 mV | 7.4 ns | 9.5 ns | 213 s |
+| ff_hot | -229.5 uV | -223.7 uV | -616.3 uV | -129.9 uV | 3.88 mV | 4.4 ns | 6.5 ns | 259 s |
 
-The read error meets its row at ss_cold only, and the held shift at no corner. Both rows are listed in signoff/pending.
+The read error meets its row at ss_cold only, by 0.9 uV, and the held shift at no corner. Both rows are listed in signoff/pending. The first runs of the bench, with a 10 us record (`signoff sim signoff/coobiq.toml adc_load --corner CORNER --samples 0`, 2026-12-26), read +154.6, +45.4, -151.6 and -230.3 uV of read error and -277.5, +66.1, -513.1 and -618.6 uV of held shift.
 
 ## Power-down
 
-With the idle front end on VOUT, the powerdown_current row reads 1.08 uA at ff_hot (`signoff sim signoff/coobiq.toml powerdown --corner ff_hot --samples 0`, 2026-12-26) against 0.94 uA without it in the clean-clone CI run and the 2 uA limit. The 0.14 uA is leakage through the open track switch from VOUT, which sits at VDD, into the capacitor held at 0 V. An ADC that kept sampling in power-down would take C (VOUT - reset level) from VDD every period, an estimate of 6.6 uA with 1 pF reset to 0 V at 1.32 V and 5 MHz, so the ADC's switch must stay open while EN is low. That estimate was not simulated.
+With the idle front end on VOUT, the powerdown_current row reads 1.08 uA at ff_hot (the CI run at a647290) against 0.94 uA without it in the clean-clone CI run at 25fdfc0 and the 2 uA limit. The 0.14 uA is leakage through the open track switch from VOUT, which sits at VDD, into the capacitor held at 0 V. An ADC that kept sampling in power-down would take C (VOUT - reset level) from VDD every period, an estimate of 6.6 uA with 1 pF reset to 0 V at 1.32 V and 5 MHz, so the ADC's switch must stay open while EN is low. That estimate was not simulated.
 
 ## Sweep
 

@@ -43,20 +43,100 @@ Two settings were run on whole figures. reltol 2e-3 with chgtol 2e-14 cut the re
 
 ## Records
 
-Every filter bench starts from the preset state at READY, about 0.39 us after EN, and the filter then rings into its steady state with its slow pole pair, which decays by 0.918 a clock period (0.914 +- 0.082j from the ratio set). The old records waited that ringing out: the 100 kHz and 500 kHz gains were read from 15 us, the DC levels from 12 and 26 us, the offset from 10 us. The new records fit it. coobiq/measure.py's tone fit takes the slow pole pair as two more columns, a decaying cosine and sine, with the pole itself fitted within 0.01 of the ratio set's value, and fails when the fit leaves more than 20 uV rms, which no transistor record does (0.03 to 4 uV in the runs below). The fit serves the response, dcgain, offset, THD, settling and rejection benches and the model bench's 50 kHz run, each switched on by its `--settling` flag.
+Every filter bench starts from the preset state at READY, about 0.39 us after EN, and the filter then rings into its steady state with its slow pole pair, which decays by 0.918 a clock period (0.914 +- 0.082j from the ratio set). The old records waited that ringing out: the 100 kHz and 500 kHz gains were read from 15 us, the DC levels from 12 and 26 us, the offset from 10 us. The new records fit it. coobiq/measure.py's tone fit takes the slow pole pair as two more columns, a decaying cosine and sine, with the pole itself fitted (see below), and fails when the fit leaves more than 20 uV rms, which no transistor record does (0.03 to 7 uV in the runs below). The fit serves the response, dcgain, offset, THD, settling and rejection benches and the model bench's 50 kHz run, each switched on by its `--settling` flag (`--final-from` for the settling bench).
 
 The old records were not settled at their windows either, so the fit on the old record itself already reads differently: the response record's residual at 15 to 25 us is 33 uV rms against 3 uV once the ringing is fitted, and the dcgain windows at 12 to 14 and 26 to 28 us still held about 140 uV of ringing on the high level.
 
 | Bench | Old record | New record | Why this length |
 |---|---|---|---|
-| response | 25 us, fit 15 to 25 us | 13.05 us, fit 3 to 13 us | the fit needs one whole 100 kHz period; over 6 to 8 us windows the ringing and the 100 kHz tone trade amplitude and the gain moves by up to 0.01 dB |
-| dcgain | 28 us, step at 14 us, means at 12 to 14 and 26 to 28 us | 15.65 us, step at 8 us, fits at 1 to 8 and 8.6 to 15.6 us | a 200 mV step rings with about 150 mV; fits shorter than 7 us read the level up to 100 uV off its long-record value, 7 us within 20 uV |
-| offset | 12 us, mean at 10 to 12 us | 2.25 us, fit at 0.8 to 2.2 us | the offset's ringing is a few millivolts; seven samples read within 0.04 mV of a fit over 1 to 12 us on the reference's nominal run and two mismatch samples |
+| response | 25 us, fit 15 to 25 us | 12.05 us, fit 2 to 12 us | the fit needs one whole 100 kHz period; over 6 to 8 us windows the ringing and the 100 kHz tone trade amplitude and the gain moves by up to 0.01 dB |
+| dcgain | 28 us, step at 14 us, means at 12 to 14 and 26 to 28 us | 14.65 us, step at 7 us, fits at 0.8 to 7 and 7.6 to 14.6 us | a 200 mV step rings with about 150 mV; a 5 us fit read the level up to 330 uV off the 7 us one at ff_hot, 6.2 and 7 us fits agree within 18 uV at every corner |
+| offset | 12 us, mean at 10 to 12 us | 2.25 us, fit at 0.8 to 2.2 us | the offset's ringing is a few millivolts; see the check below |
 | thd | 120.1 us, four periods from 20 us | 108.1 us, four periods from 8 us | the row's four periods of 40 kHz are 100 us; the fit removes the last 7 mV of ringing at 8 us |
 | settling | 20 us, final value the mean of the last 1 us | 13.5 us, final value fitted from 3 us | the step settles 10.8 us after READY, so the record ends about 2 us after it |
 | rejection | 56.2 us, 40 us window from 16 us | 42.2 us, 40 us window from 2 us | the four tones need one whole 25 kHz period, because a shorter window lets their products (VDD's second harmonic on 50 kHz, VREF less VSG on 25 kHz) into the fit |
-| model (50 kHz) | 35 us, one period from 15 us | 23 us, one period from 3 us | half a period read 0.010 dB off at tt |
+| model (50 kHz) | 35 us, one period from 15 us | 22 us, one period from 2 us | half a period read 0.010 dB off at tt |
+| window | 11 us, measured at 10 to 11 us | 8 us, measured at 7 to 8 us | the output is near its final level by 7 us; the window moved by at most 0.41 ns (ss_hot) |
+| wakeup | 4.2 us, enables at 3.05 us | 3.2 us, enables at 2.05 us | the reference has settled in preset long before 2 us; the figures moved by at most 0.02 ns and 2 parts in 10^6 of a percent |
 
 The rejection measurement also takes the sample rate from the bench's clock frequency (`--clock`). At ss_cold, with the ripple moving the phase edges by a few hundred picoseconds, the rate measured from the window's first and last instants came out 5 ppm high, which put the clock tone's alias 25 Hz off its 50 kHz bin and left the window with no whole common period.
 
+The offset's short fit was checked against the 12 us records of the nominal run at tt and ss_hot and of the first five mismatch samples at tt, all made at 25fdfc0. The nominal runs read within 0.02 mV. Four of the mismatch samples read within 0.05 mV of their old figures, and the fifth reads -0.054 mV against -0.249 mV, because its output still swings back by about 1 mV across the 1.4 us that the fit sees, which leaves the fit's constant poorly held (fits ending at 4 to 8 us read 0.03 to 0.15 mV off the old figure). The 30-sample statistics moved by 0.04 mV (3 sigma) and 0.014 mV (sigma).
+
+The pole is first looked for within 0.01 of the ratio set's value. Only where that leaves more than 20 uV rms does the fit search the whole decaying, oscillating range, which a planted fault with every array one unit short needs (its pole is 0.928 at 0.057 rad). A wide search everywhere was tried first and gave seven-sample offset fits that moved by up to 8 mV on some mismatch samples, because with seven samples a distant pole fits as well as the right one.
+
 A window bench with one gate-level sequencer clocking both cores was tried and dropped. Its figures moved by up to 0.89 ns (window_length_ns at tt), because the sequencer then drives two clock generators, and it did not run faster on the loaded machine.
+
+A response run with its tones started at the phase (and the 50 kHz run with the source level within 50 mV) where the ideal filter rings least after READY cut the ringing by 3.5 to 5 times, but half a period of the 50 kHz tone still read 0.020 dB off at tt, so the model bench keeps one whole period.
+
+## Old against new
+
+Old is the reference run at 25fdfc0 (`signoff sim signoff/coobiq.toml BENCH --corner tt` and `--corner ss_hot`, 2026-12-26), new the clean-clone CI run at a647290. The third column applies the new measurement to the old record, and its difference from the new figure is the part held to the tolerance.
+
+| Figure | Corner | Old | New measurement, old record | New | Record part | Tolerance |
+|---|---|---|---|---|---|---|
+| response.gain_100k_db | tt | -2.9985 | -3.0044 | -3.0066 | 0.0022 | 0.005 |
+| response.gain_100k_db | ss_hot | -3.0088 | -3.0146 | -3.0146 | 0.0000 | 0.005 |
+| response.gain_500k_db | tt | -27.919 | -27.941 | -27.938 | 0.003 | 0.005 |
+| response.gain_500k_db | ss_hot | -27.929 | -27.951 | -27.952 | 0.001 | 0.005 |
+| dcgain.gain_db | tt | -0.0206 | -0.0149 | -0.0161 | 0.0012 | 0.005 |
+| dcgain.gain_db | ss_hot | -0.0246 | -0.0195 | -0.0193 | 0.0002 | 0.005 |
+| dcgain.source_gain_db | tt | -0.0788 | -0.0731 | -0.0745 | 0.0014 | 0.005 |
+| dcgain.source_gain_db | ss_hot | -0.0908 | -0.0856 | -0.0855 | 0.0001 | 0.005 |
+| dcgain.input_resistance_kohm | tt | 743.4 | 743.3 | 741.6 | 0.2 % | 1 % |
+| dcgain.input_resistance_kohm | ss_hot | 653.6 | 653.9 | 652.7 | 0.2 % | 1 % |
+| offset.offset_mv | tt | -0.975 | -0.992 | -0.993 | 0.001 | 0.1 |
+| offset.offset_mv | ss_hot | -0.329 | -0.351 | -0.352 | 0.001 | 0.1 |
+| offset.preset_start_mv | tt | 0.245 | | 0.245 | 0.000 | 0.1 |
+| offset.preset_start_mv | ss_hot | 0.262 | | 0.262 | 0.000 | 0.1 |
+| offset 3 sigma band, 30 samples | tt | -13.77 to 11.24 | | -13.81 to 11.28 | 0.04 | 0.1 |
+| offset sigma, 30 samples | tt | 4.168 | | 4.182 | 0.014 | 0.1 |
+| thd.thd_dbc | tt | -88.58 | -88.07 | -87.91 | 0.16 | 1 |
+| settling.settle_us | tt | 10.805 | 10.805 | 10.805 | 0 | 0.2 |
+| rejection.psrr_vdd_inband_db | tt | 46.90 | 46.91 | 47.23 | 0.32 | 0.5 |
+| rejection.psrr_vdd_inband_db | ss_hot | 46.61 | 46.61 | 46.61 | 0.00 | 0.5 |
+| rejection.psrr_vdd_clock_db | tt | 32.13 | 32.13 | 32.18 | 0.05 | 0.5 |
+| rejection.psrr_vdd_clock_db | ss_hot | 28.70 | 28.70 | 28.70 | 0.00 | 0.5 |
+| rejection.rejection_vref_db | tt | -5.746 | -5.745 | -5.743 | 0.002 | 0.5 |
+| rejection.rejection_vref_db | ss_hot | -5.712 | -5.712 | -5.711 | 0.001 | 0.5 |
+| rejection.rejection_vsg_db | tt | 3.486 | 3.486 | 3.483 | 0.003 | 0.5 |
+| rejection.rejection_vsg_db | ss_hot | 3.496 | 3.496 | 3.500 | 0.004 | 0.5 |
+| model.transistor_gain_50k_db | tt | -0.2238 | -0.2236 | -0.2224 | 0.0012 | 0.005 |
+| model.transistor_gain_50k_db | ss_hot | -0.2317 | -0.2307 | -0.2306 | 0.0001 | 0.005 |
+| model.gain_error_50k_db | tt | 0.0012 | | 0.0026 | 0.0014 | 0.005 |
+| model.gain_error_50k_db | ss_hot | 0.0013 | | 0.0001 | 0.0012 | 0.005 |
+| window.window_length_ns | tt | 63.49 | | 63.42 | 0.07 | 1 |
+| window.window_length_ns | ss_hot | 48.06 | | 47.65 | 0.41 | 1 |
+| window.window_end_ns | tt | 4.61 | | 4.61 | 0.00 | 1 |
+| window.window_end_ns | ss_hot | 6.94 | | 6.94 | 0.00 | 1 |
+| wakeup.wake_ns | tt | 390.39 | | 390.37 | 0.02 | 1 |
+| wakeup.wake_ns | ss_hot | 390.61 | | 390.61 | 0.00 | 1 |
+| wakeup.bias_error_pct | ss_hot | 0.02945 | | 0.02945 | 0.00000 | 0.01 |
+| wakeup.ota_error_mv | ss_hot | 0.03235 | | 0.03235 | 0.00000 | 0.1 |
+
+The model's settle_us (10.8 us), noise and block figures come from decks that did not change and read the same. The supply (230.3 uA at tt), stability and switch benches did not change. powerdown.ipd_ua at ff_hot moved from 0.94 to 1.08 uA because its deck now carries the ADC's idle front end (doc/notes/adc-load.md), not because of its record.
+
+The record parts all lie within their tolerances, the largest being the rejection in band at tt (0.32 of 0.5 dB, from reltol 3e-4) and the window length at ss_hot (0.41 of 1 ns). The method parts do not: the 100 kHz gain moved by 0.0059 dB at tt and 0.0058 dB at ss_hot from the fit alone, the 500 kHz gain by 0.022 dB, the DC gain by 0.0057 dB and THD by 0.5 dB, each because the old window still held the filter's ringing (33 uV rms on the response record at 15 to 25 us, against 3 uV with the ringing fitted, and about 140 uV on the dcgain record's high level at 26 to 28 us). The new figures are the settled ones.
+
+## Cost
+
+CPU seconds of ngspice by bench, from each run's own "Total analysis time". Old is the reference CI run's median CPU per simulated microsecond in the README (6.5 to 7.3 s/us, rejection 9.6, window 9.8, wakeup 24.7) times its record lengths and runs; the model bench and the fault on it are its macro runs of 206 to 242 s. New is the CI run at a647290 on eight cores, eight runs at a time.
+
+| Bench | Runs | Old CPU s | New CPU s |
+|---|---|---|---|
+| rejection | 3 | 1661 | 1198 |
+| dcgain | 9 | 1714 | 1012 |
+| adc_load | 4 | (new) | 960 |
+| thd | 1 | 841 | 851 |
+| response | 9 | 1462 | 809 |
+| model (macro runs) | 4 | about 900 | 617 |
+| offset | 34 | 2856 | 528 |
+| planted short-array fault | 4 | about 900 (model bench) | 335 (response bench) |
+| window | 4 | 431 | 301 |
+| wakeup | 4 | 415 | 282 |
+| settling | 1 | 146 | 106 |
+| supply, powerdown and its fault | 3 | about 60 | 56 |
+
+The whole .ci/run took 122.2 CPU-minutes (user 7297 s, system 33 s) and 22.7 minutes of wall time on eight cores with an empty HOME, against 198.5 CPU-minutes before. ngspice took 117.6 of them, and everything else (builds, pytest, the flow, DRC, LVS, extraction, the post scripts) about 4.7. That misses both the 80 CPU-minutes and the 110 that the plan allows at most. The THD run alone is 14.2 CPU-minutes, over the 10 that any one simulation may take, because the row's four periods of 40 kHz are 100 us after settling at 7.9 s/us; every other run is under 7.2 CPU-minutes.
+
+What is left is set by the macro's cost per simulated microsecond (6.6 to 8.5 s/us with eight runs at a time, 10 to 24 s/us for the two- and three-macro benches), which no setting above lowers without moving a figure past its tolerance, and by records that cannot shrink further: the row's own 100 us of THD, the 40 us window of the rejection tones, a whole period of the 100 kHz and 50 kHz tones, and 7 us of fit for each DC level. Beyond the rejected settings above, the next cuts each move a figure past its tolerance: the response's tones over half a period (up to 0.01 dB), the model's over half a period (0.010 to 0.020 dB), the dcgain levels over 5 us (up to 330 uV, 0.015 dB, at ff_hot), and the ADC record at 6 us (the read error at ss_cold moves from 47.9 to 53.5 uV, across its 48.8 uV limit). The ADC load bench, new here, costs 16 CPU-minutes by itself, because it needs two cores, the gate-level sequencer and reltol 1e-4.

@@ -70,3 +70,17 @@ The figures come from `signoff sim signoff/coobiq.toml rejection --corner C` at 
 The VDD rejection in band is met with 0.38 dB to spare at ss_hot. The VDD rejection near the clock is missed at every corner run: 10 mV at 5.05 MHz leaves 247 uV at tt, 221 uV at ss_cold and 367 uV at ss_hot on VOUT at 50 kHz, that is 2.5 to 3.8 LSB. Ripple at the clock frequency enters the single-ended OTAs and switches as it would enter the signal, and once sampled it cannot be filtered. The row stands in signoff/pending until the fully differential version, where the supply couples in common mode. Until then, ripple on the supply near 5 MHz must be held to about 1.3 mV (17.5 dB below 10 mV at ss_hot) for VOUT to stay within half an LSB. Ripple near the clock's multiples was not run.
 
 ff_hot was not run.
+
+## Shorter record
+
+To fit the sign-off run's CPU budget the deck now runs for 42.2 us at reltol 3e-4, and its window of one whole 25 kHz period starts at 2 us, with the filter's slow ringing after READY fitted together with the tones (`--settling`) instead of waited out until 16 us. The sample rate is the bench's clock frequency (`--clock`), because at ss_cold the ripple moves the phase edges by a few hundred picoseconds and the rate measured from the window's ends put the clock tone's alias 25 Hz off its bin. A window shorter than one 25 kHz period reads the in-band figure up to 25 dB off, because the tones' products then leak into the fit. Tones three times larger (30 mV and 6 mV) at reltol 1e-3 read within 0.08 dB at tt but 1.77 dB low in band at ss_cold and 0.44 dB low at ss_hot, where the supply's common peaks fall 60 mV below 1.08 V, so the deck keeps 10 mV and 2 mV. In the clean-clone CI run at a647290 the rows read:
+
+| Figure | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| psrr_vdd_inband_db | 47.23 | 47.15 | 46.61 |
+| psrr_vdd_clock_db | 32.18 | 33.14 | 28.70 |
+| rejection_vref_db | -5.74 | -5.74 | -5.71 |
+| rejection_vsg_db | 3.48 | 3.49 | 3.50 |
+| CPU time | 428 s | 392 s | 378 s |
+
+The in-band figure at tt is 0.32 dB above the 1e-4 run's, and every other figure within 0.05 dB (doc/notes/simulation-cost.md).
