@@ -586,12 +586,9 @@ def pole_pair(values):
 def settled_value(values, pole):
     if values.size < FIT_SAMPLES_MIN:
         raise MeasureError(f"{values.size} samples cannot give a settled value, at least {FIT_SAMPLES_MIN} needed")
-    powers = pole ** np.arange(values.size)
-    matrix = np.column_stack([np.ones(values.size), powers.real, powers.imag])
-    solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
-    if rank < matrix.shape[1]:
-        raise MeasureError("the settled value cannot be fitted with these samples")
-    scatter = float(np.sqrt(np.mean((values - matrix @ solution) ** 2)))
+    periods = np.arange(values.size, dtype=float)
+    solution, residual = solve(tone_columns(periods, []) + mode_columns(periods, pole), values, 3)
+    scatter = float(np.sqrt(np.mean(residual ** 2)))
     allowed = max(FIT_SCATTER_MAX, FIT_SCATTER_SHARE * abs(solution[0]))
     if scatter > allowed:
         raise MeasureError(f"the per-period differences scatter by {1e6 * scatter:.1f} uV rms about the fit,"
