@@ -48,3 +48,5 @@ The other benches that use the sequencer, run on this RTL:
 In the settling run (EN at 61 ns) the first phase 2 runs from 353.8 ns to 453.6 ns (P2E at half the supply) and READY rises at 453.3 ns, on the GCLK edge that ends it. V1 and V2 read 0.2985 V and 0.2998 V at READY, the preset level. The power-down current was 0.90 uA at ff_hot before the change. The inverter that clocks the second stage now also sees CLK in power-down, and the run splits the 0.921 uA into 0.592 uA with the clock stopped and 0.329 uA from the running clock.
 
 `make logic-bench` reads checks = 9093, ready_rises = 273, failures = 0 and unknown_outputs = 0.
+
+The enables later moved to the rising edge at 2.05 us and the run to 3.2 us, which reads the same figures to within 0.02 ns (doc/notes/simulation-cost.md).
