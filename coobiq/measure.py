@@ -721,20 +721,21 @@ def parser():
         sub.set_defaults(measure=function)
         return sub
 
+    def settling(sub, what):
+        sub.add_argument("--settling", action="store_true", help=f"fit the filter's slow pole pair with {what}")
+
     sub = command("response", measure_response, "gain at two tones fitted together")
     sub.add_argument("--from", dest="start", type=float, required=True)
     sub.add_argument("--to", dest="stop", type=float, required=True)
     sub.add_argument("--f1", type=positive, default=100e3)
     sub.add_argument("--f2", type=positive, default=500e3)
-    sub.add_argument("--settling", action="store_true",
-                     help="fit the filter's slow pole pair with the output, so its ringing need not be waited out")
+    settling(sub, "the output, so its ringing need not be waited out")
 
     sub = command("dcgain", measure_dcgain, "gain between two DC levels")
     sub.add_argument("--low", type=float, nargs=2, metavar=("FROM", "TO"), required=True)
     sub.add_argument("--high", type=float, nargs=2, metavar=("FROM", "TO"), required=True)
     sub.add_argument("--source-ohm", dest="source_ohm", type=positive, default=5e3)
-    sub.add_argument("--settling", action="store_true",
-                     help="fit the filter's slow pole pair with the output, so its ringing need not be waited out")
+    settling(sub, "the output, so its ringing need not be waited out")
 
     sub = command("offset", measure_offset, "mean output less signal ground")
     sub.add_argument("--from", dest="start", type=float, required=True)
@@ -742,15 +743,13 @@ def parser():
     sub.add_argument("--vsg", type=float, default=0.45)
     sub.add_argument("--preset-start", dest="preset_start", action="store_true",
                      help="also v1 and v2 against signal ground one period after ready")
-    sub.add_argument("--settling", action="store_true",
-                     help="fit the filter's slow pole pair with the output, so its ringing need not be waited out")
+    settling(sub, "the output, so its ringing need not be waited out")
 
     sub = command("thd", measure_thd, "harmonic distortion over whole periods")
     sub.add_argument("--from", dest="start", type=float, required=True)
     sub.add_argument("--f0", type=positive, default=40e3)
     sub.add_argument("--periods", type=positive_count, default=4)
-    sub.add_argument("--settling", action="store_true",
-                     help="fit the filter's slow pole pair with the harmonics, so the window may start soon after ready")
+    settling(sub, "the harmonics, so the window may start soon after ready")
 
     sub = command("settling", measure_settling, "step settling from ready")
     sub.add_argument("--band", type=positive, default=0.002)
