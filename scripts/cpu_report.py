@@ -6,11 +6,28 @@ import sys
 from pathlib import Path
 
 CLOCK_PERIOD_US = 0.2
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def seconds_of(word):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)s?", word.lower())
+    return float(found[1]) * SCALE[found[2]] if found else None
 
 
 def transient_stop_us(deck):
-    found = re.search(r"(?im)^\.?tran\s+\S+\s+([\d.]+)u\b", deck)
-    return float(found[1]) if found else None
+    tran = re.search(r"(?im)^\s*\.?tran\s+\S+\s+(\S+)", deck)
+    if not tran:
+        return None
+    stop = seconds_of(tran[1])
+
+    # a stop given as a parameter takes the deck's last value of it, since signoff's own
+    # settings follow the bench's
+    name = re.fullmatch(r"\$&(\w+)|\{(\w+)\}", tran[1])
+    if stop is None and name:
+        name = name[1] or name[2]
+        values = re.findall(rf"(?im)^\s*\.param\b.*?\b{name}\s*=\s*(\S+)", deck)
+        stop = seconds_of(values[-1]) if values else None
+    return 1e6 * stop if stop else None
 
 
 def number(pattern, text):
@@ -24,12 +41,13 @@ def main():
     if not logs:
         sys.exit(f"cpu_report: no run logs under {folder}")
 
-    rows, untimed, total = [], [], 0.0
+    rows, untimed, unread, total = [], [], [], 0.0
     for log in logs:
+        run = f"{log.parent.parent.name}/{log.parent.name}"
         text = log.read_text(errors="replace")
         seconds = number(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", text)
         if seconds is None:
-            untimed.append(f"{log.parent.parent.name}/{log.parent.name}")
+            untimed.append(run)
             continue
         total += seconds
         deck = log.with_suffix(".sp")
@@ -38,7 +56,7 @@ def main():
         if stop:
             rows.append((log.parent.parent.name, log.parent.name, seconds, stop, points))
         else:
-            untimed.append(f"{log.parent.parent.name}/{log.parent.name} (cpu {seconds:.1f} s, no transient stop time read)")
+            unread.append(f"{run} (cpu {seconds:.1f} s, no transient stop time in {deck})")
 
     print(f"{'bench':<10} {'run':<14} {'cpu s':>8} {'sim us':>7} {'s/us':>6} {'steps/period':>13}")
     for bench, run, seconds, stop, points in rows:
@@ -48,7 +66,9 @@ def main():
     print("median s/us: " + ", ".join(f"{bench} {speed:.2f}" for bench, speed in sorted(speeds.items())))
     print(f"ngspice cpu of the whole run: {total / 60:.1f} minutes over {len(logs)} runs")
     if untimed:
-        print(f"runs without a per-microsecond figure ({len(untimed)}): " + ", ".join(untimed))
+        print(f"runs without an analysis time ({len(untimed)}): " + ", ".join(untimed))
+    if unread:
+        sys.exit(f"cpu_report: {len(unread)} timed runs without a stop time: " + ", ".join(unread))
 
 
 if __name__ == "__main__":
