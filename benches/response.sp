@@ -18,7 +18,7 @@ xdut vdd 0 clk en ready iref vsg vref vin vout coobiq_rtl
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xdut.xcore.p1e) v(xdut.xcore.p2e)
-tran 5n 12.05u
+tran 5n 10.85u
 rusage all
 let vin = v(vin)
 let vout = v(vout)
