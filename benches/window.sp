@@ -26,14 +26,14 @@ xhigh vdd 0 clk en ready_high iref_high vsg vref vin_high vout_high coobiq
 
 * the edges of this pulse hold the steps to 1 ns over the measured periods only, so that the
 * window's ends are resolved to a fraction of a nanosecond
-vsteps steps 0 pulse(0 1m 6.8u 1n 1n 0 2n)
+vsteps steps 0 pulse(0 1m 5u 1n 1n 0 2n)
 rsteps steps 0 1k
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vout) v(vout_high) v(xlow.xcore.p2e) v(xhigh.xcore.p2e)
-tran 5n 8u
+tran 5n 6.2u
 rusage all
 let clk = v(clk)
 let vout_low = v(vout)
