@@ -19,9 +19,9 @@ BENCH = "model"
 
 TONE_HZ = 50e3
 TONE_AMPLITUDE = 0.1
-# one whole period of the tone, fitted with the filter's slow mode from a few microseconds after ready
-TONE_FROM = 2e-6
-TONE_TO = 22e-6
+# one whole period of the tone, fitted with the filter's slow mode from shortly after ready
+TONE_FROM = 1e-6
+TONE_TO = 21e-6
 
 # the model against the transistors from the preset state, over the first samples after READY
 START_SPAN = 2e-6

@@ -210,8 +210,8 @@ The command bench `model` (coobiq/model_bench.py) writes its own decks at each c
 signoff's header and netlist: the drawn OTA (extracted) open loop with its bias cell and a 1 pF
 load, for DC gain, GBW, input capacitance, the unit capacitor's value and .noise; the OTA in a
 capacitor integrator step for the slew rate, timed between 20 and 80 % of the output's own
-swing; and the whole macro with a 50 kHz, 100 mV tone for 22 us, whose gain it reads over one
-period from 2 us with the filter's slow mode fitted, as the response bench does, and whose phase-2
+swing; and the whole macro with a 50 kHz, 100 mV tone for 21 us, whose gain it reads over one
+period from 1 us with the filter's slow mode fitted, as the response bench does, and whose phase-2
 width it reads. It stops unless every cell that it lists is defined exactly once in each deck,
 from signoff's netlist (review finding V5).
 
