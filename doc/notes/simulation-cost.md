@@ -58,6 +58,9 @@ The old records were not settled at their windows either, so the fit on the old 
 | model (50 kHz) | 35 us, one period from 15 us | 22 us, one period from 2 us | half a period read 0.010 dB off at tt |
 | window | 11 us, measured at 10 to 11 us | 8 us, measured at 7 to 8 us | the output is near its final level by 7 us; the window moved by at most 0.41 ns (ss_hot) |
 | wakeup | 4.2 us, enables at 3.05 us | 3.2 us, enables at 2.05 us | the reference has settled in preset long before 2 us; the figures moved by at most 0.02 ns and 2 parts in 10^6 of a percent |
+| response, second cut | 12.05 us, fit 2 to 12 us | 10.85 us, fit 0.8 to 10.8 us | the fit holds the ringing from 0.4 us after READY, and the gains moved by at most 0.0008 dB |
+| model (50 kHz), second cut | 22 us, one period from 2 us | 21 us, one period from 1 us | the gains moved by at most 0.0002 dB |
+| window, second cut | 8 us, measured at 7 to 8 us | 6.2 us, measured at 5.2 to 6.2 us, the step-holding pulse from 5 us | every window figure moved by less than 0.6 ns |
 
 The rejection measurement also takes the sample rate from the bench's clock frequency (`--clock`). At ss_cold, with the ripple moving the phase edges by a few hundred picoseconds, the rate measured from the window's first and last instants came out 5 ppm high, which put the clock tone's alias 25 Hz off its 50 kHz bin and left the window with no whole common period.
 
@@ -68,6 +71,8 @@ The pole is first looked for within 0.01 of the ratio set's value. Only where th
 A window bench with one gate-level sequencer clocking both cores was tried and dropped. Its figures moved by up to 0.89 ns (window_length_ns at tt), because the sequencer then drives two clock generators, and it did not run faster on the loaded machine.
 
 A response run with its tones started at the phase (and the 50 kHz run with the source level within 50 mV) where the ideal filter rings least after READY cut the ringing by 3.5 to 5 times, but half a period of the 50 kHz tone still read 0.020 dB off at tt, so the model bench keeps one whole period.
+
+A THD record of 102.1 us, four periods from 2 us, was tried and rejected. On the same 108.1 us record at tt (a run of the deck at b527005 made the same day), thd_dbc reads -86.98 dBc from 2 us against -87.91 dBc from 8 us, 0.93 dB apart, which is 1.09 dB from the -88.07 dBc that the fit reads on the reference run's record and so past the 1 dB that the tolerance allows. The harmonics are about 7 uV, the size of the fit's residual, and the 51 mV of ringing left at 2 us raises the second harmonic from 6.4 to 7.5 uV. Later starts read -87.12 dBc (3 us), -87.37 (4 us), -87.62 (5 us) and -87.83 (6 us).
 
 ## Old against new
 
@@ -118,6 +123,50 @@ The model's settle_us (10.8 us), noise and block figures come from decks that di
 
 The record parts all lie within their tolerances, the largest being the rejection in band at tt (0.32 of 0.5 dB, from reltol 3e-4) and the window length at ss_hot (0.41 of 1 ns). The method parts do not: the 100 kHz gain moved by 0.0059 dB at tt and 0.0058 dB at ss_hot from the fit alone, the 500 kHz gain by 0.022 dB, the DC gain by 0.0057 dB and THD by 0.5 dB, each because the old window still held the filter's ringing (33 uV rms on the response record at 15 to 25 us, against 3 uV with the ringing fitted, and about 140 uV on the dcgain record's high level at 26 to 28 us). The new figures are the settled ones.
 
+### Second cut
+
+The second cut was compared on 2026-12-26 at b527005, with both measurements applied to the same record at tt and at ss_hot. The records came from `signoff sim signoff/coobiq.toml BENCH --corner C --samples 0 --out DIR` with the deck as it stood at b527005 (the response run at tt and the window run at ss_hot were made by a teammate from main the same day, and the window run's own post had failed for want of scipy, so it was measured by hand). The old windows were `--from 2e-6 --to 12e-6` for the response and `--from 7e-6 --to 8e-6` for the window, the new ones `--from 0.8e-6 --to 10.8e-6` and `--from 5.2e-6 --to 6.2e-6`. The model's two windows were read by coobiq/model_bench.py's own functions on the 22 us macro record, with TONE_FROM and TONE_TO set to each window in turn. The window's new figures come from runs of the new deck, because its step-holding pulse moves with the window. The last column is the new figure against the reference run's record under the fit (the third column of the table above, or its old figure where that column is empty), which is what the tolerance holds.
+
+| Figure | Corner | Old record | New record | Change | Against the reference | Tolerance |
+|---|---|---|---|---|---|---|
+| response.gain_100k_db | tt | -3.0066 | -3.0068 | -0.0002 | 0.0024 | 0.005 |
+| response.gain_100k_db | ss_hot | -3.0146 | -3.0151 | -0.0005 | 0.0005 | 0.005 |
+| response.gain_500k_db | tt | -27.9384 | -27.9392 | -0.0008 | 0.0018 | 0.005 |
+| response.gain_500k_db | ss_hot | -27.9517 | -27.9525 | -0.0008 | 0.0015 | 0.005 |
+| model.transistor_gain_50k_db | tt | -0.22241 | -0.22228 | +0.00014 | 0.0013 | 0.005 |
+| model.transistor_gain_50k_db | ss_hot | -0.23057 | -0.23038 | +0.00019 | 0.0003 | 0.005 |
+| model.gain_error_50k_db | tt | 0.00256 | 0.00270 | +0.00014 | 0.0015 | 0.005 |
+| model.gain_error_50k_db | ss_hot | 0.00008 | 0.00011 | +0.00003 | 0.0012 | 0.005 |
+| window.window_length_ns | tt | 63.42 | 63.26 | -0.16 | 0.23 | 1 |
+| window.window_length_ns | ss_hot | 47.65 | 48.22 | +0.57 | 0.16 | 1 |
+| window.window_end_ns | tt | 4.61 | 4.40 | -0.21 | 0.21 | 1 |
+| window.window_end_ns | ss_hot | 6.94 | 6.94 | +0.00 | 0.00 | 1 |
+| window.window_start_ns | tt | 41.38 | 41.20 | -0.18 | | 1 |
+| window.window_start_ns | ss_hot | 59.40 | 58.95 | -0.45 | | 1 |
+| thd.thd_dbc (rejected) | tt | -87.91 | -86.98 | +0.93 | 1.09 | 1 |
+
+The window's figures for each output level moved by at most 0.22 ns at tt and 0.57 ns at ss_hot. At tt the window reads shorter and ends earlier, the pessimistic direction. At ss_hot it reads 0.57 ns longer, the optimistic direction, with its start 0.45 ns earlier and its end unchanged within 0.01 ns. The 11 us reference record read 48.06 ns there, between the two.
+
+Each kept change was rerun once at tt with the new deck and read as predicted. The response's 10.85 us run gave -3.0068 and -27.9392 dB, the model's 21 us macro run gave -0.22228 dB and a gain error of 0.00270 dB, and the window's run at tt is the one in the table. The planted short-array fault was run on the new response deck at tt and ss_hot from a copy of the tree with the patch applied and the arrays rebuilt. The fit found its pole from 0.8 us, and gain_100k_db read -7.10 and -7.13 dB, so the fault is still caught. No clean-clone CI run has been made since the second cut.
+
+ngspice's "Total analysis time" of each run follows. Four to eight runs shared the eight cores at the time, so the seconds per microsecond are not comparable with the CI run's.
+
+| Run | Record | CPU s |
+|---|---|---|
+| response at tt, old deck | 12.05 us | 179.7 |
+| response at ss_hot, old deck | 12.05 us | 167.8 |
+| response at tt, new deck | 10.85 us | 180.6 |
+| short-array fault on the response at tt, new deck | 10.85 us | 144.5 |
+| short-array fault on the response at ss_hot, new deck | 10.85 us | 126.1 |
+| model macro at tt, old | 22 us | 354.4 |
+| model macro at ss_hot, old | 22 us | 285.2 |
+| model macro at tt, new | 21 us | 306.2 |
+| window at tt, old deck | 8 us | 169.9 |
+| window at ss_hot, old deck | 8 us | 142.1 |
+| window at tt, new deck | 6.2 us | 117.1 |
+| window at ss_hot, new deck | 6.2 us | 116.5 |
+| thd at tt, old deck | 108.1 us | 1619.3 |
+
 ## Cost
 
 CPU seconds of ngspice by bench, from each run's own "Total analysis time". Old is the reference CI run's median CPU per simulated microsecond in the README (6.5 to 7.3 s/us, rejection 9.6, window 9.8, wakeup 24.7) times its record lengths and runs; the model bench and the fault on it are its macro runs of 206 to 242 s. New is the CI run at a647290 on eight cores, eight runs at a time.
@@ -140,3 +189,5 @@ CPU seconds of ngspice by bench, from each run's own "Total analysis time". Old 
 The whole .ci/run took 122.2 CPU-minutes (user 7297 s, system 33 s) and 22.7 minutes of wall time on eight cores with an empty HOME, against 198.5 CPU-minutes before. ngspice took 117.6 of them, and everything else (builds, pytest, the flow, DRC, LVS, extraction, the post scripts) about 4.7. That misses both the 80 CPU-minutes and the 110 that the plan allows at most. The THD run alone is 14.2 CPU-minutes, over the 10 that any one simulation may take, because the row's four periods of 40 kHz are 100 us after settling at 7.9 s/us; every other run is under 7.2 CPU-minutes.
 
 What is left is set by the macro's cost per simulated microsecond (6.6 to 8.5 s/us with eight runs at a time, 10 to 24 s/us for the two- and three-macro benches), which no setting above lowers without moving a figure past its tolerance, and by records that cannot shrink further: the row's own 100 us of THD, the 40 us window of the rejection tones, a whole period of the 100 kHz and 50 kHz tones, and 7 us of fit for each DC level. Beyond the rejected settings above, the next cuts each move a figure past its tolerance: the response's tones over half a period (up to 0.01 dB), the model's over half a period (0.010 to 0.020 dB), the dcgain levels over 5 us (up to 330 uV, 0.015 dB, at ff_hot), and the ADC record at 6 us (the read error at ss_cold moves from 47.9 to 53.5 uV, across its 48.8 uV limit). The ADC load bench, new here, costs 16 CPU-minutes by itself, because it needs two cores, the gate-level sequencer and reltol 1e-4.
+
+At the CI run's seconds per microsecond, the second cut saves an estimated 3.5 CPU-minutes, with 1.2 us off each of the nine response runs and four fault runs (about 116 s), 1 us off each of the model's four macro runs (about 28 s) and 1.8 us off each of the four window runs (about 66 s). That leaves the estimate near 119 CPU-minutes, still above the 80 and the 110.
