@@ -28,6 +28,8 @@ LIMITS = {
     "rppd_width_um": (0.1, 100.0),
     "cmim_area": (1e-4, 1e-2),
     "cmim_perimeter": (0.0, 1e-9),
+    "flicker": (1e-12, 1e-7),
+    "gamma": (0.3, 3.0),
 }
 
 
@@ -76,6 +78,13 @@ class Device:
 
 
 @dataclass(frozen=True)
+class DeviceNoise:
+    # input-referred gate noise S_vg = 4 k T gamma / gm + flicker / (W L f), W L in um2
+    flicker: float
+    gamma: float
+
+
+@dataclass(frozen=True)
 class Process:
     path: Path
     lengths_um: tuple
@@ -96,6 +105,13 @@ class Process:
 
     def vdd(self, corner):
         return self.corners[corner]["vdd"]
+
+    def noise(self, corner, kind):
+        if corner not in self.corners:
+            raise ProcessFileError(f"{self.path}: corner {corner} is not in the file")
+        if kind not in DEVICES:
+            raise ProcessFileError(f"{self.path}: unknown device {kind}")
+        return self.corners[corner]["noise"][kind]
 
     def passives(self, corner):
         if corner not in self.corners:
@@ -220,6 +236,14 @@ def load(path=DEFAULT_PATH, corners=REQUIRED_CORNERS):
                          _key(path, passive_table, key, f"{corner}.passives.{key}"), key)
             for key in ("rppd_sheet", "rppd_ends", "cmim_area", "cmim_perimeter")
         }
+        noise_table = _table(path, table, "noise", f"table [{corner}.noise]")
+        entry["noise"] = {}
+        for device in DEVICES:
+            values = _table(path, noise_table, device, f"table [{corner}.noise.{device}]")
+            entry["noise"][device] = DeviceNoise(*(
+                _number(path, f"{corner}.noise.{device}.{key}",
+                        _key(path, values, key, f"{corner}.noise.{device}.{key}"), key)
+                for key in ("flicker", "gamma")))
         for device in DEVICES:
             by_length = _table(path, table, device, f"device [{corner}.{device}]")
             found = {}

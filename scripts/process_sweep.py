@@ -8,6 +8,7 @@ import tempfile
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 CORNERS = {
     "tt": ("mos_tt", 27.0, 1.20),
@@ -35,6 +36,18 @@ VDS_STOP = 0.8
 RESISTOR_WIDTH_UM = 0.5
 RESISTOR_LENGTHS_UM = (2.0, 8.0)
 CAPACITOR_SIDES_UM = (5.0, 20.0)
+
+# one device a type at the geometry and current density of the ota's pair (pmos) and mirror (nmos)
+NOISE_WIDTH_UM = 10.0
+NOISE_LENGTHS_UM = {"nmos": 2.0, "pmos": 1.0}
+NOISE_CURRENTS_PER_UM = {"nmos": 1.5e-6, "pmos": 0.5e-6}
+NOISE_VDS = 0.3
+NOISE_SPAN_HZ = (10.0, 100e6)
+NOISE_FIT_HZ = (10.0, 10e6)
+FLICKER_CHECK_HZ = (10.0, 100e3)
+FLICKER_FIT_TOLERANCE = 0.02
+FLICKER_EXPONENT_TOLERANCE = 0.02
+BOLTZMANN = 1.380649e-23
 
 DEFAULT_OUTPUT = Path(__file__).resolve().parent.parent / "coobiq" / "sg13_lv_process.toml"
 
@@ -226,6 +239,78 @@ def extract(table, length_um):
             "overdrive": [float(value) for value in overdrives]}
 
 
+def noise_deck(models, corner, device):
+    library, temp, _ = CORNERS[corner]
+    sign = 1.0 if device == "nmos" else -1.0
+    length = NOISE_LENGTHS_UM[device]
+    current = NOISE_CURRENTS_PER_UM[device] * NOISE_WIDTH_UM
+    probe = f"@n.xm.nsg13_lv_{device}"
+    lines = [
+        f"sg13_lv_{device} gate noise at {corner}",
+        f".lib {models}/cornerMOSlv.lib {library}",
+        f".temp {temp}",
+        "vg g 0 dc 0 ac 1",
+        f"vd d 0 {sign * NOISE_VDS}",
+        "* the drain current through vd, read as a voltage across one ohm",
+        "hout out 0 vd 1",
+        f"xm d g 0 0 sg13_lv_{device} w={NOISE_WIDTH_UM}u l={length}u ng=1",
+        ".control",
+        f"dc vg 0 {sign * VGS_STOP} {sign * VGS_STEP}",
+        "let current = abs(i(vd))",
+        f"meas dc gate find v(g) when current={current:g}",
+        "alter @vg[dc] = gate",
+        "op",
+        f"echo bias $&{probe}[ids] $&{probe}[gm]",
+        f"noise v(out) vg dec 20 {NOISE_SPAN_HZ[0]:g} {NOISE_SPAN_HZ[1]:g}",
+        "setplot noise1",
+        "set wr_singlescale",
+        "wrdata sweep.txt inoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def fit_gate_noise(frequency, power, area_um2):
+    # S_vg = S_white + K / (W L f^af), least squares on the logarithm
+    window = (frequency >= NOISE_FIT_HZ[0]) & (frequency <= NOISE_FIT_HZ[1])
+    f, target = frequency[window], np.log(power[window])
+
+    def residual(parameters):
+        white, flicker, exponent = np.exp(parameters[0]), np.exp(parameters[1]), parameters[2]
+        return np.log(white + flicker / area_um2 / f**exponent) - target
+
+    start = [np.log(power[window][-1]), np.log(power[window][0] * f[0] * area_um2), 1.0]
+    solution = least_squares(residual, start, x_scale=[1.0, 1.0, 0.1])
+    white, flicker, exponent = np.exp(solution.x[0]), np.exp(solution.x[1]), float(solution.x[2])
+    check = (f >= FLICKER_CHECK_HZ[0]) & (f <= FLICKER_CHECK_HZ[1])
+    deviation = float(np.max(np.abs(np.exp(residual(solution.x)[check]) - 1)))
+    if deviation > FLICKER_FIT_TOLERANCE:
+        raise ValueError(f"the flicker fit misses the density by {deviation * 100:.1f} % below 100 kHz")
+    return white, flicker, exponent
+
+
+def noise_figures(models, osdi, corner, device):
+    stdout, data = ngspice(osdi, "noise.sp", noise_deck(models, corner, device))
+    bias = re.search(r"^bias (\S+) (\S+)$", stdout, re.M)
+    if not bias or data is None or data.ndim != 2 or data.shape[1] != 2:
+        sys.exit(f"process_sweep: no noise run or bias point at {corner} {device}")
+    current, gm = abs(float(bias.group(1))), float(bias.group(2))
+    target = NOISE_CURRENTS_PER_UM[device] * NOISE_WIDTH_UM
+    if abs(current / target - 1) > 0.01:
+        sys.exit(f"process_sweep: the noise device carries {current:.3g} A at {corner} {device}, not {target:.3g} A")
+    try:
+        white, flicker, exponent = fit_gate_noise(data[:, 0], data[:, 1] ** 2,
+                                                  NOISE_WIDTH_UM * NOISE_LENGTHS_UM[device])
+    except ValueError as error:
+        sys.exit(f"process_sweep: {corner} {device} noise: {error}")
+    # the exponent is fitted as a check only, and the file keeps a plain 1/f
+    if abs(exponent - 1) > FLICKER_EXPONENT_TOLERANCE:
+        sys.exit(f"process_sweep: {corner} {device} flicker falls as 1/f^{exponent:.3f}, not 1/f")
+    temperature = CORNERS[corner][1] + 273.15
+    return {"flicker": flicker, "gamma": white * gm / (4 * BOLTZMANN * temperature)}
+
+
 def mismatch_coefficients(models):
     text = (models / "sg13g2_moslv_mismatch.lib").read_text()
     values = {}
@@ -238,7 +323,7 @@ def mismatch_coefficients(models):
     return values
 
 
-def render(parameters, mismatch, passives):
+def render(parameters, mismatch, passives, noise):
     def numbers(values, pattern):
         return "[" + ", ".join(format(value, pattern) for value in values) + "]"
 
@@ -256,6 +341,13 @@ def render(parameters, mismatch, passives):
         "# avt (V um) and abeta (fraction um) are read from the kit's sg13g2_moslv_mismatch.lib.",
         "# rppd is given as sheet resistance (ohm) plus both ends (ohm) at rppd_width_um, cap_cmim per area (F/m2)",
         "# and per perimeter (F/m), each with the corner's resistor and capacitor models and temperature.",
+        "# noise holds the fit S_white + flicker / (W L f) of the input-referred gate noise in V2/Hz",
+        f"# from {NOISE_FIT_HZ[0]:g} Hz to {NOISE_FIT_HZ[1] / 1e6:g} MHz, flicker in V2 um2, with W L in um2. It comes from an ngspice .noise run",
+        f"# of one device {NOISE_WIDTH_UM:g} um wide, {NOISE_LENGTHS_UM['nmos']:g} um long (nmos) and {NOISE_LENGTHS_UM['pmos']:g} um long (pmos), at"
+        f" {NOISE_CURRENTS_PER_UM['nmos'] * 1e6:g} and",
+        f"# {NOISE_CURRENTS_PER_UM['pmos'] * 1e6:g} uA/um and |VDS| {NOISE_VDS} V. gamma is the white drain current noise over 4 k T gm,"
+        " with the gate",
+        "# held by a source, so it includes the share of the induced gate noise that the model puts in the drain.",
         "",
         "[sweep]",
         f"width_um = {WIDTH_UM}",
@@ -276,6 +368,9 @@ def render(parameters, mismatch, passives):
         lines += ["", f"[{corner}]", f"temp = {temp}", f"vdd = {vdd}"]
         lines += ["", f"[{corner}.passives]"]
         lines += [f"{key} = {value:.5g}" for key, value in passives[corner].items()]
+        for device in DEVICES:
+            lines += ["", f"[{corner}.noise.{device}]"]
+            lines += [f"{key} = {value:.5g}" for key, value in noise[(corner, device)].items()]
         for device in DEVICES:
             for length in LENGTHS_UM:
                 entry = parameters[(corner, device, length)]
@@ -319,8 +414,9 @@ def main():
                 parameters[(corner, device, length)]["ron"] = resistance
 
     passives = {corner: run_passives(models, osdi, corner) for corner in CORNERS}
+    noise = {(corner, device): noise_figures(models, osdi, corner, device) for corner in CORNERS for device in DEVICES}
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    arguments.output.write_text(render(parameters, mismatch_coefficients(models), passives))
+    arguments.output.write_text(render(parameters, mismatch_coefficients(models), passives, noise))
     print(f"process_sweep: wrote {arguments.output}")
 
 

@@ -161,6 +161,10 @@ def test_missing_file_fails():
     ("overdrive = [0.00381,", "overdrive_missing = [0.00381,", r"missing key tt\.nmos\.1\.overdrive"),
     ("overdrive = [0.00381, 0.01283,", "overdrive = [0.00381, 0.00281,", r"tt\.nmos\.1\.overdrive does not rise"),
     ("densities = [2e-07, ", "densities = [", r"tt\.nmos\.1\.overdrive needs 20 values"),
+    ("[tt.noise.pmos]", "[tt.noise.pnp]", r"missing table \[tt\.noise\.pmos\]"),
+    ("flicker = 2.4795e-10\n", "", r"missing key tt\.noise\.nmos\.flicker"),
+    ("gamma = 1.3759", "gamma = 13.759", r"tt\.noise\.pmos\.gamma = 13\.759 is outside"),
+    ("flicker = 5.9949e-10", "flicker = 5.9949e-5", r"tt\.noise\.pmos\.flicker = 5\.9949e-05 is outside"),
 ])
 def test_broken_file_fails_naming_what_is_wrong(tmp_path, old, new, message):
     with pytest.raises(process.ProcessFileError, match=message):

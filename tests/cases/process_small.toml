@@ -25,6 +25,14 @@ rppd_ends = 139.99
 cmim_area = 0.0015
 cmim_perimeter = 4e-11
 
+[tt.noise.nmos]
+flicker = 2.4795e-10
+gamma = 0.74641
+
+[tt.noise.pmos]
+flicker = 5.9949e-10
+gamma = 1.3759
+
 [tt.nmos."1"]
 vt = 0.20931
 kp = 0.000264511
@@ -74,6 +82,14 @@ rppd_sheet = 277.31
 rppd_ends = 146.25
 cmim_area = 0.0016497
 cmim_perimeter = 3.9994e-11
+
+[ss_cold.noise.nmos]
+flicker = 2.1732e-10
+gamma = 0.74009
+
+[ss_cold.noise.pmos]
+flicker = 5.3424e-10
+gamma = 1.3774
 
 [ss_cold.nmos."1"]
 vt = 0.29265
