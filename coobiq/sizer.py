@@ -331,6 +331,12 @@ def corner_figures(widths_um, targets, proc, corner, cc, output=None, rz=None, l
         "gbw": gbw, "ugf": ugf, "ugf_light": ugf_light, "p2": p2, "mirror_pole": mirror_pole,
         "phase_margin": min(phase, phase_light),
         "slew": i5 / cc, "margins": margins, "systematic_offset": systematic,
+        "gm5": 2 * i5 / vov8, "gm7": 2 * i7 / vov8, "gm8": 2 * iref / vov8, "degeneration": degeneration,
+        "c_mirror": c_mirror,
+        "c_output": (p5.cdd * widths_um["xm7"] + n6.cdd * widths_um["xm6"]) * 1e-6 + loads["cout_wiring"],
+        "c_bias": (p5.cgg * sum(widths_um[name] for name in ("xm5", "xm7", "xm8")) * lengths["xm5"] * 1e-12
+                   + p5.cdd * widths_um["xm8"] * 1e-6),
+        "temperature": proc.corners[corner]["temp"] + 273.15,
     }
 
 
