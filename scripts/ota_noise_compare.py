@@ -111,13 +111,13 @@ def main():
                     input_cap_f=record["ota"]["input_cap_f"])
     temperature = proc.corners[corner]["temp"] + 273.15
     options = dict(transfer_time_s=figures["transfer_ns"] * 1e-9, points=2001)
-    simulated_loop = ota_noise.FilterNoise(reference, figures["unit_cap_ff"] * 1e-15, 5e6, temperature,
+    simulated_loop = ota_noise.FilterNoise(reference, figures["unit_cap_ff"] * 1e-15, ota_noise.FCLK_HZ, temperature,
                                            noise_frequency_hz=frequency, gain_frequency_hz=gain_frequency, **options)
     simulated = simulated_loop(density[:, 0] ** 2, open_loop)
 
     # the estimate on the bench's noise grid, shaped by its own gain
     estimate = ota_noise.corner_ota_noise(sizing["corners"][corner], widths, lengths, proc, corner, frequency_hz=frequency)
-    estimated_loop = ota_noise.FilterNoise(reference, figures["unit_cap_ff"] * 1e-15, 5e6, temperature,
+    estimated_loop = ota_noise.FilterNoise(reference, figures["unit_cap_ff"] * 1e-15, ota_noise.FCLK_HZ, temperature,
                                            noise_frequency_hz=frequency, gain_frequency_hz=frequency, **options)
     estimated = estimated_loop(estimate.density_v2, estimate.open_loop)
 

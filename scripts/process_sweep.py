@@ -342,11 +342,12 @@ def render(parameters, mismatch, passives, noise):
         "# rppd is given as sheet resistance (ohm) plus both ends (ohm) at rppd_width_um, cap_cmim per area (F/m2)",
         "# and per perimeter (F/m), each with the corner's resistor and capacitor models and temperature.",
         "# noise holds the fit S_white + flicker / (W L f) of the input-referred gate noise in V2/Hz",
-        f"# from {NOISE_FIT_HZ[0]:g} Hz to {NOISE_FIT_HZ[1] / 1e6:g} MHz, flicker in V2 um2, with W L in um2. It comes from an ngspice .noise run",
-        f"# of one device {NOISE_WIDTH_UM:g} um wide, {NOISE_LENGTHS_UM['nmos']:g} um long (nmos) and {NOISE_LENGTHS_UM['pmos']:g} um long (pmos), at"
-        f" {NOISE_CURRENTS_PER_UM['nmos'] * 1e6:g} and",
-        f"# {NOISE_CURRENTS_PER_UM['pmos'] * 1e6:g} uA/um and |VDS| {NOISE_VDS} V. gamma is the white drain current noise over 4 k T gm,"
-        " with the gate",
+        f"# from {NOISE_FIT_HZ[0]:g} Hz to {NOISE_FIT_HZ[1] / 1e6:g} MHz, flicker in V2 um2, with W L in um2. It comes from an"
+        f" ngspice .noise run",
+        f"# of one device {NOISE_WIDTH_UM:g} um wide, {NOISE_LENGTHS_UM['nmos']:g} um long (nmos) and"
+        f" {NOISE_LENGTHS_UM['pmos']:g} um long (pmos), at {NOISE_CURRENTS_PER_UM['nmos'] * 1e6:g} and",
+        f"# {NOISE_CURRENTS_PER_UM['pmos'] * 1e6:g} uA/um and |VDS| {NOISE_VDS} V. gamma is the white drain current noise"
+        " over 4 k T gm, with the gate",
         "# held by a source, so it includes the share of the induced gate noise that the model puts in the drain.",
         "",
         "[sweep]",
