@@ -93,10 +93,9 @@ crossing-%:
 	    --samples 0 -j 2 --out $(BUILD)/crossings/$*
 	signoff sim signoff/crossings.toml opcheck --corner $* --schematic --out $(BUILD)/crossings/$*-opcheck
 
-# the schematic ota, because its extraction runs every finger as a device of its own and takes
-# about 1.5 times as long, with the same dc operating point
+# outside ci, results in doc/corners.rst: both otas from their extracted layout, 300 runs of 2.25 us
 offset-300: build
-	signoff sim $(SIGNOFF_CONFIG) offset --corner ff_hot --samples 300 --schematic -j $(JOBS) --out $(BUILD)/offset-300
+	signoff sim $(SIGNOFF_CONFIG) offset --corner ff_hot --samples 300 -j $(JOBS) --out $(BUILD)/offset-300
 
 # outside ci, results in doc/corners.rst: EN stepped across one clock period at tt and the slow corners
 wake-sweep: build

@@ -1,37 +1,39 @@
 .subckt ota VDD VSS VBP INP INN OUT EN
 
 * input pair, INN on the diode side of the mirror
-* 0.12 V overdrive for gm1, 26.5 um2 of gate for offset, four fingers each for the common-centroid array
-* bulk on the tail to spare the ss_cold headroom
-xm1 n1 INN tail tail sg13_lv_pmos w=26.48u l=1u ng=4
-xm2 n2 INP tail tail sg13_lv_pmos w=26.48u l=1u ng=4
+* 51 um2 of gate each for flicker, at 0.12 V overdrive for gm1 = 0.41 mS at tt
+* four fingers each for the common-centroid array; bulk on the tail to spare the ss_cold headroom
+xm1 n1 INN tail tail sg13_lv_pmos w=50.68u l=1u ng=4
+xm2 n2 INP tail tail sg13_lv_pmos w=50.68u l=1u ng=4
 
 * mirror load
-* 0.15 V overdrive keeps xm4's saturation voltage below the first-stage output at ff_hot with a 0.65 V output
-xm3 n1 n1 ns VSS sg13_lv_nmos w=8.84u l=2u ng=2
-xm4 n2 n1 ns VSS sg13_lv_nmos w=8.84u l=2u ng=2
+* 0.14 V overdrive, the window where xm4 stays saturated at ff_hot and xm6 at ss_hot with a 0.25 V output
+xm3 n1 n1 ns VSS sg13_lv_nmos w=17.66u l=2u ng=2
+xm4 n2 n1 ns VSS sg13_lv_nmos w=17.66u l=2u ng=2
 
-* current sources from VBP, 3.78 um unit fingers shared with xm8 in the bias cell
-* 5 fingers against the master's 2 give the 25 uA tail
-xm5 tail VBP VDD VDD sg13_lv_pmos w=18.9u l=1u ng=5
-* 16 fingers give 80 uA to the second stage
-xm7 OUT VBP VDD VDD sg13_lv_pmos w=60.48u l=1u ng=16
+* current sources from VBP, 6.42 um unit fingers shared with xm8 in the bias cell, 10 uA each
+* 5 fingers give the 50 uA tail
+xm5 tail VBP VDD VDD sg13_lv_pmos w=32.1u l=1u ng=5
+* 11 fingers give 110 uA to the second stage, enough to slew the adc's 1 pF and Cc at 20 V/us
+xm7 OUT VBP VDD VDD sg13_lv_pmos w=70.62u l=1u ng=11
 
 * second stage
 * wide so that its saturation voltage leaves 50 mV at a 0.25 V output at ss_hot
-* gate rests 9 mV above xm3's to keep xm4 saturated at ff_hot
-xm6 OUT n2 nd VSS sg13_lv_nmos w=31.56u l=1u ng=4
+* gate rests 15 mV above xm3's to keep xm4 saturated at ff_hot; fingers under 7 um, because wider ones
+* lower its threshold and took 25 mV of xm4's margin
+xm6 OUT n2 nd VSS sg13_lv_nmos w=42.91u l=1u ng=7
 
-* compensation, zero near the second pole of the preset load
-* 4.6 kOhm
-xrz n2 nz VSS rppd w=0.5u l=8.79u
-* 1.11 pF, bottom plate on OUT where its parasitic joins the load
-xcc nz OUT cap_cmim w=27.17u l=27.17u
+* compensation
+* 1.26 kOhm puts the zero 1.9 times above the second pole, low enough that the gain plateau above it
+* holds little wideband noise
+xrz n2 nz VSS rppd w=0.5u l=2.21u
+* 2.13 pF, bottom plate on OUT where its parasitic joins the load
+xcc nz OUT cap_cmim w=37.67u l=37.67u
 
 * power-down switches
-* short channel for low leakage, 4 mV drop at the tail current
-xm9 ns EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1
-* under xm6's source so that xm6's gate stops leaking when off, 3 mV drop at 80 uA
-xm10 nd EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=2
+* short channel for low leakage, 3 to 5 mV drop at the tail current
+xm9 ns EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
+* under xm6's source so that xm6's gate stops leaking when off, 3 to 4 mV drop at 110 uA
+xm10 nd EN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=2
 
 .ends ota

@@ -9,14 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-from coobiq import process
+from coobiq import ota_noise, ota_ranges, process
 
 TARGETS_PATH = Path(__file__).with_name("ota_targets.toml")
 OUTPUT_PATH = Path("build/sizer/ota_sizing.json")
 VARIABLES = ("cc", "i5", "i7", "vov7", "vov3", "vov1", "vgs6_shift", "zero_ratio")
 TRANSISTORS = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xm8")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-TABLES = ("operating", "load", "switches", "lengths_um", "layout", "variables", "ranges", "evolution")
+NOISE_ORDER = ("ff_hot", "ss_hot", "tt", "ss_cold")
+TABLES = ("operating", "load", "switches", "lengths_um", "layout", "variables", "ranges", "filter", "adc", "noise",
+          "evolution")
 
 
 class SizerError(RuntimeError):
@@ -384,7 +386,47 @@ def saturation_required(name, ranges):
     return ranges["saturation_margin"] + allowance.get(name.split("@")[0], allowance["default"])
 
 
+def derived_ranges(targets, proc):
+    # bandwidth and slew from the filter's settling and the adc's drive, once a set of targets
+    unit = ota_noise.unit_capacitance(proc, "tt")
+    key = (json.dumps([targets["filter"], targets["adc"]], sort_keys=True), unit)
+    if key not in _DERIVED:
+        _DERIVED[key] = ota_ranges.derive(targets, unit)
+    return _DERIVED[key]
+
+
+def noise_budgets(targets, proc):
+    reference = targets["noise"]["input_cap_f"]
+    key = (str(proc.path), reference)
+    if key not in _NOISE:
+        _NOISE[key] = {corner: ota_noise.prepare_corner(proc, corner, reference) for corner in CORNERS}
+    return _NOISE[key]
+
+
+_DERIVED = {}
+_NOISE = {}
+
+
+def corner_noise(figures, widths, lengths, proc, corner, prepared, ranges):
+    # the estimate reads low against the model bench by noise_estimate_ratio, so it is scaled up first
+    estimate = ota_noise.corner_ota_noise(figures, widths, lengths, proc, corner)
+    split = ota_noise.filter_noise(estimate.density_v2, estimate.open_loop, prepared)
+    ratio = ranges["noise_estimate_ratio"]
+    first = split.first_vrms / ratio
+    output = math.hypot(split.second_vrms, split.hold_vrms) / ratio
+    allowed = ranges["noise_total_max"] ** 2 - split.ktc_vrms ** 2
+    if allowed <= 0:
+        raise SizerError(f"kT/C alone reads {split.ktc_vrms * 1e6:.1f} uVrms at {corner}")
+    share = ranges["noise_share_first"]
+    return {
+        "noise_first": first, "noise_output": output, "noise_ktc": split.ktc_vrms,
+        "noise_total": math.sqrt(first ** 2 + output ** 2 + split.ktc_vrms ** 2),
+        "noise_first_max": math.sqrt(share * allowed), "noise_output_max": math.sqrt((1 - share) * allowed),
+    }
+
+
 def size(x, targets, proc):
+    derived = derived_ranges(targets, proc)
     lengths = chosen_lengths(x, targets)
     targets = dict(targets, lengths_um=lengths)
     layout = targets["layout"]
@@ -395,7 +437,9 @@ def size(x, targets, proc):
     raw = widths_from_variables(x, targets, proc)
     rounded = round_sources(raw, layout)
     for name in ("xm1", "xm2", "xm3", "xm4", "xm6"):
-        rounded[name] = round_width(raw[name], layout, layout["finger_multiple"].get(name, 1))
+        limit = layout.get("finger_width_limit_um", {}).get(name, layout["finger_width_max_um"])
+        rounded[name] = round_width(raw[name], dict(layout, finger_width_max_um=limit),
+                                    layout["finger_multiple"].get(name, 1))
     widths = {name: rounded[name][0] for name in TRANSISTORS}
     fingers = {name: rounded[name][1] for name in TRANSISTORS}
     for name in TRANSISTORS:
@@ -434,7 +478,7 @@ def size(x, targets, proc):
                 raise Rejected(f"{name} range")
         if figures["gain_db"] < ranges["gain_min_db"]:
             raise Rejected("dc gain")
-        if figures["ugf"] < ranges["ugf_min"][corner] or figures["ugf_light"] > ranges["ugf_light_max"]:
+        if figures["ugf"] < derived["ugf_min"][corner] or figures["ugf_light"] > ranges["ugf_light_max"]:
             raise Rejected("unity-gain frequency")
         if figures["mirror_pole"] < ranges["mirror_pole_ratio_min"] * max(figures["ugf"], figures["ugf_light"]):
             raise Rejected("mirror pole")
@@ -450,8 +494,9 @@ def size(x, targets, proc):
         corners[corner] = figures
 
     typical = corners["tt"]
-    # eq. 5: slew current from the load, and the tail against the Miller capacitor
-    if typical["i7"] < ranges["slew_min"] * (loads["cl_slew"] + cc) or typical["slew"] < ranges["slew_min"]:
+    # eq. 5: slew current into the adc's load, and the tail against the Miller capacitor
+    slew_min = derived["slew_min"]
+    if typical["i7"] < slew_min * (derived["adc_load_f"] + cc) or typical["slew"] < slew_min:
         raise Rejected("slew rate")
     if typical["i5"] + typical["i7"] > ranges["current_max"]:
         raise Rejected("supply current")
@@ -463,13 +508,40 @@ def size(x, targets, proc):
     if sigma > ranges["offset_sigma_max"]:
         raise Rejected("offset sigma")
 
+    # noise last, because it costs the most, and the hot corners first, where a trial fails it;
+    # each ota against its own share of the row
+    prepared = noise_budgets(targets, proc)
+    for corner in NOISE_ORDER:
+        figures = corners[corner]
+        noise = corner_noise(figures, widths, lengths, proc, corner, prepared[corner], ranges)
+        if noise["noise_first"] > noise["noise_first_max"] or noise["noise_output"] > noise["noise_output_max"]:
+            raise Rejected("noise")
+        figures.update(noise)
+
     # eq. 4: summed gate area of every transistor
     area = sum(widths[name] * lengths[name] for name in TRANSISTORS)
     return Sizing(widths, fingers, dict(lengths), cc, side, rz, rz_length, area, corners, sigma)
 
 
-def run(seed=1, targets_path=TARGETS_PATH, process_path=process.DEFAULT_PATH):
-    targets = load_targets(targets_path)
+def override(targets, settings):
+    # TABLE.KEY=VALUE pairs (keys may nest), each replacing a number that the targets already hold
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        *tables, key = name.split(".")
+        table = targets
+        for part in tables:
+            table = table.get(part) if isinstance(table, dict) else None
+        if not tables or not isinstance(table, dict) or not isinstance(table.get(key), (int, float)):
+            raise SizerError(f"--set {setting}: the targets hold no number {name}")
+        try:
+            table[key] = float(value)
+        except ValueError as error:
+            raise SizerError(f"--set {setting}: {value!r} is not a number") from error
+    return targets
+
+
+def run(seed=1, targets_path=TARGETS_PATH, process_path=process.DEFAULT_PATH, settings=()):
+    targets = override(load_targets(targets_path), settings)
     proc = process.load(process_path, corners=CORNERS)
     for name in TRANSISTORS:
         proc.device("tt", "nmos", targets["lengths_um"][name])
@@ -522,12 +594,12 @@ def print_table(sizing, result, stream=sys.stdout):
     print(f"area     {sizing.area_um2:8.2f} um2 after {result.evaluations} evaluations", file=stream)
     print(f"offset   {sizing.offset_sigma * 1e3:8.3f} mV sigma", file=stream)
     print(f"{'corner':8s} {'I5 uA':>6s} {'I7 uA':>6s} {'gain dB':>7s} {'UGF MHz':>7s} {'p2 MHz':>7s} {'PM deg':>6s} "
-          f"{'worst margin':>14s}", file=stream)
+          f"{'worst margin':>14s} {'noise uVrms':>12s}", file=stream)
     for corner, figures in sizing.corners.items():
         worst = min(figures["margins"], key=figures["margins"].get)
         print(f"{corner:8s} {figures['i5'] * 1e6:6.1f} {figures['i7'] * 1e6:6.1f} {figures['gain_db']:7.1f} "
               f"{figures['ugf'] / 1e6:7.1f} {figures['p2'] / 1e6:7.1f} {figures['phase_margin']:6.1f} "
-              f"{worst:>5s} {figures['margins'][worst] * 1e3:6.0f} mV", file=stream)
+              f"{worst:>5s} {figures['margins'][worst] * 1e3:6.0f} mV {figures['noise_total'] * 1e6:8.1f}", file=stream)
 
 
 def main(argv=None):
@@ -536,9 +608,11 @@ def main(argv=None):
     parser.add_argument("--targets", type=Path, default=TARGETS_PATH)
     parser.add_argument("--process", type=Path, default=process.DEFAULT_PATH)
     parser.add_argument("--output", type=Path, default=OUTPUT_PATH)
+    parser.add_argument("--set", dest="settings", action="append", default=[], metavar="TABLE.KEY=VALUE",
+                        help="replace one number of the targets, for a sizing outside make size")
     arguments = parser.parse_args(argv)
     try:
-        sizing, result, targets = run(arguments.seed, arguments.targets, arguments.process)
+        sizing, result, targets = run(arguments.seed, arguments.targets, arguments.process, arguments.settings)
     except (SizerError, process.ProcessFileError) as error:
         print(f"sizer: {error}", file=sys.stderr)
         return 1

@@ -6,17 +6,17 @@ import klayout.db as db
 
 # device sizes in um, copied from circuits/ota.spice (ng is the finger count)
 SIZES = {
-    "xm1": dict(w=26.48, l=1.0, ng=4),
-    "xm2": dict(w=26.48, l=1.0, ng=4),
-    "xm3": dict(w=8.84, l=2.0, ng=2),
-    "xm4": dict(w=8.84, l=2.0, ng=2),
-    "xm5": dict(w=18.9, l=1.0, ng=5),
-    "xm7": dict(w=60.48, l=1.0, ng=16),
-    "xm6": dict(w=31.56, l=1.0, ng=4),
-    "xm9": dict(w=6.0, l=0.13, ng=1),
-    "xm10": dict(w=16.0, l=0.13, ng=2),
-    "xrz": dict(w=0.5, l=8.79),
-    "xcc": dict(w=27.17, l=27.17),
+    "xm1": dict(w=50.68, l=1.0, ng=4),
+    "xm2": dict(w=50.68, l=1.0, ng=4),
+    "xm3": dict(w=17.66, l=2.0, ng=2),
+    "xm4": dict(w=17.66, l=2.0, ng=2),
+    "xm5": dict(w=32.1, l=1.0, ng=5),
+    "xm7": dict(w=70.62, l=1.0, ng=11),
+    "xm6": dict(w=42.91, l=1.0, ng=7),
+    "xm9": dict(w=10.0, l=0.13, ng=1),
+    "xm10": dict(w=24.0, l=0.13, ng=2),
+    "xrz": dict(w=0.5, l=2.21),
+    "xcc": dict(w=37.67, l=37.67),
 }
 
 OUTPUT = os.environ.get("OTA_GDS", "build/layout/ota.gds")
@@ -251,6 +251,10 @@ y = rows["xm10"].top + GAP
 size = SIZES["xm9"]
 rows["xm9"] = mos_row("nmos", 0, y + STRAP_FAR, finger("xm9"), size["l"], ["A"] * size["ng"], {"A": ("ns", "EN", "VSS")}, dummies=False)
 y = rows["xm9"].top + GAP
+
+# a third tie row, because the wide switch rows put the stack's middle beyond 20 um of both ends (LU.b)
+tie_rows.append(y)
+y += 0.78 + GAP
 
 # second stage, drains inside so that OUT carries the least junction
 size = SIZES["xm6"]

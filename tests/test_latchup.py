@@ -85,7 +85,7 @@ def test_drawn_ota_passes(capsys, drawn):
 def test_ota_with_a_far_tie_row_fails_where_the_kit_rule_passes(capsys, patched):
     status, worst, errors = run(capsys, f"ota={patched}")
     assert status == 1
-    assert 20 < worst["ota"] < 22
+    assert 25 < worst["ota"] < 26
     problems = errors.splitlines()
     assert len(problems) == 1
     assert problems[0].startswith("latchup: ota: the N+ area ")

@@ -109,7 +109,9 @@ def test_area_matches_hand_sizing(proc):
     targets["operating"]["iref"] = hand["iref"]
     x = [0.8e-12, hand["i5"], hand["i7"], hand["vov7"], hand["vov3"], hand["vov1"], hand["vgs6_shift"], 1.0]
     raw = sizer.widths_from_variables(x, targets, proc)
-    widths = {name: sizer.round_width(raw[name], targets["layout"])[0] for name in sizer.TRANSISTORS}
+    # the hand sheet rounds every device to fingers of at most 10 um
+    layout = dict(targets["layout"], finger_width_max_um=10.0)
+    widths = {name: sizer.round_width(raw[name], layout)[0] for name in sizer.TRANSISTORS}
     for name in sizer.TRANSISTORS:
         assert widths[name] == pytest.approx(hand[f"w_{name}"], abs=1e-6), name
     area = sum(widths[name] * targets["lengths_um"][name] for name in sizer.TRANSISTORS)
@@ -175,7 +177,44 @@ def test_chosen_sizing_meets_its_ranges(chosen):
             for name in ("xm1", "xm2", "xm4", "xm5", "xm6", "xm7"):
                 assert f"{name}@{level:g}" in figures["margins"]
     typical = sizing.corners["tt"]
-    assert typical["i5"] + typical["i7"] <= 150e-6
+    assert typical["i5"] + typical["i7"] <= ranges["current_max"]
+
+
+def test_chosen_sizing_meets_the_noise_and_derived_ranges(chosen, proc):
+    sizing, _, targets = chosen
+    derived = sizer.derived_ranges(targets, proc)
+    for corner, figures in sizing.corners.items():
+        assert figures["ugf"] >= derived["ugf_min"][corner]
+        assert figures["noise_first"] <= figures["noise_first_max"]
+        assert figures["noise_output"] <= figures["noise_output_max"]
+        assert figures["noise_total"] <= targets["ranges"]["noise_total_max"] + 1e-12
+    typical = sizing.corners["tt"]
+    assert typical["i7"] >= derived["slew_min"] * (derived["adc_load_f"] + sizing.cc)
+
+
+def test_trial_above_the_noise_range_is_rejected(chosen, proc):
+    # the zero brought down to 1.2 times the second pole raises Rz and the gain plateau above the zero;
+    # every other range still holds, because noise is the last one checked
+    _, result, targets = chosen
+    trial = list(result.x)
+    trial[sizer.VARIABLES.index("zero_ratio")] = 1.2
+    with pytest.raises(sizer.Rejected, match="^noise$"):
+        sizer.size(trial, targets, proc)
+
+    # and the chosen trial itself against a budget 15 uVrms tighter
+    tight = copy.deepcopy(targets)
+    tight["ranges"]["noise_total_max"] -= 15e-6
+    with pytest.raises(sizer.Rejected, match="^noise$"):
+        sizer.size(list(result.x), tight, proc)
+
+
+def test_set_replaces_only_numbers_the_targets_hold():
+    targets = sizer.override(sizer.load_targets(), ["adc.track_ns=40"])
+    assert targets["adc"]["track_ns"] == 40.0
+    with pytest.raises(sizer.SizerError, match="no number adc.track_time"):
+        sizer.override(sizer.load_targets(), ["adc.track_time=40"])
+    with pytest.raises(sizer.SizerError, match="is not a number"):
+        sizer.override(sizer.load_targets(), ["adc.track_ns=long"])
 
 
 def test_saturation_margins_use_the_kit_vdss(chosen, proc):
@@ -207,9 +246,10 @@ def test_chosen_sizing_fingers_suit_the_layout(chosen):
     widths, fingers = sizing.widths_um, sizing.fingers
     assert fingers["xm1"] % 4 == 0 and fingers["xm2"] % 4 == 0
     assert fingers["xm3"] % 2 == 0 and fingers["xm4"] % 2 == 0
+    limits = targets["layout"]["finger_width_limit_um"]
     for name in sizer.TRANSISTORS:
         finger = widths[name] / fingers[name]
-        assert finger <= 10.0 + 1e-9, name
+        assert finger <= limits.get(name, targets["layout"]["finger_width_max_um"]) + 1e-9, name
         assert abs(finger * 100 - round(finger * 100)) < 1e-6, name
 
     # xm5, xm7 and xm8 repeat one unit finger, so the currents follow the finger counts

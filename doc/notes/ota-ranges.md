@@ -1,0 +1,63 @@
+# OTA bandwidth, slew and noise ranges
+
+The sizer (coobiq/sizer.py) rejects every trial that leaves a range. The bandwidth and slew ranges are derived by coobiq/ota_ranges.py from the filter's own settling and from the ADC's sampling load, and the noise range from the filter model's noise terms. Both OTAs take one sizing, because both jobs ask for the same cell. The first integrator's OTA carries most of the input-referred noise and sets most of the ADC's held shift through n1, and the output OTA drives the ADC and carries the noise read in hold. Each range below is derived for each OTA and the sizing takes the stricter one.
+
+## Settling of the filter
+
+The gain rows allow -3.4 to -2.6 dB at 100 kHz, and the plan gives finite gain and settling 0.1 dB of that. Incomplete settling is held to a tenth of that share, 0.01 dB. The model (coobiq/model.py) with an OTA of finite GBW and infinite gain moves the 100 kHz gain by 0.01 dB when the shortest transfer holds 6.0 time constants of the first integrator, whose feedback factor (0.787) is the lower of the two (the second integrator's is 0.895).
+
+| Corner | Virtual-ground phase, ns | OTA unity-gain frequency for 6.0 time constants, MHz |
+|---|---|---|
+| tt | 94.02 | 12.9 |
+| ss_cold | 91.28 | 13.3 |
+| ss_hot | 92.12 | 13.2 |
+| ff_hot | 95.36 | 12.7 |
+
+The phase widths are the model bench's transfer_ns (`signoff sim signoff/coobiq.toml model --corner C --samples 0`, 2026-12-26, before the resize). The largest charge step of a transfer is the 200 mV step's first, which moves V1 by about 40 mV. Slewed within a quarter of the phase it needs 1.75 V/us, so the filter alone sets no slew range of note.
+
+## The ADC's load on the output OTA
+
+A 1 pF capacitor reset to 0 V joins VOUT at 0.65 V, the top of the range, 20 ns after the CLK fall. Charge sharing with the 1.7 pF on VOUT (the pin's 1 pF, C3 and the output's own capacitance) dips VOUT by 0.241 V. The output OTA slews it back and then settles to 48.8 uV within the 78.5 ns track, which gives
+
+t_slew + tau ln(SR tau / 48.8 uV) = 78.5 ns, with t_slew = 0.241 V / SR.
+
+| SR, V/us | t_slew, ns | tau, ns | Unity-gain frequency in hold (beta 0.990), MHz |
+|---|---|---|---|
+| 10 | 24.1 | 7.4 | 21.6 |
+| 20 | 12.0 | 8.19 | 19.6 |
+| 40 | 6.0 | 8.2 | 19.5 |
+
+Above 20 V/us a faster slew buys no bandwidth, because the linear part then takes nearly the whole track. slew_min is 20 V/us, so the second stage must carry at least 20 V/us times the ADC's load and Cc, 97 uA with the sized 2.13 pF, and the tail 20 V/us times Cc.
+
+## The kick at n1
+
+In phase 2 C3 joins VOUT to n1, so the dip kicks the first integrator's virtual ground by 0.241 V times C3 over everything on n1, 24.9 mV. n1 follows the output's recovery back, while the first integrator pulls it in. With the output's time constant tau2 and the first integrator's tau1, what is left at n1 after a time t is
+
+kick (tau2 exp(-t/tau1) - tau1 exp(-t/tau2)) / (tau2 - tau1),
+
+and for tau1 = tau2 = tau it is kick (t/tau - 1) exp(-t/tau). P2V falls 84.4 ns after the track starts at the earliest corner (ff_hot, 4.4 ns after the CLK rise in the ADC bench). What is left at n1 then is charge that CA never receives, and the output carries it times (C1+C3+C4)/C3, so the residual may be at most 48.8 uV times C3/(C1+C3+C4) = 15.25 uV. With tau2 at 8.19 ns this asks for tau1 of at most 9.46 ns, a unity-gain frequency of 21.4 MHz at the first integrator's feedback factor. Two equal 9.2 ns constants give 21 uV at n1 and 68 uV on the output, which matches the hand estimate of the plan's review (Y1).
+
+## Resulting ranges
+
+| Range | Filter settling | Output OTA and the ADC | First OTA and n1 | Sizer |
+|---|---|---|---|---|
+| ugf_min at every corner | 12.7 to 13.3 MHz | 19.6 MHz | 21.4 MHz | 21.4 MHz |
+| slew_min | 1.75 V/us | 20 V/us | | 20 V/us |
+| second-stage current | | 20 V/us (2.7 pF + Cc) | | at tt |
+
+The sizer's unity-gain frequency is its own square-law figure with the preset load in unity feedback. Against the model bench's open-loop GBW it reads within 10 % (the drawn OTA before the resize: 25.7 MHz sized, 23.9 MHz simulated at ff_hot).
+
+A 40 ns track, 58.5 ns after the CLK fall, halves the time for both recoveries. The same equations then ask for tau2 of 3.80 ns and tau1 of 5.68 ns, 42.3 MHz for the output OTA and 35.6 MHz for the first OTA. What that costs in current is in the table of attempts in doc/notes/adc-load.md.
+
+## Noise range
+
+The row asks for 200 uVrms from 0 to 500 kHz, input-referred, at tt, ss_cold, ss_hot and ff_hot. kT/C is left as it is (98.3, 86.2, 105.3 and 116.2 uVrms). The sizer's estimate (coobiq/ota_noise.py, doc/notes/ota-noise-estimate.md) reads 0.96 of the model bench's OTA noise, so it is divided by 0.96 first, and the design is held to 190 uVrms in total, which leaves 10 uVrms for the drawn cell's wiring and the estimate's spread. The OTA power left at each corner is split 0.6 to the first integrator's OTA and 0.4 to the output OTA (its transfer and its hold), which is the ratio of the two parts for one cell (102.3 against 45.1 and 70.7 uVrms at tt on the first trial sizing).
+
+| Corner | kT/C | OTA allowed in all | First OTA at most | Output OTA at most |
+|---|---|---|---|---|
+| tt | 98.3 | 162.6 | 125.9 | 102.8 |
+| ss_cold | 86.2 | 169.3 | 131.2 | 107.1 |
+| ss_hot | 105.3 | 158.1 | 122.5 | 100.0 |
+| ff_hot | 116.2 | 150.4 | 116.5 | 95.1 |
+
+The noise is checked last, after every cheaper range, and at ff_hot and ss_hot first, where a trial fails it. One estimate costs about 10 ms a corner.
