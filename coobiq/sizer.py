@@ -534,7 +534,7 @@ def override(targets, settings):
         if not tables or not isinstance(table, dict) or not isinstance(table.get(key), (int, float)):
             raise SizerError(f"--set {setting}: the targets hold no number {name}")
         try:
-            table[key] = float(value)
+            table[key] = int(value) if isinstance(table[key], int) else float(value)
         except ValueError as error:
             raise SizerError(f"--set {setting}: {value!r} is not a number") from error
     return targets

@@ -6,17 +6,17 @@ import klayout.db as db
 
 # device sizes in um, copied from circuits/ota.spice (ng is the finger count)
 SIZES = {
-    "xm1": dict(w=50.68, l=1.0, ng=4),
-    "xm2": dict(w=50.68, l=1.0, ng=4),
-    "xm3": dict(w=17.66, l=2.0, ng=2),
-    "xm4": dict(w=17.66, l=2.0, ng=2),
-    "xm5": dict(w=32.1, l=1.0, ng=5),
-    "xm7": dict(w=70.62, l=1.0, ng=11),
+    "xm1": dict(w=54.84, l=1.0, ng=4),
+    "xm2": dict(w=54.84, l=1.0, ng=4),
+    "xm3": dict(w=17.9, l=2.0, ng=2),
+    "xm4": dict(w=17.9, l=2.0, ng=2),
+    "xm5": dict(w=31.4, l=1.0, ng=5),
+    "xm7": dict(w=69.08, l=1.0, ng=11),
     "xm6": dict(w=42.91, l=1.0, ng=7),
     "xm9": dict(w=10.0, l=0.13, ng=1),
     "xm10": dict(w=24.0, l=0.13, ng=2),
-    "xrz": dict(w=0.5, l=2.21),
-    "xcc": dict(w=37.67, l=37.67),
+    "xrz": dict(w=0.5, l=3.05),
+    "xcc": dict(w=39.2, l=39.2),
 }
 
 OUTPUT = os.environ.get("OTA_GDS", "build/layout/ota.gds")

@@ -6,21 +6,21 @@
 # estimate_ratio is the estimate's filter-level ota noise over the bench's, each with its own open-loop gain
 
 [tt]
-ota_uvrms = 132.970
-ktc_uvrms = 98.212
-ota_gain_db = 56.479
-gbw_hz = 24.49867e6
-input_cap_f = 2.010214e-13
+ota_uvrms = 137.077
+ktc_uvrms = 98.213
+ota_gain_db = 56.672
+gbw_hz = 24.32291e6
+input_cap_f = 2.167552e-13
 unit_cap_f = 50.86255e-15
 transfer_s = 94.024e-9
-estimate_ratio = 0.962
+estimate_ratio = 0.954
 
 [ff_hot]
-ota_uvrms = 147.898
-ktc_uvrms = 116.044
-ota_gain_db = 54.992
-gbw_hz = 23.00813e6
-input_cap_f = 1.985579e-13
+ota_uvrms = 147.724
+ktc_uvrms = 116.045
+ota_gain_db = 55.183
+gbw_hz = 22.26421e6
+input_cap_f = 2.139693e-13
 unit_cap_f = 45.88205e-15
-transfer_s = 95.362e-9
-estimate_ratio = 0.958
+transfer_s = 95.363e-9
+estimate_ratio = 0.952

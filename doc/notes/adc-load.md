@@ -38,7 +38,18 @@ The sign-off bench keeps 8 us, because the whole run must fit its CPU budget (do
 
 ## Figures
 
-From the clean-clone CI run at a647290 on 2026-12-26 (`make test` through .ci/run), one run a corner, both OTAs from their extracted layout, the other blocks schematic, 8 us at reltol 1e-4. Row limits are ±48.8 uV.
+From the clean-clone CI run of the resized OTAs on 2026-12-26 (`make test` through .ci/run), one run a corner, both OTAs from their extracted layout, the other blocks schematic, 8 us at reltol 1e-4. Row limits are ±48.8 uV.
+
+| Corner | Read error | Settled read | Held shift | n1 at P2V | Pedestal | P2V after CLK rise | Opening before P2V |
+|---|---|---|---|---|---|---|---|
+| tt | +45.0 uV | +45.0 uV | -204.2 uV | -41.2 uV | 3.88 mV | 5.5 ns | 7.6 ns |
+| ss_cold | +11.6 uV | +5.5 uV | -115.9 uV | -17.6 uV | 3.44 mV | 7.6 ns | 9.8 ns |
+| ss_hot | -37.3 uV | -37.3 uV | -278.9 uV | -41.3 uV | 3.57 mV | 7.4 ns | 9.5 ns |
+| ff_hot | -144.1 uV | -130.8 uV | -307.5 uV | -64.8 uV | 3.89 mV | 4.4 ns | 6.5 ns |
+
+The read error now meets its row at tt, ss_cold and ss_hot and misses it at ff_hot, and the held shift misses it at every corner. Both rows stay listed in signoff/pending. The OTAs and the attempts that led to them are in the next section.
+
+Before the resize, in the clean-clone CI run at a647290 with the same bench:
 
 | Corner | Read error | Settled read | Held shift | n1 at P2V | Pedestal | P2V after CLK rise | Opening before P2V | CPU |
 |---|---|---|---|---|---|---|---|---|
@@ -47,7 +58,28 @@ From the clean-clone CI run at a647290 on 2026-12-26 (`make test` through .ci/ru
 | ss_hot | -150.2 uV | -139.9 uV | -512.9 uV | -76.9 uV | 3.54 mV | 7.4 ns | 9.5 ns | 213 s |
 | ff_hot | -229.5 uV | -223.7 uV | -616.3 uV | -129.9 uV | 3.88 mV | 4.4 ns | 6.5 ns | 259 s |
 
-The read error meets its row at ss_cold only, by 0.9 uV, and the held shift at no corner. Both rows are listed in signoff/pending. The first runs of the bench, with a 10 us record (`signoff sim signoff/coobiq.toml adc_load --corner CORNER --samples 0`, 2026-12-26), read +154.6, +45.4, -151.6 and -230.3 uV of read error and -277.5, +66.1, -513.1 and -618.6 uV of held shift.
+The read error met its row at ss_cold only, by 0.9 uV, and the held shift at no corner. The first runs of the bench, with a 10 us record (`signoff sim signoff/coobiq.toml adc_load --corner CORNER --samples 0`, 2026-12-26), read +154.6, +45.4, -151.6 and -230.3 uV of read error and -277.5, +66.1, -513.1 and -618.6 uV of held shift.
+
+## Resized OTAs
+
+Both OTAs take one sizing (doc/notes/ota-ranges.md), with a 50 uA tail, a 110 uA second stage, a 2.31 pF Miller capacitor and a 1.69 kOhm zero resistor, against 25 uA, 80 uA, 1.11 pF and 4.6 kOhm before. Its bandwidth range comes from this load: the output OTA slews the 0.24 V dip at 20 V/us and settles to 48.8 uV within the 78.5 ns track, and the first OTA pulls n1's 25 mV kick back to 15 uV by the time P2V falls. The dip itself is now gone well before the track ends (at tt the loaded VOUT overshoots by 38 mV and is within 30 uV of the level that it ends the track at 60 ns after the track starts). What is left is the charge that the ADC's own switch releases as it opens.
+
+| Quantity in the CI run, period from 7.05 us | tt | ff_hot |
+|---|---|---|
+| Kick on VOUT as the ADC's switch opens | +2.49 mV | +2.47 mV |
+| Undershoot after it | -440 uV | -453 uV |
+| Left on VOUT where P2V falls | -211 uV | -329 uV |
+| VOUT, loaded less unloaded, 2.5 ns before the track ends | +47 uV | -135 uV |
+
+The output OTA rings back through its kick in about 2 ns and then recovers with its closed-loop time constant, so 5 to 8 ns after the opening a few hundred microvolts are still on VOUT when C3 takes it into n1. That charge moves the filter's state, which the next read carries as well. The single-pole estimate of the ranges note, which covers the dip, sees none of this, and a time constant short enough to clear a 2.5 mV kick to 48.8 uV in 6.5 ns would be about 1.7 ns, a closed-loop bandwidth near 95 MHz.
+
+Three sizings were tried, each for both OTAs, all from the ranges of doc/notes/ota-ranges.md. A1 kept the earlier phase margin range (55 to 60 degrees in the sizer's loop model), which gave a 2.13 pF Miller capacitor and a 1.26 kOhm zero resistor at the same currents. A2 asks for 62 degrees at every corner, to damp the ringing after the kick, and is the sizing that was kept. A3 is A1's ranges with the bandwidth of a 60 ns track (26.5 MHz instead of 21.4 MHz), which gave a 60 uA tail and 100 uA in the second stage. A1 ran drawn and extracted at every corner in a development sign-off run (`make signoff` on the working tree, 2026-12-26), A2 in the CI run above, and all three on the schematic OTA at tt and ff_hot (`signoff sim signoff/coobiq.toml adc_load --corner C --samples 0 --schematic`, 2026-12-26) so that they compare on one footing.
+
+ATTEMPTS_TABLE
+
+None brings both rows within 48.8 uV. A3's faster loop lowers the held shift at tt and the read error at ff_hot but raises the others, because the kick's ringing, not the loop's speed, sets what is left at P2V. The rows stay listed in signoff/pending with the figures of A2, which was kept because A1's second OTA read 54.95 degrees of phase margin at the crossing ss_hot_bcs (doc/corners.rst), against 60.5 degrees for A2, at the same currents and noise. The hold edge is the remaining lever: the sweep before the resize read -47 uV of held shift at tt with the track ending 11 ns after the CLK rise, after P2V has fallen, and the datasheet gives that placement.
+
+A 40 ns track asks for 42.3 MHz at the output OTA and 35.6 MHz at the first. The sizer found no sizing for it within its bounds (at most 70 uA of tail and 160 uA of second stage, `python3 -m coobiq.sizer --set adc.track_ns=40`), nor with the bounds widened to 150 and 320 uA and the Miller capacitor down to 1 pF, where the phase margin and xm7's 200 um width range reject every draw. Scaled from A1 it would need about twice the current, some 320 uA an OTA and 660 uA for the macro, above the 600 uA row.
 
 ## Power-down
 

@@ -98,7 +98,18 @@ Each term below is put through the filter with the simulated gain, for the estim
 
 The flicker terms of the pair and the mirror agree within 4 % at tt and 9 % at ff_hot. Every white term is 8 to 25 % low in amplitude, and the gain is 17 to 26 % high from 10 MHz up. Both come mostly from gm1. The sizer's square law gives 12 % more gm1 at tt and 13 % more at ff_hot than the slope of the kit's own overdrive table at the pair's current density (7 and 4 % for gm3, 9 and 6 % for gm6), and a high gm1 lowers every input-referred term and raises the gain. The switches xm9 and xm10 and the bias cell's link resistor are not modelled (13 to 14 uVrms), and the estimate lacks the extra phase lag that the simulation shows above 100 MHz (19 to 22 degrees at 100 MHz), which points at poles the nodal model leaves out, such as xm6's gate-drain capacitance and the tail node. In the total the two errors partly cancel: the estimate's higher gain holds more of its lower density, and the OTA figure comes out at 0.96 of the bench at both corners. The estimate should therefore be read with its own gain, as the sizer will use it, and a budget set on it should allow for the 4 % it reads low.
 
-The test `test_estimate_for_todays_sizing_matches_the_bench` rebuilds the corner figures from circuits/ota.spice and holds the ratio within 0.01 of 0.958 at tt and 0.956 at ff_hot (tests/cases/ota_noise_bench.toml). ss_cold and ss_hot were not compared.
+The test `test_estimate_for_todays_sizing_matches_the_bench` rebuilds the corner figures from circuits/ota.spice and holds the ratio within 0.01 of the bench case (tests/cases/ota_noise_bench.toml). ss_cold and ss_hot were not compared.
+
+The figures above are for the earlier sizing (Cc 1.11 pF, Rz 4.6 kOhm, tail 25 uA). The sizing that the noise range gave (Cc 2.31 pF, Rz 1.69 kOhm, tail 50 uA, second stage 110 uA, doc/notes/ota-ranges.md) was compared the same way on the schematic OTA (`signoff sim signoff/coobiq.toml model --corner C --samples 0 --schematic -j 1 --out /tmp/noise-model-C`, 2026-12-26), and the case file now holds its figures.
+
+| OTA noise through the filter, uVrms | tt est / sim | ratio | ff_hot est / sim | ratio |
+|---|---|---|---|---|
+| First integrator | 99.8 / 103.8 | 0.96 | 107.1 / 111.8 | 0.96 |
+| Second integrator | 43.4 / 45.5 | 0.95 | 46.4 / 48.8 | 0.95 |
+| Output OTA in hold | 72.5 / 77.1 | 0.94 | 78.5 / 83.3 | 0.94 |
+| Total | 130.8 / 137.1 | 0.95 | 140.7 / 147.7 | 0.95 |
+
+The sizer divides its estimate by 0.96 before holding it to the range, so with 0.95 here it reads about 1 % low against the bench.
 
 ## Use in the sizer
 

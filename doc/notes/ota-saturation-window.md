@@ -22,3 +22,7 @@ The model also errs in opposite directions on the two devices. Against the opche
 The mirror stays at 2 um and xm6 at 1 um. The sizer can still take them as variables through a [length_choices_um] table in coobiq/ota_targets.toml, which the chosen run does not use. The off width in the power-down supply paths is now 22 um per OTA, against about 20 um in the plan, which adds about 55 nA per OTA of leakage at ff_hot, scaled from the off currents in doc/notes/ota-powerdown-leakage.md. The powerdown bench has not been run on this sizing.
 
 The simulated margins are in doc/notes/ota-output-swing-margin.md. Both rows hold with 1.6 to 2.8 mV to spare at the hot corners, so any further change to xm4, xm6, the switches or the bias must be checked with opcheck at ss_hot and ff_hot. A finger-width term in the process sweep would let the model see the threshold shift and could free a few millivolts; it has not been built.
+
+## Finger width of xm6 at the larger currents
+
+The resized OTA (doc/notes/ota-ranges.md) first drew xm6 as three fingers of 12.9 um, which the 15 um finger limit allowed. The sizer predicted xm4 at a 0.65 V output at ff_hot with exactly its 68 mV, but opcheck on the schematic read 43.3 mV there, so the model's error on xm4 grew from 13 to 25 mV (`signoff sim signoff/opcheck.toml opcheck --corner tt,ss_cold,ss_hot,ff_hot -j 1 --schematic`, 2026-12-26). With the same width on five fingers the check read 55.7 mV, and on six 59.8 mV, with xm6 at 0.25 V and ss_hot at 52.8 and 53.2 mV. The sizer therefore limits xm6's fingers to 7 um (finger_width_limit_um in coobiq/ota_targets.toml), close to the process sweep's device, and the chosen sizing draws it as seven fingers of 6.13 um. Its opcheck reads 59.2 mV (ota_saturation, ff_hot) and 53.5 mV (ota_swing_saturation, ss_hot).
