@@ -193,11 +193,11 @@ def test_chosen_sizing_meets_the_noise_and_derived_ranges(chosen, proc):
 
 
 def test_trial_above_the_noise_range_is_rejected(chosen, proc):
-    # the zero brought down to 1.2 times the second pole raises Rz and the gain plateau above the zero;
+    # the zero brought 10 % closer to the second pole raises Rz and the gain plateau above the zero;
     # every other range still holds, because noise is the last one checked
     _, result, targets = chosen
     trial = list(result.x)
-    trial[sizer.VARIABLES.index("zero_ratio")] = 1.2
+    trial[sizer.VARIABLES.index("zero_ratio")] *= 0.9
     with pytest.raises(sizer.Rejected, match="^noise$"):
         sizer.size(trial, targets, proc)
 

@@ -34,9 +34,11 @@ The biquad is a parasitic-insensitive two-integrator loop with LDI integrators a
 sampling. Every capacitor is a separate cap_cmim unit instance (CA 32, CB 28, C1 = C3 = 5, C2 3,
 C4 6 units), so the DC gain is C1/C3 and the corner follows capacitor ratios and the clock.
 Level-shifting switches let the OTAs work with their PMOS inputs at 0.30 V while the signal sits
-around 0.45 V. The two OTAs are Miller-compensated two-stage amplifiers whose device sizes come
+around 0.45 V. The two OTAs are one Miller-compensated two-stage amplifier whose device sizes come
 from a differential-evolution sizer (coobiq/sizer.py), which works from the kit's own saturation
-voltages. The OTA is drawn (layout/ota.py), and every macro bench simulates both OTAs from the
+voltages and rejects every trial outside its ranges: bandwidth and slew derived from the
+filter's settling and the ADC's sampling load, and a noise range set by the filter model's noise
+terms (doc/notes/ota-ranges.md). The OTA is drawn (layout/ota.py), and every macro bench simulates both OTAs from the
 extraction of that drawing. The bias cell's master device, the switches, the capacitor arrays
 and the clock generator are still schematics. On enable the sequencer releases the bias and the
 clock generator at once, holds both integrators in their common-mode preset through the first
@@ -278,10 +280,14 @@ layout/ota.py places the kit's PCells and wires them with fixed coordinates (`ma
 build/layout/ota.gds, `make layout-plot` the picture). The input pair is a common-centroid array
 of four fingers each, ABBA over BAAB, with dummies and an ntap guard ring on the tail. The mirror
 load is interdigitated in one row with dummies. The tail and second-stage current sources share
-one 3.78 um unit finger (5 and 16 fingers), interleaved so that both centroids fall on the middle
-of the row. The Miller capacitor and its zero resistor sit beside the second stage, away from the
-input pair. Every port and the internal nets ns, nd, n1, n2, tail and nz are labelled on metal.
-The cell measures 61.25 by 70.40 um (4312 um2).
+one 6.28 um unit finger with the bias master (5 and 11 fingers, 10 uA each), interleaved so that
+both centroids fall on the middle of the row. The second stage is drawn as seven fingers of
+6.13 um, because wider fingers lower its threshold (doc/notes/ota-saturation-window.md). The
+Miller capacitor and its zero resistor sit beside the second stage, away from the input pair, and
+a third substrate tie row runs through the middle of the NMOS stack. Every port and the internal
+nets ns, nd, n1, n2, tail and nz are labelled on metal. The cell measures 73.28 by 99.83 um
+(7316 um2), against 61.25 by 70.40 um (4312 um2) before the resize, most of the growth being the
+Miller capacitor (2.31 pF against 1.11 pF) and the pair (55 um2 of gate per device against 26.5).
 
 `signoff run signoff/ota.toml` judges the drawn cell alone: the kit's DRC deck finds no error,
 LVS matches, the extraction carries 119 fF of wiring capacitance, and the OTA in its preset
@@ -289,9 +295,9 @@ unity-gain loops with the preset load keeps 74.9 deg of phase margin at tt, 78.5
 at ss_hot and 67.0 at ff_hot (benches/loop.sp, at least 55 deg), with SIGNOFF PASS. The DRC log
 shows the latch-up rule LU.b and the wide-line spacing rules M1.e to M5.e run. The deck's LU.b
 flags only an N+ area that touches no tie grown by 20 um, so layout/latchup.py measures the rule
-over the whole area on every drawn cell (`make latchup`): the OTA's farthest N+ lies 18.5 um from
-a substrate tie, and a copy of the layout script with one ptap row moved 5 um (a planted case in
-pytest) reads 21.5 um and fails while the kit deck passes it. The planted fault
+over the whole area on every drawn cell (`make latchup`): the OTA's farthest N+ lies 13.9 um from
+a substrate tie, and a copy of the layout script without the middle ptap row (a planted case in
+pytest) reads 25.3 um and fails while the kit deck passes it. The planted fault
 tests/faults/ota_pair_well_open.patch leaves out the via from the pair's guard ring to the tail,
 and LVS catches it. The OTA schematic had no wire loads of its own, so none was removed when the
 extraction took its place. The bias cell's master device stays a schematic.
