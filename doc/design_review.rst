@@ -432,5 +432,13 @@ resizing of the two OTAs, which has not been done yet, so their covering runs do
        simulated.
    * - Y5
      - The ADC recovery estimate ignored slew.
-     - Derive the OTAs' bandwidth and slew ranges together from the track time, in the sizer.
-     - Not run yet: it comes with the OTA resizing.
+     - coobiq/ota_ranges.py derives the sizer's bandwidth and slew ranges together: the output
+       OTA slews the 0.241 V dip at slew_min and settles to 48.8 uV within the 78.5 ns track,
+       t_slew + tau ln(SR tau / 48.8 uV) = 78.5 ns, and the second stage carries at least
+       slew_min times the ADC's load and Cc.
+     - At 20 V/us the dip slews in 12.0 ns and tau may be 8.19 ns, 19.6 MHz at the output OTA's
+       hold feedback factor; the first OTA's residual at n1 asks for 21.4 MHz, which binds
+       (doc/notes/ota-ranges.md). pytest holds the equation to the track and its failure when
+       slewing alone takes the track (tests/test_ota_ranges.py). The resized OTAs recover the
+       dip well inside the track, and what misses the ADC rows is the ADC switch's own release,
+       which the single-pole estimate does not see (doc/notes/adc-load.md).

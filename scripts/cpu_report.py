@@ -41,7 +41,7 @@ def main():
     if not logs:
         sys.exit(f"cpu_report: no run logs under {folder}")
 
-    rows, untimed, unread, total = [], [], [], 0.0
+    rows, untimed, still, unread, total = [], [], [], [], 0.0
     for log in logs:
         run = f"{log.parent.parent.name}/{log.parent.name}"
         text = log.read_text(errors="replace")
@@ -55,6 +55,9 @@ def main():
         points = number(r"Transient timepoints = (\d+)", text)
         if stop:
             rows.append((log.parent.parent.name, log.parent.name, seconds, stop, points))
+        elif points is None:
+            # an operating-point or ac run has no microseconds to divide by
+            still.append(f"{run} (cpu {seconds:.1f} s)")
         else:
             unread.append(f"{run} (cpu {seconds:.1f} s, no transient stop time in {deck})")
 
@@ -67,6 +70,8 @@ def main():
     print(f"ngspice cpu of the whole run: {total / 60:.1f} minutes over {len(logs)} runs")
     if untimed:
         print(f"runs without an analysis time ({len(untimed)}): " + ", ".join(untimed))
+    if still:
+        print(f"runs without a transient ({len(still)}): " + ", ".join(still))
     if unread:
         sys.exit(f"cpu_report: {len(unread)} timed runs without a stop time: " + ", ".join(unread))
 

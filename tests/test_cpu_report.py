@@ -54,3 +54,15 @@ def test_report_fails_without_stop_time(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 1
     assert "adc_load/tt" in result.stderr
+
+
+def test_report_lists_runs_without_a_transient(tmp_path):
+    # the switches bench is an operating-point run, timed by ngspice but with no transient
+    write_run(tmp_path, "response", "tran 5n 12.05u\n", 96.4)
+    run = tmp_path / "switches" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("op\n")
+    (run / "run.log").write_text("Total analysis time (seconds) = 0\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "runs without a transient (1): switches/tt (cpu 0.0 s)" in result.stdout

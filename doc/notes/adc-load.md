@@ -75,7 +75,13 @@ The output OTA rings back through its kick in about 2 ns and then recovers with 
 
 Three sizings were tried, each for both OTAs, all from the ranges of doc/notes/ota-ranges.md. A1 kept the earlier phase margin range (55 to 60 degrees in the sizer's loop model), which gave a 2.13 pF Miller capacitor and a 1.26 kOhm zero resistor at the same currents. A2 asks for 62 degrees at every corner, to damp the ringing after the kick, and is the sizing that was kept. A3 is A1's ranges with the bandwidth of a 60 ns track (26.5 MHz instead of 21.4 MHz), which gave a 60 uA tail and 100 uA in the second stage. A1 ran drawn and extracted at every corner in a development sign-off run (`make signoff` on the working tree, 2026-12-26), A2 in the CI run above, and all three on the schematic OTA at tt and ff_hot (`signoff sim signoff/coobiq.toml adc_load --corner C --samples 0 --schematic`, 2026-12-26) so that they compare on one footing.
 
-ATTEMPTS_TABLE
+| Sizing | Miller capacitor, zero resistor | Tail, second stage | Phase margin in the sizer's model, worst | Read error tt / ff_hot, schematic | Held shift tt / ff_hot, schematic |
+|---|---|---|---|---|---|
+| A1 | 2.13 pF, 1.26 kOhm | 50, 110 uA | 58.0 deg (ff_hot) | +62.4 / -85.4 uV | -171.4 / -307.1 uV |
+| A2, kept | 2.31 pF, 1.69 kOhm | 50, 110 uA | 65.1 deg (ff_hot) | +75.1 / -38.0 uV | -118.8 / -287.2 uV |
+| A3 | 2.13 pF, 1.89 kOhm | 60, 100 uA | 59.0 deg (ff_hot) | +130.6 / -39.1 uV | -109.5 / -354.0 uV |
+
+A1 drawn and extracted, in the development sign-off run, read +45.0, +11.6, -37.3 and -144.1 uV of read error and -204.2, -115.9, -278.9 and -307.5 uV of held shift at tt, ss_cold, ss_hot and ff_hot, with n1 left -41.2, -17.6, -41.3 and -64.8 uV off at P2V.
 
 None brings both rows within 48.8 uV. A3's faster loop lowers the held shift at tt and the read error at ff_hot but raises the others, because the kick's ringing, not the loop's speed, sets what is left at P2V. The rows stay listed in signoff/pending with the figures of A2, which was kept because A1's second OTA read 54.95 degrees of phase margin at the crossing ss_hot_bcs (doc/corners.rst), against 60.5 degrees for A2, at the same currents and noise. The hold edge is the remaining lever: the sweep before the resize read -47 uV of held shift at tt with the track ending 11 ns after the CLK rise, after P2V has fallen, and the datasheet gives that placement.
 
@@ -87,34 +93,24 @@ With the idle front end on VOUT, the powerdown_current row reads 1.08 uA at ff_h
 
 ## Sweep
 
-`make adc-sweep` (scripts/adc_sweep.py) runs the bench with one parameter stepped at a time from its defaults, at tt and ss_hot, three runs at a time with one thread each, and writes doc/adc_sweep.csv, from which the datasheet takes VOUT's drive. The full sweep is 54 runs of 270 to 340 CPU seconds, about 4.8 CPU-hours, so only the points below were run (`python3 scripts/adc_sweep.py --subset --corners tt`, then `--merge --points ...` for the others, 2026-12-26, 16 runs, 4882 CPU seconds). Not run: 0.5 and 2 pF, the input at 0.25 V, the reset to VSG with that input, the 60 ns track, the track start at 15 ns, the track ends at -2, -8 and -14 ns, and at ss_hot every point but those listed.
+`make adc-sweep` (scripts/adc_sweep.py) runs the bench with one parameter stepped at a time from its defaults, at tt and ss_hot, with one thread a run, and writes doc/adc_sweep.csv, from which the datasheet takes VOUT's drive. The full sweep is 54 runs of 10 us, about 4.8 CPU-hours on a quiet machine. On the resized OTAs only the six points of its subset were run (`python3 scripts/adc_sweep.py --subset --corners tt --jobs 6`, 2026-12-26, 5017 CPU seconds beside a sign-off run), and the CSV holds those alone. Not run on the resized OTAs: 0.5 and 2 pF, the input at 0.25 V, the 40 and 60 ns tracks, the track starts at 0, 2.5 and 15 ns, the track ends at -5, -2, 5, 10, -8 and -14 ns, and every point at ss_hot.
 
 | Corner | Reset | Track start | Track end | Track | Opening before P2V | Read error | Held shift | n1 at P2V |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 V | 20 ns | 1.5 ns | 78.5 ns | 7.6 ns | +155 uV | -278 uV | -41 uV |
-| tt | 0.45 V | 20 ns | 1.5 ns | 78.5 ns | 7.6 ns | +194 uV | -238 uV | -30 uV |
-| tt | 0 V | 0 ns | 1.5 ns | 98.5 ns | 7.7 ns | -112.0 mV | -109.6 mV | +161 uV |
-| tt | 0 V | 2.5 ns | 1.5 ns | 96 ns | 7.7 ns | -163.0 mV | -159.9 mV | +138 uV |
-| tt | 0 V | 5 ns | 1.5 ns | 93.5 ns | 7.6 ns | +178 uV | -252 uV | -32 uV |
-| tt | 0 V | 10 ns | 1.5 ns | 88.5 ns | 7.6 ns | +177 uV | -254 uV | -35 uV |
-| tt | 0 V | 20 ns | 20 ns | 60 ns | 26.1 ns | +92 uV | -28 uV | -11 uV |
-| tt | 0 V | 20 ns | 10 ns | 70 ns | 16.1 ns | +12 uV | -64 uV | -19 uV |
-| tt | 0 V | 20 ns | 5 ns | 75 ns | 11.1 ns | +188 uV | +78 uV | +3 uV |
-| tt | 0 V | 20 ns | -5 ns | 85 ns | 1.1 ns | -411 uV | +2010 uV | +186 uV |
-| tt | 0 V | 20 ns | -11 ns | 91 ns | -4.9 ns | -175 uV | -47 uV | -13 uV |
-| tt | 0 V | 58.5 ns | 1.5 ns | 40 ns | 7.6 ns | +916 uV | -1177 uV | -262 uV |
-| ss_hot | 0 V | 20 ns | 1.5 ns | 78.5 ns | 9.5 ns | -152 uV | -513 uV | -77 uV |
-| ss_hot | 0 V | 5 ns | 1.5 ns | 93.5 ns | 9.6 ns | -147.4 mV | -144.6 mV | -163 uV |
-| ss_hot | 0 V | 20 ns | 20 ns | 60 ns | 28.1 ns | +334 uV | -142 uV | -39 uV |
-| ss_hot | 0 V | 20 ns | 10 ns | 70 ns | 18.1 ns | +52 uV | -119 uV | -41 uV |
+| tt | 0 V | 20 ns | 1.5 ns | 78.5 ns | 7.6 ns | +73.7 uV | -157.5 uV | -34.3 uV |
+| tt | 0.45 V | 20 ns | 1.5 ns | 78.5 ns | 7.6 ns | +91.2 uV | -142.4 uV | -29.6 uV |
+| tt | 0 V | 5 ns | 1.5 ns | 93.5 ns | 7.6 ns | +85.5 uV | -147.7 uV | -30.0 uV |
+| tt | 0 V | 10 ns | 1.5 ns | 88.5 ns | 7.6 ns | +85.2 uV | -147.2 uV | -31.1 uV |
+| tt | 0 V | 20 ns | 20 ns | 60 ns | 26.1 ns | -14.0 uV | -9.0 uV | -3.9 uV |
+| tt | 0 V | 20 ns | -11 ns | 91 ns | -4.9 ns | +18.0 uV | -18.4 uV | -5.1 uV |
 
-Capacitor and reset level. Reset to VSG instead of 0 V, the 1 pF capacitor takes less than a third of the charge from VOUT, and the held shift falls only from -278 to -238 uV at tt, because the switch's release at the end of the track, not the tracking charge, sets it.
+The sweep's 10 us records read the default point 29 uV higher in read error and 47 uV lower in held shift than the sign-off bench's 8 us record at tt, because the settled values are fitted further out (see Measurement).
 
-Track time. With 40 ns of track (from 58.5 ns after the CLK fall) OTA2 has not recovered the 0.24 V dip when the switch opens, and the read error rises to +916 uV and the held shift to -1177 uV at tt.
+Hold edge. With the hold edge 20 ns before the CLK rise (a 60 ns track, the opening 26 ns before P2V) or 11 ns after the CLK rise (the opening 4.9 ns after P2V has fallen), both rows are met at tt: -14.0 and -9.0 uV, and +18.0 and -18.4 uV. The kick of the ADC's own switch then has 26 ns to decay before C3 takes VOUT, or lands after C3 has let go of it. Before the resize the same two placements read +92 and -28 uV, and -175 and -47 uV. The datasheet therefore places the ADC's hold edge at least 20 ns before the CLK rise, or after P2V has fallen, which the window gives as after the output window's end. ss_hot was not run with these placements on the resized OTAs; before the resize the 60 ns track read +334 and -142 uV there.
 
-Earliest track start. At tt the held shift stays within 26 uV of the 20 ns start's down to a start 5 ns after the CLK fall, and jumps to -160 mV at 2.5 ns and -110 mV at 0 ns, where the ADC connects while phase 1's transfer into the second integrator is still open (P1V falls about 5.5 ns after the CLK fall at tt, like P2V after the CLK rise). At ss_hot, where P1V falls about 7.4 ns after the CLK fall, a start at 5 ns already moves the held output by -145 mV. The earliest safe start is therefore 5 ns at tt and more than 5 ns at ss_hot (10 and 15 ns were not run there), and the default of 20 ns keeps a margin of 12 ns to P1V at the slow corners.
+Reset level and track start. Reset to VSG instead of 0 V the capacitor takes less than a third of the charge, and the rows move by 15 to 18 uV, because the switch's release, not the tracking charge, sets them. Starts 5 and 10 ns after the CLK fall read within 12 uV of the 20 ns start. Before the resize, starts at 0 and 2.5 ns, while phase 1's transfer into the second integrator is still open, moved the held output by -110 and -160 mV at tt, and a start at 5 ns moved it by -145 mV at ss_hot, where P1V falls about 7.4 ns after the CLK fall. The earliest safe start was therefore 5 ns at tt and more than 5 ns at ss_hot, and the default of 20 ns keeps a margin of 12 ns to P1V at the slow corners. Those starts were not rerun on the resized OTAs.
 
-Hold edge. The held shift depends on where the switch opens against P2V, and not monotonically, because OTA2 rings as it recovers the kick. At tt it reads -28 uV with the opening 26 ns before P2V (track ending 20 ns before the CLK rise), -64 uV at 16 ns, +78 uV at 11 ns, -278 uV at 7.6 ns (the default), +2010 uV at 1.1 ns and -47 uV with the opening 4.9 ns after P2V. After P2V the ADC reads VOUT in phase 1, outside the output window, and the read error is -175 uV. At ss_hot the opening 28 ns and 18 ns before P2V still leaves -142 and -119 uV. With today's OTAs the hold edge must therefore sit 10 to 20 ns before the CLK rise, which brings the held shift to within 1.3 times its limit at tt but not at ss_hot, and shortens the track to 60 to 70 ns, where the read error is +12 to +92 uV at tt and +52 to +334 uV at ss_hot. No swept placement meets both rows at both corners. A track that starts at 10 ns and ends 20 ns before the CLK rise (70 ns) was not run.
+Track time. Before the resize, with 40 ns of track (from 58.5 ns after the CLK fall), OTA2 had not recovered the 0.24 V dip when the switch opened, and the read error rose to +916 uV and the held shift to -1177 uV at tt. The 40 ns track was not rerun on the resized OTAs, whose bandwidth the sizer derived for 78.5 ns (doc/notes/ota-ranges.md).
 
 ## Failures
 
