@@ -84,53 +84,50 @@ extraction of their layout. The bias cell, the switches, the capacitor arrays an
 generator stay schematics, with junction areas and estimated wire loads between the blocks, and
 the sequencer runs as kit standard cells or through d_cosim. The model rows come from
 coobiq/model.py fed by block runs of the extracted OTA at the same corner. The figures are those
-of one run, `make test` in a clean clone (.ci/run) at a647290 on 2026-12-26, at the corners tt, ss_cold,
+of one run, `make test` in a clean clone (.ci/run) of the resized OTAs on 2026-12-26, at the corners tt, ss_cold,
 ss_hot and ff_hot, with fixed-seed mismatch samples at tt. The saturation rows judge the
 schematic OTA in signoff/opcheck.toml, and the phase margin of the drawn OTA alone is given under
 "OTA layout".
 
 | Row | Limit | tt | Worst over corners and samples | Status |
 |---|---|---|---|---|
-| Gain at 100 kHz | -3.0 dB within 0.4 dB | -3.007 dB | -3.016 dB (ff_hot), -3.023 dB (mismatch) | met |
-| DC gain | 0 dB within 0.1 dB | -0.016 dB | -0.019 dB (ss_hot), -0.028 dB (mismatch) | met |
-| THD, 40 kHz, 400 mVpp | at most -55 dBc, tt | -87.9 dBc | | met |
-| Output offset, nominal devices | within 30 mV | -0.99 mV | -4.11 mV (ff_hot) | met |
-| Output offset, mean magnitude plus 3 sigma, 30 samples | within 30 mV | -13.8 mV | | met at tt |
-| Worst-corner offset plus the tt run's 3 sigma (project's own goal) | at most 30 mV | | 16.7 mV (ff_hot) | met |
+| Gain at 100 kHz | -3.0 dB within 0.4 dB | -3.010 dB | -3.018 dB (ss_hot), -3.030 dB (mismatch) | met |
+| DC gain | 0 dB within 0.1 dB | -0.015 dB | -0.026 dB (ff_hot), -0.023 dB (mismatch) | met |
+| THD, 40 kHz, 400 mVpp | at most -55 dBc, tt | -87.7 dBc | | met |
+| Output offset, nominal devices | within 30 mV | +2.91 mV | +4.56 mV (ss_cold) | met |
+| Output offset, mean magnitude plus 3 sigma, 30 samples | within 30 mV | 11.2 mV | | met at tt |
+| Worst-corner offset plus the tt run's 3 sigma (project's own goal) | at most 30 mV | | 13.1 mV (ss_cold) | met |
 | Enable to READY, worst clock phase | at most 1000 ns | 390 ns | 391 ns (ss_cold) | met |
-| Bias current error at READY, earlier phase | at most 1 % | 0.0004 % | 0.029 % (ss_hot) | met |
-| OTA output error at READY, earlier phase | at most 2 mV | 0.0001 mV | 0.032 mV (ss_hot) | met |
-| Enabled supply current | at most 600 uA, tt | 230.3 uA | | met |
-| Power-down current, clock running, ADC front end idle on VOUT | at most 2 uA, ff_hot | | 1.08 uA (ff_hot) | met |
-| Gain at 500 kHz | at most -25 dB | -27.94 dB | -27.94 dB (ff_hot) | met |
+| Bias current error at READY, earlier phase | at most 1 % | 0.004 % | 0.045 % (ss_hot) | met |
+| OTA output error at READY, earlier phase | at most 2 mV | 0.00003 mV | 0.095 mV (ss_hot) | met |
+| Enabled supply current | at most 600 uA, tt | 340.7 uA | | met |
+| Power-down current, clock running, ADC front end idle on VOUT | at most 2 uA, ff_hot | | 1.31 uA (ff_hot) | met |
+| Gain at 500 kHz | at most -25 dB | -27.95 dB | -27.95 dB (ff_hot) | met |
 | Step settling from READY to 2 mV | at most 13 us, tt | 10.8 us | | met |
-| Phase margin, OTA1 and OTA2 in the filter | at least 55 deg | 81.7, 75.2 deg | 74.6, 67.3 deg (ff_hot) | met |
-| Model gain at 50 kHz against the transistors | at most 0.2 dB | 0.0026 dB | 0.0049 dB (ff_hot) | met |
+| Phase margin, OTA1 and OTA2 in the filter | at least 55 deg | 74.1, 70.0 deg | 68.3, 63.4 deg (ff_hot) | met |
+| Model gain at 50 kHz against the transistors | at most 0.2 dB | 0.00002 dB | 0.0039 dB (ff_hot) | met |
 | Model step settling from READY to 2 mV | at most 13 us | 10.8 us | 10.8 us (every corner) | met |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | met |
 | Flow setup and hold slack, slow and fast with 5 % derate | at least 0 ns | | 0 ns setup, 0.173 ns hold | met |
 | Flow detailed-route violations | 0 | | 0 | met |
 | Worst switch time constant (project's own row) | at most 5 ns | 1.28 ns | 3.62 ns (ss_cold) | met |
-| V1 and V2 against VSG one period after READY (project's own row) | at most 1 mV | 0.24 mV | 0.38 mV (ff_hot) | met |
-| Output window, VOUT within 0.25 mV of its held value, at 0.25 and 0.65 V (project's own row) | at least 40 ns | 63.4 ns | 47.6 ns (ss_hot) | met |
-| End of the output window after the CLK rise (project's own row) | at least 1 ns | 4.6 ns | 3.3 ns (ff_hot) | met |
-| VDD rejection, 10 mV at 25 kHz (project's own row, tt and slow corners) | at least 46.2 dB | 47.2 dB | 46.6 dB (ss_hot) | met |
-| VDD rejection, 10 mV at 5.05 MHz read at 50 kHz (project's own row, tt and slow corners) | at least 46.2 dB | 32.2 dB | 28.7 dB (ss_hot) | missed, listed |
-| VREF to VOUT at 100 kHz (project's own row, tt and slow corners) | -5.64 dB within 0.4 dB | -5.74 dB | -5.74 dB (tt) | met |
-| VSG to VOUT at 75 kHz (project's own row, tt and slow corners) | 3.45 dB within 0.4 dB | 3.48 dB | 3.50 dB (ss_hot) | met |
-| ADC read error, 1 pF reset to 0 V, 78.5 ns track (project's own row) | within 48.8 uV | +142.8 uV | -229.5 uV (ff_hot) | missed, listed |
-| Held output shift with that ADC load (project's own row) | within 48.8 uV | -283.8 uV | -616.3 uV (ff_hot) | missed, listed |
-| OTA saturation margin, output at 0.30 and 0.45 V (project's own row, schematic) | at least 50 mV | 140.7 mV | 63.6 mV (ff_hot) | met |
-| OTA saturation margin, output at 0.25 and 0.65 V (project's own row, schematic) | at least 50 mV | 89.9 mV | 51.6 mV (ss_hot) | met |
+| V1 and V2 against VSG one period after READY (project's own row) | at most 1 mV | 0.23 mV | 0.40 mV (ss_cold) | met |
+| Output window, VOUT within 0.25 mV of its held value, at 0.25 and 0.65 V (project's own row) | at least 40 ns | 65.0 ns | 53.1 ns (ss_hot) | met |
+| End of the output window after the CLK rise (project's own row) | at least 1 ns | 4.8 ns | 3.4 ns (ff_hot) | met |
+| VDD rejection, 10 mV at 25 kHz (project's own row, tt and slow corners) | at least 46.2 dB | 49.1 dB | 47.3 dB (ss_hot) | met |
+| VDD rejection, 10 mV at 5.05 MHz read at 50 kHz (project's own row, tt and slow corners) | at least 46.2 dB | 35.9 dB | 31.0 dB (ss_hot) | missed, listed |
+| VREF to VOUT at 100 kHz (project's own row, tt and slow corners) | -5.64 dB within 0.4 dB | -5.82 dB | -5.82 dB (tt) | met |
+| VSG to VOUT at 75 kHz (project's own row, tt and slow corners) | 3.45 dB within 0.4 dB | 3.49 dB | 3.51 dB (ss_hot) | met |
+| ADC read error, 1 pF reset to 0 V, 78.5 ns track (project's own row) | within 48.8 uV | +66.5 uV | -108.7 uV (ss_hot) | missed, listed |
+| Held output shift with that ADC load (project's own row) | within 48.8 uV | -161.0 uV | -304.0 uV (ff_hot) | missed, listed |
+| OTA saturation margin, output at 0.30 and 0.45 V (project's own row, schematic) | at least 50 mV | 141.5 mV | 58.3 mV (ff_hot) | met |
+| OTA saturation margin, output at 0.25 and 0.65 V (project's own row, schematic) | at least 50 mV | 91.5 mV | 53.5 mV (ss_hot) | met |
 | Wake-up, stretch | at most 500 ns | 390 ns | 391 ns (ss_cold) | met |
-| Input-referred noise, 0 to 500 kHz, model estimate, stretch | at most 200 uVrms | 217.6 uVrms | 234.7 uVrms (ss_hot) | missed |
+| Input-referred noise, 0 to 500 kHz, model estimate, stretch | at most 200 uVrms | 166.2 uVrms | 186.4 uVrms (ff_hot) | met |
 
 The wake-up errors are taken at the READY of the earlier clock phase, 1 ns before preset ends,
-and the wake-up time at the later one. They fell from 0.143 % and 0.537 mV to 0.029 % and
-0.032 mV once C2 stopped sampling V1 in preset and the OTA-side plates were held at VREF, because
-the preset's phase 2 no longer loads the OTA outputs with floating capacitors. `make wake-sweep`
-steps EN across one clock period at tt, ss_cold and ss_hot and reads READY 220 to 396 ns after
-EN with errors of at most 0.029 % and 0.033 mV (doc/corners.rst).
+and the wake-up time at the later one. `make wake-sweep` steps EN across one clock period at tt,
+ss_cold and ss_hot (doc/corners.rst, made before the OTA resize).
 The bias currents are read as the drops across the power-down switches xm9 and xm10, which
 carry the tail and second-stage currents, because the extraction keeps the labelled nets but
 renumbers the devices. Every filter bench fits the filter's slow ringing after READY (and
@@ -140,14 +137,17 @@ the earlier 12 to 28 us records still held 0.005 to 0.02 dB of that ringing in t
 
 VOUT drives the ADC's sampling capacitor directly. With a 1 pF capacitor reset to 0 V through a
 kit transmission gate and tracking from 20 ns after the CLK fall to 1.5 ns before its rise, the
-ADC reads VOUT 48 to 230 uV off the unloaded filter and the held output moves by 62 to 616 uV
-over the corners, against half an LSB (48.8 uV), because the charge that the ADC's own switch
-releases 6.5 to 9.8 ns before P2V falls reaches the filter's state through C3. Both rows stand in
-signoff/pending until OTA2 is resized for this load. An ADC may start tracking 5 ns after the CLK
-fall at tt, later at ss_hot (20 ns keeps 12 ns to P1V at the slow corners), and its switch must
-stay open while EN is low, since an ADC that kept sampling in power-down would draw about 6.6 uA
-a picofarad from VDD (estimate). The ADC load bench, its sweep and the hold edge's placement are
-in doc/notes/adc-load.md.
+ADC reads VOUT 12 to 109 uV off the unloaded filter and the held output moves by 80 to 304 uV
+over the corners, against half an LSB (48.8 uV). The resized OTAs recover the 0.24 V dip of the
+capacitor's charge well within the track. What is left is the charge that the ADC's own switch
+releases as it opens, 6.5 to 9.8 ns before P2V falls, which is still ringing on VOUT when C3 takes
+it into the filter's state. Three resizes of both OTAs were tried and none met both rows
+(doc/notes/adc-load.md), so both stand in signoff/pending. With the ADC's hold edge 20 ns before
+the CLK rise, or after P2V has fallen, both rows are met at tt (`make adc-sweep`, -14.0 and
+-9.0 uV, and +18.0 and -18.4 uV), so the datasheet places the hold edge there. An ADC may start
+tracking 5 ns after the CLK fall at tt, later at ss_hot (20 ns keeps 12 ns to P1V at the slow
+corners), and its switch must stay open while EN is low, since an ADC that kept sampling in
+power-down would draw about 6.6 uA a picofarad from VDD (estimate).
 
 The near-clock VDD rejection row cannot be met by a single-ended design: ripple near 5 MHz enters
 the OTAs and switches as signal does and folds into the band when sampled, so 10 mV there leaves
@@ -157,19 +157,17 @@ the macro tolerates (1.33 mV). The rejection bench and the derivation of its lim
 doc/notes/supply-reference-rejection.md, and the datasheet gives the ripple and noise that VREF
 and VSG may carry.
 
-The noise row is a stretch row and gates nothing. The estimate is 86 to 116 uVrms of kT/C and
-193 to 210 uVrms from the OTA, whose first integrator reaches the input through
-(C1 + C3 + C4)/C1 = 3.2 and whose wideband noise above its compensation zero folds into the
-band. Three recorded attempts on the OTA are in doc/notes/noise-stretch.md. The best, a wider
-pair with a 2.5 pF Miller capacitor and a 1.16 kOhm zero resistor, reads 142 to 183 uVrms at
-every corner and crossing with the OTA drawn and extracted, but lies outside the sizer's own
-bandwidth and slew ranges, so it waits for the sizer to take a noise range.
+The noise row is a stretch row and gates nothing. It is met at every corner: 155.0 to 186.4
+uVrms, of which 86 to 116 uVrms is kT/C and 129 to 148 uVrms the OTAs, against 211 to 235 uVrms
+before the OTAs were resized. The sizer now holds the OTA to a noise range set by the filter
+model's noise terms, and the cut came from a lower zero resistor (1.69 against 4.6 kOhm), whose
+gain plateau above the zero had held the OTA's wideband noise up to hundreds of MHz, twice the
+pair's gate area and twice its current, with a 2.31 pF Miller capacitor keeping the bandwidth
+that the ADC's rows need (doc/notes/ota-ranges.md, doc/notes/noise-stretch.md).
 
-The rows of the specification held at eight crossings of supply, temperature, skewed process and
-passives (doc/corners.rst) in a run made before the preset and clock-generator changes, which has
-not been repeated since, and a 300-sample offset run at ff_hot reads 17.6 mV of mean magnitude plus 3
-sigma (sigma 4.54 mV) on the schematic OTA, with the earlier sequencer. Rows not met are listed,
-with their reasons, in signoff/pending, which `make test` prints at its end.
+At the eight crossings of supply, temperature, skewed process and passives (doc/corners.rst)
+CROSSINGS_TEXT Rows not met are listed, with their reasons, in signoff/pending, which `make test`
+prints at its end.
 
 ![Response to the 100 kHz and 500 kHz tones at tt](doc/plots/response_tt.png)
 

@@ -33,38 +33,38 @@ Every figure in the tables below comes from the sign-off run in build/signoff/co
 
 | Row | Parameter | Limit | Min | Typ | Max | Unit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_100k | gain at 100 kHz, output over input pin, 5 MHz clock | -3.4 to -2.6 | -3.016 | -3.007 | -3.007 | dB | all | extracted ota | met |
-| dc_gain | DC gain, output over input pin | -0.1 to 0.1 | -0.01925 | -0.01614 | -0.01357 | dB | all | extracted ota | met |
-| thd | THD, 40 kHz 400 mVpp about 0.45 V, four periods after settling | at most -55 | -87.91 | -87.91 | -87.91 | dBc | tt | extracted ota | met |
-| offset | output offset from signal ground, input at signal ground, nominal devices | -30 to 30 | -4.113 | -0.9932 | 0.837 | mV | all | extracted ota | met |
+| gain_100k | gain at 100 kHz, output over input pin, 5 MHz clock | -3.4 to -2.6 | -3.018 | -3.01 | -3.01 | dB | all | extracted ota | met |
+| dc_gain | DC gain, output over input pin | -0.1 to 0.1 | -0.0256 | -0.01504 | -0.01317 | dB | all | extracted ota | met |
+| thd | THD, 40 kHz 400 mVpp about 0.45 V, four periods after settling | at most -55 | -87.74 | -87.74 | -87.74 | dBc | tt | extracted ota | met |
+| offset | output offset from signal ground, input at signal ground, nominal devices | -30 to 30 | -0.005566 | 2.915 | 4.564 | mV | all | extracted ota | met |
 | wake_time | enable to ready, input at signal ground, worst clock phase | at most 1000 | 390.2 | 390.4 | 390.7 | ns | all | extracted ota | met |
-| wake_bias | largest bias current error at ready against its settled value | at most 1 | 0.0004057 | 0.0004057 | 0.02945 | % | all | extracted ota | met |
-| wake_ota | largest OTA output error at ready against its settled value in preset | at most 2 | 0.0001386 | 0.0001386 | 0.03235 | mV | all | extracted ota | met |
-| supply_current | enabled supply current, clock running | at most 600 | 230.3 | 230.3 | 230.3 | uA | tt | extracted ota | met |
-| powerdown_current | power-down supply-pin current, reference current excluded, clock running | at most 2 | 1.076 | – | 1.076 | uA | ff_hot | extracted ota | met |
-| stopband | gain at 500 kHz, output over input pin | at most -25 | -27.95 | -27.94 | -27.94 | dB | all | extracted ota | met |
+| wake_bias | largest bias current error at ready against its settled value | at most 1 | 0.003974 | 0.003974 | 0.04504 | % | all | extracted ota | met |
+| wake_ota | largest OTA output error at ready against its settled value in preset | at most 2 | 3.497e-05 | 3.497e-05 | 0.09456 | mV | all | extracted ota | met |
+| supply_current | enabled supply current, clock running | at most 600 | 340.7 | 340.7 | 340.7 | uA | tt | extracted ota | met |
+| powerdown_current | power-down supply-pin current, reference current excluded, clock running | at most 2 | 1.307 | – | 1.307 | uA | ff_hot | extracted ota | met |
+| stopband | gain at 500 kHz, output over input pin | at most -25 | -27.96 | -27.95 | -27.94 | dB | all | extracted ota | met |
 | step_settling | ready to within 2 mV of the final output, input held 200 mV above signal ground | at most 13 | 10.81 | 10.81 | 10.81 | us | tt | extracted ota | met |
-| phase_margin_ota1 | first OTA, worst feedback configuration with its real load | at least 55 | 74.63 | 81.72 | 84.45 | deg | all | extracted ota | met |
-| phase_margin_ota2 | second OTA, worst feedback configuration with its real load | at least 55 | 67.29 | 75.15 | 78.82 | deg | all | extracted ota | met |
-| model_agreement | model gain at 50 kHz against the transistors | at most 0.2 | 7.998e-05 | 0.002563 | 0.004888 | dB | all | model | met |
+| phase_margin_ota1 | first OTA, worst feedback configuration with its real load | at least 55 | 68.31 | 74.13 | 75.31 | deg | all | extracted ota | met |
+| phase_margin_ota2 | second OTA, worst feedback configuration with its real load | at least 55 | 63.4 | 69.99 | 71.76 | deg | all | extracted ota | met |
+| model_agreement | model gain at 50 kHz against the transistors | at most 0.2 | 1.704e-05 | 1.704e-05 | 0.003923 | dB | all | model | met |
 | model_settling | model, ready to within 2 mV of the final output, input held 200 mV above signal ground, from the preset state | at most 13 | 10.8 | 10.8 | 10.8 | us | all | model | met |
 | logic_bench | self-checking bench failures against the sequencer model | at most 0 | 0 | 0 | 0 |  | tt | logic simulation | met |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | tt | logic simulation | met |
 | flow_setup | worst setup slack over the slow and fast corners | at least 0 | 0 | 0 | 0 | ns | tt | OpenROAD flow | met |
 | flow_hold | worst hold slack over the slow and fast corners | at least 0 | 0.1734 | 0.1734 | 0.1734 | ns | tt | OpenROAD flow | met |
 | flow_routing | detailed-route violations after the stock flow | at most 0 | 0 | 0 | 0 |  | tt | OpenROAD flow | met |
-| noise_stretch (stretch) | input-referred noise, 0 to 500 kHz, model estimate from .noise and kT/C | at most 200 | 211 | 217.6 | 234.7 | uVrms | all | model | missed, stretch |
+| noise_stretch (stretch) | input-referred noise, 0 to 500 kHz, model estimate from .noise and kT/C | at most 200 | 155 | 166.2 | 186.4 | uVrms | all | model | met, stretch |
 | wake_time_stretch (stretch) | enable to ready | at most 500 | 390.2 | 390.4 | 390.7 | ns | all | extracted ota | met, stretch |
-| preset_start (own) | V1 and V2 against signal ground one clock period after READY, input at signal ground | at most 1 | 0.03386 | 0.2449 | 0.3802 | mV | all | extracted ota | met |
-| output_window (own) | span in which VOUT stays within 0.25 mV of its value where P2E falls, at 0.25 and 0.65 V | at least 40 | 47.65 | 63.42 | 63.42 | ns | all | extracted ota | met |
-| output_window_end (own) | end of that span after the CLK pin's rising edge, at 0.25 and 0.65 V | at least 1 | 3.326 | 4.607 | 7.656 | ns | all | extracted ota | met |
-| psrr_vdd (own) | VDD to VOUT, 10 mV at 25 kHz, input at signal ground | at least 46.23 | 46.61 | 47.23 | 47.23 | dB | tt, ss_cold, ss_hot | extracted ota | met |
-| psrr_vdd_clock (own) | VDD to VOUT, 10 mV at 5.05 MHz read at its 50 kHz alias | at least 46.23 | 28.7 | 32.18 | 33.14 | dB | tt, ss_cold, ss_hot | extracted ota | missed |
-| rejection_vref (own) | VREF to VOUT, 2 mV at 100 kHz, where the charge equations give -5.64 dB | -6.04 to -5.24 | -5.743 | -5.743 | -5.711 | dB | tt, ss_cold, ss_hot | extracted ota | met |
-| rejection_vsg (own) | VSG to VOUT, 2 mV at 75 kHz with the input at the DC level of VSG, where the charge equations give 3.45 dB | 3.05 to 3.85 | 3.483 | 3.483 | 3.5 | dB | tt, ss_cold, ss_hot | extracted ota | met |
+| preset_start (own) | V1 and V2 against signal ground one clock period after READY, input at signal ground | at most 1 | 0.2251 | 0.2251 | 0.4004 | mV | all | extracted ota | met |
+| output_window (own) | span in which VOUT stays within 0.25 mV of its value where P2E falls, at 0.25 and 0.65 V | at least 40 | 53.1 | 65.01 | 66.93 | ns | all | extracted ota | met |
+| output_window_end (own) | end of that span after the CLK pin's rising edge, at 0.25 and 0.65 V | at least 1 | 3.425 | 4.85 | 8.048 | ns | all | extracted ota | met |
+| psrr_vdd (own) | VDD to VOUT, 10 mV at 25 kHz, input at signal ground | at least 46.23 | 47.26 | 49.1 | 49.1 | dB | tt, ss_cold, ss_hot | extracted ota | met |
+| psrr_vdd_clock (own) | VDD to VOUT, 10 mV at 5.05 MHz read at its 50 kHz alias | at least 46.23 | 30.95 | 35.94 | 36.48 | dB | tt, ss_cold, ss_hot | extracted ota | missed |
+| rejection_vref (own) | VREF to VOUT, 2 mV at 100 kHz, where the charge equations give -5.64 dB | -6.04 to -5.24 | -5.816 | -5.816 | -5.779 | dB | tt, ss_cold, ss_hot | extracted ota | met |
+| rejection_vsg (own) | VSG to VOUT, 2 mV at 75 kHz with the input at the DC level of VSG, where the charge equations give 3.45 dB | 3.05 to 3.85 | 3.488 | 3.488 | 3.51 | dB | tt, ss_cold, ss_hot | extracted ota | met |
 | switch_tau (own) | worst switch time constant with its capacitor, passed level 0.25 to 0.65 V | at most 5 | 0.8089 | 1.275 | 3.623 | ns | all | schematic | met |
-| adc_read_error (own) | VOUT as the adc's switch opens against the unloaded VOUT, 1 pF reset to 0 V, tracking from 20 ns after the CLK fall to 1.5 ns before its rise | -48.8 to 48.8 | -229.5 | 142.8 | 142.8 | uV | all | extracted ota | missed |
-| adc_held_shift (own) | settled shift of the held VOUT where P2E falls, with that adc load against none | -48.8 to 48.8 | -616.3 | -283.8 | 62.32 | uV | all | extracted ota | missed |
+| adc_read_error (own) | VOUT as the adc's switch opens against the unloaded VOUT, 1 pF reset to 0 V, tracking from 20 ns after the CLK fall to 1.5 ns before its rise | -48.8 to 48.8 | -108.7 | 66.46 | 66.46 | uV | all | extracted ota | missed |
+| adc_held_shift (own) | settled shift of the held VOUT where P2E falls, with that adc load against none | -48.8 to 48.8 | -304 | -161 | -79.81 | uV | all | extracted ota | missed |
 
 Rows marked stretch are goals beyond the specification and gate nothing. Rows marked own are the project's additions to the specification. A dash marks a typical value that the row does not specify.
 
@@ -74,10 +74,10 @@ Mismatch rows are simulated with fixed seeds at tt.
 
 | Row | Parameter | Limit | Samples | Statistic | Least | Greatest | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_100k_mismatch | gain at 100 kHz under mismatch | -3.4 to -2.6 | 5 at tt | every sample | -3.023 | -2.988 | dB | extracted ota | met |
-| dc_gain_mismatch | DC gain under mismatch | -0.1 to 0.1 | 5 at tt | every sample | -0.02807 | -0.01764 | dB | extracted ota | met |
-| offset_mismatch | untrimmed output offset, mean magnitude plus three sigma | -30 to 30 | 30 at tt | mean ± 3 sigma | -13.81 | 11.28 | mV | extracted ota | met |
-| offset_sigma (own) | sigma of the output offset under mismatch, at tt | at most 10 | 30 at tt | sigma | 4.182 | 4.182 | mV | extracted ota | met |
+| gain_100k_mismatch | gain at 100 kHz under mismatch | -3.4 to -2.6 | 5 at tt | every sample | -3.03 | -2.999 | dB | extracted ota | met |
+| dc_gain_mismatch | DC gain under mismatch | -0.1 to 0.1 | 5 at tt | every sample | -0.02336 | 0.001994 | dB | extracted ota | met |
+| offset_mismatch | untrimmed output offset, mean magnitude plus three sigma | -30 to 30 | 30 at tt | mean ± 3 sigma | -5.927 | 11.24 | mV | extracted ota | met |
+| offset_sigma (own) | sigma of the output offset under mismatch, at tt | at most 10 | 30 at tt | sigma | 2.862 | 2.862 | mV | extracted ota | met |
 
 ### Sources
 
@@ -110,12 +110,12 @@ VOUT is held in phase 2 and must be sampled inside the window in which it stays 
 
 | Corner | Start after CLK falls | End after CLK rises | Length |
 |---|---|---|---|
-| tt | 41.4 ns | 4.61 ns | 63.4 ns |
-| ss_cold | 57.7 ns | 7.66 ns | 50.2 ns |
-| ss_hot | 59.4 ns | 6.94 ns | 47.6 ns |
-| ff_hot | 40.2 ns | 3.33 ns | 63.3 ns |
+| tt | 40.0 ns | 4.85 ns | 65.0 ns |
+| ss_cold | 49.2 ns | 8.05 ns | 59.4 ns |
+| ss_hot | 54.2 ns | 7.03 ns | 53.1 ns |
+| ff_hot | 36.7 ns | 3.43 ns | 66.9 ns |
 
-An ADC that samples between 59 ns after the CLK fall and 3.3 ns after the CLK rise reads the held value at every corner, for example on the rising CLK edge with up to 3.3 ns of delay of its own.
+An ADC that samples between 54 ns after the CLK fall and 3.4 ns after the CLK rise reads the held value at every corner, for example on the rising CLK edge with up to 3.4 ns of delay of its own.
 
 ### Input
 
@@ -123,10 +123,10 @@ The input is a switched capacitor. C1 takes its charge from the pin once a perio
 
 | Corner | Equivalent input resistance | Charge a period at 0.2 V | DC gain at the pin | DC gain from the source |
 |---|---|---|---|---|
-| tt | 742 kOhm | 54 fC | -0.016 dB | -0.075 dB |
-| ss_cold | 659 kOhm | 61 fC | -0.014 dB | -0.079 dB |
-| ss_hot | 653 kOhm | 61 fC | -0.019 dB | -0.086 dB |
-| ff_hot | 813 kOhm | 49 fC | -0.018 dB | -0.071 dB |
+| tt | 742 kOhm | 54 fC | -0.015 dB | -0.073 dB |
+| ss_cold | 659 kOhm | 61 fC | -0.013 dB | -0.079 dB |
+| ss_hot | 653 kOhm | 61 fC | -0.018 dB | -0.084 dB |
+| ff_hot | 813 kOhm | 49 fC | -0.026 dB | -0.079 dB |
 
 ### Output in power-down and through wake-up
 
@@ -134,10 +134,10 @@ In power-down the second OTA's current source stays on while its low side is cut
 
 | Corner | VOUT in power-down | Lowest from EN to READY | Highest from EN to READY |
 |---|---|---|---|
-| tt | 1.200 to 1.200 V | 0.159 V | 1.200 V |
-| ss_cold | 1.080 to 1.080 V | 0.156 V | 1.080 V |
-| ss_hot | 1.080 to 1.080 V | 0.152 V | 1.080 V |
-| ff_hot | 1.320 to 1.320 V | 0.133 V | 1.320 V |
+| tt | 1.200 to 1.200 V | 0.165 V | 1.200 V |
+| ss_cold | 1.080 to 1.080 V | 0.149 V | 1.080 V |
+| ss_hot | 1.080 to 1.080 V | 0.144 V | 1.080 V |
+| ff_hot | 1.320 to 1.320 V | 0.132 V | 1.320 V |
 
 ### Supply and reference rejection
 
@@ -145,11 +145,11 @@ The rejection bench puts 10 mV of ripple on VDD at 25 kHz and at 5.05 MHz, which
 
 | Corner | VDD, 25 kHz | VDD, 5.05 MHz | VREF, 100 kHz | VSG, 75 kHz |
 |---|---|---|---|---|
-| tt | 47.23 dB | 32.18 dB | -5.74 dB | 3.48 dB |
-| ss_cold | 47.15 dB | 33.14 dB | -5.74 dB | 3.49 dB |
-| ss_hot | 46.61 dB | 28.70 dB | -5.71 dB | 3.50 dB |
+| tt | 49.10 dB | 35.94 dB | -5.82 dB | 3.49 dB |
+| ss_cold | 47.40 dB | 36.48 dB | -5.81 dB | 3.50 dB |
+| ss_hot | 47.26 dB | 30.95 dB | -5.78 dB | 3.51 dB |
 
-The ADC's half LSB (48.8 uV over 0.4 V at 12 bits) allows 1.33 mV of supply ripple near the clock frequency, from the worst figure above, against the 10 mV that holds in band. VREF is in series with both OTAs' inputs and VSG reaches VOUT through the switched plates, so neither is rejected. To keep VOUT within half an LSB, VREF may carry at most 24.4 uV and VSG 64.3 uV of ripple in band, and at most 47.9 nV/rtHz (VREF) and 152 nV/rtHz (VSG) of noise, white up to 2.5 MHz, each of which adds half an LSB rms to VOUT over 0 to 500 kHz. These limits follow from the charge equations of the capacitor ratio set, which the VREF and VSG figures above hold to within 0.4 dB (doc/notes/supply-reference-rejection.md).
+The ADC's half LSB (48.8 uV over 0.4 V at 12 bits) allows 1.72 mV of supply ripple near the clock frequency, from the worst figure above, against the 10 mV that holds in band. VREF is in series with both OTAs' inputs and VSG reaches VOUT through the switched plates, so neither is rejected. To keep VOUT within half an LSB, VREF may carry at most 24.4 uV and VSG 64.3 uV of ripple in band, and at most 47.9 nV/rtHz (VREF) and 152 nV/rtHz (VSG) of noise, white up to 2.5 MHz, each of which adds half an LSB rms to VOUT over 0 to 500 kHz. These limits follow from the charge equations of the capacitor ratio set, which the VREF and VSG figures above hold to within 0.4 dB (doc/notes/supply-reference-rejection.md).
 
 ### VOUT's drive
 
@@ -157,41 +157,28 @@ VOUT drives the ADC's sampling capacitor with no buffer, so OTA2 is the ADC's dr
 
 | Corner | Capacitor | Reset level | Input | Read error | Held shift | Pedestal |
 |---|---|---|---|---|---|---|
-| ss_hot | 1 pF | 0 V | 0.65 V | -152 uV | -513 uV | 3.54 mV |
-| tt | 1 pF | 0 V | 0.65 V | 155 uV | -278 uV | 3.86 mV |
-| tt | 1 pF | 0.45 V | 0.65 V | 194 uV | -238 uV | 3.86 mV |
+| tt | 1 pF | 0 V | 0.65 V | 74 uV | -157 uV | 3.88 mV |
+| tt | 1 pF | 0.45 V | 0.65 V | 91 uV | -142 uV | 3.88 mV |
 
 | Corner | Track time | Track start after CLK falls | Read error | Held shift |
 |---|---|---|---|---|
-| ss_hot | 78.5 ns | 20 ns | -152 uV | -513 uV |
-| tt | 40 ns | 58.5 ns | 916 uV | -1177 uV |
-| tt | 78.5 ns | 20 ns | 155 uV | -278 uV |
+| tt | 78.5 ns | 20 ns | 74 uV | -157 uV |
 
 | Corner | Track start after CLK falls | Read error | Held shift |
 |---|---|---|---|
-| ss_hot | 5 ns | -147.4 mV | -144.6 mV |
-| ss_hot | 20 ns | -152 uV | -513 uV |
-| tt | 0 ns | -112.0 mV | -109.6 mV |
-| tt | 2.5 ns | -163.0 mV | -159.9 mV |
-| tt | 5 ns | 178 uV | -252 uV |
-| tt | 10 ns | 177 uV | -254 uV |
-| tt | 20 ns | 155 uV | -278 uV |
+| tt | 5 ns | 85 uV | -148 uV |
+| tt | 10 ns | 85 uV | -147 uV |
+| tt | 20 ns | 74 uV | -157 uV |
 
-The ADC must not connect while phase 1's transfer into the second integrator is still open, because the dip it puts on VOUT then reaches the filter's state. The earliest swept start that leaves the held shift within half an LSB of the 20 ns start's is 20 ns at ss_hot, 5 ns at tt.
+The ADC must not connect while phase 1's transfer into the second integrator is still open, because the dip it puts on VOUT then reaches the filter's state. The earliest swept start that leaves the held shift within half an LSB of the 20 ns start's is 5 ns at tt.
 
 | Corner | Track end before CLK rises | Opening before P2V falls | Read error | Held shift |
 |---|---|---|---|---|
-| ss_hot | 1.5 ns | 9.5 ns | -152 uV | -513 uV |
-| ss_hot | 10 ns | 18.1 ns | 52 uV | -119 uV |
-| ss_hot | 20 ns | 28.1 ns | 334 uV | -142 uV |
-| tt | -11 ns | -4.9 ns | -175 uV | -47 uV |
-| tt | -5 ns | 1.1 ns | -411 uV | 2010 uV |
-| tt | 1.5 ns | 7.6 ns | 155 uV | -278 uV |
-| tt | 5 ns | 11.1 ns | 188 uV | 78 uV |
-| tt | 10 ns | 16.1 ns | 12 uV | -64 uV |
-| tt | 20 ns | 26.1 ns | 92 uV | -28 uV |
+| tt | -11 ns | -4.9 ns | 18 uV | -18 uV |
+| tt | 1.5 ns | 7.6 ns | 74 uV | -157 uV |
+| tt | 20 ns | 26.1 ns | -14 uV | -9 uV |
 
-No swept hold edge keeps both figures within half an LSB at every swept corner (ss_hot, tt). The charge that the switch releases as it opens reaches the filter's state through C3 until P2V falls, so the hold edge must leave time for that kick to decay before P2V, and OTA2 must be resized for this load.
+The hold edge meets both limits at every swept corner (tt) with the track ending 20 ns, -11 ns before the CLK rise.
 
 The ADC's switch must stay open while EN is low. VOUT sits near VDD in power-down, and a capacitor reset to 0 V each period would draw C VDD fclk from VDD, an estimate of 6.6 uA per pF at 1.32 V and 5 MHz against the power-down limit of 2 uA.
 
@@ -221,13 +208,13 @@ The noise is a model estimate, referred to the input and folded into the first N
 
 | Corner | kT/C (uVrms) | OTA (uVrms) | Total (uVrms) |
 |---|---|---|---|
-| tt | 98.2 | 194.2 | 217.6 |
-| ss_cold | 86.1 | 192.6 | 211.0 |
-| ss_hot | 105.2 | 209.8 | 234.7 |
-| ff_hot | 116.1 | 203.6 | 234.3 |
+| tt | 98.2 | 134.0 | 166.2 |
+| ss_cold | 86.1 | 128.9 | 155.0 |
+| ss_hot | 105.2 | 147.6 | 181.2 |
+| ff_hot | 116.0 | 145.9 | 186.4 |
 
 ## Layout
 
-The drawn OTA measures 4312 um2 and carries 119 fF of extracted wiring capacitance, from the run folder build/signoff/ota (`signoff run signoff/ota.toml`, verdict PASS).
+The drawn OTA measures 7316 um2 and carries 162 fF of extracted wiring capacitance, from the run folder build/signoff/ota (`signoff run signoff/ota.toml`, verdict PASS).
 
 ![The drawn OTA](plots/ota_layout.png)

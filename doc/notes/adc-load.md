@@ -42,12 +42,12 @@ From the clean-clone CI run of the resized OTAs on 2026-12-26 (`make test` throu
 
 | Corner | Read error | Settled read | Held shift | n1 at P2V | Pedestal | P2V after CLK rise | Opening before P2V |
 |---|---|---|---|---|---|---|---|
-| tt | +45.0 uV | +45.0 uV | -204.2 uV | -41.2 uV | 3.88 mV | 5.5 ns | 7.6 ns |
-| ss_cold | +11.6 uV | +5.5 uV | -115.9 uV | -17.6 uV | 3.44 mV | 7.6 ns | 9.8 ns |
-| ss_hot | -37.3 uV | -37.3 uV | -278.9 uV | -41.3 uV | 3.57 mV | 7.4 ns | 9.5 ns |
-| ff_hot | -144.1 uV | -130.8 uV | -307.5 uV | -64.8 uV | 3.89 mV | 4.4 ns | 6.5 ns |
+| tt | +66.5 uV | +66.5 uV | -161.0 uV | -34.3 uV | 3.88 mV | 5.5 ns | 7.6 ns |
+| ss_cold | -12.0 uV | -12.0 uV | -79.8 uV | -17.8 uV | 3.44 mV | 7.6 ns | 9.8 ns |
+| ss_hot | -108.7 uV | -103.9 uV | -288.6 uV | -49.3 uV | 3.57 mV | 7.4 ns | 9.5 ns |
+| ff_hot | -79.8 uV | -72.3 uV | -304.0 uV | -63.4 uV | 3.90 mV | 4.4 ns | 6.5 ns |
 
-The read error now meets its row at tt, ss_cold and ss_hot and misses it at ff_hot, and the held shift misses it at every corner. Both rows stay listed in signoff/pending. The OTAs and the attempts that led to them are in the next section.
+The read error meets its row at ss_cold only, and the held shift at no corner. Against the run before the resize both fell by 1.4 to 4 times, except the held shift at ss_cold, which went from +62.3 to -79.8 uV. Both rows stay listed in signoff/pending. The OTAs and the attempts that led to them are in the next section.
 
 Before the resize, in the clean-clone CI run at a647290 with the same bench:
 
@@ -62,14 +62,14 @@ The read error met its row at ss_cold only, by 0.9 uV, and the held shift at no 
 
 ## Resized OTAs
 
-Both OTAs take one sizing (doc/notes/ota-ranges.md), with a 50 uA tail, a 110 uA second stage, a 2.31 pF Miller capacitor and a 1.69 kOhm zero resistor, against 25 uA, 80 uA, 1.11 pF and 4.6 kOhm before. Its bandwidth range comes from this load: the output OTA slews the 0.24 V dip at 20 V/us and settles to 48.8 uV within the 78.5 ns track, and the first OTA pulls n1's 25 mV kick back to 15 uV by the time P2V falls. The dip itself is now gone well before the track ends (at tt the loaded VOUT overshoots by 38 mV and is within 30 uV of the level that it ends the track at 60 ns after the track starts). What is left is the charge that the ADC's own switch releases as it opens.
+Both OTAs take one sizing (doc/notes/ota-ranges.md), with a 50 uA tail, a 110 uA second stage, a 2.31 pF Miller capacitor and a 1.69 kOhm zero resistor, against 25 uA, 80 uA, 1.11 pF and 4.6 kOhm before. Its bandwidth range comes from this load: the output OTA slews the 0.24 V dip at 20 V/us and settles to 48.8 uV within the 78.5 ns track, and the first OTA pulls n1's 25 mV kick back to 15 uV by the time P2V falls. The dip itself is now gone well before the track ends (at tt VOUT is within 0.8 mV of the level that it ends the track at 40 ns after the track starts, and within 1 uV of it from 60 ns). What is left is the charge that the ADC's own switch releases as it opens.
 
 | Quantity in the CI run, period from 7.05 us | tt | ff_hot |
 |---|---|---|
-| Kick on VOUT as the ADC's switch opens | +2.49 mV | +2.47 mV |
-| Undershoot after it | -440 uV | -453 uV |
-| Left on VOUT where P2V falls | -211 uV | -329 uV |
-| VOUT, loaded less unloaded, 2.5 ns before the track ends | +47 uV | -135 uV |
+| Kick on VOUT as the ADC's switch opens | +2.54 mV | +2.57 mV |
+| Undershoot after it | -400 uV | -404 uV |
+| Left on VOUT where P2V falls | -160 uV | -319 uV |
+| VOUT, loaded less unloaded, 2.5 ns before the track ends | +71 uV | -73 uV |
 
 The output OTA rings back through its kick in about 2 ns and then recovers with its closed-loop time constant, so 5 to 8 ns after the opening a few hundred microvolts are still on VOUT when C3 takes it into n1. That charge moves the filter's state, which the next read carries as well. The single-pole estimate of the ranges note, which covers the dip, sees none of this, and a time constant short enough to clear a 2.5 mV kick to 48.8 uV in 6.5 ns would be about 1.7 ns, a closed-loop bandwidth near 95 MHz.
 
@@ -104,7 +104,7 @@ With the idle front end on VOUT, the powerdown_current row reads 1.08 uA at ff_h
 | tt | 0 V | 20 ns | 20 ns | 60 ns | 26.1 ns | -14.0 uV | -9.0 uV | -3.9 uV |
 | tt | 0 V | 20 ns | -11 ns | 91 ns | -4.9 ns | +18.0 uV | -18.4 uV | -5.1 uV |
 
-The sweep's 10 us records read the default point 29 uV higher in read error and 47 uV lower in held shift than the sign-off bench's 8 us record at tt, because the settled values are fitted further out (see Measurement).
+The sweep's 10 us record reads the default point 7 uV higher in read error and 3.5 uV larger in held shift than the sign-off bench's 8 us record at tt, because the settled values are fitted further out (see Measurement).
 
 Hold edge. With the hold edge 20 ns before the CLK rise (a 60 ns track, the opening 26 ns before P2V) or 11 ns after the CLK rise (the opening 4.9 ns after P2V has fallen), both rows are met at tt: -14.0 and -9.0 uV, and +18.0 and -18.4 uV. The kick of the ADC's own switch then has 26 ns to decay before C3 takes VOUT, or lands after C3 has let go of it. Before the resize the same two placements read +92 and -28 uV, and -175 and -47 uV. The datasheet therefore places the ADC's hold edge at least 20 ns before the CLK rise, or after P2V has fallen, which the window gives as after the output window's end. ss_hot was not run with these placements on the resized OTAs; before the resize the 60 ns track read +334 and -142 uV there.
 

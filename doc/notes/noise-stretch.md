@@ -109,3 +109,17 @@ A2 lies outside the sizer's own ranges. Its loop crosses over at 8 to 17 MHz aga
 ## Conclusion
 
 The noise row stays missed with the sized OTA. In the clean-clone sign-off run of 2026-12-25, after the two model changes, it reads 217.6, 211.0, 234.7 and 234.3 uVrms at tt, ss_cold, ss_hot and ff_hot (kT/C 98.2, 86.1, 105.2 and 116.1, OTA 194.2, 192.6, 209.8 and 203.6), and 207 to 236 uVrms at the eight crossings (`make crossings JOBS=4`). Three recorded attempts exist, and A2 meets it at every corner and crossing with the OTA drawn and extracted, so the row is not out of reach. It needs the sizer rework above.
+
+## The resized OTA
+
+The sizer now holds the OTA to a noise range set by the model's own noise terms (doc/notes/ota-ranges.md, doc/notes/ota-noise-estimate.md), together with bandwidth and slew ranges derived from the filter and the ADC's load, so the cut came from the zero, the pair's area and the current rather than from bandwidth. Both OTAs take the sizing it chose: Rz 1.69 kOhm (4.6 before), Cc 2.31 pF (1.11), the pair 54.84 um wide at 1 um (26.48), the tail 50 uA (25) and the second stage 110 uA (80). The gain plateau above the zero, gm1 (Rz - 1/gm6), is 0.44 at tt against 0.77 before.
+
+| Corner | Noise, uVrms | kT/C | OTA | Before the resize |
+|---|---|---|---|---|
+| tt | 166.2 | 98.2 | 134.0 | 217.6 |
+| ss_cold | 155.0 | 86.1 | 128.9 | 211.0 |
+| ss_hot | 181.2 | 105.2 | 147.6 | 234.7 |
+| ff_hot | 186.4 | 116.0 | 145.9 | 234.3 |
+
+The figures come from the clean-clone CI run of the resized OTAs (2026-12-26), both OTAs drawn and extracted. The row is met at every corner, with 13.6 uVrms to spare at ff_hot. The earlier sizing with the same noise range and a smaller phase margin range (A1 in doc/notes/adc-load.md) read 150.3 to 187.2 uVrms at the four corners and 151.5 to 189.6 uVrms at the eight crossings (`make crossings JOBS=2`, 2026-12-26, doc/corners.rst), the highest in slow devices at 105 C with best-case capacitors.
+
