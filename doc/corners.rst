@@ -57,9 +57,13 @@ signoff/coobiq.toml and adds them, so the locked corners of CI stay as they are.
 
 `make crossings` runs, at each crossing, every bench whose rows bind at every corner (response,
 dcgain, offset, stability, switches, wakeup and model) with nominal devices and both OTAs
-extracted, and opcheck on the schematic OTA with `--schematic`, one make target a crossing
-(`make crossings JOBS=4`). scripts/crossings_table.py prints the table below from the runs'
-spec/values.csv files.
+extracted, and opcheck on the schematic OTA with `--schematic`, one make target a crossing.
+scripts/crossings_table.py prints the table from the runs' spec/values.csv files.
+
+The table below is the full run on the first resized sizing, A1 (doc/notes/adc-load.md), with
+the sizer's phase margin range at 55 to 60 degrees (`make crossings JOBS=2`, 2026-12-26, read
+from the run's printed rows). opcheck did not run at ss_hot_bcs, because its make target stops
+at the first failing command.
 
 .. list-table::
    :header-rows: 1
@@ -76,104 +80,104 @@ spec/values.csv files.
      - ff_hot_wcs
    * - gain_100k
      - -3.4 to -2.6 dB
-     - -2.994
-     - -3.016
-     - -2.999
-     - -3.014
-     - -2.998
-     - -3.013
-     - -3.013
-     - -3.01
+     - -2.988
+     - -3.018
+     - -3.007
+     - -3.008
+     - -3.005
+     - -3.015
+     - -3.021
+     - -3.009
    * - dc_gain
      - -0.1 to 0.1 dB
-     - -0.01987
-     - -0.02496
-     - -0.01956
-     - -0.02442
-     - -0.01873
-     - -0.02382
-     - -0.02347
-     - -0.02466
+     - -0.0117
+     - -0.02075
+     - -0.01477
+     - -0.02192
+     - -0.0139
+     - -0.02026
+     - -0.01814
+     - -0.006828
    * - offset
      - -30 to 30 mV
-     - -1.6
-     - -2.405
-     - 0.547
-     - -0.8152
-     - -0.2049
-     - -1.725
-     - -0.2707
-     - -3.235
+     - 1.662
+     - 1.274
+     - 4.083
+     - 2.926
+     - 3.469
+     - 1.861
+     - 3.634
+     - 0.3627
    * - wake_time
      - at most 1000 ns
-     - 390.1
+     - 390.2
      - 390.4
-     - 390.2
-     - 390.1
-     - 390.2
-     - 390.1
+     - 390.4
+     - 390.4
+     - 390.5
+     - 390.4
      - 390.6
      - 390.3
    * - wake_bias
      - at most 1 %
-     - 0.09266
-     - 0.1263
-     - 0.08896
-     - 0.1251
-     - 0.007086
-     - 0.1275
-     - 0.1076
-     - 0.1329
+     - 0.002666
+     - 0.01286
+     - 0.006417
+     - 0.03421
+     - 0.002415
+     - 0.02017
+     - 0.01904
+     - 0.01451
    * - wake_ota
      - at most 2 mV
-     - 0.1142
-     - 0.3034
-     - 0.2782
-     - 0.4183
-     - 0.0008599
-     - 0.3564
-     - 0.4383
-     - 0.2263
+     - 0.0003729
+     - 0.01668
+     - 0.01118
+     - 0.006229
+     - 0.0003266
+     - 0.007639
+     - 0.03625
+     - 0.004152
    * - stopband
      - at most -25 dB
-     - -27.92
-     - -27.93
-     - -27.92
-     - -27.93
-     - -27.92
-     - -27.93
-     - -27.93
-     - -27.93
+     - -27.94
+     - -27.95
+     - -27.94
+     - -27.95
+     - -27.94
+     - -27.95
+     - -27.95
+     - -27.95
    * - phase_margin_ota1
      - at least 55 deg
-     - 84.69
-     - 75.56
-     - 79.41
-     - 74.64
-     - 80.68
-     - 75.69
-     - 71.19
-     - 81.31
+     - 70.34
+     - 63.24
+     - 65.11
+     - 62.41
+     - 66.39
+     - 63.51
+     - 60.27
+     - 67.66
    * - phase_margin_ota2
      - at least 55 deg
-     - 79.32
-     - 70.34
-     - 74.41
-     - 69.34
-     - 75.7
-     - 70.46
-     - 65.1
-     - 76.67
+     - 66.22
+     - 58.64
+     - 60.89
+     - 57.7
+     - 62.26
+     - 58.88
+     - 54.95 (missed)
+     - 63.65
    * - model_agreement
      - at most 0.2 dB
-     - 0.0007287
-     - 0.001585
-     - 9.612e-05
-     - 0.00151
-     - 8.707e-05
-     - 0.001027
-     - 0.001617
-     - 0.0003773
+     - 0.0001454
+     - 0.0007418
+     - 0.0006601
+     - 0.0002538
+     - 0.0003637
+     - 0.0002757
+     - 0.0006302
+     - 0.0005794
    * - model_settling
      - at most 13 us
      - 10.8
@@ -184,6 +188,26 @@ spec/values.csv files.
      - 10.8
      - 10.8
      - 10.8
+   * - noise_stretch
+     - at most 200 uVrms
+     - 151.5
+     - 182.0
+     - 151.7
+     - 183.0
+     - 152.1
+     - 183.5
+     - 189.6
+     - 178.3
+   * - preset_start
+     - at most 1 mV
+     - 0.2127
+     - 0.06923
+     - 0.3291
+     - 0.2218
+     - 0.3145
+     - 0.05678
+     - 0.2658
+     - 0.1172
    * - switch_tau
      - at most 5 ns
      - 0.6913
@@ -196,56 +220,152 @@ spec/values.csv files.
      - 0.9851
    * - ota_saturation
      - at least 50 mV
-     - 162.1
-     - 63.52
-     - 161.1
-     - 102.4
-     - 136.2
-     - 84.9
-     - 102.4
-     - 63.6
+     - 162.8
+     - 58.51
+     - 162.0
+     - 103.4
+     - 122.0
+     - 76.29
+     - not run
+     - 59.25
    * - ota_swing_saturation
      - at least 50 mV
-     - 111.3
-     - 52.52
-     - 110.5
-     - 51.45
-     - 111.1
-     - 52.45
-     - 51.57
-     - 52.77
+     - 112.7
+     - 54.21
+     - 112.2
+     - 53.31
+     - 112.6
+     - 54.17
+     - not run
+     - 54.38
 
-Every row holds at every crossing, with nominal devices. The figures come from `make crossings
-JOBS=4` on 2026-12-25 with the 400 ns wake-up (doc/notes/wake-up-500ns.md), before the preset
-and clock-generator changes for the preset's start and the output window
-(doc/notes/preset-start.md, doc/notes/output-window.md) and before the bench's IREF mirror
-model. The crossings have not been rerun since, and the rows added with those changes (preset
-start, output window, rejection) have no figure at the crossings yet.
-Each run's cells.spice holds the OTA as extracted by Magic from build/layout/ota.gds, although
-signoff sim labels the figures as schematic ones. opcheck judges the schematic OTA, whose
-operating point the capacitance-only extraction does not move.
+A1 holds every row at every crossing but one: the second OTA's phase margin reads 54.95 deg
+in slow devices at 105 C with best-case passives, 0.05 deg below its row. The noise row is met
+at every crossing, 151.5 to 189.6 uVrms, highest at ss_hot_bcs. The saturation margins keep
+3.3 to 8.5 mV at the hot crossings. The sizer's phase margin range was then raised to 62 degrees
+at every corner (coobiq/ota_targets.toml), which gave the sizing that was kept (A2). A2 reads
+60.5, 63.4 and 74.8 deg for the second OTA and 65.5, 68.3 and 78.9 deg for the first at
+ss_hot_bcs, ff_hot and ff_cold_high (`signoff sim signoff/crossings.toml stability --corner
+ss_hot_bcs,ff_hot,ss_hot,ff_cold_high`, 2026-12-26).
 
-The closest rows are the saturation margins at the hot crossings, where xm6 keeps 51.4 to 52.8 mV
-with the output at 0.25 V against 50 mV, as at ss_hot and ff_hot
-(doc/notes/ota-saturation-window.md), and the second OTA's phase margin of 65.1 deg in slow
-devices with best-case passives, against 55 deg. The switch time constant peaks at 2.4 ns in the
-same corner, well inside 5 ns. Wake-up takes 390.1 to 390.6 ns, within the 500 ns of the stretch
-row, with at most 0.13 % of bias error and 0.44 mV of OTA error at READY. The model agrees with
-the transistors at 50 kHz to within 0.0016 dB. Its noise estimate, a stretch row that gates
-nothing, reads 207 to 236 uVrms against 200, highest in slow devices at 105 C with best-case
-capacitors (doc/notes/noise-stretch.md).
+The kept sizing A2 then ran at four of the crossings (`make crossings JOBS=4` at low priority beside
+the CI run, 2026-12-26), every row held, and its noise estimate reads 155.4, 182.2, 155.0 and
+182.9 uVrms there. The run at the other four crossings (fs_cold, fs_hot, ss_hot_bcs and
+ff_hot_wcs) was stopped unfinished to leave the machine to the sign-off run, so only the
+stability figures above stand for A2 at ss_hot_bcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_cold_high
+     - ff_hot_low
+     - sf_cold
+     - sf_hot
+   * - gain_100k
+     - -3.4 to -2.6 dB
+     - -3.002
+     - -3.018
+     - -3.006
+     - -3.009
+   * - dc_gain
+     - -0.1 to 0.1 dB
+     - -0.01561
+     - -0.01999
+     - -0.01477
+     - -0.02307
+   * - offset
+     - -30 to 30 mV
+     - 1.804
+     - 1.371
+     - 4.101
+     - 2.827
+   * - wake_time
+     - at most 1000 ns
+     - 390.2
+     - 390.3
+     - 390.5
+     - 390.4
+   * - wake_bias
+     - at most 1 %
+     - 0.002292
+     - 0.0186
+     - 0.002596
+     - 0.03536
+   * - wake_ota
+     - at most 2 mV
+     - 0.0003426
+     - 0.003999
+     - 0.006554
+     - 0.02024
+   * - stopband
+     - at most -25 dB
+     - -27.94
+     - -27.96
+     - -27.94
+     - -27.95
+   * - phase_margin_ota1
+     - at least 55 deg
+     - 78.93
+     - 69.64
+     - 72.38
+     - 68.43
+   * - phase_margin_ota2
+     - at least 55 deg
+     - 74.85
+     - 65.25
+     - 68.38
+     - 63.97
+   * - model_agreement
+     - at most 0.2 dB
+     - 0.002062
+     - 0.001125
+     - 0.0005759
+     - 0.001784
+   * - model_settling
+     - at most 13 us
+     - 10.8
+     - 10.8
+     - 10.8
+     - 10.8
+   * - preset_start
+     - at most 1 mV
+     - 0.2029
+     - 0.1031
+     - 0.3613
+     - 0.2882
+   * - switch_tau
+     - at most 5 ns
+     - 0.6913
+     - 1.501
+     - 2.285
+     - 2.043
+   * - ota_saturation
+     - at least 50 mV
+     - 162.8
+     - 57.55
+     - 162
+     - 103.5
+   * - ota_swing_saturation
+     - at least 50 mV
+     - 112.7
+     - 54.31
+     - 112.2
+     - 53.4
 
 Mismatch at the worst corner
 ----------------------------
 
-ff_hot has the largest nominal offset of the four locked corners (-3.60 mV with the extracted
-OTA in the sign-off run), so `make offset-300 JOBS=5` runs the offset bench there with 300
-fixed-seed mismatch samples (`signoff sim signoff/coobiq.toml offset --corner ff_hot --samples
-300 --schematic`). It takes the schematic OTA, whose extraction runs every finger as a device of
-its own and took about 1.5 times as long per run, with the same DC operating point. The 300
-samples were run once, with the earlier sequencer whose READY came 400 ns later, and not again
-since. The offset bench reads its window 10 to 12 us into the run, by when either sequencer has long
-released preset.
+The figures below are those of the OTA before its resize. At that time ff_hot had the largest
+nominal offset of the four locked corners (-3.60 mV with the extracted OTA in the sign-off run),
+so the offset bench ran there with 300 fixed-seed mismatch samples on the schematic OTA, with the
+earlier sequencer whose READY came 400 ns later, reading its window 10 to 12 us into the run.
+`make offset-300` now runs both OTAs from their extracted layout, as W11 asks. On the resized OTAs
+it was started once (`make offset-300 JOBS=6`, 2026-12-26) and stopped after 36 of the 300
+samples to leave the machine to the sign-off run, so the 300-sample figure has not been rerun.
+With the resized OTAs the largest nominal offset is +4.56 mV at ss_cold, and the 30 samples at
+tt read a sigma of 2.86 mV against 4.18 mV before.
 
 .. list-table::
    :header-rows: 1

@@ -341,9 +341,9 @@ Review of the repairs, and of the OTA and ADC-drive plan
 The repairs of the second build were read again with a run of their own decks that carried an
 ADC's sampling load on VOUT (W9 to W12), and the plan for the ADC's load, the split sizing of the
 two OTAs and the sign-off run's cost was then reviewed by hand calculation before any design work
-(Y1 to Y5). The figures below come from the clean-clone CI run of 2026-12-26 at a647290 (`make
-test` through .ci/run, empty HOME) unless a row names another run. W11 and Y5 belong to the
-resizing of the two OTAs, which has not been done yet, so their covering runs do not exist.
+(Y1 to Y5). The figures below come from the clean-clone CI run of the resized OTAs on
+2026-12-26 (`make test` through .ci/run, empty HOME) unless a row names another run; W10's come
+from the run at a647290, before the resize.
 
 .. list-table::
    :header-rows: 1
@@ -363,10 +363,13 @@ resizing of the two OTAs, which has not been done yet, so their covering runs do
        rows of the project's own hold the read error and the settled held shift to half an LSB
        of 12 bits over 0.4 V (48.8 uV) at every corner. They miss and stand in signoff/pending,
        waiting for OTA2 resized for this load and a hold edge placed against P2V.
-     - Rows adc_read_error and adc_held_shift: read error +142.8 uV at tt, +47.9 at ss_cold,
-       -150.2 at ss_hot and -229.5 at ff_hot; held shift -283.8, +62.3, -512.9 and -616.3 uV.
-       `make adc-sweep` (outside CI, 16 of its 54 points run) gives the read error and held
-       shift against reset level, track time, track start and track end (doc/adc_sweep.csv).
+     - Rows adc_read_error and adc_held_shift with the resized OTAs: read error +66.5 uV at tt,
+       -12.0 at ss_cold, -108.7 at ss_hot and -79.8 at ff_hot; held shift -161.0, -79.8, -288.6
+       and -304.0 uV (before the resize +142.8, +47.9, -150.2 and -229.5, and -283.8, +62.3,
+       -512.9 and -616.3 uV). Both rows stay in signoff/pending with three recorded resizes of
+       both OTAs (doc/notes/adc-load.md). `make adc-sweep` (outside CI, six of its 54 points at
+       tt on the resized OTAs) meets both rows with the hold edge 20 ns before the CLK rise or
+       11 ns after it (doc/adc_sweep.csv).
    * - W10
      - The sign-off run had grown to 198.5 CPU-minutes, against the 80 that leave room for the
        fully differential configuration on a two-core CI machine.
@@ -384,34 +387,46 @@ resizing of the two OTAs, which has not been done yet, so their covering runs do
      - The crossings table and the 300-sample offset run predate the preset, clock-generator
        and fixture changes.
      - Rerun both on the resized OTAs, outside CI.
-     - Not run yet: it comes with the OTA resizing. doc/corners.rst still says that its tables
-       predate those changes.
+     - Run in part (doc/corners.rst). `make crossings` ran at all eight crossings on the sizing
+       A1 and held every row but the second OTA's phase margin at ss_hot_bcs, 54.95 deg against
+       55; the sizer's phase margin range was then raised to 62 deg, and the kept sizing reads
+       60.5 deg there (stability at four crossings). The kept sizing's crossing run held every
+       row at ff_cold_high, ff_hot_low, sf_cold and sf_hot and was stopped before the other four
+       to leave the machine to the CI run. The
+       300-sample offset run at ff_hot was started on the kept sizing with both OTAs extracted
+       and stopped after 36 samples to leave the machine to the CI run, so it has not been
+       rerun.
    * - W12
      - An ADC that connects to VOUT 2.8 ns before P1V falls puts its charge into the second
        integrator and moved the settled output by 148 mV.
      - The ADC sweep steps the track start from the CLK fall, and the datasheet gives the
        earliest start. The bench's default start of 20 ns keeps about 12 ns to P1V at the slow
        corners.
-     - `make adc-sweep` at tt: starts 5, 10 and 20 ns after the CLK fall hold the held shift
-       within 26 uV of each other, and starts at 0 and 2.5 ns move the held output by -110 and
-       -160 mV; at ss_hot a start at 5 ns already moves it by -145 mV (doc/notes/adc-load.md).
+     - `make adc-sweep` at tt: on the resized OTAs starts 5, 10 and 20 ns after the CLK fall
+       hold the held shift within 11 uV of each other. Before the resize, starts at 0 and 2.5 ns
+       moved the held output by -110 and -160 mV at tt, and a start at 5 ns by -145 mV at
+       ss_hot; those were not rerun (doc/notes/adc-load.md).
    * - Y1
      - In phase 2 C3 joins V2 to n1, so the ADC's dip of V2 kicks OTA1's virtual ground, and
        what is left at n1 when P2V falls moves the held output by 3.2 times that residual.
      - The ADC bench prints n1 where P2V falls, loaded against unloaded. OTA1's bandwidth is
        to be derived from this cascade when the OTAs are resized.
-     - n1_residual_uv: -41.0 uV at tt, -13.6 at ss_cold, -76.9 at ss_hot and -129.9 at
-       ff_hot, against about 15 uV that the held-shift row allows.
+     - OTA1's bandwidth range comes from this cascade (doc/notes/ota-ranges.md: 21.4 MHz for
+       15.25 uV at n1, which binds the sizer). n1_residual_uv with the resized OTAs: -34.3 uV
+       at tt, -17.8 at ss_cold, -49.3 at ss_hot and -63.4 at ff_hot (before: -41.0, -13.6,
+       -76.9 and -129.9), where most of what is left comes from the ADC switch's release
+       (Y2), not from the dip.
    * - Y2
      - The ADC's own switch releases its charge onto VOUT 5.5 to 9.5 ns before P2V falls, so
        part of it reaches the filter's state; the earlier decks used an ideal switch.
      - The bench's front end is a kit transmission gate with its real injection, and the sweep
        steps the track end across P2V's fall.
      - The bench reads the opening 6.5 (ff_hot) to 9.8 ns (ss_cold) before P2V and a pedestal
-       of 3.4 to 3.9 mV on the capacitor. At tt the held shift is -28 uV with the track ending
-       20 ns before the CLK rise, -278 uV at the default 1.5 ns and +2010 uV with the opening
-       1.1 ns before P2V; no swept hold edge meets both rows at tt and ss_hot
-       (doc/notes/adc-load.md).
+       of 3.4 to 3.9 mV on the capacitor. On the resized OTAs the switch's release kicks VOUT by
+       2.5 mV and 160 to 320 uV of it is left when P2V falls, which sets both ADC rows. At tt the
+       sweep reads -14.0 and -9.0 uV with the track ending 20 ns before the CLK rise, and +18.0
+       and -18.4 uV with it ending 11 ns after, both within the rows, so the datasheet places the
+       hold edge there; ss_hot was not swept on the resized OTAs (doc/notes/adc-load.md).
    * - Y3
      - The simulation budgets contradicted each other, and the offset record could not simply
        shrink, because a mismatch sample moved by 0.3 mV between 6 to 8 us and 10 to 12 us.

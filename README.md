@@ -166,7 +166,11 @@ pair's gate area and twice its current, with a 2.31 pF Miller capacitor keeping 
 that the ADC's rows need (doc/notes/ota-ranges.md, doc/notes/noise-stretch.md).
 
 At the eight crossings of supply, temperature, skewed process and passives (doc/corners.rst)
-CROSSINGS_TEXT Rows not met are listed, with their reasons, in signoff/pending, which `make test`
+the first resized sizing held every row but the second OTA's phase margin at ss_hot_bcs (54.95
+against 55 deg), with the noise at 151.5 to 189.6 uVrms, and the kept sizing, sized for 62
+degrees, reads 60.5 deg there. The kept sizing held every row at the four crossings that it ran
+(ff_cold_high, ff_hot_low, sf_cold and sf_hot); its run at the other four and the 300-sample
+offset run at ff_hot on the resized OTAs were stopped unfinished (doc/corners.rst). Rows not met are listed, with their reasons, in signoff/pending, which `make test`
 prints at its end.
 
 ![Response to the 100 kHz and 500 kHz tones at tt](doc/plots/response_tt.png)

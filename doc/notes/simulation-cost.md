@@ -191,3 +191,19 @@ The whole .ci/run took 122.2 CPU-minutes (user 7297 s, system 33 s) and 22.7 min
 What is left is set by the macro's cost per simulated microsecond (6.6 to 8.5 s/us with eight runs at a time, 10 to 24 s/us for the two- and three-macro benches), which no setting above lowers without moving a figure past its tolerance, and by records that cannot shrink further: the row's own 100 us of THD, the 40 us window of the rejection tones, a whole period of the 100 kHz and 50 kHz tones, and 7 us of fit for each DC level. Beyond the rejected settings above, the next cuts each move a figure past its tolerance: the response's tones over half a period (up to 0.01 dB), the model's over half a period (0.010 to 0.020 dB), the dcgain levels over 5 us (up to 330 uV, 0.015 dB, at ff_hot), and the ADC record at 6 us (the read error at ss_cold moves from 47.9 to 53.5 uV, across its 48.8 uV limit). The ADC load bench, new here, costs 16 CPU-minutes by itself, because it needs two cores, the gate-level sequencer and reltol 1e-4.
 
 At the CI run's seconds per microsecond, the second cut saves an estimated 3.5 CPU-minutes, with 1.2 us off each of the nine response runs and four fault runs (about 116 s), 1 us off each of the model's four macro runs (about 28 s) and 1.8 us off each of the four window runs (about 66 s). That leaves the estimate near 119 CPU-minutes, still above the 80 and the 110.
+
+## Cuts tried after the second cut
+
+Three more cuts were tried on records of this session (2026-12-26) and none was kept.
+
+| Cut | Result |
+|---|---|
+| rejection over 20 us (2 to 22 us, half the tones' common period), with the grid's products at 125 to 300 kHz fitted as further tones | the in-band VDD figure read 24.7 dB against 47.2 dB on the same record over 40 us; over half a period the decaying slow mode and the 25 kHz tones are nearly collinear (condition number 7.5e3 without the products, 2.7e7 with them), so the fit amplifies microvolts of residual into millivolts |
+| dcgain with 5 us fits, and with both levels fitted together with one pole pair | the levels moved by up to 3.8 mV (joint fit over 0.8 to 3 us) and 250 uV over 0.8 to 5 us at tt and ff_hot, against the 115 uV that 0.005 dB allows on the 200 mV step, because less than half a cycle of the 14 us ringing leaves the level and the pole poorly held |
+| wakeup with both enables at 1.05 us (record 2.2 us) | the run at ss_hot stopped with "timestep too small" at node iref at 1.06 us, as the enables arrived |
+
+## The run of the resized OTAs
+
+The clean-clone .ci/run of the resized OTAs (doc/notes/ota-ranges.md) took CI2_CPU CPU-minutes (user CI2_USER s, system CI2_SYS s) and CI2_WALL minutes of wall time on eight cores with an empty HOME, of which ngspice took CI2_NGSPICE CPU-minutes. The figures cannot be held against the 122.2 CPU-minutes of the run at a647290, because the machine ran slower on this day: the unchanged response deck of b527005 at tt took 263.5 CPU seconds for its 12.05 us (`signoff sim signoff/coobiq.toml response --corner tt --samples 0` on a checkout of b527005, beside other runs), against about 90 s in the reference run. What ngspice does per simulated microsecond did not change with the resize. The response run at tt takes 8,359 Newton iterations and 1,830 time points a microsecond (90,690 and 19,852 over 10.85 us) against 8,380 and 1,834 on the deck of b527005 (100,979 and 22,097 over 12.05 us), and a macro holds 208 kit transistors instead of 212, because the drawn OTA has 46 instead of 48. The sizer's own run in pytest grew from about 3 to about 10 minutes of one core on this machine, because its 400,000 starting draws (for the 62 degree phase margin range) and the noise estimate of every trial that meets the other ranges cost about 170,000 evaluations, against 24,000 before.
+
+CI2_TABLE
