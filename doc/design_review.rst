@@ -341,7 +341,7 @@ Review of the repairs, and of the OTA and ADC-drive plan
 The repairs of the second build were read again with a run of their own decks that carried an
 ADC's sampling load on VOUT (W9 to W12), and the plan for the ADC's load, the split sizing of the
 two OTAs and the sign-off run's cost was then reviewed by hand calculation before any design work
-(Y1 to Y5). The figures below come from the clean-clone CI run of the resized OTAs on
+(Y1 to Y5). The figures below come from the clean-clone CI run at 94e47c5 on
 2026-12-26 (`make test` through .ci/run, empty HOME) unless a row names another run; W10's come
 from the run at a647290, before the resize.
 

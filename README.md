@@ -84,7 +84,7 @@ extraction of their layout. The bias cell, the switches, the capacitor arrays an
 generator stay schematics, with junction areas and estimated wire loads between the blocks, and
 the sequencer runs as kit standard cells or through d_cosim. The model rows come from
 coobiq/model.py fed by block runs of the extracted OTA at the same corner. The figures are those
-of one run, `make test` in a clean clone (.ci/run) of the resized OTAs on 2026-12-26, at the corners tt, ss_cold,
+of one run, `make test` in a clean clone (.ci/run) at 94e47c5 on 2026-12-26, at the corners tt, ss_cold,
 ss_hot and ff_hot, with fixed-seed mismatch samples at tt. The saturation rows judge the
 schematic OTA in signoff/opcheck.toml, and the phase margin of the drawn OTA alone is given under
 "OTA layout".
@@ -199,8 +199,8 @@ each switched capacitor holding what its plate sampled in the preset's phase 2 (
 signal ground, or VREF where a plate meets an OTA output in unity gain), with phase 1 first. The
 model bench also runs the model from that state on the input samples of its 50 kHz transistor
 run and prints the largest difference over the first 2 us after READY (start_difference_mv):
-0.25 to 2.68 mV over the corners, which is the OTA offset building up (-4.1 mV at ff_hot) and
-which the model does not hold.
+0.62 to 1.45 mV over the corners in the run named under Results, which is the OTA offset
+building up (+4.6 mV at ss_cold) and which the model does not hold.
 
 Noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent
 in transient. Every switched capacitor leaves kTC of charge as it samples and again as it
@@ -338,27 +338,21 @@ targets:
 
 ## Simulation cost
 
-The CPU times are ngspice's own analysis times from the clean-clone run of .ci/run at a647290 on
-2026-12-26, with nothing else on the machine, one thread per run and eight runs at a time
-(`make cpu-report`). The extraction runs every finger of the drawn OTA as a device of its own (48
-transistors per OTA against 9 in the schematic), so with both OTAs extracted a macro costs about
-6.6 to 8.5 CPU seconds per simulated microsecond (medians: response 7.7 s/us over 12 us, dcgain
-7.8 over 14.7 us, offset 6.9 over 2.25 us, thd 7.9 over 108 us, settling 7.8 over 13.5 us, supply
-4.3 with the gate-level sequencer, powerdown 3.3). The window bench reads 9.1 s/us over 8 us with
-two macros, the wakeup bench 22.0 s/us over 3.2 us with three, the rejection bench 9.3 s/us over
-42.2 us at reltol 3e-4, and the ADC load bench 213 to 262 s over 8 us with two cores at reltol
-1e-4. The model bench's macro run at 50 kHz takes 146 to 173 s for 22 us. The filter benches fit
-the filter's slow ringing after READY instead of waiting it out, which is what cut their records
-(doc/notes/simulation-cost.md, with every figure old against new).
-
-The whole of .ci/run took 22.7 minutes of wall time and 122.2 CPU-minutes (user and system) on
-eight cores, of which ngspice took 117.6 (the ADC load bench 16.0, rejection 20.0, dcgain 16.9,
-THD 14.2, response 13.5, the model's macro runs 10.3, offset 8.8 and the planted faults 5.8), and
-everything else about 4.7. That is down from 198.5 CPU-minutes, but above the 80 CPU-minutes that
-leave room for the fully differential configuration on a two-core machine and above 110 as well;
-the note gives the cuts that would move a figure past its tolerance. The THD run alone takes 14.2
-CPU-minutes, because its row asks for four periods of 40 kHz after settling. The flow bench took
-52 to 64 s of wall time on two threads when it was set up.
+The clean-clone run of .ci/run named under Results took 256.1 CPU-minutes (user and system) and
+55.2 minutes of wall time on eight cores, of which ngspice took 203.6 (`make cpu-report`
+prints each run's CPU seconds per simulated microsecond). That cannot be held against the 122.2
+CPU-minutes and 22.7 minutes of the run at a647290 before the OTA resize, because the machine
+ran slower that day: the unchanged response deck of b527005 took 263.5 CPU seconds at tt against
+about 90 s in that run. ngspice's own work per simulated microsecond did not change with the
+resize (8,359 Newton iterations a microsecond for the response at tt, against 8,380), the
+response, window and model records are 10, 22 and 5 % shorter, and the sizer's run in pytest
+grew from about 3 to about 10 minutes of one core, because the noise range and the 62 degree
+phase margin range need 170,000 evaluations instead of 24,000. The run stays above the 80
+CPU-minutes that leave room for the fully differential configuration on a two-core machine
+(signoff/pending, doc/notes/simulation-cost.md). The THD run alone, with the row's four periods
+of 40 kHz after settling, is the longest, and its bench is given an hour instead of the default
+30 minutes. The extraction runs every finger of the drawn OTA as a device of its own (46
+transistors per OTA against 9 in the schematic).
 
 ## Layout of the repository
 

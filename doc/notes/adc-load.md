@@ -38,7 +38,7 @@ The sign-off bench keeps 8 us, because the whole run must fit its CPU budget (do
 
 ## Figures
 
-From the clean-clone CI run of the resized OTAs on 2026-12-26 (`make test` through .ci/run), one run a corner, both OTAs from their extracted layout, the other blocks schematic, 8 us at reltol 1e-4. Row limits are ±48.8 uV.
+From the clean-clone CI run at 94e47c5 on 2026-12-26 (`make test` through .ci/run), one run a corner, both OTAs from their extracted layout, the other blocks schematic, 8 us at reltol 1e-4. Row limits are ±48.8 uV.
 
 | Corner | Read error | Settled read | Held shift | n1 at P2V | Pedestal | P2V after CLK rise | Opening before P2V |
 |---|---|---|---|---|---|---|---|

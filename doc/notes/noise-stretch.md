@@ -121,5 +121,5 @@ The sizer now holds the OTA to a noise range set by the model's own noise terms 
 | ss_hot | 181.2 | 105.2 | 147.6 | 234.7 |
 | ff_hot | 186.4 | 116.0 | 145.9 | 234.3 |
 
-The figures come from the clean-clone CI run of the resized OTAs (2026-12-26), both OTAs drawn and extracted. The row is met at every corner, with 13.6 uVrms to spare at ff_hot. The earlier sizing with the same noise range and a smaller phase margin range (A1 in doc/notes/adc-load.md) read 150.3 to 187.2 uVrms at the four corners and 151.5 to 189.6 uVrms at the eight crossings (`make crossings JOBS=2`, 2026-12-26, doc/corners.rst), the highest in slow devices at 105 C with best-case capacitors.
+The figures come from the clean-clone CI run at 94e47c5 (2026-12-26), both OTAs drawn and extracted. The row is met at every corner, with 13.6 uVrms to spare at ff_hot. The earlier sizing with the same noise range and a smaller phase margin range (A1 in doc/notes/adc-load.md) read 150.3 to 187.2 uVrms at the four corners and 151.5 to 189.6 uVrms at the eight crossings (`make crossings JOBS=2`, 2026-12-26, doc/corners.rst), the highest in slow devices at 105 C with best-case capacitors.
 

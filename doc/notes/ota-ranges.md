@@ -47,7 +47,7 @@ and for tau1 = tau2 = tau it is kick (t/tau - 1) exp(-t/tau). P2V falls 84.4 ns 
 
 The sizer's unity-gain frequency is its own square-law figure with the preset load in unity feedback. Against the model bench's open-loop GBW it reads within 10 % (the drawn OTA before the resize: 25.7 MHz sized, 23.9 MHz simulated at ff_hot).
 
-A 40 ns track, 58.5 ns after the CLK fall, halves the time for both recoveries. The same equations then ask for tau2 of 3.80 ns and tau1 of 5.68 ns, 42.3 MHz for the output OTA and 35.6 MHz for the first OTA. What that costs in current is in the table of attempts in doc/notes/adc-load.md.
+A 40 ns track, 58.5 ns after the CLK fall, halves the time for both recoveries. The same equations then ask for tau2 of 3.80 ns and tau1 of 5.68 ns, 42.3 MHz for the output OTA and 35.6 MHz for the first OTA. The sizer finds no sizing for it within its bounds, nor with the tail's bound at 150 uA, the second stage's at 320 uA and the Miller capacitor down to 1 pF (`python3 -m coobiq.sizer --set adc.track_ns=40`, with a targets copy of wider bounds for the second). Scaled from the kept sizing it would take about twice the current, some 320 uA an OTA and 660 uA for the macro, above the 600 uA supply row (doc/notes/adc-load.md).
 
 ## Noise range
 
@@ -61,3 +61,16 @@ The row asks for 200 uVrms from 0 to 500 kHz, input-referred, at tt, ss_cold, ss
 | ff_hot | 116.2 | 150.4 | 116.5 | 95.1 |
 
 The noise is checked last, after every cheaper range, and at ff_hot and ss_hot first, where a trial fails it. One estimate costs about 10 ms a corner.
+
+## Phase margin range
+
+The first sizing from these ranges kept the earlier phase margin range of 55 to 60 degrees in the sizer's loop model, and its second OTA read 54.95 degrees in the filter at the crossing ss_hot_bcs, drawn and extracted (doc/corners.rst). The range is now 62 degrees at every corner, which the sizer meets at the same currents with a larger Miller capacitor (2.31 against 2.13 pF) and zero resistor (1.69 against 1.26 kOhm), and the drawn OTA then reads 63.4 degrees at ff_hot and 60.5 at ss_hot_bcs. Fewer random draws meet every range at once, so the starting population takes up to 400,000 draws (about 170,000 evaluations in all, against 24,000 before).
+
+| Corner | UGF, sized | Phase margin, sized | Noise, sized (estimate / 0.96) | Noise, CI run |
+|---|---|---|---|---|
+| tt | 28.4 MHz | 76.8 deg | 168.3 uVrms | 166.2 uVrms |
+| ss_cold | 31.1 MHz | 85.5 deg | 158.1 uVrms | 155.0 uVrms |
+| ss_hot | 21.4 MHz | 75.1 deg | 182.9 uVrms | 181.2 uVrms |
+| ff_hot | 25.5 MHz | 65.1 deg | 187.3 uVrms | 186.4 uVrms |
+
+The sized figures come from `make size` (`python3 -m coobiq.sizer --seed 1`), the noise of the CI run from the model bench with both OTAs drawn and extracted (the clean-clone CI run at 94e47c5, 2026-12-26). ss_hot's bandwidth sits on its 21.4 MHz range and ff_hot's output OTA on its noise budget, which is where the evolution's smallest gate area lies.

@@ -204,6 +204,21 @@ Three more cuts were tried on records of this session (2026-12-26) and none was 
 
 ## The run of the resized OTAs
 
-The clean-clone .ci/run of the resized OTAs (doc/notes/ota-ranges.md) took CI2_CPU CPU-minutes (user CI2_USER s, system CI2_SYS s) and CI2_WALL minutes of wall time on eight cores with an empty HOME, of which ngspice took CI2_NGSPICE CPU-minutes. The figures cannot be held against the 122.2 CPU-minutes of the run at a647290, because the machine ran slower on this day: the unchanged response deck of b527005 at tt took 263.5 CPU seconds for its 12.05 us (`signoff sim signoff/coobiq.toml response --corner tt --samples 0` on a checkout of b527005, beside other runs), against about 90 s in the reference run. What ngspice does per simulated microsecond did not change with the resize. The response run at tt takes 8,359 Newton iterations and 1,830 time points a microsecond (90,690 and 19,852 over 10.85 us) against 8,380 and 1,834 on the deck of b527005 (100,979 and 22,097 over 12.05 us), and a macro holds 208 kit transistors instead of 212, because the drawn OTA has 46 instead of 48. The sizer's own run in pytest grew from about 3 to about 10 minutes of one core on this machine, because its 400,000 starting draws (for the 62 degree phase margin range) and the noise estimate of every trial that meets the other ranges cost about 170,000 evaluations, against 24,000 before.
+The clean-clone .ci/run of the resized OTAs (doc/notes/ota-ranges.md) took 256.1 CPU-minutes (user 15260 s, system 104 s) and 55.2 minutes of wall time on eight cores with an empty HOME, of which ngspice took 203.6 CPU-minutes. The figures cannot be held against the 122.2 CPU-minutes of the run at a647290, because the machine ran slower on this day: the unchanged response deck of b527005 at tt took 263.5 CPU seconds for its 12.05 us (`signoff sim signoff/coobiq.toml response --corner tt --samples 0` on a checkout of b527005, beside other runs), against about 90 s in the reference run. What ngspice does per simulated microsecond did not change with the resize. The response run at tt takes 8,359 Newton iterations and 1,830 time points a microsecond (90,690 and 19,852 over 10.85 us) against 8,380 and 1,834 on the deck of b527005 (100,979 and 22,097 over 12.05 us), and a macro holds 208 kit transistors instead of 212, because the drawn OTA has 46 instead of 48. The sizer's own run in pytest grew from about 3 to about 10 minutes of one core on this machine, because its 400,000 starting draws (for the 62 degree phase margin range) and the noise estimate of every trial that meets the other ranges cost about 170,000 evaluations, against 24,000 before.
 
-CI2_TABLE
+| Bench | Runs | CPU s in the run of the resized OTAs |
+|---|---|---|
+| rejection | 3 | 2222 |
+| adc_load | 4 | 2039 |
+| dcgain | 9 | 2005 |
+| thd | 1 | 1636 |
+| response | 9 | 1463 |
+| model (macro runs) | 4 | 1261 |
+| offset | 34 | 1252 |
+| wakeup | 4 | 640 |
+| window | 4 | 572 |
+| planted short-array fault | 4 | 451 |
+| settling | 1 | 273 |
+| supply, powerdown and its fault | 3 | 142 |
+
+The THD run alone took 27.3 CPU-minutes, and every other run at most 12.3 (rejection at tt). pytest took 17.9 minutes of wall time, beside a crossing run held at low priority for its first minutes.
