@@ -272,7 +272,7 @@ supply and reference rejection from the benches' printed figures. It takes each 
 from the netlists (cells.spice) that signoff handed the runs of its bench, because signoff labels
 every row of a models configuration "schematic" (pending row tool_source_label), and fails where
 a netlist and the configuration's layout keys disagree, or on a missing or garbled input. The committed copy was generated from the clean-clone run
-named under Results.
+at 80dce4f, whose values.csv is identical to that of the run named under Results.
 
 ## OTA layout
 
