@@ -13,6 +13,7 @@ class RangeError(ValueError):
 
 @dataclass
 class Loop:
+    biquad: model.Loop
     beta_transfer: tuple
     beta_hold: float
     n1_share: float
@@ -32,13 +33,13 @@ def read_loop(unit_cap_f, path=BIQUAD_PATH):
     into_first = sum(cap.units for cap in first)
     from_output = sum(cap.units for cap in first if output in cap.left.values())
     coupling = from_output * unit_cap_f / filter_model.total[0]
-    return Loop(tuple(filter_model.beta), hold, from_output / into_first, coupling, unit_cap_f)
+    return Loop(loop, tuple(filter_model.beta), hold, from_output / into_first, coupling, unit_cap_f)
 
 
 def settling_constants(loop, transfer_s, share_db, frequency_hz, fclk_hz=5e6):
     # time constants in the shortest transfer for the model's gain to stay within share_db of a
     # settled loop; the model's own settling term, with both integrators at their feedback factors
-    biquad = model.read_loop(BIQUAD_PATH)
+    biquad = loop.biquad
     settled = model.FilterModel(biquad, model.Ota(), loop.unit_cap_f, fclk_hz, transfer_time_s=transfer_s)
     reference = float(settled.gain_db(frequency_hz)[0])
 
@@ -56,6 +57,14 @@ def settling_constants(loop, transfer_s, share_db, frequency_hz, fclk_hz=5e6):
     return high
 
 
+def largest_below(value, limit, low, high, steps=100):
+    # bisection for the largest argument whose value stays below limit, value rising with it
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (middle, high) if value(middle) < limit else (low, middle)
+    return low
+
+
 def adc_drive_constant(dip_v, slew_v_per_s, track_s, limit_v):
     # t_slew + tau ln(SR tau / limit) within the track, the largest tau that still gets there
     slewing = dip_v / slew_v_per_s
@@ -65,11 +74,7 @@ def adc_drive_constant(dip_v, slew_v_per_s, track_s, limit_v):
     def finish(tau):
         return slewing + tau * math.log(max(slew_v_per_s * tau / limit_v, 1.0))
 
-    low, high = 1e-12, track_s
-    for _ in range(100):
-        middle = (low + high) / 2
-        low, high = (middle, high) if finish(middle) < track_s else (low, middle)
-    return low
+    return largest_below(finish, track_s, 1e-12, track_s)
 
 
 def cascade_residual(kick_v, elapsed_s, tau_first, tau_output):
@@ -83,11 +88,7 @@ def cascade_residual(kick_v, elapsed_s, tau_first, tau_output):
 
 
 def first_integrator_constant(kick_v, elapsed_s, tau_output, limit_v):
-    low, high = 1e-12, elapsed_s
-    for _ in range(100):
-        middle = (low + high) / 2
-        low, high = (middle, high) if cascade_residual(kick_v, elapsed_s, middle, tau_output) < limit_v else (low, middle)
-    return low
+    return largest_below(lambda tau: cascade_residual(kick_v, elapsed_s, tau, tau_output), limit_v, 1e-12, elapsed_s)
 
 
 def derive(targets, unit_cap_f):
