@@ -1,5 +1,4 @@
 import math
-import re
 import timeit
 import tomllib
 from pathlib import Path
@@ -10,6 +9,7 @@ import pytest
 from coobiq import ota_noise, process, sizer
 from coobiq.model import FilterModel, Ota, read_loop
 from coobiq.process import DeviceNoise
+from netlist_lines import device_lines, micron
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -128,13 +128,8 @@ def test_grid_mismatch_fails(synthetic):
 # today's sizing against the model bench
 
 def netlist_devices(path, names):
-    found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() in names:
-            parameters = dict(word.split("=", 1) for word in words if "=" in word)
-            found[words[0].lower()] = {key: float(re.fullmatch(r"([0-9.]+)u", parameters[key]).group(1))
-                                       for key in ("w", "l")}
+    found = {name: {key: micron(parameters[key]) for key in ("w", "l")}
+             for name, parameters in device_lines(path, names).items()}
     missing = set(names) - found.keys()
     assert not missing, f"{path} lacks {sorted(missing)}"
     return found

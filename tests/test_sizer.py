@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from coobiq import process, sizer
+from netlist_lines import device_lines, micron
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -270,22 +271,6 @@ def test_round_width_keeps_finger_multiples():
 
 
 # the netlist
-
-def device_lines(path, names):
-    found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() in names:
-            parameters = dict(word.split("=", 1) for word in words if "=" in word)
-            found[words[0].lower()] = {key.lower(): value for key, value in parameters.items()}
-    return found
-
-
-def micron(value):
-    match = re.fullmatch(r"([0-9.]+)u", value)
-    assert match, f"{value} is not written in microns"
-    return float(match.group(1))
-
 
 def netlist_sizing(ota_path, bias_path):
     devices = device_lines(ota_path, {"xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xm9", "xm10", "xcc", "xrz"})
