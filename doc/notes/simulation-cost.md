@@ -35,9 +35,20 @@ Each setting was tried on the response deck at tt over 8 us, against the same de
 | chgtol 1e-13 | -45 % | 609 uV, +297 uV |
 | chgtol 5e-14 | -30 % | 312 uV, -165 uV |
 | chgtol 2e-14 | -9 % | 50 uV, -10 uV |
-| abstol 1e-10, abstol 1e-11, vntol 1e-5, itl4 30, trtol 1 or 20, xmu 0.3, bypass | within 2 % | up to 83 uV (xmu) |
+| abstol 1e-10, abstol 1e-11, vntol 1e-5, itl4 30, trtol 1 or 20 (no effect, see below), xmu 0.3, bypass | within 2 % | up to 83 uV (xmu) |
 | maximum step 20 ns | -0.3 % | 4 uV |
 | clock source edges of 3 ns in place of 1 ns | -1 % | |
+
+The trtol rows above changed nothing, because ngspice lowers trtol to 1 for the whole circuit whenever it holds an XSPICE device (the log's "Reducing trtol to 1 for xspice 'A' devices"), and every filter bench holds the sequencer's d_cosim instance and its bridges. Only the control variable xtrtol, set in the start-up file (`[spice] init` in the configuration), overrides it. It was tried on 2026-12-26 on the response deck at tt (10.85 us, the deck of ebb0d9d rerun by hand with its start-up file extended), against the same deck at trtol 1, which took 90,690 Newton iterations.
+
+| xtrtol | Newton iterations | gain_100k_db | gain_500k_db |
+|---|---|---|---|
+| 1 (as run) | 90,690 | -3.00955 | -27.9456 |
+| 2 | 77,156 | -2.99785 | -27.9379 |
+| 3 | 69,193 | the fit leaves 29.3 uV rms, more than its 20 uV | |
+| 7 | 42,910 | -3.02525 | -27.9541 |
+
+trtol 2 already moves the 100 kHz gain by 0.0117 dB, past its 0.005 dB tolerance, and trtol 3 leaves enough step noise on VOUT that the fit refuses the record, so the benches keep trtol 1. A value of 1.5 ran exactly as 1.
 
 Two settings were run on whole figures. reltol 2e-3 with chgtol 2e-14 cut the response run by 34 % but moved gain_100k_db by 0.0095 dB (tt, 3 to 13 us, on the fitted record below). On the offset deck the same pair moved offset_mv from -0.993 to -1.189 mV. The rejection deck's tones were tried at three times their amplitude (30 mV on VDD, 6 mV on VREF and VSG) at reltol 1e-3: at tt every figure stayed within 0.08 dB of the 10 mV run at reltol 1e-4, but at the slow corners the ripple takes VDD 60 mV below 1.08 V at the tones' common peaks and the in-band VDD figure read 45.34 dB at ss_cold (47.11 dB with 10 mV) and 46.17 dB at ss_hot (46.61 dB), below its 46.23 dB limit there, so the deck keeps 10 mV and 2 mV at reltol 1e-4.
 
