@@ -1,10 +1,10 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/coobiq.toml
 # configurations that ci signs off (signoff/crossings.toml runs outside ci)
-SIGNOFF_CONFIGS := signoff/coobiq.toml signoff/ota.toml signoff/opcheck.toml
+SIGNOFF_CONFIGS := signoff/coobiq.toml signoff/ota.toml signoff/capbank.toml signoff/opcheck.toml
 BUILD := build
 
-.PHONY: all deps build layout layout-plot latchup process size sequencer logic-bench flow-bench flow-plot demo test pytest signoff pending
+.PHONY: all deps build layout layout-plot capbank-plot latchup process size sequencer logic-bench flow-bench flow-plot demo test pytest signoff pending
 .PHONY: cpu-report crossings offset-300 wake-sweep adc-sweep datasheet clean
 
 all: build
@@ -12,21 +12,25 @@ all: build
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: layout sequencer circuits/cap_arrays.spice
+build: layout sequencer circuits/capbank.spice
 
-# the ota's drawing takes seconds, so it is redrawn on every build
+# the drawings take seconds, so they are redrawn on every build
 layout:
 	mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/capbank.py
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py
+
+capbank-plot: layout
+	PLOT_GDS=$(BUILD)/layout/capbank.gds PLOT_PNG=doc/plots/capbank_layout.png PLOT_LABELS=false klayout -zz -r layout/plot.py
 
 # every drawn cell of the signed-off configurations
 latchup: layout
 	$(PYTHON) layout/latchup.py $(SIGNOFF_CONFIGS)
 
-circuits/cap_arrays.spice: scripts/cap_arrays.py
+circuits/capbank.spice: scripts/cap_arrays.py coobiq/capbank.py
 	$(PYTHON) scripts/cap_arrays.py $@
 
 sequencer: $(BUILD)/sequencer/sequencer.spice $(BUILD)/sequencer/sequencer.vvp
