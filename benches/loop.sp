@@ -2,7 +2,7 @@
 .include ../circuits/bias.spice
 .include ../circuits/ota.spice
 .include ../circuits/tgate.spice
-.include ../circuits/cap_arrays.spice
+.include ../circuits/capbank.spice
 
 vdd vdd 0 {vdd}
 vsg vsg 0 {vsg}

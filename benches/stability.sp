@@ -2,7 +2,7 @@
 .include ../circuits/bias.spice
 .include ../circuits/ota.spice
 .include ../circuits/tgate.spice
-.include ../circuits/cap_arrays.spice
+.include ../circuits/capbank.spice
 
 vdd vdd 0 {vdd}
 vsg vsg 0 {vsg}
@@ -19,21 +19,16 @@ xs1i_1 a1i v1i vdd 0 vdd 0 tgate
 xs1i_2 a1i v1i vdd 0 vdd 0 tgate
 xs1i_3 a1i v1i vdd 0 vdd 0 tgate
 xs1i_4 a1i v1i vdd 0 vdd 0 tgate
-xca1i n1i a1i cap_array_32
+* the bank's other arrays are tied to ground
+xbank1i n1i a1i 0 0 r1_1i l1_1i r2_1i l2_1i r3_1i l3_1i r4_1i l4_1i 0 capbank
 xr1_1i r1_1i vdd n1i 0 sg13_lv_nmos w=1u l=0.13u
-xc1_1i r1_1i l1_1i cap_array_5
 xt1_1i l1_1i vsg vdd 0 vdd 0 tgate
 xr3_1i r3_1i vdd n1i 0 sg13_lv_nmos w=1u l=0.13u
-xc3_1i r3_1i l3_1i cap_array_5
 xt3_1i l3_1i vsg vdd 0 vdd 0 tgate
 xr4_1i r4_1i vdd n1i 0 sg13_lv_nmos w=1u l=0.13u
-xc4_1i r4_1i l4_1i cap_array_6
 xt4_1i l4_1i v1i vdd 0 vdd 0 tgate
 xt2_1i l2_1i a1i vdd 0 vdd 0 tgate
-xc2_1i r2_1i l2_1i cap_array_3
 xr2_1i r2_1i vdd vref 0 sg13_lv_nmos w=1u l=0.13u
-cw_n1i n1i 0 15f
-cw_a1i a1i 0 20f
 cw_v1i v1i 0 30f
 
 * ota2 integrating, phase 1: series gate, cb, c2 on the virtual ground, adc load
@@ -44,13 +39,10 @@ xs2i_1 b2i v2i vdd 0 vdd 0 tgate
 xs2i_2 b2i v2i vdd 0 vdd 0 tgate
 xs2i_3 b2i v2i vdd 0 vdd 0 tgate
 xs2i_4 b2i v2i vdd 0 vdd 0 tgate
-xcb2i n2i b2i cap_array_28
+xbank2i 0 0 n2i b2i 0 0 r2_2i l2_2i 0 0 0 0 0 capbank
 xr2_2i r2_2i vdd n2i 0 sg13_lv_nmos w=1u l=0.13u
-xc2_2i r2_2i l2_2i cap_array_3
 xt2_2i l2_2i vsg vdd 0 vdd 0 tgate
 cload2i v2i 0 1p
-cw_n2i n2i 0 15f
-cw_b2i b2i 0 20f
 cw_v2i v2i 0 60f
 
 * both otas in preset

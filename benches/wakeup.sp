@@ -3,7 +3,7 @@
 .include ../circuits/ota.spice
 .include ../circuits/tgate.spice
 .include ../circuits/clkgen.spice
-.include ../circuits/cap_arrays.spice
+.include ../circuits/capbank.spice
 .include ../circuits/biquad.spice
 .include ../circuits/coobiq.spice
 .include ../build/sequencer/sequencer.spice

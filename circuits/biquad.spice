@@ -18,9 +18,7 @@ xpd3_p presetb presetd VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the nmos for a 
 
 * integrator 1, integrates in phase 2
 xota1 VDD VSS VBP VREF n1 V1 EN ota
-* ca 32 units, top plate on the virtual ground
-xca n1 a1 cap_array_32
-* series gate of four tgates: below 2 kOhm at ss_cold, so it costs little phase margin
+* ca from n1 to a1, its series gate of four tgates: below 2 kOhm at ss_cold, so it costs little phase margin
 xsa1 a1 V1 presetb presetd VDD VSS tgate
 xsa2 a1 V1 presetb presetd VDD VSS tgate
 xsa3 a1 V1 presetb presetd VDD VSS tgate
@@ -30,7 +28,6 @@ xpa1 a1 VSG presetd presetb VDD VSS tgate
 xfa1 V1 presetd n1 VSS sg13_lv_nmos w=1u l=0.13u
 
 * c1, input: samples vin in phase 1, delivers in phase 2
-xc1 r1 l1 cap_array_5
 xs1a l1 VIN P1 P1B VDD VSS tgate
 xs1b l1 VSG P2 P2B VDD VSS tgate
 xs1c r1 P1E VREF VSS sg13_lv_nmos w=1u l=0.13u
@@ -39,7 +36,6 @@ xs1d r1 P2V n1 VSS sg13_lv_nmos w=1u l=0.13u
 xp1 r1 presetd VREF VSS sg13_lv_nmos w=1u l=0.13u
 
 * c3, feedback from v2: reset in phase 1, charged to v2 in phase 2
-xc3 r3 l3 cap_array_5
 xs3a l3 VSG P1 P1B VDD VSS tgate
 xs3b l3 V2 P2 P2B VDD VSS tgate
 xs3c r3 P1E VREF VSS sg13_lv_nmos w=1u l=0.13u
@@ -47,7 +43,6 @@ xs3d r3 P2V n1 VSS sg13_lv_nmos w=1u l=0.13u
 xp3 r3 presetd VREF VSS sg13_lv_nmos w=1u l=0.13u
 
 * c4, damping from v1 of the same period
-xc4 r4 l4 cap_array_6
 xs4a l4 VSG P1 P1B VDD VSS tgate
 xs4b l4 V1 P2 P2B VDD VSS tgate
 xs4c r4 P1E VREF VSS sg13_lv_nmos w=1u l=0.13u
@@ -56,7 +51,6 @@ xp4 r4 presetd VREF VSS sg13_lv_nmos w=1u l=0.13u
 
 * integrator 2, integrates in phase 1
 xota2 VDD VSS VBP VREF n2 V2 EN ota
-xcb n2 b2 cap_array_28
 xsb1 b2 V2 presetb presetd VDD VSS tgate
 xsb2 b2 V2 presetb presetd VDD VSS tgate
 xsb3 b2 V2 presetb presetd VDD VSS tgate
@@ -68,25 +62,17 @@ xfb1 V2 presetd n2 VSS sg13_lv_nmos w=1u l=0.13u
 * it samples a1, behind the series gate, so that in the preset's phase 2 it takes signal ground
 * from the preset tie rather than VREF from the ota output; in operation a1 equals V1 once the
 * integration current has settled
-xc2 r2 l2 cap_array_3
 xs2a l2 a1 P2 P2B VDD VSS tgate
 xs2b l2 VSG P1 P1B VDD VSS tgate
 xs2c r2 P2E VREF VSS sg13_lv_nmos w=1u l=0.13u
 xs2d r2 P1V n2 VSS sg13_lv_nmos w=1u l=0.13u
 
+* all six arrays in one drawn bank, top plates on the ota side
+xbank n1 a1 n2 b2 r1 l1 r2 l2 r3 l3 r4 l4 VSS capbank
+
 * wire loads, estimated
-cw_n1 n1 VSS 15f
-cw_n2 n2 VSS 15f
-cw_a1 a1 VSS 20f
-cw_b2 b2 VSS 20f
+* the bank's nets take their wiring from its extraction, and V1 and V2 run from the otas to the
+* switches, outside the bank
 cw_v1 V1 VSS 30f
 cw_v2 V2 VSS 30f
-cw_l1 l1 VSS 8f
-cw_l2 l2 VSS 6f
-cw_l3 l3 VSS 8f
-cw_l4 l4 VSS 8f
-cw_r1 r1 VSS 4f
-cw_r2 r2 VSS 3f
-cw_r3 r3 VSS 4f
-cw_r4 r4 VSS 4f
 .ends biquad

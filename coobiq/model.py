@@ -18,8 +18,8 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 FLICKER_FLOOR_HZ = 10.0
 
-# the generated capacitor arrays, which the biquad instantiates by name
-ARRAYS = Path(__file__).resolve().parent.parent / "circuits" / "cap_arrays.spice"
+# the generated capacitor bank, which the biquad instantiates by name
+BANK = Path(__file__).resolve().parent.parent / "circuits" / "capbank.spice"
 
 # the output is read at the end of phase 2, when the early phase 2 falls
 PERIOD_PHASES = (1, 2)
@@ -78,6 +78,11 @@ def read_text(path):
 
 
 def subcircuit_lines(path, name):
+    return subcircuit(path, name)[1]
+
+
+def subcircuit(path, name):
+    """The ports and the body's lines, split into words, of one subcircuit."""
     path = Path(path)
     text = read_text(path)
 
@@ -95,9 +100,10 @@ def subcircuit_lines(path, name):
     for line in lines:
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
             body = []
         elif words[0].lower() == ".ends" and body is not None:
-            return body
+            return ports, body
         elif body is not None:
             body.append(words)
     raise ModelError(f"{path} has no subcircuit {name}")
@@ -118,21 +124,41 @@ def joined(switches, closed):
     return root
 
 
-def array_units(path, name, arrays_path=ARRAYS):
-    # the units an array really holds, from its own subcircuit, in the loop's file or the generated arrays
-    for place in (Path(path), Path(arrays_path)):
+def bank_arrays(path, name, nodes, bank_path=BANK):
+    # the units that each array of the bank really holds, from its subcircuit in the loop's file
+    # or the generated bank, keyed by the array's name and giving its top and bottom nodes
+    for place in (Path(path), Path(bank_path)):
         try:
-            body = subcircuit_lines(place, name)
+            ports, body = subcircuit(place, name)
         except ModelError:
             continue
-        units = [words for words in body if words[0][0].lower() == "x" and "cap_cmim" in words]
-        if not units:
-            raise ModelError(f"{place}: subcircuit {name} holds no cap_cmim unit")
-        return len(units)
-    raise ModelError(f"no subcircuit {name} in {path} or {arrays_path}")
+        if len(ports) != len(nodes):
+            raise ModelError(f"{place}: subcircuit {name} has {len(ports)} ports, its instance {len(nodes)} nodes")
+        node_of = dict(zip(ports, nodes))
+        counts = {}
+        for words in body:
+            positional = [word for word in words if "=" not in word]
+            if words[0][0].lower() != "x" or positional[-1] != "cap_cmim":
+                continue
+            top, bottom = positional[1:3]
+            if top not in node_of or bottom not in node_of:
+                raise ModelError(f"{place}: unit {words[0]} of {name} reaches an inner node, not a port")
+            # dummies have both plates on one net
+            if top != bottom:
+                counts[(top, bottom)] = counts.get((top, bottom), 0) + 1
+        if not counts:
+            raise ModelError(f"{place}: subcircuit {name} holds no cap_cmim unit between two ports")
+        arrays = {}
+        for (top, bottom), units in counts.items():
+            array = re.sub(r"_T$", "", top).lower()
+            if array in arrays:
+                raise ModelError(f"{place}: the top plate {top} of {name} serves two arrays")
+            arrays[array] = (node_of[top], node_of[bottom], units)
+        return arrays
+    raise ModelError(f"no subcircuit {name} in {path} or {bank_path}")
 
 
-def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF", output="V2", arrays_path=ARRAYS):
+def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF", output="V2", bank_path=BANK):
     otas, arrays, switches, wires = {}, {}, [], []
     for words in subcircuit_lines(path, name):
         positional = [word for word in words if "=" not in word]
@@ -145,8 +171,8 @@ def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF",
         model, nodes = positional[-1], positional[1:-1]
         if model == "ota":
             otas[words[0]] = dict(zip(OTA_PINS, nodes))
-        elif re.fullmatch(r"cap_array_\d+", model):
-            arrays[words[0]] = (nodes[0], nodes[1], array_units(path, model, arrays_path))
+        elif model == "capbank":
+            arrays |= bank_arrays(path, model, nodes, bank_path)
         elif model == "tgate":
             switches.append((nodes[0], nodes[1], nodes[2]))
         elif model.startswith("sg13_lv_nmos"):

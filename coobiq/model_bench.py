@@ -207,12 +207,11 @@ def ota_deck(setting, options, unit):
 
 
 def slew_deck(setting, options):
-    caps = ROOT / "circuits" / "cap_arrays.spice"
-    return "\n".join(preamble("model: ota slew rate in an integrator step", setting, options, [caps]) + [
+    return "\n".join(preamble("model: ota slew rate in an integrator step", setting, options) + [
         *OTA_FIXTURE,
-        "* equal input and feedback arrays: the output steps up by 0.35 V and back",
-        "xcf inn out cap_array_32",
-        "xcin inn drive cap_array_32",
+        "* equal input and feedback arrays, ca of two banks: the output steps up by 0.35 V and back",
+        "xbankf inn out 0 0 0 0 0 0 0 0 0 0 0 capbank",
+        "xbankin inn drive 0 0 0 0 0 0 0 0 0 0 0 capbank",
         "rdc inn out 1g",
         f"vdrive drive 0 pulse({{vsg}} {{vsg-{SLEW_STEP_V}}} {SLEW_RISE_AT * 1e9:g}n 1n 1n {SLEW_HOLD * 1e9:g}n 1u)",
         "",
@@ -255,7 +254,7 @@ def macro_deck(setting, options):
     sequencer = (circuits / "sequencer_rtl.spice").read_text().replace("$ROOT", str(ROOT))
     sequencer_copy = Path(setting["dir"]) / "sequencer_rtl.spice"
     sequencer_copy.write_text(sequencer)
-    extra = [setting["pdk"] / STANDARD_CELLS, circuits / "cap_arrays.spice", circuits / "biquad.spice",
+    extra = [setting["pdk"] / STANDARD_CELLS, circuits / "biquad.spice",
              circuits / "coobiq.spice", sequencer_copy, ROOT / "benches" / "fixture.spice"]
     return "\n".join(preamble("model: macro gain at 50 kHz on transistors", setting, options, extra) + [
         "vensrc ensrc 0 pwl(0 0 60n 0 61n {vdd})",
@@ -281,7 +280,7 @@ def macro_deck(setting, options):
     ]) + "\n"
 
 
-def unit_size(path=ROOT / "circuits" / "cap_arrays.spice"):
+def unit_size(path=ROOT / "circuits" / "capbank.spice"):
     found = re.search(r"cap_cmim w=([0-9.]+)u l=([0-9.]+)u", read_text(path))
     if not found:
         raise ModelError(f"{path} holds no cap_cmim unit")

@@ -12,7 +12,7 @@ from coobiq.model import (BOLTZMANN, FilterModel, ModelError, Ota, read_loop, se
 
 ROOT = Path(__file__).resolve().parent.parent
 BIQUAD = ROOT / "circuits" / "biquad.spice"
-ARRAYS = ROOT / "circuits" / "cap_arrays.spice"
+BANK = ROOT / "circuits" / "capbank.spice"
 CASES = ROOT / "tests" / "cases"
 UNIT = 50e-15
 FCLK = 5e6
@@ -34,10 +34,10 @@ def loop():
 def test_netlist_phasing(loop):
     caps = {cap.name: cap for cap in loop.caps}
     assert [(integrator.units, integrator.phase) for integrator in loop.integrators] == [(32, 2), (28, 1)]
-    assert caps["xc1"].left == {1: "input", 2: "ground"} and caps["xc1"].sample_phase == 1
-    assert caps["xc2"].left == {1: "ground", 2: 0} and caps["xc2"].integrator == 1
-    assert caps["xc3"].left == {1: "ground", 2: 1}
-    assert caps["xc4"].left == {1: "ground", 2: 0} and caps["xc4"].transfer_phase == 2
+    assert caps["c1"].left == {1: "input", 2: "ground"} and caps["c1"].sample_phase == 1
+    assert caps["c2"].left == {1: "ground", 2: 0} and caps["c2"].integrator == 1
+    assert caps["c3"].left == {1: "ground", 2: 1}
+    assert caps["c4"].left == {1: "ground", 2: 0} and caps["c4"].transfer_phase == 2
     assert loop.output == 1
 
 
@@ -49,10 +49,13 @@ def test_ideal_otas_give_the_z_domain_response(loop):
 
 
 def test_unit_counts_come_from_the_netlist(tmp_path):
-    text = BIQUAD.read_text().replace("xcb n2 b2 cap_array_28", "xcb n2 b2 cap_array_24")
+    # a bank of the loop's own file, with four units of CB turned into dummies, comes first
+    lines = BANK.read_text().splitlines(keepends=True)
+    dropped = [k for k, line in enumerate(lines) if " CB_T CB_B cap_cmim" in line][:4]
+    for k in dropped:
+        lines[k] = lines[k].replace("CB_T CB_B", "VSS VSS")
     changed = tmp_path / "biquad.spice"
-    units = "".join(f"xc{k} TOP BOTTOM cap_cmim w=5.77u l=5.77u\n" for k in range(1, 25))
-    changed.write_text(text + f"\n.subckt cap_array_24 TOP BOTTOM\n{units}.ends cap_array_24\n")
+    changed.write_text(BIQUAD.read_text() + "\n" + "".join(lines))
     model = FilterModel(read_loop(changed), Ota(), UNIT, FCLK)
     frequency = np.array([50e3, 100e3])
     assert np.allclose(model.transfer(frequency), plan_response(frequency, cb=24), rtol=1e-9)
@@ -60,31 +63,35 @@ def test_unit_counts_come_from_the_netlist(tmp_path):
 
 
 def test_unit_counts_are_the_units_an_array_holds(tmp_path):
-    # the generated array, not its name, sets the count
-    arrays = tmp_path / "cap_arrays.spice"
-    last = "xc28 TOP BOTTOM cap_cmim w=5.77u l=5.77u\n.ends cap_array_28"
-    arrays.write_text(ARRAYS.read_text().replace(last, ".ends cap_array_28"))
-    model = FilterModel(read_loop(BIQUAD, arrays_path=arrays), Ota(), UNIT, FCLK)
+    # the generated bank's units, not the ratio set, give the count
+    bank = tmp_path / "capbank.spice"
+    lines = BANK.read_text().splitlines(keepends=True)
+    last = max(k for k, line in enumerate(lines) if " CB_T CB_B cap_cmim" in line)
+    bank.write_text("".join(lines[:last] + lines[last + 1:]))
+    model = FilterModel(read_loop(BIQUAD, bank_path=bank), Ota(), UNIT, FCLK)
     frequency = np.array([50e3, 100e3])
     assert np.allclose(model.transfer(frequency), plan_response(frequency, cb=27), rtol=1e-9)
 
 
 def test_planted_short_array_fault_moves_the_model(tmp_path):
-    # the generator stopping one unit short lowers the model's gain at 100 kHz by decibels
-    generator = tmp_path / "cap_arrays.py"
-    shutil.copy(ROOT / "scripts" / "cap_arrays.py", generator)
+    # a unit of C1 lost from the placement lowers the model's gain at 100 kHz by decibels
+    for name in ("scripts/cap_arrays.py", "coobiq/__init__.py", "coobiq/capbank.py"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
     patch = ROOT / "tests" / "faults" / "cap_arrays_one_unit_short.patch"
-    subprocess.run(["patch", "-s", str(generator), str(patch)], check=True)
-    arrays = tmp_path / "cap_arrays.spice"
-    subprocess.run([sys.executable, str(generator), str(arrays)], check=True)
-    faulty = FilterModel(read_loop(BIQUAD, arrays_path=arrays), Ota(), UNIT, FCLK).gain_db(100e3)[0]
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    bank = tmp_path / "capbank.spice"
+    subprocess.run([sys.executable, str(tmp_path / "scripts" / "cap_arrays.py"), str(bank)], check=True)
+    faulty = FilterModel(read_loop(BIQUAD, bank_path=bank), Ota(), UNIT, FCLK).gain_db(100e3)[0]
     assert faulty < FilterModel(read_loop(BIQUAD), Ota(), UNIT, FCLK).gain_db(100e3)[0] - 1.0
 
 
-def test_array_without_its_subcircuit_fails(tmp_path):
+def test_bank_without_its_subcircuit_fails(tmp_path):
+    with pytest.raises(ModelError, match="no subcircuit capbank"):
+        read_loop(BIQUAD, bank_path=tmp_path / "absent.spice")
     changed = tmp_path / "biquad.spice"
-    changed.write_text(BIQUAD.read_text().replace("xcb n2 b2 cap_array_28", "xcb n2 b2 cap_array_24"))
-    with pytest.raises(ModelError, match="no subcircuit cap_array_24"):
+    changed.write_text(BIQUAD.read_text().replace("r4 l4 VSS capbank", "r4 l4 capbank"))
+    with pytest.raises(ModelError, match="13 ports, its instance 12 nodes"):
         read_loop(changed)
 
 
@@ -114,7 +121,7 @@ def test_slew_lengthens_the_step(loop):
 
 def test_preset_holds_c2_at_signal_ground(loop):
     caps = {cap.name: cap for cap in loop.caps}
-    assert caps["xc2"].sample_phase == 2 and caps["xc2"].preset == "ground"
+    assert caps["c2"].sample_phase == 2 and caps["c2"].preset == "ground"
     model = FilterModel(loop, Ota(), UNIT, FCLK)
     assert np.allclose(model.run(np.zeros(10), REFERENCE), 0.0, atol=1e-12)
 
@@ -125,7 +132,7 @@ def test_c2_sampling_the_ota_output_in_preset_starts_low(tmp_path):
     changed = tmp_path / "biquad.spice"
     changed.write_text(BIQUAD.read_text().replace("xs2a l2 a1 P2", "xs2a l2 V1 P2"))
     loop = read_loop(changed)
-    assert {cap.name: cap.preset for cap in loop.caps}["xc2"] == "reference"
+    assert {cap.name: cap.preset for cap in loop.caps}["c2"] == "reference"
     values = FilterModel(loop, Ota(), UNIT, FCLK).run(np.zeros(10), REFERENCE)
     assert values[0] == pytest.approx(REFERENCE * 3 / 28, rel=1e-9)
     assert values[1] == pytest.approx(REFERENCE * 3 / 28 * (1 - 5 * 3 / 28 / 38), rel=1e-6)
@@ -204,6 +211,6 @@ def test_netlist_errors(tmp_path):
     with pytest.raises(ModelError, match="no subcircuit"):
         read_loop(BIQUAD, name="nokit")
     broken = tmp_path / "biquad.spice"
-    broken.write_text(BIQUAD.read_text().replace("xca n1 a1 cap_array_32", "xca n1 a1x cap_array_32"))
+    broken.write_text(BIQUAD.read_text().replace("xbank n1 a1 ", "xbank n1 a1x "))
     with pytest.raises(ModelError, match="integrating capacitors"):
         read_loop(broken)

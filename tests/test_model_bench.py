@@ -8,7 +8,7 @@ from coobiq.model_bench import (bench_entry, check_definitions, read_figures, re
                                 tone_gain)
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ["bias", "ota", "tgate", "clkgen"]
+LEAF_CELLS = ["bias", "ota", "tgate", "clkgen", "capbank"]
 
 
 def write(path, text):

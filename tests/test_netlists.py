@@ -8,8 +8,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 OWN_SUBCIRCUITS = {"bias", "ota", "tgate", "clkgen", "biquad", "coobiq", "coobiq_core", "coobiq_rtl", "sequencer", "sequencer_rtl",
-                   "cap_array_3", "cap_array_5", "cap_array_6", "cap_array_28", "cap_array_32"}
-RATIO_SET = {"xca": 32, "xcb": 28, "xc1": 5, "xc2": 3, "xc3": 5, "xc4": 6}
+                   "capbank"}
+RATIO_SET = {"CA": 32, "CB": 28, "C1": 5, "C2": 3, "C3": 5, "C4": 6}
+# top and bottom plate of each array in the biquad
+BANK_NETS = ["n1", "a1", "n2", "b2", "r1", "l1", "r2", "l2", "r3", "l3", "r4", "l4", "VSS"]
 
 
 def subcircuit(path, name):
@@ -33,23 +35,24 @@ def test_no_multiplier_on_own_subcircuits(path):
             assert not any(word.lower().startswith("m=") for word in words), " ".join(words)
 
 
-def test_cap_arrays_match_generator(tmp_path):
-    fresh = tmp_path / "cap_arrays.spice"
+def test_capbank_matches_generator(tmp_path):
+    fresh = tmp_path / "capbank.spice"
     subprocess.run([sys.executable, str(ROOT / "scripts" / "cap_arrays.py"), str(fresh)], check=True)
-    assert fresh.read_text() == (CIRCUITS / "cap_arrays.spice").read_text()
+    assert fresh.read_text() == (CIRCUITS / "capbank.spice").read_text()
 
 
 def test_every_unit_is_its_own_instance():
-    text = (CIRCUITS / "cap_arrays.spice").read_text()
-    for count in (3, 5, 6, 28, 32):
-        body = subcircuit(CIRCUITS / "cap_arrays.spice", f"cap_array_{count}")
-        units = [words for words in instances(body) if words[-3] == "cap_cmim"]
-        assert len(units) == count
-        assert len({words[0] for words in units}) == count
+    text = (CIRCUITS / "capbank.spice").read_text()
+    units = [words for words in instances(subcircuit(CIRCUITS / "capbank.spice", "capbank")) if words[3] == "cap_cmim"]
+    for array, count in RATIO_SET.items():
+        assert sum(words[1:3] == [f"{array}_T", f"{array}_B"] for words in units) == count
+    assert all(words[1:3] == ["VSS", "VSS"] or words[1][:-2] == words[2][:-2] for words in units)
+    assert len({words[0] for words in units}) == len(units)
     assert " m=" not in text
 
 
-def test_biquad_ratio_set():
+def test_biquad_holds_one_bank():
     body = subcircuit(CIRCUITS / "biquad.spice", "biquad")
-    arrays = {words[0]: int(words[-1].rsplit("_", 1)[1]) for words in instances(body) if words[-1].startswith("cap_array_")}
-    assert arrays == RATIO_SET
+    banks = [words for words in instances(body) if words[-1] == "capbank"]
+    assert len(banks) == 1 and banks[0][1:-1] == BANK_NETS
+    assert not any(words[-1].startswith("cap_array") for words in instances(body))
