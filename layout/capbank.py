@@ -17,9 +17,9 @@ LAYERS = {
 # unit grid, from the MIM's lower left corner, whose Metal5 plate reaches 0.6 um beyond it
 SIDE = capbank.UNIT_SIDE_UM
 PLATE = 0.6
-# 3.23 um between Metal5 plates, because a top plate's edge reaches the next unit's bottom plate in
+# 4.23 um between Metal5 plates, because a top plate's edge reaches the next unit's bottom plate in
 # extraction and CA and CB alternate along every row
-PITCH_X = 10.2
+PITCH_X = 11.2
 PITCH_Y = 19.1  # a row and the channel above it
 MIDDLE = SIDE / 2
 
