@@ -108,6 +108,8 @@ for row, column, array in capbank.units():
     centre = x + MIDDLE
 
     # top plate: TopMetal1 up past the plate, TopVia1 and Via4 to a Metal4 strap across the top buses
+    # the TopMetal1 strap crosses 1 um2 of its own bottom plate's rim, the same for every unit, so
+    # the 0.5 fF it adds scales with the unit count and leaves the ratios alone
     box("tm1", centre - 0.82, y + TOP_STRAP_FROM, centre + 0.82, y + TOP_STRAP_TO)
     via("topvia1", centre, y + TOP_VIA, 0.42)
     via("m5", centre, y + TOP_VIA, 2 * PAD)

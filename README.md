@@ -81,7 +81,7 @@ ignore it until READY and the filter's settling after it.
 
 Every transistor figure below comes from ngspice, with both OTAs taken from the capacitance-only
 extraction of their layout. The bias cell, the switches, the capacitor arrays and the clock
-generator stay schematics, with junction areas and estimated wire loads between the blocks, and
+generator stay schematics (the capacitor bank has since been drawn, see "Capacitor bank layout"), with junction areas and estimated wire loads between the blocks, and
 the sequencer runs as kit standard cells or through d_cosim. The model rows come from
 coobiq/model.py fed by block runs of the extracted OTA at the same corner. The figures are those
 of one run, `make test` in a clean clone (.ci/run) at 94e47c5 on 2026-12-26, at the corners tt, ss_cold,
@@ -182,8 +182,8 @@ stage samples it. Both OTAs are extracted.
 ## Model
 
 coobiq/model.py is the filter's error and noise model. It reads the loop from
-circuits/biquad.spice (which OTA each capacitor array feeds, how many cap_cmim units the array's
-own subcircuit in circuits/cap_arrays.spice holds, and in which phase each plate meets the input,
+circuits/biquad.spice (which OTA each capacitor array feeds, how many cap_cmim units the array
+holds between its two ports of the bank in circuits/capbank.spice, and in which phase each plate meets the input,
 signal ground, an OTA output or the virtual ground) and steps the
 charge equations of each phase, so the phasing of the netlist is what it models. Each transfer
 conserves charge at the OTA's inverting input with the virtual ground at -Vout/A. Incomplete
@@ -304,6 +304,48 @@ tests/faults/ota_pair_well_open.patch leaves out the via from the pair's guard r
 and LVS catches it. The OTA schematic had no wire loads of its own, so none was removed when the
 extraction took its place. The bias cell's master device stays a schematic.
 
+## Capacitor bank layout
+
+![The drawn capacitor bank](doc/plots/capbank_layout.png)
+
+The six arrays of the biquad are drawn as one cell, `capbank`, from the placement table in
+coobiq/capbank.py, which both scripts/cap_arrays.py (the netlist circuits/capbank.spice) and
+layout/capbank.py (build/layout/capbank.gds) read, so the two cannot disagree on a unit. The 79
+units, each a 5.77 um cmim PCell of its own, fill a 9 by 9 grid with two dummies, inside a ring of
+42 dummies whose plates are on VSS. The inner grid is point-symmetric, so the centroid of every
+even array is the bank's centre; C2 holds the centre and the lone units of C1 and C3 sit beside it,
+0.2 pitch off. CA and CB alternate in a checkerboard and the small arrays are spread over the grid.
+
+| Port | Plate | Net in the biquad |
+|---|---|---|
+| CA_T, CA_B | top, bottom | n1, a1 |
+| CB_T, CB_B | top, bottom | n2, b2 |
+| C1_T, C1_B ... C4_T, C4_B | top, bottom | r1, l1 ... r4, l4 |
+| VSS | dummies, shields, substrate ties | VSS |
+
+Every unit has the same two straps. The top plate leaves upwards on TopMetal1 and drops to a
+Metal4 strap across the channel's top-plate buses, and the bottom plate drops on Metal5 to a Metal4
+strap across the bottom-plate buses of the channel below. Each array has its own slot in both bus
+groups (Metal3), and a VSS line parts the first integrator's arrays from the second's. The two
+groups of a channel are parted by a VSS shield on Metal3 and Metal4, guarded from the plates beside
+them by VSS lines on Metal3 and covered by VSS Metal4 between the straps, because the extraction
+reaches 8 um from a plate's edge (doc/notes/capbank.md). Top-plate buses end on Metal4 spines left
+of the grid and bottom-plate buses on spines to the right, where the ports are labelled. The cell
+measures 134.55 by 213.43 um (28717 um2); the columns are 11.2 um apart for the same reason as the
+covers.
+
+`signoff run signoff/capbank.toml` judges the bank alone, with SIGNOFF PASS: the kit's DRC deck
+finds no error, LVS matches 121 devices and 13 ports, and `signoff extract` takes under 2 s. On
+the extracted bank (benches/ratios.sp, coobiq/ratios.py) the largest ratio error is 0.0026 %
+(at most 0.2 %), and the largest capacitance from one array's bottom plate to another's top plate
+is 0.0068 of a unit at ff_hot (CB into CA, 0.31 fF; the project's own row allows 0.01 of a unit,
+which is 0.2 % of the five-unit arrays). The planted fault
+tests/faults/capbank_unit_wrong_array.patch straps C2's centre unit to CB's buses, and LVS catches
+it. In the macro, the biquad instantiates the bank once and every macro bench simulates its
+extraction; the estimated wire loads on the bank's nets were removed, and those on V1 and V2 stay.
+The response bench at tt then reads -3.024 dB at 100 kHz and -27.948 dB at 500 kHz, against
+-3.010 and -27.946 dB with the schematic arrays.
+
 ## Set-up and use
 
 The project needs ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, netgen, OpenROAD with its
@@ -316,10 +358,10 @@ make demo    # the macro filtering the 100 kHz and 500 kHz tones at tt, figures 
 make test    # pytest, the whole sign-off run of every configuration, then signoff/pending and the CPU time per bench
 ```
 
-`make test` is what CI runs (.ci/run). It signs off three configurations in turn:
+`make test` is what CI runs (.ci/run). It signs off four configurations in turn:
 signoff/coobiq.toml (the macro's rows, the model, the sequencer's bench and flow), signoff/ota.toml
-(the drawn OTA alone) and signoff/opcheck.toml (the schematic OTA's operating point). Other
-targets:
+(the drawn OTA alone), signoff/capbank.toml (the drawn capacitor bank alone) and
+signoff/opcheck.toml (the schematic OTA's operating point). Other targets:
 
 | Target | Does |
 |---|---|
@@ -329,7 +371,7 @@ targets:
 | `make flow-bench`, `make flow-plot` | the sequencer through the OpenROAD flow in build/flow, and the routed block's picture |
 | `make datasheet` | doc/datasheet.md and its plots from build/signoff/coobiq and build/signoff/ota (`RUN=`, `OTA_RUN=` for other run folders) |
 | `make cpu-report` | CPU seconds per simulated microsecond of each bench run |
-| `make layout`, `make layout-plot` | draws the OTA into build/layout/ota.gds, and its picture |
+| `make layout`, `make layout-plot`, `make capbank-plot` | draws the OTA and the capacitor bank into build/layout/, and their pictures |
 | `make crossings` | the crossing corners of doc/corners.rst, outside CI (`JOBS=4`) |
 | `make offset-300` | 300 offset mismatch samples at ff_hot, outside CI |
 | `make wake-sweep` | the wakeup bench with EN stepped across one clock period at tt, ss_cold and ss_hot, outside CI, into doc/corners.rst |
@@ -358,12 +400,12 @@ transistors per OTA against 9 in the schematic).
 
 | Folder | Holds |
 |---|---|
-| circuits/ | one SPICE subcircuit a block: bias, ota, tgate, clkgen, biquad, the top level coobiq and the sequencer's d_cosim view; cap_arrays.spice is generated by scripts/cap_arrays.py |
+| circuits/ | one SPICE subcircuit a block: bias, ota, tgate, clkgen, biquad, the top level coobiq and the sequencer's d_cosim view; capbank.spice is generated by scripts/cap_arrays.py from the bank's placement in coobiq/capbank.py |
 | rtl/ | the sequencer in SystemVerilog |
 | flow/ | the sequencer's OpenROAD flow configuration, constraints and report hook |
 | tb/ | the sequencer's Icarus benches and its d_cosim wrapper |
 | benches/ | ngspice decks, one per row of the specification, the switch and operating-point checks, the drawn OTA's loop and the excess block bench; the model writes its own decks |
-| layout/ | the OTA's klayout.db drawing script and the layout plot script |
+| layout/ | the klayout.db drawing scripts of the OTA and the capacitor bank, the latch-up check and the layout plot script |
 | coobiq/ | the sizer, process-parameter reader, waveform measurements, the charge fit of the excess bench, the filter model and its command bench, and the flow's figure reader |
 | scripts/ | generators (process sweep, capacitor arrays, sequencer netlist), the flow bench, the datasheet, reports and the demo plot |
 | signoff/ | the sign-off configurations (coobiq, ota, opcheck, and crossings outside CI), the specification's limits and the pending list |

@@ -15,3 +15,5 @@ The planted fault is now tests/faults/cap_arrays_one_unit_short.patch, an off-by
 ## Later change
 
 The model now reads the units that each array's subcircuit holds rather than the count in its name, and the fault is checked by the gain at 100 kHz (row gain_100k, on the 12 us response bench) rather than by model_agreement, whose bench runs the macro for 22 us. The rerun of the model bench at every corner cost about 11 CPU-minutes of the sign-off run (doc/notes/simulation-cost.md). The fault still moves the model's figures, since the model now sees the short arrays: pytest (test_planted_short_array_fault_moves_the_model) applies the patch to a copy of the generator and finds the model's gain at 100 kHz more than 1 dB lower. On the transistors the short arrays move the slow pole to about 0.928 at 0.057 rad, which the response measurement's fit finds by its wide search, because the search near the ratio set's pole leaves 175 uV rms on such a record (the first sign-off run after the fit was added, where the model bench still carried the fault, stopped there and the fault was not counted as caught).
+
+Once the capacitor bank was drawn and the macro benches simulated its extraction, a patch of the netlist generator alone would have left the drawing, and so the simulated bank, unchanged. The fault now turns one unit of C1 into a dummy in the bank's placement table (coobiq/capbank.py), and its build regenerates both circuits/capbank.spice and the layout, so LVS stays clean while C1 holds four units. The model's gain at 100 kHz drops by about 1.9 dB with it.
