@@ -344,7 +344,9 @@ tests/faults/capbank_unit_wrong_array.patch straps C2's centre unit to CB's buse
 it. In the macro, the biquad instantiates the bank once and every macro bench simulates its
 extraction; the estimated wire loads on the bank's nets were removed, and those on V1 and V2 stay.
 The response bench at tt then reads -3.024 dB at 100 kHz and -27.948 dB at 500 kHz, against
--3.010 and -27.946 dB with the schematic arrays.
+-3.010 and -27.946 dB with the schematic arrays. The bank's wiring puts 345 fF on n1 (249 fF of it
+to VSS), so the stability bench's phase margins at tt fall from 74.1 and 70.0 deg to 70.8 and
+67.5 deg (at least 55).
 
 ## Set-up and use
 
