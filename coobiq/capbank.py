@@ -5,12 +5,11 @@ COUNTS = {"CA": 32, "CB": 28, "C1": 5, "C2": 3, "C3": 5, "C4": 6}
 PORTS = [f"{array}_{plate}" for array in COUNTS for plate in ("T", "B")] + ["VSS"]
 KEYS = {"A": "CA", "B": "CB", "1": "C1", "2": "C2", "3": "C3", "4": "C4", "D": None}
 
-# the placement, top row first, as it is drawn; D is a dummy with both plates on VSS
-# the inner 9 x 9 is point-symmetric about its centre, so every even array's centroid is the
-# bank's centre and a linear gradient in either axis cancels in every ratio
-# C2 holds the centre, and the lone units of C1 and C3 sit on either side of it, a fifth of a
-# pitch off the centre for those two arrays
-# CA and CB alternate in a checkerboard and the small arrays are spread over the whole grid
+# the placement, top row first as drawn, with D a dummy whose plates are on VSS
+# the inner 9 x 9 is point-symmetric, so every even array's centroid is the bank's centre and a
+# linear gradient cancels in every ratio. C2 holds the centre, and the lone units of C1 and C3 on
+# either side of it leave those two arrays a fifth of a pitch off. CA and CB alternate in a
+# checkerboard, and the small arrays are spread over the whole grid.
 PLAN = """
 D D D D D D D D D D D
 D D A B A 4 A B A B D
