@@ -126,7 +126,8 @@ def joined(switches, closed):
 
 def bank_arrays(path, name, nodes, bank_path=BANK):
     # the units that each array of the bank really holds, from its subcircuit in the loop's file
-    # or the generated bank, keyed by the array's name and giving its top and bottom nodes
+    # or the generated bank, keyed by the array's name and giving its top and bottom nodes, and
+    # the wiring capacitance that an extracted bank carries, on the instance's nodes
     for place in (Path(path), Path(bank_path)):
         try:
             ports, body = subcircuit(place, name)
@@ -135,9 +136,15 @@ def bank_arrays(path, name, nodes, bank_path=BANK):
         if len(ports) != len(nodes):
             raise ModelError(f"{place}: subcircuit {name} has {len(ports)} ports, its instance {len(nodes)} nodes")
         node_of = dict(zip(ports, nodes))
-        counts = {}
+        counts, wires = {}, []
         for words in body:
             positional = [word for word in words if "=" not in word]
+            if words[0][0].lower() == "c":
+                a, b = positional[1:3]
+                if a not in node_of or b not in node_of:
+                    raise ModelError(f"{place}: wire {words[0]} of {name} reaches an inner node, not a port")
+                wires.append((node_of[a], node_of[b], spice_value(positional[3])))
+                continue
             if words[0][0].lower() != "x" or positional[-1] != "cap_cmim":
                 continue
             top, bottom = positional[1:3]
@@ -154,7 +161,7 @@ def bank_arrays(path, name, nodes, bank_path=BANK):
             if array in arrays:
                 raise ModelError(f"{place}: the top plate {top} of {name} serves two arrays")
             arrays[array] = (node_of[top], node_of[bottom], units)
-        return arrays
+        return arrays, wires
     raise ModelError(f"no subcircuit {name} in {path} or {bank_path}")
 
 
@@ -172,7 +179,9 @@ def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF",
         if model == "ota":
             otas[words[0]] = dict(zip(OTA_PINS, nodes))
         elif model == "capbank":
-            arrays |= bank_arrays(path, model, nodes, bank_path)
+            bank, bank_wires = bank_arrays(path, model, nodes, bank_path)
+            arrays |= bank
+            wires += bank_wires
         elif model == "tgate":
             switches.append((nodes[0], nodes[1], nodes[2]))
         elif model.startswith("sg13_lv_nmos"):

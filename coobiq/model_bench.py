@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from coobiq import measure
-from coobiq.model import (FilterModel, ModelError, Ota, ratio_spread_db, read_loop, read_text, settling_time,
+from coobiq.model import (BANK, FilterModel, ModelError, Ota, ratio_spread_db, read_loop, read_text, settling_time,
                           unit_mismatch)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -373,8 +373,9 @@ def simulate_blocks(setting, cells, options):
 
 
 # model at the corner
-def evaluate(blocks, fclk, temperature_c, vsg, vref, biquad=ROOT / "circuits" / "biquad.spice"):
-    loop = read_loop(biquad)
+def evaluate(blocks, fclk, temperature_c, vsg, vref, biquad=ROOT / "circuits" / "biquad.spice", bank=BANK):
+    # the bank from the run's own netlist, so that its extracted wiring loads the integrators
+    loop = read_loop(biquad, bank_path=bank)
     options = {"transfer_time_s": blocks["transfer_s"], "temperature_k": temperature_c + 273.15}
     model = FilterModel(loop, blocks["ota"], blocks["unit_cap_f"], fclk, **options)
 
@@ -433,7 +434,7 @@ def main():
         cells, options = bench_entry()
         blocks = simulate_blocks(setting, cells, options)
         figures, record = evaluate(blocks, float(setting["fclk"]), float(setting["temp"]), float(setting["vsg"]),
-                                   float(setting["vref"]))
+                                   float(setting["vref"]), bank=setting["netlist"])
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -86,6 +86,23 @@ def test_planted_short_array_fault_moves_the_model(tmp_path):
     assert faulty < FilterModel(read_loop(BIQUAD), Ota(), UNIT, FCLK).gain_db(100e3)[0] - 1.0
 
 
+def test_extracted_bank_wiring_loads_the_integrators(tmp_path):
+    # wiring capacitance of an extracted bank lands on the instance's nodes, a top plate's on its
+    # integrator's virtual ground
+    lines = BANK.read_text().splitlines(keepends=True)
+    end = max(k for k, line in enumerate(lines) if line.lower().startswith(".ends"))
+    wiring = ["Cw0 CA_T VSS 300f\n", "Cw1 CB_T C2_T 40f\n", "Cw2 C1_B C3_B 30f\n"]
+    bank = tmp_path / "capbank.spice"
+    bank.write_text("".join(lines[:end] + wiring + lines[end:]))
+    parasitic = {integrator.inverting: integrator.parasitic_f for integrator in read_loop(BIQUAD, bank_path=bank).integrators}
+    assert parasitic == pytest.approx({"n1": 300e-15, "n2": 40e-15}, rel=1e-9)
+    assert all(integrator.parasitic_f == 0 for integrator in read_loop(BIQUAD).integrators)
+    broken = tmp_path / "broken.spice"
+    broken.write_text("".join(lines[:end] + ["Cw0 CA_T inner 300f\n"] + lines[end:]))
+    with pytest.raises(ModelError, match="wire Cw0 of capbank reaches an inner node"):
+        read_loop(BIQUAD, bank_path=broken)
+
+
 def test_bank_without_its_subcircuit_fails(tmp_path):
     with pytest.raises(ModelError, match="no subcircuit capbank"):
         read_loop(BIQUAD, bank_path=tmp_path / "absent.spice")
