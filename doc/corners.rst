@@ -248,11 +248,18 @@ at every corner (coobiq/ota_targets.toml), which gave the sizing that was kept (
 ss_hot_bcs, ff_hot and ff_cold_high (`signoff sim signoff/crossings.toml stability --corner
 ss_hot_bcs,ff_hot,ss_hot,ff_cold_high`, 2026-12-26).
 
-The kept sizing A2 then ran at four of the crossings (`make crossings JOBS=4` at low priority beside
-the CI run, 2026-12-26), every row held, and its noise estimate reads 155.4, 182.2, 155.0 and
-182.9 uVrms there. The run at the other four crossings (fs_cold, fs_hot, ss_hot_bcs and
-ff_hot_wcs) was stopped unfinished to leave the machine to the sign-off run, so only the
-stability figures above stand for A2 at ss_hot_bcs.
+The kept sizing A2 then ran at every crossing, with the schematic capacitor arrays (`make
+crossings` at ff_cold_high, ff_hot_low, sf_cold and sf_hot, then at fs_cold, fs_hot, ss_hot_bcs
+and ff_hot_wcs at ebb0d9d, 2026-12-26). Every row that the runs measured held. The noise estimate
+reads 155.0 to 188.1 uVrms, highest at ss_hot_bcs, and the phase margins at ss_hot_bcs are 65.5
+and 60.5 deg. At ff_hot_wcs the response and dcgain posts refused their records, because the fit
+of the tones and the slow mode left 27.2 and 22.4 uV rms against the 20 uV that it allows. The
+response record holds two steps of 116 and 153 uV in VOUT's samples at 5.0 and 8.2 us, each of
+which then decays with the slow mode, and neither lines up with the signal's level or phase. Both
+decks were rerun by hand at reltol 1e-4 in place of 1e-3 (the run folders' decks, with the same
+start-up file). The fit then leaves 1.4 uV rms on the response, which reads -3.014 dB at 100 kHz
+and -27.953 dB at 500 kHz, so the steps were the transient's own error at reltol 1e-3
+(doc/notes/crossing-step-error.md).
 
 .. list-table::
    :header-rows: 1

@@ -282,7 +282,7 @@ def read_model(run, corner):
     }
 
 
-def read_ota(folder):
+def read_drawn(folder, cell):
     path = Path(folder) / "report.json"
     try:
         data = json.loads(path.read_text())
@@ -292,12 +292,29 @@ def read_ota(folder):
         raise DatasheetError(f"{path}: {error}") from None
     figures = data.get("figures", {})
     result = {"verdict": data.get("verdict", "unknown")}
-    for key, label in (("ota.area_um2", "area_um2"), ("ota.wiring_fF", "wiring_ff")):
+    for key, label in ((f"{cell}.area_um2", "area_um2"), (f"{cell}.wiring_fF", "wiring_ff")):
         value = figures.get(key)
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise DatasheetError(f"{path} has no figure {key}")
         result[label] = float(value)
     return result
+
+
+def read_bank(folder):
+    bank = read_drawn(folder, "capbank")
+    path = Path(folder) / "spec" / "values.csv"
+    try:
+        with path.open() as handle:
+            lines = list(csv.DictReader(handle))
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    for row in ("ratio_error", "cross_coupling"):
+        found = [float(line["value"]) for line in lines if line.get("row") == row]
+        if not found or not all(math.isfinite(value) for value in found):
+            raise DatasheetError(f"{path} has no value of {row}")
+        bank[row] = max(found)
+        bank[f"{row}_corners"] = len(found)
+    return bank
 
 
 def read_printed(run, bench, corner):
@@ -1012,7 +1029,7 @@ def adc_drive(path, corners):
     return lines
 
 
-def document(arguments, corners, rows, values, status, sources, models, ota, plots):
+def document(arguments, corners, rows, values, status, sources, models, ota, bank, plots):
     def plot(name):
         return Path(os.path.relpath(plots / name, arguments.out.parent)).as_posix()
 
@@ -1105,13 +1122,42 @@ def document(arguments, corners, rows, values, status, sources, models, ota, plo
         "",
         "## Layout",
         "",
-        f"The drawn OTA measures {ota['area_um2']:.0f} um2 and carries {ota['wiring_ff']:.0f} fF of extracted wiring"
-        f" capacitance, from the run folder {arguments.ota_run} (`signoff run signoff/ota.toml`, verdict"
-        f" {ota['verdict']}).",
+        "| Cell | In the macro | Area | Extracted wiring | Sign-off |",
+        "|---|---|---|---|---|",
+        f"| ota | 2 | {ota['area_um2']:.0f} um2 | {ota['wiring_ff']:.0f} fF | {ota['verdict']}, {arguments.ota_run} |",
+        f"| capbank | 1 | {bank['area_um2']:.0f} um2 | {bank['wiring_ff']:.0f} fF | {bank['verdict']},"
+        f" {arguments.bank_run} |",
+        "",
+        f"Over its {bank['ratio_error_corners']} corners the extracted bank's largest ratio error is"
+        f" {bank['ratio_error']:.4f} % (at most 0.2 %), and its largest capacitance from one array's bottom plate to"
+        f" another's top plate is {bank['cross_coupling']:.4f} of a unit.",
+        "",
+        *area_estimate(ota, bank),
         "",
         f"![The drawn OTA]({plot('ota_layout.png')})",
+        "",
+        f"![The drawn capacitor bank]({plot('capbank_layout.png')})",
     ]
     return "\n".join(lines) + "\n"
+
+
+# the blocks that are still schematics, from their devices' and passives' drawn areas doubled for
+# wells, ties and spacing: clock generator 2500, switch rows and preset delay 2000, bias 200,
+# sequencer cells at 60 % density 600 um2
+SCHEMATIC_BLOCKS_UM2 = 5300
+# wiring between the blocks, on top of every block's own area
+ROUTING_SHARE = 0.3
+
+
+def area_estimate(ota, bank):
+    drawn = 2 * ota["area_um2"] + bank["area_um2"]
+    total = (drawn + SCHEMATIC_BLOCKS_UM2) * (1 + ROUTING_SHARE)
+    return [
+        f"The macro is estimated at {total / 1e6:.3f} mm2: the drawn cells take {drawn:.0f} um2, the blocks that"
+        f" are still schematics (clock generator, switch rows with the preset delay, bias, sequencer) an estimated"
+        f" {SCHEMATIC_BLOCKS_UM2} um2 from their devices and passives, and the wiring between the blocks"
+        f" {100 * ROUTING_SHARE:.0f} % more.",
+    ]
 
 
 def generate(arguments):
@@ -1130,7 +1176,8 @@ def generate(arguments):
     if TYPICAL not in models:
         raise DatasheetError(f"values.csv lists no value at {TYPICAL}")
     check_model_figures(rows, values, models)
-    ota = read_ota(arguments.ota_run)
+    ota = read_drawn(arguments.ota_run, "ota")
+    bank = read_bank(arguments.bank_run)
 
     plots = arguments.plots
     plots.mkdir(parents=True, exist_ok=True)
@@ -1139,7 +1186,7 @@ def generate(arguments):
     plot_wakeup(plots / "datasheet_wakeup.png", arguments.run)
     plot_noise(plots / "datasheet_noise.png", models)
 
-    text = document(arguments, corners, rows, values, status, sources, models, ota, plots)
+    text = document(arguments, corners, rows, values, status, sources, models, ota, bank, plots)
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(text)
 
@@ -1148,6 +1195,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet and its plots from one sign-off run.")
     parser.add_argument("run", nargs="?", default="build/signoff/coobiq", help="run folder of signoff/coobiq.toml")
     parser.add_argument("--ota-run", default="build/signoff/ota", help="run folder of signoff/ota.toml")
+    parser.add_argument("--bank-run", default="build/signoff/capbank", help="run folder of signoff/capbank.toml")
     parser.add_argument("--config", default="signoff/coobiq.toml")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.md"))
     parser.add_argument("--plots", type=Path, default=Path("doc/plots"))

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 RUN = CASES / "datasheet_run"
 OTA_RUN = CASES / "datasheet_ota"
+BANK_RUN = CASES / "datasheet_capbank"
 CONFIG = CASES / "datasheet_config.toml"
 ADC_SWEEP = CASES / "datasheet_adc_sweep.csv"
 SCHEMATIC_OTA = CASES / "datasheet_schematic_ota" / "cells.spice"
@@ -21,7 +22,7 @@ spec.loader.exec_module(datasheet)
 
 
 def arguments(run, out, config, adc_sweep=ADC_SWEEP):
-    return [run, "--ota-run", OTA_RUN, "--config", config, "--out", out / "datasheet.md", "--plots", out / "plots",
+    return [run, "--ota-run", OTA_RUN, "--bank-run", BANK_RUN, "--config", config, "--out", out / "datasheet.md", "--plots", out / "plots",
             "--adc-sweep", adc_sweep]
 
 
@@ -102,6 +103,27 @@ def test_header_names_generator_and_run_and_plots_are_small(tmp_path):
         size = (tmp_path / "plots" / name).stat().st_size
         assert 0 < size < 100_000
         assert f"](plots/{name})" in text
+
+
+def test_layout_gives_the_drawn_cells_and_the_macro_estimate(tmp_path):
+    text = generate(RUN, tmp_path / "out")
+    assert "| ota | 2 | 4312 um2 | 119 fF | PASS," in text
+    assert "| capbank | 1 | 28717 um2 | 1755 fF | PASS," in text
+    assert "largest ratio error is 0.0026 % (at most 0.2 %)" in text
+    assert "is 0.0068 of a unit" in text
+    # two otas and the bank, the schematic blocks' estimate, and the wiring between blocks
+    assert f"estimated at {(2 * 4312 + 28717 + 5300) * 1.3 / 1e6:.3f} mm2" in text
+
+
+def test_bank_run_without_its_rows_fails(tmp_path, capsys):
+    bank = tmp_path / "bank"
+    shutil.copytree(BANK_RUN, bank)
+    edit(bank / "spec" / "values.csv", "cross_coupling,tt", "other,tt")
+    edit(bank / "spec" / "values.csv", "cross_coupling,ff_hot", "other,ff_hot")
+    out = tmp_path / "out"
+    argv = [str(argument) for argument in arguments(RUN, out, CONFIG)]
+    argv[argv.index(str(BANK_RUN))] = str(bank)
+    assert "has no value of cross_coupling" in failed_command(datasheet.main, capsys, argv, "datasheet: ")
 
 
 def test_same_run_gives_the_same_files(tmp_path):

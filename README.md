@@ -38,9 +38,10 @@ around 0.45 V. The two OTAs are one Miller-compensated two-stage amplifier whose
 from a differential-evolution sizer (coobiq/sizer.py), which works from the kit's own saturation
 voltages and rejects every trial outside its ranges: bandwidth and slew derived from the
 filter's settling and the ADC's sampling load, and a noise range set by the filter model's noise
-terms (doc/notes/ota-ranges.md). The OTA is drawn (layout/ota.py), and every macro bench simulates both OTAs from the
-extraction of that drawing. The bias cell's master device, the switches, the capacitor arrays
-and the clock generator are still schematics. On enable the sequencer releases the bias and the
+terms (doc/notes/ota-ranges.md). The OTA (layout/ota.py) and the capacitor bank that holds all
+six arrays (layout/capbank.py) are drawn, and every macro bench simulates both OTAs and the bank
+from the extraction of those drawings. The bias cell's master device, the switches and the clock
+generator are still schematics. On enable the sequencer releases the bias and the
 clock generator at once, holds both integrators in their common-mode preset through the first
 phase 2 of the gated clock, and raises READY on the clock edge that ends it, 200 to 400 ns after
 EN. In that phase 2 every switched capacitor samples a defined level (C2 takes signal ground from
@@ -80,8 +81,9 @@ ignore it until READY and the filter's settling after it.
 ## Results
 
 Every transistor figure below comes from ngspice, with both OTAs taken from the capacitance-only
-extraction of their layout. The bias cell, the switches, the capacitor arrays and the clock
-generator stay schematics (the capacitor bank has since been drawn, see "Capacitor bank layout"), with junction areas and estimated wire loads between the blocks, and
+extraction of their layout, and the capacitor arrays from the extraction of the drawn bank. The
+bias cell, the switches and the clock generator stay schematics, with junction areas and
+estimated wire loads on V1 and V2, and
 the sequencer runs as kit standard cells or through d_cosim. The model rows come from
 coobiq/model.py fed by block runs of the extracted OTA at the same corner. The figures are those
 of one run, `make test` in a clean clone (.ci/run) at 94e47c5 on 2026-12-26, at the corners tt, ss_cold,
