@@ -191,6 +191,12 @@ charge equations of each phase, so the phasing of the netlist is what it models.
 conserves charge at the OTA's inverting input with the virtual ground at -Vout/A. Incomplete
 settling leaves exp(-t/tau) of each step, with tau = 1/(2 pi GBW beta) over the measured width of
 the virtual-ground phase, and slewing at the measured rate eats into that time for large steps.
+The model bench reads the bank from the run's own netlist, so the extracted wiring on each
+integrator's virtual ground (345 fF on n1 and 264 fF on n2 at tt) enters those charge equations
+and the loop's beta. The wiring on the switched top plates, which joins n1 only in phase 2, and
+the couplings between bottom plates are not modelled; at tt the model then reads 0.013 dB off the
+transistor gain at 50 kHz (`signoff sim signoff/coobiq.toml model --corner tt` at 6decd6d),
+against 0.003 dB with the schematic arrays.
 The response is the z-domain transfer of the resulting one-period state map. Capacitor-ratio
 error is the spread of that response when each unit strays by the kit's cap_cmim mismatch
 (1 % over the square root of its area in um2, read from the kit's mismatch library), as a sigma
