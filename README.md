@@ -196,7 +196,7 @@ integrator's virtual ground (345 fF on n1 and 264 fF on n2 at tt) enters those c
 and the loop's beta. The wiring on the switched top plates, which joins n1 only in phase 2, and
 the couplings between bottom plates are not modelled; at tt the model then reads 0.013 dB off the
 transistor gain at 50 kHz (`signoff sim signoff/coobiq.toml model --corner tt` at 6decd6d),
-against 0.003 dB with the schematic arrays.
+against 0.00002 dB with the schematic arrays in the clean-clone run at 94e47c5.
 The response is the z-domain transfer of the resulting one-period state map. Capacitor-ratio
 error is the spread of that response when each unit strays by the kit's cap_cmim mismatch
 (1 % over the square root of its area in um2, read from the kit's mismatch library), as a sigma
