@@ -60,10 +60,14 @@ dcgain, offset, stability, switches, wakeup and model) with nominal devices and 
 extracted, and opcheck on the schematic OTA with `--schematic`, one make target a crossing.
 scripts/crossings_table.py prints the table from the runs' spec/values.csv files.
 
-The table below is the full run on the first resized sizing, A1 (doc/notes/adc-load.md), with
-the sizer's phase margin range at 55 to 60 degrees (`make crossings JOBS=2`, 2026-12-26, read
-from the run's printed rows). opcheck did not run at ss_hot_bcs, because its make target stops
-at the first failing command.
+The table below is the run of the kept OTA sizing (A2, doc/notes/ota-ranges.md) with both OTAs and
+the capacitor bank extracted (`make crossings JOBS=4` at 6decd6d, 2026-12-26, tabulated by
+scripts/crossings_table.py). Every row holds at every crossing. The noise estimate reads 152.1 to
+185.3 uVrms, highest at ss_hot_bcs, against the 200 uVrms stretch row. The second OTA's phase
+margin is lowest at ss_hot_bcs, 57.3 deg, 3.2 deg below the same sizing with the schematic
+arrays, because the bank's wiring adds 264 fF to n2. The offset reads 2.0 to 5.8 mV, 1.2 to 1.9 mV
+above the schematic arrays at every crossing, and the preset start 0.33 to
+0.70 mV against its 1 mV row.
 
 .. list-table::
    :header-rows: 1
@@ -80,39 +84,39 @@ at the first failing command.
      - ff_hot_wcs
    * - gain_100k
      - -3.4 to -2.6 dB
-     - -2.988
-     - -3.018
-     - -3.007
-     - -3.008
-     - -3.005
-     - -3.015
-     - -3.021
-     - -3.009
+     - -3.01
+     - -3.041
+     - -3.019
+     - -3.04
+     - -3.016
+     - -3.038
+     - -3.039
+     - -3.029
    * - dc_gain
      - -0.1 to 0.1 dB
-     - -0.0117
-     - -0.02075
-     - -0.01477
-     - -0.02192
-     - -0.0139
-     - -0.02026
-     - -0.01814
-     - -0.006828
+     - -0.02413
+     - -0.03577
+     - -0.02615
+     - -0.03513
+     - -0.02344
+     - -0.0309
+     - -0.03306
+     - -0.02678
    * - offset
      - -30 to 30 mV
-     - 1.662
-     - 1.274
-     - 4.083
-     - 2.926
-     - 3.469
-     - 1.861
-     - 3.634
-     - 0.3627
+     - 3.447
+     - 2.545
+     - 5.839
+     - 4.697
+     - 4.569
+     - 3.413
+     - 5.586
+     - 1.962
    * - wake_time
      - at most 1000 ns
      - 390.2
-     - 390.4
-     - 390.4
+     - 390.3
+     - 390.5
      - 390.4
      - 390.5
      - 390.4
@@ -120,64 +124,64 @@ at the first failing command.
      - 390.3
    * - wake_bias
      - at most 1 %
-     - 0.002666
-     - 0.01286
-     - 0.006417
-     - 0.03421
-     - 0.002415
-     - 0.02017
-     - 0.01904
-     - 0.01451
+     - 0.001967
+     - 0.02634
+     - 0.003055
+     - 0.05175
+     - 0.001407
+     - 0.034
+     - 0.04897
+     - 0.01746
    * - wake_ota
      - at most 2 mV
-     - 0.0003729
-     - 0.01668
-     - 0.01118
-     - 0.006229
-     - 0.0003266
-     - 0.007639
-     - 0.03625
-     - 0.004152
+     - 0.0003613
+     - 0.009567
+     - 0.009792
+     - 0.04161
+     - 0.001189
+     - 0.02182
+     - 0.02267
+     - 0.007329
    * - stopband
      - at most -25 dB
      - -27.94
+     - -27.96
      - -27.95
+     - -27.96
      - -27.94
-     - -27.95
-     - -27.94
-     - -27.95
-     - -27.95
-     - -27.95
+     - -27.96
+     - -27.96
+     - -27.96
    * - phase_margin_ota1
      - at least 55 deg
-     - 70.34
-     - 63.24
-     - 65.11
-     - 62.41
-     - 66.39
-     - 63.51
-     - 60.27
-     - 67.66
+     - 75.77
+     - 66.26
+     - 67.82
+     - 64.56
+     - 69.98
+     - 66.22
+     - 61.03
+     - 72.48
    * - phase_margin_ota2
      - at least 55 deg
-     - 66.22
-     - 58.64
-     - 60.89
-     - 57.7
-     - 62.26
-     - 58.88
-     - 54.95 (missed)
-     - 63.65
+     - 72.51
+     - 62.79
+     - 65.01
+     - 61.17
+     - 67.07
+     - 62.78
+     - 57.26
+     - 69.3
    * - model_agreement
      - at most 0.2 dB
-     - 0.0001454
-     - 0.0007418
-     - 0.0006601
-     - 0.0002538
-     - 0.0003637
-     - 0.0002757
-     - 0.0006302
-     - 0.0005794
+     - 0.01179
+     - 0.01801
+     - 0.01132
+     - 0.01721
+     - 0.0111
+     - 0.01615
+     - 0.01749
+     - 0.01409
    * - model_settling
      - at most 13 us
      - 10.8
@@ -188,26 +192,16 @@ at the first failing command.
      - 10.8
      - 10.8
      - 10.8
-   * - noise_stretch
-     - at most 200 uVrms
-     - 151.5
-     - 182.0
-     - 151.7
-     - 183.0
-     - 152.1
-     - 183.5
-     - 189.6
-     - 178.3
    * - preset_start
      - at most 1 mV
-     - 0.2127
-     - 0.06923
-     - 0.3291
-     - 0.2218
-     - 0.3145
-     - 0.05678
-     - 0.2658
-     - 0.1172
+     - 0.4817
+     - 0.356
+     - 0.6417
+     - 0.7016
+     - 0.4591
+     - 0.3278
+     - 0.5536
+     - 0.345
    * - switch_tau
      - at most 5 ns
      - 0.6913
@@ -221,145 +215,45 @@ at the first failing command.
    * - ota_saturation
      - at least 50 mV
      - 162.8
-     - 58.51
-     - 162.0
-     - 103.4
-     - 122.0
-     - 76.29
-     - not run
-     - 59.25
-   * - ota_swing_saturation
-     - at least 50 mV
-     - 112.7
-     - 54.21
-     - 112.2
-     - 53.31
-     - 112.6
-     - 54.17
-     - not run
-     - 54.38
-
-A1 holds every row at every crossing but one: the second OTA's phase margin reads 54.95 deg
-in slow devices at 105 C with best-case passives, 0.05 deg below its row. The noise row is met
-at every crossing, 151.5 to 189.6 uVrms, highest at ss_hot_bcs. The saturation margins keep
-3.3 to 8.5 mV at the hot crossings. The sizer's phase margin range was then raised to 62 degrees
-at every corner (coobiq/ota_targets.toml), which gave the sizing that was kept (A2). A2 reads
-60.5, 63.4 and 74.8 deg for the second OTA and 65.5, 68.3 and 78.9 deg for the first at
-ss_hot_bcs, ff_hot and ff_cold_high (`signoff sim signoff/crossings.toml stability --corner
-ss_hot_bcs,ff_hot,ss_hot,ff_cold_high`, 2026-12-26).
-
-The kept sizing A2 then ran at every crossing, with the schematic capacitor arrays (`make
-crossings` at ff_cold_high, ff_hot_low, sf_cold and sf_hot, then at fs_cold, fs_hot, ss_hot_bcs
-and ff_hot_wcs at ebb0d9d, 2026-12-26). Every row that the runs measured held. The noise estimate
-reads 155.0 to 188.1 uVrms, highest at ss_hot_bcs, and the phase margins at ss_hot_bcs are 65.5
-and 60.5 deg. At ff_hot_wcs the response and dcgain posts refused their records, because the fit
-of the tones and the slow mode left 27.2 and 22.4 uV rms against the 20 uV that it allows. The
-response record holds two steps of 116 and 153 uV in VOUT's samples at 5.0 and 8.2 us, each of
-which then decays with the slow mode, and neither lines up with the signal's level or phase. Both
-decks were rerun by hand at reltol 1e-4 in place of 1e-3 (the run folders' decks, with the same
-start-up file). The fit then leaves 1.4 uV rms on the response, which reads -3.014 dB at 100 kHz
-and -27.953 dB at 500 kHz, so the steps were the transient's own error at reltol 1e-3
-(doc/notes/crossing-step-error.md).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - ff_cold_high
-     - ff_hot_low
-     - sf_cold
-     - sf_hot
-   * - gain_100k
-     - -3.4 to -2.6 dB
-     - -3.002
-     - -3.018
-     - -3.006
-     - -3.009
-   * - dc_gain
-     - -0.1 to 0.1 dB
-     - -0.01561
-     - -0.01999
-     - -0.01477
-     - -0.02307
-   * - offset
-     - -30 to 30 mV
-     - 1.804
-     - 1.371
-     - 4.101
-     - 2.827
-   * - wake_time
-     - at most 1000 ns
-     - 390.2
-     - 390.3
-     - 390.5
-     - 390.4
-   * - wake_bias
-     - at most 1 %
-     - 0.002292
-     - 0.0186
-     - 0.002596
-     - 0.03536
-   * - wake_ota
-     - at most 2 mV
-     - 0.0003426
-     - 0.003999
-     - 0.006554
-     - 0.02024
-   * - stopband
-     - at most -25 dB
-     - -27.94
-     - -27.96
-     - -27.94
-     - -27.95
-   * - phase_margin_ota1
-     - at least 55 deg
-     - 78.93
-     - 69.64
-     - 72.38
-     - 68.43
-   * - phase_margin_ota2
-     - at least 55 deg
-     - 74.85
-     - 65.25
-     - 68.38
-     - 63.97
-   * - model_agreement
-     - at most 0.2 dB
-     - 0.002062
-     - 0.001125
-     - 0.0005759
-     - 0.001784
-   * - model_settling
-     - at most 13 us
-     - 10.8
-     - 10.8
-     - 10.8
-     - 10.8
-   * - preset_start
-     - at most 1 mV
-     - 0.2029
-     - 0.1031
-     - 0.3613
-     - 0.2882
-   * - switch_tau
-     - at most 5 ns
-     - 0.6913
-     - 1.501
-     - 2.285
-     - 2.043
-   * - ota_saturation
-     - at least 50 mV
-     - 162.8
      - 57.55
      - 162
      - 103.5
+     - 125
+     - 75.33
+     - 103.5
+     - 58.28
    * - ota_swing_saturation
      - at least 50 mV
      - 112.7
      - 54.31
      - 112.2
      - 53.4
+     - 112.6
+     - 54.26
+     - 53.53
+     - 54.49
+
+Earlier sizings
+~~~~~~~~~~~~~~~
+
+The first resized sizing, A1, ran at all eight crossings with the schematic arrays (`make crossings
+JOBS=2`, 2026-12-26). It held every row but one: the second OTA's phase margin read 54.95 deg
+in slow devices at 105 C with best-case passives, 0.05 deg below its row. Its noise estimate read
+151.5 to 189.6 uVrms, and the saturation margins kept 3.3 to 8.5 mV at the hot crossings. The
+sizer's phase margin range was then raised to 62 degrees at every corner (coobiq/ota_targets.toml),
+which gave A2.
+
+A2 ran at every crossing with the schematic arrays (`make crossings` at ff_cold_high, ff_hot_low,
+sf_cold and sf_hot, then at fs_cold, fs_hot, ss_hot_bcs and ff_hot_wcs at ebb0d9d, 2026-12-26).
+Every row held. The noise estimate read 155.0 to 188.1 uVrms and the phase margins at ss_hot_bcs
+65.5 and 60.5 deg. At ff_hot_wcs the response and dcgain posts first refused their records,
+because the fit of the tones and the slow mode left 27.2 and 22.4 uV rms against the 20 uV that it
+allows. The response record held two steps of 116 and 153 uV in VOUT's samples, each of which then
+decayed with the slow mode. Both decks were rerun by hand at reltol 1e-4 in place of 1e-3 (the run
+folders' decks with the same start-up file). The fit then left 1.4 uV rms, and the figures read
+-3.014 dB at 100 kHz, -27.953 dB at 500 kHz and -0.019 dB at DC, so the steps were the transient's
+own error at reltol 1e-3 (doc/notes/crossing-step-error.md). The run with the bank extracted
+passed the fit there at reltol 1e-3.
 
 Mismatch at the worst corner
 ----------------------------
