@@ -65,7 +65,7 @@ the capacitor bank extracted (`make crossings JOBS=4` at 6decd6d, 2026-12-26, ta
 scripts/crossings_table.py). Every row holds at every crossing. The noise estimate reads 152.1 to
 185.3 uVrms, highest at ss_hot_bcs, against the 200 uVrms stretch row. The second OTA's phase
 margin is lowest at ss_hot_bcs, 57.3 deg, 3.2 deg below the same sizing with the schematic
-arrays, because the bank's wiring adds 264 fF to n2. The offset reads 2.0 to 5.8 mV, 1.2 to 1.9 mV
+arrays, with the bank's 264 fF of wiring on n2. The offset reads 2.0 to 5.8 mV, 1.2 to 1.9 mV
 above the schematic arrays at every crossing, and the preset start 0.33 to
 0.70 mV against its 1 mV row.
 
