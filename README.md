@@ -53,6 +53,21 @@ Python model (coobiq/model.py) predicts the response, the step and the noise fro
 OTA's own block simulations, and the datasheet (doc/datasheet.md) is generated from the sign-off
 run.
 
+## Blocks
+
+| Block | Source | State | Area |
+|---|---|---|---|
+| ota, two in the macro | circuits/ota.spice, layout/ota.py | drawn, extracted | 7316 um2 each |
+| capbank, all six arrays | circuits/capbank.spice (typed out by scripts/cap_arrays.py), layout/capbank.py | drawn, extracted | 28717 um2 |
+| bias | circuits/bias.spice | schematic | |
+| switches and preset logic | circuits/tgate.spice, circuits/biquad.spice | schematic | |
+| clkgen | circuits/clkgen.spice | schematic | |
+| sequencer | rtl/sequencer.sv, flow/ | routed by the OpenROAD flow, simulated as kit cells or through d_cosim | 323 um2 of cells |
+
+The whole macro is estimated at 0.063 mm2: the drawn cells, an estimate of 5300 um2 for the
+blocks that are still schematics from their devices and passives, and 30 % more for the wiring
+between the blocks (doc/datasheet.md, "Layout").
+
 ## Ports
 
 | Port | Direction | Level | Function |
