@@ -258,46 +258,43 @@ passed the fit there at reltol 1e-3.
 Mismatch at the worst corner
 ----------------------------
 
-The figures below are those of the OTA before its resize. At that time ff_hot had the largest
-nominal offset of the four locked corners (-3.60 mV with the extracted OTA in the sign-off run),
-so the offset bench ran there with 300 fixed-seed mismatch samples on the schematic OTA, with the
-earlier sequencer whose READY came 400 ns later, reading its window 10 to 12 us into the run.
-`make offset-300` now runs both OTAs from their extracted layout, as W11 asks. On the resized OTAs
-it was started once (`make offset-300 JOBS=6`, 2026-12-26) and stopped after 36 of the 300
-samples to leave the machine to the sign-off run, so the 300-sample figure has not been rerun.
-With the resized OTAs the largest nominal offset is +4.56 mV at ss_cold, and the 30 samples at
-tt read a sigma of 2.86 mV against 4.18 mV before.
+ff_hot had the largest nominal offset of the four locked corners when this run was first made, so
+`make offset-300` runs the offset bench there with 300 fixed-seed mismatch samples. The run below
+has both resized OTAs and the capacitor bank from their extracted layouts (`make offset-300 JOBS=8`
+at 6decd6d, 2026-12-26). The earlier figures, from the OTA before its resize, run on its
+schematic with an earlier sequencer, stand beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 300 samples at ff_hot, schematic OTA
-     - 30 samples at tt, extracted OTA (sign-off run)
+     - 300 samples at ff_hot, resized OTAs and bank extracted
+     - 300 samples at ff_hot, OTA before its resize, schematic
    * - Nominal offset
+     - +1.78 mV
      - -3.73 mV
-     - -0.76 mV (-3.60 mV at ff_hot)
    * - Mean of the samples
+     - +2.07 mV
      - -4.00 mV
-     - -0.41 mV
    * - Sigma
+     - 4.01 mV
      - 4.54 mV
-     - 3.63 mV
    * - Range of the samples
+     - -9.28 to +13.39 mV
      - -18.59 to 9.14 mV
-     -
    * - Mean magnitude plus 3 sigma
+     - 14.1 mV
      - 17.6 mV
-     - 11.3 mV
    * - Limit
      - 30 mV
      - 30 mV
 
-The 300-sample run meets the specification's offset row at the worst corner with 12.4 mV to
-spare. Its sigma is 25 % above the 30-sample figure at tt, so the CI goal
-offset_worst_corner_3sigma_mv, which adds three tt sigmas to the worst nominal offset (14.5 mV),
-reads 3.1 mV below the 300-sample figure. The goal's 30 mV bound still holds with that much
-added.
+The 300-sample run meets the specification's offset row at ff_hot with 15.9 mV to spare. The CI
+goal offset_worst_corner_3sigma_mv adds three sigmas of the 30 samples at tt to the worst nominal
+offset over the corners, and the sign-off run gives both. The preset start, a row of the
+project's own on nominal devices, reads 0.69 mV at ff_hot in this run, and 57 of the 300 samples
+read above its 1 mV (up to 2.00 mV). The row judges nominal devices only, and which mismatch moves
+the start was not looked into.
 
 Wake-up across the enable phase
 -------------------------------

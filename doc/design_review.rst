@@ -44,8 +44,9 @@ fix, and the test or run that covers it. A row whose covering run does not exist
      - Gate-area floors of 10 um2 per input device and 6.5 um2 per mirror device are ranges of
        the sizer, not penalties.
      - A pytest on the chosen sizing's predicted offset sigma, and offset_mismatch with 30
-       samples. The 300-sample run at ff_hot outside CI read a sigma of 4.54 mV and 17.6 mV of
-       mean magnitude plus 3 sigma (doc/corners.rst).
+       samples. The 300-sample run at ff_hot outside CI reads a sigma of 4.01 mV and 14.1 mV of
+       mean magnitude plus 3 sigma with the resized OTAs and the bank extracted (4.54 and 17.6 mV
+       before the resize, doc/corners.rst).
    * - R4
      - Minimum-length transmission gates have a dead band from about 0.42 to 0.63 V at ss_cold,
        which holds VSG and most of the signal.
@@ -104,8 +105,8 @@ fix, and the test or run that covers it. A row whose covering run does not exist
      - A row of the project's own (offset_sigma) takes the sigma of the 30 tt samples, and a
        goal holds the worst nominal offset over the corners plus three of those sigmas to 30 mV.
      - offset_sigma and the goal offset_worst_corner_3sigma_mv. 300 samples at ff_hot, outside
-       CI, read a sigma 25 % above the tt figure and 17.6 mV in all, 3.1 mV above what the
-       goal computes and 12.4 mV inside the limit (doc/corners.rst).
+       CI, read 14.1 mV in all with the resized OTAs and the bank extracted, 15.9 mV inside the
+       limit (doc/corners.rst); before the resize they read a sigma 25 % above the tt figure.
    * - S3
      - No bench puts the extracted OTA into the macro, so the wake-up rows can pass on the
        schematic while the drawn OTA is slower.
@@ -387,15 +388,12 @@ from the run at a647290, before the resize.
      - The crossings table and the 300-sample offset run predate the preset, clock-generator
        and fixture changes.
      - Rerun both on the resized OTAs, outside CI.
-     - Run in part (doc/corners.rst). `make crossings` ran at all eight crossings on the sizing
-       A1 and held every row but the second OTA's phase margin at ss_hot_bcs, 54.95 deg against
-       55; the sizer's phase margin range was then raised to 62 deg, and the kept sizing reads
-       60.5 deg there (stability at four crossings). The kept sizing's crossing run held every
-       row at ff_cold_high, ff_hot_low, sf_cold and sf_hot and was stopped before the other four
-       to leave the machine to the CI run. The
-       300-sample offset run at ff_hot was started on the kept sizing with both OTAs extracted
-       and stopped after 36 samples to leave the machine to the CI run, so it has not been
-       rerun.
+     - Run in full (doc/corners.rst). `make crossings` with the kept OTA sizing and the capacitor
+       bank both extracted holds every row at all eight crossings, the second OTA's phase margin
+       lowest at 57.3 deg (ss_hot_bcs) and the noise at 152.1 to 185.3 uVrms. The first resized
+       sizing A1 had read 54.95 deg there, which raised the sizer's range to 62 deg. `make
+       offset-300` at ff_hot with both OTAs and the bank extracted reads a sigma of 4.01 mV and
+       14.1 mV of mean magnitude plus 3 sigma against 30 mV.
    * - W12
      - An ADC that connects to VOUT 2.8 ns before P1V falls puts its charge into the second
        integrator and moved the settled output by 148 mV.
