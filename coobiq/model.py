@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -163,6 +163,14 @@ def bank_arrays(path, name, nodes, bank_path=BANK):
             arrays[array] = (node_of[top], node_of[bottom], units)
         return arrays, wires
     raise ModelError(f"no subcircuit {name} in {path} or {bank_path}")
+
+
+def with_wiring(loop, wiring_f):
+    # the loop with this wiring on each integrator's virtual ground, in place of what its netlist carries
+    if len(wiring_f) != len(loop.integrators):
+        raise ModelError(f"{len(wiring_f)} wiring figures for {len(loop.integrators)} integrators")
+    integrators = [replace(integrator, parasitic_f=value) for integrator, value in zip(loop.integrators, wiring_f)]
+    return replace(loop, integrators=integrators)
 
 
 def read_loop(path, name="biquad", signal="VIN", ground="VSG", reference="VREF", output="V2", bank_path=BANK):

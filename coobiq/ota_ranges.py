@@ -21,8 +21,10 @@ class Loop:
     unit_cap_f: float
 
 
-def read_loop(unit_cap_f, path=BIQUAD_PATH):
+def read_loop(unit_cap_f, wiring_f=None, path=BIQUAD_PATH):
     loop = model.read_loop(path)
+    if wiring_f is not None:
+        loop = model.with_wiring(loop, wiring_f)
     filter_model = model.FilterModel(loop, model.Ota(), unit_cap_f, 5e6)
     output = loop.output
     hold = filter_model.integrating[output] / (filter_model.integrating[output] + filter_model.parasitic[output])
@@ -92,8 +94,8 @@ def first_integrator_constant(kick_v, elapsed_s, tau_output, limit_v):
 
 
 def derive(targets, unit_cap_f):
-    loop = read_loop(unit_cap_f)
     filter_needs, adc = targets["filter"], targets["adc"]
+    loop = read_loop(unit_cap_f, filter_needs["virtual_ground_wiring_f"])
 
     # filter: the shortest transfer at each corner holds this many time constants
     constants = settling_constants(loop, min(filter_needs["transfer_ns"].values()) * 1e-9,

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coobiq import ota_noise, ota_ranges, process
+from coobiq import model, ota_noise, ota_ranges, process
 
 TARGETS_PATH = Path(__file__).with_name("ota_targets.toml")
 OUTPUT_PATH = Path("build/sizer/ota_sizing.json")
@@ -397,9 +397,11 @@ def derived_ranges(targets, proc):
 
 def noise_budgets(targets, proc):
     reference = targets["noise"]["input_cap_f"]
-    key = (str(proc.path), reference)
+    wiring = targets["filter"]["virtual_ground_wiring_f"]
+    key = (str(proc.path), reference, tuple(wiring))
     if key not in _NOISE:
-        _NOISE[key] = {corner: ota_noise.prepare_corner(proc, corner, reference) for corner in CORNERS}
+        loop = model.with_wiring(model.read_loop(ota_noise.BIQUAD), wiring)
+        _NOISE[key] = {corner: ota_noise.prepare_corner(proc, corner, reference, loop=loop) for corner in CORNERS}
     return _NOISE[key]
 
 

@@ -25,6 +25,20 @@ def test_loop_factors_follow_the_ratio_set():
     assert loop.n1_coupling == pytest.approx(0.25e-12 / 2.415e-12, rel=0.02)
 
 
+def test_stated_wiring_sets_the_feedback_factors(targets, derived):
+    # the hold factor is CB over CB and the wiring on n2, whatever the schematic carries there
+    wiring = targets["filter"]["virtual_ground_wiring_f"]
+    bare = ota_ranges.read_loop(50e-15)
+    assert all(integrator.parasitic_f == 0 for integrator in bare.biquad.integrators)
+    cb = 28 * 50e-15
+    loaded = ota_ranges.read_loop(50e-15, [345e-15, 264e-15])
+    assert loaded.beta_hold == pytest.approx(cb / (cb + 264e-15), rel=1e-3)
+    assert loaded.beta_transfer[0] < bare.beta_transfer[0]
+    assert derived["beta_hold"] == pytest.approx(ota_ranges.read_loop(50e-15, wiring).beta_hold, rel=1e-3)
+    with pytest.raises(ota_ranges.model.ModelError, match="1 wiring figures for 2 integrators"):
+        ota_ranges.read_loop(50e-15, [15e-15])
+
+
 def test_settling_needs_about_six_time_constants(targets, derived):
     # the model's gain at 100 kHz moves by 0.01 dB with six time constants in the transfer
     assert 5.5 < derived["settling_constants"] < 6.5
