@@ -49,6 +49,12 @@ The sizer's unity-gain frequency is its own square-law figure with the preset lo
 
 A 40 ns track, 58.5 ns after the CLK fall, halves the time for both recoveries. The same equations then ask for tau2 of 3.80 ns and tau1 of 5.68 ns, 42.3 MHz for the output OTA and 35.6 MHz for the first OTA. The sizer finds no sizing for it within its bounds, nor with the tail's bound at 150 uA, the second stage's at 320 uA and the Miller capacitor down to 1 pF (`python3 -m coobiq.sizer --set adc.track_ns=40`, with a targets copy of wider bounds for the second). Scaled from the kept sizing it would take about twice the current, some 320 uA an OTA and 660 uA for the macro, above the 600 uA supply row (doc/notes/adc-load.md).
 
+## Wiring on the virtual grounds
+
+The derivations read the loop from circuits/biquad.spice and take the feedback factors from the model, so the capacitance on each integrator's virtual ground enters beta_transfer and beta_hold. While the arrays were schematics the biquad carried an estimated 15 fF on n1 and on n2, and the kept sizing was derived with it (beta_hold 0.990). The drawn bank took those estimates out of the biquad, because its extraction now carries the wiring, so the derivations would have read no wiring at all and the sizer chose a smaller cell (pair 52.52 um against 54.84 um, the clean-clone run at 70dfed6, whose sizer test failed). The wiring is therefore a stated input of the derivations, `virtual_ground_wiring_f` in coobiq/ota_targets.toml, kept at the 15 fF with which the cell was sized.
+
+The extraction of the drawn bank puts 345 fF on n1 and 264 fF on n2 (`signoff extract signoff/capbank.toml capbank`, tt). With those figures beta_hold falls to 0.844 and the first integrator's transfer factor to 0.694, and ugf_min rises from 21.4 to 23.6 MHz (the ADC's tau2 and the n1 cascade both bind near it, 23.0 and 23.6 MHz). The kept sizing reads 21.4 MHz in the sizer's own loop model at ss_hot, so it does not meet the range derived with the drawn bank's wiring, although every transistor-level row that it serves holds with the bank extracted (the clean-clone run and the crossings). The ADC rows, which set that range, are missed already. A resize against the extracted wiring, with the OTA redrawn, is left to the next revision of the OTA.
+
 ## Noise range
 
 The row asks for 200 uVrms from 0 to 500 kHz, input-referred, at tt, ss_cold, ss_hot and ff_hot. kT/C is left as it is (98.3, 86.2, 105.3 and 116.2 uVrms). The sizer's estimate (coobiq/ota_noise.py, doc/notes/ota-noise-estimate.md) reads 0.96 of the model bench's OTA noise, so it is divided by 0.96 first, and the design is held to 190 uVrms in total, which leaves 10 uVrms for the drawn cell's wiring and the estimate's spread. The OTA power left at each corner is split 0.6 to the first integrator's OTA and 0.4 to the output OTA (its transfer and its hold), which is the ratio of the two parts for one cell (102.3 against 45.1 and 70.7 uVrms at tt on the first trial sizing).
