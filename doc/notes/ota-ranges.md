@@ -53,7 +53,7 @@ A 40 ns track, 58.5 ns after the CLK fall, halves the time for both recoveries. 
 
 The derivations read the loop from circuits/biquad.spice and take the feedback factors from the model, so the capacitance on each integrator's virtual ground enters beta_transfer and beta_hold. While the arrays were schematics the biquad carried an estimated 15 fF on n1 and on n2, and the kept sizing was derived with it (beta_hold 0.990). The drawn bank took those estimates out of the biquad, because its extraction now carries the wiring, so the derivations would have read no wiring at all and the sizer chose a smaller cell (pair 52.52 um against 54.84 um, the clean-clone run at 70dfed6, whose sizer test failed). The wiring is therefore a stated input of the derivations, `virtual_ground_wiring_f` in coobiq/ota_targets.toml, kept at the 15 fF with which the cell was sized.
 
-The extraction of the drawn bank puts 345 fF on n1 and 264 fF on n2 (`signoff extract signoff/capbank.toml capbank`, tt). With those figures beta_hold falls to 0.844 and the first integrator's transfer factor to 0.694, and ugf_min rises from 21.4 to 23.6 MHz (the ADC's tau2 and the n1 cascade both bind near it, 23.0 and 23.6 MHz). The kept sizing reads 21.4 MHz in the sizer's own loop model at ss_hot, so it does not meet the range derived with the drawn bank's wiring, although every transistor-level row that it serves holds with the bank extracted (the clean-clone run and the crossings). The ADC rows, which set that range, are missed already. A resize against the extracted wiring, with the OTA redrawn, is left to the next revision of the OTA.
+The extraction of the drawn bank puts 345 fF on n1 and 264 fF on n2 (`signoff extract signoff/capbank.toml capbank`, tt). With those figures beta_hold falls to 0.844 and the first integrator's transfer factor to 0.694, and ugf_min rises from 21.4 to 23.6 MHz (the ADC's tau2 and the n1 cascade both bind near it, 23.0 and 23.6 MHz). The kept sizing reads 21.4 MHz in the sizer's own loop model at ss_hot, so it does not meet the range derived with the drawn bank's wiring, although every transistor-level row that it serves holds with the bank extracted (the clean-clone run and the crossings). The ADC rows, which set that range, are missed already. With those ranges the sizer (seed 1, its 400,000 starting draws, run outside pytest with the loop's wiring replaced by the extracted figures) finds only 7 of the 10 starting points that it needs, the trials being rejected mostly for systematic offset, phase margin and xm6's saturation at 0.25 V, so a resize against the extracted wiring needs wider bounds or more draws as well as a redrawn OTA. It is left to the next revision of the OTA.
 
 ## Noise range
 
