@@ -6,6 +6,7 @@ xbank1p n1p a1p 0 0 0 0 r2_1p l2_1p 0 0 0 0 0 capbank
 xp1p a1p vsg vdd 0 vdd 0 tgate
 xt2_1p l2_1p a1p vdd 0 vdd 0 tgate
 xr2_1p r2_1p vdd vref 0 sg13_lv_nmos w=1u l=0.13u
+cw_n1p n1p 0 15f
 cw_v1p v1p 0 30f
 
 * ota2 in preset: unity gain, adc load
@@ -15,4 +16,5 @@ xf2p v2p vdd n2p 0 sg13_lv_nmos w=1u l=0.13u
 xbank2p 0 0 n2p b2p 0 0 0 0 0 0 0 0 0 capbank
 xp2p b2p vsg vdd 0 vdd 0 tgate
 cload2p v2p 0 1p
+cw_n2p n2p 0 15f
 cw_v2p v2p 0 60f

@@ -29,6 +29,8 @@ xr4_1i r4_1i vdd n1i 0 sg13_lv_nmos w=1u l=0.13u
 xt4_1i l4_1i v1i vdd 0 vdd 0 tgate
 xt2_1i l2_1i a1i vdd 0 vdd 0 tgate
 xr2_1i r2_1i vdd vref 0 sg13_lv_nmos w=1u l=0.13u
+cw_n1i n1i 0 15f
+cw_a1i a1i 0 20f
 cw_v1i v1i 0 30f
 
 * ota2 integrating, phase 1: series gate, cb, c2 on the virtual ground, adc load
@@ -43,6 +45,8 @@ xbank2i 0 0 n2i b2i 0 0 r2_2i l2_2i 0 0 0 0 0 capbank
 xr2_2i r2_2i vdd n2i 0 sg13_lv_nmos w=1u l=0.13u
 xt2_2i l2_2i vsg vdd 0 vdd 0 tgate
 cload2i v2i 0 1p
+cw_n2i n2i 0 15f
+cw_b2i b2i 0 20f
 cw_v2i v2i 0 60f
 
 * both otas in preset

@@ -71,8 +71,18 @@ xs2d r2 P1V n2 VSS sg13_lv_nmos w=1u l=0.13u
 xbank n1 a1 n2 b2 r1 l1 r2 l2 r3 l3 r4 l4 VSS capbank
 
 * wire loads, estimated
-* the bank's nets take their wiring from its extraction, and V1 and V2 run from the otas to the
-* switches, outside the bank
+cw_n1 n1 VSS 15f
+cw_n2 n2 VSS 15f
+cw_a1 a1 VSS 20f
+cw_b2 b2 VSS 20f
 cw_v1 V1 VSS 30f
 cw_v2 V2 VSS 30f
+cw_l1 l1 VSS 8f
+cw_l2 l2 VSS 6f
+cw_l3 l3 VSS 8f
+cw_l4 l4 VSS 8f
+cw_r1 r1 VSS 4f
+cw_r2 r2 VSS 3f
+cw_r3 r3 VSS 4f
+cw_r4 r4 VSS 4f
 .ends biquad

@@ -61,8 +61,12 @@ extracted, and opcheck on the schematic OTA with `--schematic`, one make target 
 scripts/crossings_table.py prints the table from the runs' spec/values.csv files.
 
 The table below is the run of the kept OTA sizing (A2, doc/notes/ota-ranges.md) with both OTAs and
-the capacitor bank extracted (`make crossings JOBS=4` at 6decd6d, 2026-12-26, tabulated by
-scripts/crossings_table.py). Every row holds at every crossing. The noise estimate reads 152.1 to
+the drawn capacitor bank extracted (`make crossings JOBS=4` at 6decd6d, 2026-12-26, tabulated by
+scripts/crossings_table.py). The sign-off configuration has since gone back to the bank's
+schematic in the macro, because the drawn bank moved the VREF rejection row, which the crossings
+do not run (doc/notes/capbank-vref-rejection.md). The run of the same sizing with the schematic
+arrays, which is the configuration signed off, is described under "Earlier sizings" and held
+every row as well. Every row holds at every crossing. The noise estimate reads 152.1 to
 185.3 uVrms, highest at ss_hot_bcs, against the 200 uVrms stretch row. The second OTA's phase
 margin is lowest at ss_hot_bcs, 57.3 deg, 3.2 deg below the same sizing with the schematic
 arrays, with the bank's 264 fF of wiring on n2. The offset reads 2.0 to 5.8 mV, 1.2 to 1.9 mV
@@ -233,8 +237,8 @@ above the schematic arrays at every crossing, and the preset start 0.33 to
      - 53.53
      - 54.49
 
-Earlier sizings
-~~~~~~~~~~~~~~~
+Earlier sizings and the schematic arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first resized sizing, A1, ran at all eight crossings with the schematic arrays (`make crossings
 JOBS=2`, 2026-12-26). It held every row but one: the second OTA's phase margin read 54.95 deg
@@ -260,8 +264,9 @@ Mismatch at the worst corner
 
 ff_hot had the largest nominal offset of the four locked corners when this run was first made, so
 `make offset-300` runs the offset bench there with 300 fixed-seed mismatch samples. The run below
-has both resized OTAs and the capacitor bank from their extracted layouts (`make offset-300 JOBS=8`
-at 6decd6d, 2026-12-26). The earlier figures, from the OTA before its resize, run on its
+has both resized OTAs and the drawn capacitor bank from their extracted layouts (`make offset-300
+JOBS=8` at 6decd6d, 2026-12-26), the configuration that the macro had then; it now simulates the
+bank's schematic, whose arrays carry 1.2 to 1.9 mV less offset at the crossings. The earlier figures, from the OTA before its resize, run on its
 schematic with an earlier sequencer, stand beside it.
 
 .. list-table::

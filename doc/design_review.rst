@@ -45,7 +45,7 @@ fix, and the test or run that covers it. A row whose covering run does not exist
        the sizer, not penalties.
      - A pytest on the chosen sizing's predicted offset sigma, and offset_mismatch with 30
        samples. The 300-sample run at ff_hot outside CI reads a sigma of 4.01 mV and 14.1 mV of
-       mean magnitude plus 3 sigma with the resized OTAs and the bank extracted (4.54 and 17.6 mV
+       mean magnitude plus 3 sigma with the resized OTAs and the drawn bank extracted (4.54 and 17.6 mV
        before the resize, doc/corners.rst).
    * - R4
      - Minimum-length transmission gates have a dead band from about 0.42 to 0.63 V at ss_cold,
@@ -388,12 +388,15 @@ from the run at a647290, before the resize.
      - The crossings table and the 300-sample offset run predate the preset, clock-generator
        and fixture changes.
      - Rerun both on the resized OTAs, outside CI.
-     - Run in full (doc/corners.rst). `make crossings` with the kept OTA sizing and the capacitor
-       bank both extracted holds every row at all eight crossings, the second OTA's phase margin
-       lowest at 57.3 deg (ss_hot_bcs) and the noise at 152.1 to 185.3 uVrms. The first resized
-       sizing A1 had read 54.95 deg there, which raised the sizer's range to 62 deg. `make
-       offset-300` at ff_hot with both OTAs and the bank extracted reads a sigma of 4.01 mV and
-       14.1 mV of mean magnitude plus 3 sigma against 30 mV.
+     - Run (doc/corners.rst). `make crossings` with the kept OTA sizing extracted and the
+       schematic arrays, the configuration signed off, holds every row at all eight crossings
+       (the response and dcgain at ff_hot_wcs from reruns at reltol 1e-4, whose records the fit
+       refused at 1e-3), the second OTA's phase margin lowest at 60.5 deg (ss_hot_bcs) and the
+       noise at 155.0 to 188.1 uVrms. With the drawn bank extracted as well, every row held too
+       (57.3 deg there). The first resized sizing A1 had read 54.95 deg at ss_hot_bcs, which
+       raised the sizer's range to 62 deg. `make offset-300` at ff_hot, run with both OTAs and
+       the drawn bank extracted, reads a sigma of 4.01 mV and 14.1 mV of mean magnitude plus
+       3 sigma against 30 mV.
    * - W12
      - An ADC that connects to VOUT 2.8 ns before P1V falls puts its charge into the second
        integrator and moved the settled output by 148 mV.

@@ -95,8 +95,9 @@ def test_extracted_bank_wiring_loads_the_integrators(tmp_path):
     bank = tmp_path / "capbank.spice"
     bank.write_text("".join(lines[:end] + wiring + lines[end:]))
     parasitic = {integrator.inverting: integrator.parasitic_f for integrator in read_loop(BIQUAD, bank_path=bank).integrators}
-    assert parasitic == pytest.approx({"n1": 300e-15, "n2": 40e-15}, rel=1e-9)
-    assert all(integrator.parasitic_f == 0 for integrator in read_loop(BIQUAD).integrators)
+    # on top of the biquad's own 15 fF estimates
+    assert parasitic == pytest.approx({"n1": 315e-15, "n2": 55e-15}, rel=1e-9)
+    assert all(integrator.parasitic_f == pytest.approx(15e-15) for integrator in read_loop(BIQUAD).integrators)
     broken = tmp_path / "broken.spice"
     broken.write_text("".join(lines[:end] + ["Cw0 CA_T inner 300f\n"] + lines[end:]))
     with pytest.raises(ModelError, match="wire Cw0 of capbank reaches an inner node"):

@@ -26,9 +26,9 @@ def test_loop_factors_follow_the_ratio_set():
 
 
 def test_stated_wiring_sets_the_feedback_factors(targets, derived):
-    # the hold factor is CB over CB and the wiring on n2, whatever the schematic carries there
+    # the hold factor is CB over CB and the stated wiring on n2, whatever the schematic carries there
     wiring = targets["filter"]["virtual_ground_wiring_f"]
-    bare = ota_ranges.read_loop(50e-15)
+    bare = ota_ranges.read_loop(50e-15, [0.0, 0.0])
     assert all(integrator.parasitic_f == 0 for integrator in bare.biquad.integrators)
     cb = 28 * 50e-15
     loaded = ota_ranges.read_loop(50e-15, [345e-15, 264e-15])

@@ -38,10 +38,12 @@ around 0.45 V. The two OTAs are one Miller-compensated two-stage amplifier whose
 from a differential-evolution sizer (coobiq/sizer.py), which works from the kit's own saturation
 voltages and rejects every trial outside its ranges: bandwidth and slew derived from the
 filter's settling and the ADC's sampling load, and a noise range set by the filter model's noise
-terms (doc/notes/ota-ranges.md). The OTA (layout/ota.py) and the capacitor bank that holds all
-six arrays (layout/capbank.py) are drawn, and every macro bench simulates both OTAs and the bank
-from the extraction of those drawings. The bias cell's master device, the switches and the clock
-generator are still schematics. On enable the sequencer releases the bias and the
+terms (doc/notes/ota-ranges.md). The OTA is drawn (layout/ota.py), and every macro bench
+simulates both OTAs from the extraction of that drawing. The capacitor bank that holds all six
+arrays is drawn too (layout/capbank.py) and signed off alone, but the macro still simulates its
+schematic, because the drawn bank's shields load the virtual grounds enough to move the VREF
+rejection row (doc/notes/capbank-vref-rejection.md). The bias cell's master device, the switches
+and the clock generator are still schematics. On enable the sequencer releases the bias and the
 clock generator at once, holds both integrators in their common-mode preset through the first
 phase 2 of the gated clock, and raises READY on the clock edge that ends it, 200 to 400 ns after
 EN. In that phase 2 every switched capacitor samples a defined level (C2 takes signal ground from
@@ -58,7 +60,7 @@ run.
 | Block | Source | State | Area |
 |---|---|---|---|
 | ota, two in the macro | circuits/ota.spice, layout/ota.py | drawn, extracted | 7316 um2 each |
-| capbank, all six arrays | circuits/capbank.spice (typed out by scripts/cap_arrays.py), layout/capbank.py | drawn, extracted | 28717 um2 |
+| capbank, all six arrays | circuits/capbank.spice (typed out by scripts/cap_arrays.py), layout/capbank.py | drawn and signed off alone, schematic in the macro | 28717 um2 |
 | bias | circuits/bias.spice | schematic | |
 | switches and preset logic | circuits/tgate.spice, circuits/biquad.spice | schematic | |
 | clkgen | circuits/clkgen.spice | schematic | |
@@ -96,9 +98,9 @@ ignore it until READY and the filter's settling after it.
 ## Results
 
 Every transistor figure below comes from ngspice, with both OTAs taken from the capacitance-only
-extraction of their layout, and the capacitor arrays from the extraction of the drawn bank. The
-bias cell, the switches and the clock generator stay schematics, with junction areas and
-estimated wire loads on V1 and V2, and
+extraction of their layout. The bias cell, the switches, the capacitor arrays (the schematic of
+the bank) and the clock generator stay schematics, with junction areas and estimated wire loads
+between the blocks, and
 the sequencer runs as kit standard cells or through d_cosim. The model rows come from
 coobiq/model.py fed by block runs of the extracted OTA at the same corner. The figures are those
 of one run, `make test` in a clean clone (.ci/run) at 94e47c5 on 2026-12-26, at the corners tt, ss_cold,
@@ -183,10 +185,10 @@ pair's gate area and twice its current, with a 2.31 pF Miller capacitor keeping 
 that the ADC's rows need (doc/notes/ota-ranges.md, doc/notes/noise-stretch.md).
 
 At the eight crossings of supply, temperature, skewed process and passives (doc/corners.rst),
-with both OTAs and the bank extracted, every row holds. The second OTA's phase margin is lowest
-at ss_hot_bcs (57.3 deg), and the noise reads 152.1 to 185.3 uVrms. The offset with 300
-mismatch samples at ff_hot reads 14.1 mV of mean magnitude plus 3 sigma (sigma 4.01 mV) against
-30 mV. Rows not met are listed, with their reasons, in signoff/pending, which `make test`
+with both OTAs extracted and the schematic arrays, every row holds. The second OTA's phase margin
+is lowest at ss_hot_bcs (60.5 deg), and the noise reads 155.0 to 188.1 uVrms. The offset with 300
+mismatch samples at ff_hot, run with the drawn bank extracted as well, reads 14.1 mV of mean
+magnitude plus 3 sigma (sigma 4.01 mV) against 30 mV. Rows not met are listed, with their reasons, in signoff/pending, which `make test`
 prints at its end.
 
 ![Response to the 100 kHz and 500 kHz tones at tt](doc/plots/response_tt.png)
@@ -205,12 +207,12 @@ charge equations of each phase, so the phasing of the netlist is what it models.
 conserves charge at the OTA's inverting input with the virtual ground at -Vout/A. Incomplete
 settling leaves exp(-t/tau) of each step, with tau = 1/(2 pi GBW beta) over the measured width of
 the virtual-ground phase, and slewing at the measured rate eats into that time for large steps.
-The model bench reads the bank from the run's own netlist, so the extracted wiring on each
-integrator's virtual ground (345 fF on n1 and 264 fF on n2 at tt) enters those charge equations
-and the loop's beta. The wiring on the switched top plates, which joins n1 only in phase 2, and
-the couplings between bottom plates are not modelled; at tt the model then reads 0.013 dB off the
-transistor gain at 50 kHz (`signoff sim signoff/coobiq.toml model --corner tt` at 6decd6d),
-against 0.00002 dB with the schematic arrays in the clean-clone run at 94e47c5.
+The model bench reads the bank from the run's own netlist, so an extracted bank's wiring on each
+integrator's virtual ground enters those charge equations and the loop's beta beside the biquad's
+own estimates. With the drawn bank extracted (345 fF on n1 and 264 fF on n2 at tt) the model read
+0.013 dB off the transistor gain at 50 kHz (`signoff sim signoff/coobiq.toml model --corner tt`
+at 6decd6d), because the wiring on the switched top plates, which joins n1 only in phase 2, and the
+couplings between bottom plates are not modelled.
 The response is the z-domain transfer of the resulting one-period state map. Capacitor-ratio
 error is the spread of that response when each unit strays by the kit's cap_cmim mismatch
 (1 % over the square root of its area in um2, read from the kit's mismatch library), as a sigma
@@ -363,12 +365,17 @@ the extracted bank (benches/ratios.sp, coobiq/ratios.py) the largest ratio error
 is 0.0068 of a unit at ff_hot (CB into CA, 0.31 fF; the project's own row allows 0.01 of a unit,
 which is 0.2 % of the five-unit arrays). The planted fault
 tests/faults/capbank_unit_wrong_array.patch straps C2's centre unit to CB's buses, and LVS catches
-it. In the macro, the biquad instantiates the bank once and every macro bench simulates its
-extraction; the estimated wire loads on the bank's nets were removed, and those on V1 and V2 stay.
-The response bench at tt then reads -3.024 dB at 100 kHz and -27.948 dB at 500 kHz, against
--3.010 and -27.946 dB with the schematic arrays. The bank's wiring puts 345 fF on n1 (249 fF of it
-to VSS), so the stability bench's phase margins at tt fall from 74.1 and 70.0 deg to 70.8 and
-67.5 deg (at least 55).
+it.
+
+The biquad instantiates the bank once. The macro's configuration lists it as a cell, but still
+from its schematic with the biquad's wire estimates, because the drawn bank missed a row in the
+macro. With its extraction in every macro bench (the clean-clone run at d94938d) every other met
+row stayed met, but its wiring put 345 fF on n1 and 264 fF on n2, 249 fF of the first to the VSS
+shields, and VREF then reached VOUT at -6.91 dB at 100 kHz against -5.64 dB within 0.4 dB
+(doc/notes/capbank-vref-rejection.md). In that configuration the response at tt read -3.024 dB
+at 100 kHz against -3.010 dB, the offset rose by 1.2 to 1.9 mV at the crossings, and the second
+OTA's phase margin fell by about 3 deg (57.3 deg at ss_hot_bcs). The shields that face the
+top-plate buses are to follow VREF in the next drawing.
 
 ## Set-up and use
 
