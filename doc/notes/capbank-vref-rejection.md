@@ -8,7 +8,7 @@ With the drawn bank's extraction in every macro bench, the clean-clone run at d9
 
 The shields that keep one array's bottom-plate wiring off another array's top plate (doc/notes/capbank.md) are VSS lines beside and VSS covers over the top-plate buses. They put 345 fF on n1 and 264 fF on n2 in the extraction, 249 fF of the first to VSS, against the 15 fF that the schematic estimates. Each virtual ground sits at VREF, so a VREF tone drives that capacitance to VSS, and its charge has to come through CA or CB from the OTA's output. VREF then reaches VOUT through about 0.15 of CA besides its path through the OTAs' inputs, which is the 1.1 dB.
 
-A rerun of the tt rejection deck of that run with the bank's VSS port tied to VREF instead (shields, dummies and substrate ties together, the run folder's deck edited by hand) reads the VREF figure given below.
+A rerun of the tt rejection deck of that run, with the bank's VSS port tied to VREF instead (shields, dummies and substrate ties together, the run folder's deck edited by hand and run with its own start-up file), reads -5.70 dB for VREF, inside the row, while VDD in band (51.85 against 51.83 dB), VDD near the clock (34.38 against 34.36 dB) and VSG (3.50 dB) stay where they were. That confirms the path.
 
 ## Fix
 
