@@ -103,19 +103,19 @@ the bank) and the clock generator stay schematics, with junction areas and estim
 between the blocks, and
 the sequencer runs as kit standard cells or through d_cosim. The model rows come from
 coobiq/model.py fed by block runs of the extracted OTA at the same corner. The figures are those
-of one run, `make test` in a clean clone (.ci/run) at 94e47c5 on 2026-12-26, at the corners tt, ss_cold,
+of one run, `make test` in a clean clone (.ci/run) at 99a22cb on 2026-12-26, at the corners tt, ss_cold,
 ss_hot and ff_hot, with fixed-seed mismatch samples at tt. The saturation rows judge the
 schematic OTA in signoff/opcheck.toml, and the phase margin of the drawn OTA alone is given under
 "OTA layout".
 
 | Row | Limit | tt | Worst over corners and samples | Status |
 |---|---|---|---|---|
-| Gain at 100 kHz | -3.0 dB within 0.4 dB | -3.010 dB | -3.018 dB (ss_hot), -3.030 dB (mismatch) | met |
-| DC gain | 0 dB within 0.1 dB | -0.015 dB | -0.026 dB (ff_hot), -0.023 dB (mismatch) | met |
+| Gain at 100 kHz | -3.0 dB within 0.4 dB | -3.010 dB | -3.019 dB (ss_hot), -3.037 dB (mismatch) | met |
+| DC gain | 0 dB within 0.1 dB | -0.015 dB | -0.027 dB (ff_hot), -0.028 dB (mismatch) | met |
 | THD, 40 kHz, 400 mVpp | at most -55 dBc, tt | -87.7 dBc | | met |
 | Output offset, nominal devices | within 30 mV | +2.91 mV | +4.56 mV (ss_cold) | met |
-| Output offset, mean magnitude plus 3 sigma, 30 samples | within 30 mV | 11.2 mV | | met at tt |
-| Worst-corner offset plus the tt run's 3 sigma (project's own goal) | at most 30 mV | | 13.1 mV (ss_cold) | met |
+| Output offset, mean magnitude plus 3 sigma, 30 samples | within 30 mV | 12.8 mV | | met at tt |
+| Worst-corner offset plus the tt run's 3 sigma (project's own goal) | at most 30 mV | | 14.3 mV (ss_cold) | met |
 | Enable to READY, worst clock phase | at most 1000 ns | 390 ns | 391 ns (ss_cold) | met |
 | Bias current error at READY, earlier phase | at most 1 % | 0.004 % | 0.045 % (ss_hot) | met |
 | OTA output error at READY, earlier phase | at most 2 mV | 0.00003 mV | 0.095 mV (ss_hot) | met |
@@ -137,13 +137,21 @@ schematic OTA in signoff/opcheck.toml, and the phase margin of the drawn OTA alo
 | VDD rejection, 10 mV at 5.05 MHz read at 50 kHz (project's own row, tt and slow corners) | at least 46.2 dB | 35.9 dB | 31.0 dB (ss_hot) | missed, listed |
 | VREF to VOUT at 100 kHz (project's own row, tt and slow corners) | -5.64 dB within 0.4 dB | -5.82 dB | -5.82 dB (tt) | met |
 | VSG to VOUT at 75 kHz (project's own row, tt and slow corners) | 3.45 dB within 0.4 dB | 3.49 dB | 3.51 dB (ss_hot) | met |
-| ADC read error, 1 pF reset to 0 V, 78.5 ns track (project's own row) | within 48.8 uV | +66.5 uV | -108.7 uV (ss_hot) | missed, listed |
-| Held output shift with that ADC load (project's own row) | within 48.8 uV | -161.0 uV | -304.0 uV (ff_hot) | missed, listed |
+| ADC read error, 1 pF reset to 0 V, 78.5 ns track (project's own row) | within 48.8 uV | +67.2 uV | -108.6 uV (ss_hot) | missed, listed |
+| Held output shift with that ADC load (project's own row) | within 48.8 uV | -160.8 uV | -303.7 uV (ff_hot) | missed, listed |
 | OTA saturation margin, output at 0.30 and 0.45 V (project's own row, schematic) | at least 50 mV | 141.5 mV | 58.3 mV (ff_hot) | met |
 | OTA saturation margin, output at 0.25 and 0.65 V (project's own row, schematic) | at least 50 mV | 91.5 mV | 53.5 mV (ss_hot) | met |
 | Wake-up, stretch | at most 500 ns | 390 ns | 391 ns (ss_cold) | met |
 | Input-referred noise, 0 to 500 kHz, model estimate, stretch | at most 200 uVrms | 166.2 uVrms | 186.4 uVrms (ff_hot) | met |
 
+The figures differ a little from those of the run before the bank was drawn (94e47c5), although
+the arrays' units and wire estimates are the same. The macro's netlist now takes all units from
+one subcircuit and holds the bank's 44 dummy units as cap_cmim instances with both plates on VSS.
+Each dummy draws its own mismatch number from the fixed seed, so every sample's draws moved (the
+offset sigma at tt reads 3.24 mV against 2.86 mV), and the new order and the dummies' inner nodes
+move the transient's own error. The nominal offset at ff_hot reads +0.36 mV against -0.01 mV, past
+the 0.1 mV that doc/notes/simulation-cost.md takes as an offset's tolerance, and every other
+nominal figure moved by less than its tolerance there (THD by 0.28 dB, to -88.0 dBc).
 The wake-up errors are taken at the READY of the earlier clock phase, 1 ns before preset ends,
 and the wake-up time at the later one. `make wake-sweep` steps EN across one clock period at tt,
 ss_cold and ss_hot (doc/corners.rst, made before the OTA resize).
@@ -411,9 +419,10 @@ signoff/opcheck.toml (the schematic OTA's operating point). Other targets:
 
 ## Simulation cost
 
-The clean-clone run of .ci/run named under Results took 256.1 CPU-minutes (user and system) and
-55.2 minutes of wall time on eight cores, of which ngspice took 203.6 (`make cpu-report`
-prints each run's CPU seconds per simulated microsecond). That cannot be held against the 122.2
+The clean-clone run of .ci/run named under Results took 257.5 CPU-minutes (user and system) and
+53.0 minutes of wall time on eight cores, of which ngspice took 206.5 (`make cpu-report`
+prints each run's CPU seconds per simulated microsecond). The run at 94e47c5, before the bank,
+took 256.1 and 55.2 minutes the same day. Neither can be held against the 122.2
 CPU-minutes and 22.7 minutes of the run at a647290 before the OTA resize, because the machine
 ran slower that day: the unchanged response deck of b527005 took 263.5 CPU seconds at tt against
 about 90 s in that run. ngspice's own work per simulated microsecond did not change with the

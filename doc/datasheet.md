@@ -33,20 +33,20 @@ Every figure in the tables below comes from the sign-off run in build/signoff/co
 
 | Row | Parameter | Limit | Min | Typ | Max | Unit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_100k | gain at 100 kHz, output over input pin, 5 MHz clock | -3.4 to -2.6 | -3.018 | -3.01 | -3.01 | dB | all | extracted ota | met |
-| dc_gain | DC gain, output over input pin | -0.1 to 0.1 | -0.0256 | -0.01504 | -0.01317 | dB | all | extracted ota | met |
-| thd | THD, 40 kHz 400 mVpp about 0.45 V, four periods after settling | at most -55 | -87.74 | -87.74 | -87.74 | dBc | tt | extracted ota | met |
-| offset | output offset from signal ground, input at signal ground, nominal devices | -30 to 30 | -0.005566 | 2.915 | 4.564 | mV | all | extracted ota | met |
+| gain_100k | gain at 100 kHz, output over input pin, 5 MHz clock | -3.4 to -2.6 | -3.019 | -3.009 | -3.008 | dB | all | extracted ota | met |
+| dc_gain | DC gain, output over input pin | -0.1 to 0.1 | -0.02671 | -0.01327 | -0.01327 | dB | all | extracted ota | met |
+| thd | THD, 40 kHz 400 mVpp about 0.45 V, four periods after settling | at most -55 | -88.02 | -88.02 | -88.02 | dBc | tt | extracted ota | met |
+| offset | output offset from signal ground, input at signal ground, nominal devices | -30 to 30 | 0.3602 | 2.918 | 4.565 | mV | all | extracted ota | met |
 | wake_time | enable to ready, input at signal ground, worst clock phase | at most 1000 | 390.2 | 390.4 | 390.7 | ns | all | extracted ota | met |
-| wake_bias | largest bias current error at ready against its settled value | at most 1 | 0.003974 | 0.003974 | 0.04504 | % | all | extracted ota | met |
-| wake_ota | largest OTA output error at ready against its settled value in preset | at most 2 | 3.497e-05 | 3.497e-05 | 0.09456 | mV | all | extracted ota | met |
+| wake_bias | largest bias current error at ready against its settled value | at most 1 | 0.003938 | 0.003938 | 0.04504 | % | all | extracted ota | met |
+| wake_ota | largest OTA output error at ready against its settled value in preset | at most 2 | 4.599e-05 | 4.599e-05 | 0.09456 | mV | all | extracted ota | met |
 | supply_current | enabled supply current, clock running | at most 600 | 340.7 | 340.7 | 340.7 | uA | tt | extracted ota | met |
 | powerdown_current | power-down supply-pin current, reference current excluded, clock running | at most 2 | 1.307 | – | 1.307 | uA | ff_hot | extracted ota | met |
-| stopband | gain at 500 kHz, output over input pin | at most -25 | -27.96 | -27.95 | -27.94 | dB | all | extracted ota | met |
+| stopband | gain at 500 kHz, output over input pin | at most -25 | -27.96 | -27.95 | -27.95 | dB | all | extracted ota | met |
 | step_settling | ready to within 2 mV of the final output, input held 200 mV above signal ground | at most 13 | 10.81 | 10.81 | 10.81 | us | tt | extracted ota | met |
 | phase_margin_ota1 | first OTA, worst feedback configuration with its real load | at least 55 | 68.31 | 74.13 | 75.31 | deg | all | extracted ota | met |
 | phase_margin_ota2 | second OTA, worst feedback configuration with its real load | at least 55 | 63.4 | 69.99 | 71.76 | deg | all | extracted ota | met |
-| model_agreement | model gain at 50 kHz against the transistors | at most 0.2 | 1.704e-05 | 1.704e-05 | 0.003923 | dB | all | model | met |
+| model_agreement | model gain at 50 kHz against the transistors | at most 0.2 | 2.527e-05 | 2.527e-05 | 0.00166 | dB | all | model | met |
 | model_settling | model, ready to within 2 mV of the final output, input held 200 mV above signal ground, from the preset state | at most 13 | 10.8 | 10.8 | 10.8 | us | all | model | met |
 | logic_bench | self-checking bench failures against the sequencer model | at most 0 | 0 | 0 | 0 |  | tt | logic simulation | met |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | tt | logic simulation | met |
@@ -55,16 +55,16 @@ Every figure in the tables below comes from the sign-off run in build/signoff/co
 | flow_routing | detailed-route violations after the stock flow | at most 0 | 0 | 0 | 0 |  | tt | OpenROAD flow | met |
 | noise_stretch (stretch) | input-referred noise, 0 to 500 kHz, model estimate from .noise and kT/C | at most 200 | 155 | 166.2 | 186.4 | uVrms | all | model | met, stretch |
 | wake_time_stretch (stretch) | enable to ready | at most 500 | 390.2 | 390.4 | 390.7 | ns | all | extracted ota | met, stretch |
-| preset_start (own) | V1 and V2 against signal ground one clock period after READY, input at signal ground | at most 1 | 0.2251 | 0.2251 | 0.4004 | mV | all | extracted ota | met |
+| preset_start (own) | V1 and V2 against signal ground one clock period after READY, input at signal ground | at most 1 | 0.2251 | 0.2251 | 0.3989 | mV | all | extracted ota | met |
 | output_window (own) | span in which VOUT stays within 0.25 mV of its value where P2E falls, at 0.25 and 0.65 V | at least 40 | 53.1 | 65.01 | 66.93 | ns | all | extracted ota | met |
 | output_window_end (own) | end of that span after the CLK pin's rising edge, at 0.25 and 0.65 V | at least 1 | 3.425 | 4.85 | 8.048 | ns | all | extracted ota | met |
-| psrr_vdd (own) | VDD to VOUT, 10 mV at 25 kHz, input at signal ground | at least 46.23 | 47.26 | 49.1 | 49.1 | dB | tt, ss_cold, ss_hot | extracted ota | met |
-| psrr_vdd_clock (own) | VDD to VOUT, 10 mV at 5.05 MHz read at its 50 kHz alias | at least 46.23 | 30.95 | 35.94 | 36.48 | dB | tt, ss_cold, ss_hot | extracted ota | missed |
-| rejection_vref (own) | VREF to VOUT, 2 mV at 100 kHz, where the charge equations give -5.64 dB | -6.04 to -5.24 | -5.816 | -5.816 | -5.779 | dB | tt, ss_cold, ss_hot | extracted ota | met |
-| rejection_vsg (own) | VSG to VOUT, 2 mV at 75 kHz with the input at the DC level of VSG, where the charge equations give 3.45 dB | 3.05 to 3.85 | 3.488 | 3.488 | 3.51 | dB | tt, ss_cold, ss_hot | extracted ota | met |
+| psrr_vdd (own) | VDD to VOUT, 10 mV at 25 kHz, input at signal ground | at least 46.23 | 47.27 | 48.99 | 48.99 | dB | tt, ss_cold, ss_hot | extracted ota | met |
+| psrr_vdd_clock (own) | VDD to VOUT, 10 mV at 5.05 MHz read at its 50 kHz alias | at least 46.23 | 30.96 | 35.92 | 36.49 | dB | tt, ss_cold, ss_hot | extracted ota | missed |
+| rejection_vref (own) | VREF to VOUT, 2 mV at 100 kHz, where the charge equations give -5.64 dB | -6.04 to -5.24 | -5.817 | -5.817 | -5.779 | dB | tt, ss_cold, ss_hot | extracted ota | met |
+| rejection_vsg (own) | VSG to VOUT, 2 mV at 75 kHz with the input at the DC level of VSG, where the charge equations give 3.45 dB | 3.05 to 3.85 | 3.49 | 3.49 | 3.509 | dB | tt, ss_cold, ss_hot | extracted ota | met |
 | switch_tau (own) | worst switch time constant with its capacitor, passed level 0.25 to 0.65 V | at most 5 | 0.8089 | 1.275 | 3.623 | ns | all | schematic | met |
-| adc_read_error (own) | VOUT as the adc's switch opens against the unloaded VOUT, 1 pF reset to 0 V, tracking from 20 ns after the CLK fall to 1.5 ns before its rise | -48.8 to 48.8 | -108.7 | 66.46 | 66.46 | uV | all | extracted ota | missed |
-| adc_held_shift (own) | settled shift of the held VOUT where P2E falls, with that adc load against none | -48.8 to 48.8 | -304 | -161 | -79.81 | uV | all | extracted ota | missed |
+| adc_read_error (own) | VOUT as the adc's switch opens against the unloaded VOUT, 1 pF reset to 0 V, tracking from 20 ns after the CLK fall to 1.5 ns before its rise | -48.8 to 48.8 | -108.6 | 67.16 | 67.16 | uV | all | extracted ota | missed |
+| adc_held_shift (own) | settled shift of the held VOUT where P2E falls, with that adc load against none | -48.8 to 48.8 | -303.7 | -160.8 | -79.91 | uV | all | extracted ota | missed |
 
 Rows marked stretch are goals beyond the specification and gate nothing. Rows marked own are the project's additions to the specification. A dash marks a typical value that the row does not specify.
 
@@ -74,10 +74,10 @@ Mismatch rows are simulated with fixed seeds at tt.
 
 | Row | Parameter | Limit | Samples | Statistic | Least | Greatest | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_100k_mismatch | gain at 100 kHz under mismatch | -3.4 to -2.6 | 5 at tt | every sample | -3.03 | -2.999 | dB | extracted ota | met |
-| dc_gain_mismatch | DC gain under mismatch | -0.1 to 0.1 | 5 at tt | every sample | -0.02336 | 0.001994 | dB | extracted ota | met |
-| offset_mismatch | untrimmed output offset, mean magnitude plus three sigma | -30 to 30 | 30 at tt | mean ± 3 sigma | -5.927 | 11.24 | mV | extracted ota | met |
-| offset_sigma (own) | sigma of the output offset under mismatch, at tt | at most 10 | 30 at tt | sigma | 2.862 | 2.862 | mV | extracted ota | met |
+| gain_100k_mismatch | gain at 100 kHz under mismatch | -3.4 to -2.6 | 5 at tt | every sample | -3.037 | -2.993 | dB | extracted ota | met |
+| dc_gain_mismatch | DC gain under mismatch | -0.1 to 0.1 | 5 at tt | every sample | -0.02774 | -0.002465 | dB | extracted ota | met |
+| offset_mismatch | untrimmed output offset, mean magnitude plus three sigma | -30 to 30 | 30 at tt | mean ± 3 sigma | -6.659 | 12.76 | mV | extracted ota | met |
+| offset_sigma (own) | sigma of the output offset under mismatch, at tt | at most 10 | 30 at tt | sigma | 3.237 | 3.237 | mV | extracted ota | met |
 
 ### Sources
 
@@ -85,22 +85,22 @@ The source of each figure is read from the netlists (cells.spice) that signoff h
 
 | Bench | Source | Netlist | Rows |
 |---|---|---|---|
-| response | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | gain_100k, gain_100k_mismatch, stopband |
-| dcgain | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | dc_gain, dc_gain_mismatch |
-| thd | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | thd |
-| offset | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | offset, offset_mismatch, offset_sigma, preset_start |
-| wakeup | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 5 kit cells | wake_time, wake_bias, wake_ota, wake_time_stretch |
-| supply | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 5 kit cells | supply_current |
-| powerdown | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 5 kit cells | powerdown_current |
-| settling | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | step_settling |
-| stability | extracted ota | extracted: ota; schematic: bias, tgate | phase_margin_ota1, phase_margin_ota2 |
-| model | model | extracted: ota; schematic: bias, tgate, clkgen | model_agreement, model_settling, noise_stretch |
+| response | extracted ota | extracted: ota; schematic: bias, capbank, tgate, clkgen, 2 kit cells | gain_100k, gain_100k_mismatch, stopband |
+| dcgain | extracted ota | extracted: ota; schematic: bias, capbank, tgate, clkgen, 2 kit cells | dc_gain, dc_gain_mismatch |
+| thd | extracted ota | extracted: ota; schematic: bias, capbank, tgate, clkgen, 2 kit cells | thd |
+| offset | extracted ota | extracted: ota; schematic: bias, capbank, tgate, clkgen, 2 kit cells | offset, offset_mismatch, offset_sigma, preset_start |
+| wakeup | extracted ota | extracted: ota; schematic: bias, capbank, tgate, clkgen, 5 kit cells | wake_time, wake_bias, wake_ota, wake_time_stretch |
+| supply | extracted ota | extracted: ota; schematic: bias, capbank, tgate, clkgen, 5 kit cells | supply_current |
+| powerdown | extracted ota | extracted: ota; schematic: bias, capbank, tgate, clkgen, 5 kit cells | powerdown_current |
+| settling | extracted ota | extracted: ota; schematic: bias, capbank, tgate, clkgen, 2 kit cells | step_settling |
+| stability | extracted ota | extracted: ota; schematic: bias, capbank, tgate | phase_margin_ota1, phase_margin_ota2 |
+| model | model | extracted: ota; schematic: bias, capbank, tgate, clkgen | model_agreement, model_settling, noise_stretch |
 | logic | logic simulation | no cell | logic_bench, logic_reset |
 | flow | OpenROAD flow | no cell | flow_setup, flow_hold, flow_routing |
-| window | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 5 kit cells | output_window, output_window_end |
-| rejection | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 2 kit cells | psrr_vdd, psrr_vdd_clock, rejection_vref, rejection_vsg |
+| window | extracted ota | extracted: ota; schematic: bias, capbank, tgate, clkgen, 5 kit cells | output_window, output_window_end |
+| rejection | extracted ota | extracted: ota; schematic: bias, capbank, tgate, clkgen, 2 kit cells | psrr_vdd, psrr_vdd_clock, rejection_vref, rejection_vsg |
 | switches | schematic | schematic: tgate | switch_tau |
-| adc_load | extracted ota | extracted: ota; schematic: bias, tgate, clkgen, 5 kit cells | adc_read_error, adc_held_shift |
+| adc_load | extracted ota | extracted: ota; schematic: bias, capbank, tgate, clkgen, 5 kit cells | adc_read_error, adc_held_shift |
 
 ## Interface
 
@@ -123,10 +123,10 @@ The input is a switched capacitor. C1 takes its charge from the pin once a perio
 
 | Corner | Equivalent input resistance | Charge a period at 0.2 V | DC gain at the pin | DC gain from the source |
 |---|---|---|---|---|
-| tt | 742 kOhm | 54 fC | -0.015 dB | -0.073 dB |
+| tt | 741 kOhm | 54 fC | -0.013 dB | -0.072 dB |
 | ss_cold | 659 kOhm | 61 fC | -0.013 dB | -0.079 dB |
-| ss_hot | 653 kOhm | 61 fC | -0.018 dB | -0.084 dB |
-| ff_hot | 813 kOhm | 49 fC | -0.026 dB | -0.079 dB |
+| ss_hot | 653 kOhm | 61 fC | -0.019 dB | -0.085 dB |
+| ff_hot | 813 kOhm | 49 fC | -0.027 dB | -0.080 dB |
 
 ### Output in power-down and through wake-up
 
@@ -145,9 +145,9 @@ The rejection bench puts 10 mV of ripple on VDD at 25 kHz and at 5.05 MHz, which
 
 | Corner | VDD, 25 kHz | VDD, 5.05 MHz | VREF, 100 kHz | VSG, 75 kHz |
 |---|---|---|---|---|
-| tt | 49.10 dB | 35.94 dB | -5.82 dB | 3.49 dB |
-| ss_cold | 47.40 dB | 36.48 dB | -5.81 dB | 3.50 dB |
-| ss_hot | 47.26 dB | 30.95 dB | -5.78 dB | 3.51 dB |
+| tt | 48.99 dB | 35.92 dB | -5.82 dB | 3.49 dB |
+| ss_cold | 47.29 dB | 36.49 dB | -5.81 dB | 3.50 dB |
+| ss_hot | 47.27 dB | 30.96 dB | -5.78 dB | 3.51 dB |
 
 The ADC's half LSB (48.8 uV over 0.4 V at 12 bits) allows 1.72 mV of supply ripple near the clock frequency, from the worst figure above, against the 10 mV that holds in band. VREF is in series with both OTAs' inputs and VSG reaches VOUT through the switched plates, so neither is rejected. To keep VOUT within half an LSB, VREF may carry at most 24.4 uV and VSG 64.3 uV of ripple in band, and at most 47.9 nV/rtHz (VREF) and 152 nV/rtHz (VSG) of noise, white up to 2.5 MHz, each of which adds half an LSB rms to VOUT over 0 to 500 kHz. These limits follow from the charge equations of the capacitor ratio set, which the VREF and VSG figures above hold to within 0.4 dB (doc/notes/supply-reference-rejection.md).
 
@@ -215,6 +215,15 @@ The noise is a model estimate, referred to the input and folded into the first N
 
 ## Layout
 
-The drawn OTA measures 7316 um2 and carries 162 fF of extracted wiring capacitance, from the run folder build/signoff/ota (`signoff run signoff/ota.toml`, verdict PASS).
+| Cell | In the macro | Area | Extracted wiring | Sign-off |
+|---|---|---|---|---|
+| ota | 2 | 7316 um2 | 162 fF | PASS, build/signoff/ota |
+| capbank | 1 | 28717 um2 | 1755 fF | PASS, build/signoff/capbank |
+
+Over its 4 corners the extracted bank's largest ratio error is 0.0026 % (at most 0.2 %), and its largest capacitance from one array's bottom plate to another's top plate is 0.0068 of a unit.
+
+The macro is estimated at 0.063 mm2: the drawn cells take 43348 um2, the blocks that are still schematics (clock generator, switch rows with the preset delay, bias, sequencer) an estimated 5300 um2 from their devices and passives, and the wiring between the blocks 30 % more.
 
 ![The drawn OTA](plots/ota_layout.png)
+
+![The drawn capacitor bank](plots/capbank_layout.png)
