@@ -233,3 +233,22 @@ The clean-clone .ci/run of the resized OTAs (doc/notes/ota-ranges.md) took 256.1
 | supply, powerdown and its fault | 3 | 142 |
 
 The THD run alone took 27.3 CPU-minutes, and every other run at most 12.3 (rejection at tt). pytest took 17.9 minutes of wall time, beside a crossing run held at low priority for its first minutes.
+
+## The run with the bank's schematic
+
+The clean-clone .ci/run at 99a22cb, with the bank's schematic in the macro, took 257.5 CPU-minutes (user 15347 s, system 103 s) and 53.0 minutes of wall time on eight cores with an empty HOME, of which ngspice took 206.5 CPU-minutes (`make cpu-report`). The trial run at d94938d with the drawn bank extracted in every macro bench took 230.2 CPU-minutes and 48.8 minutes; its ngspice share was 186.9 CPU-minutes, because the bank's extraction adds no transistor and the two runs shared the machine with different loads. Neither is comparable with the 122.2 CPU-minutes of a647290 (see above).
+
+| Bench | Runs | CPU s at 99a22cb | Longest run, CPU s |
+|---|---|---|---|
+| rejection | 3 | 2530 | 895 (tt) |
+| adc_load | 4 | 2283 | 580 |
+| dcgain | 9 | 1938 | 246 |
+| thd | 1 | 1643 | 1643 |
+| response | 9 | 1525 | 200 |
+| offset | 34 | 1093 | 38 |
+| wakeup | 4 | 575 | 167 |
+| window | 4 | 516 | 156 |
+| settling | 1 | 197 | 197 |
+| supply, powerdown | 2 | 91 | 51 |
+
+On this machine the THD run (27.4 CPU-minutes) and the rejection run at tt (14.9) are above the 10 CPU-minutes that a simulation may take; the THD record is the row's own floor, the rejection record the 40 us that its four tones need at reltol 1e-4.
