@@ -300,19 +300,15 @@ def read_drawn(folder, cell):
     return result
 
 
-def read_bank(folder):
+def read_bank(folder, config):
     bank = read_drawn(folder, "capbank")
-    path = Path(folder) / "spec" / "values.csv"
-    try:
-        with path.open() as handle:
-            lines = list(csv.DictReader(handle))
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    corners, rows, _, _ = load_config(config)
+    values = read_values(folder, rows, [corner["name"] for corner in corners])
     for row in ("ratio_error", "cross_coupling"):
-        found = [float(line["value"]) for line in lines if line.get("row") == row]
-        if not found or not all(math.isfinite(value) for value in found):
-            raise DatasheetError(f"{path} has no value of {row}")
-        bank[row] = max(found)
+        found = values.get(row, {}).get("corners")
+        if not found:
+            raise DatasheetError(f"{Path(folder) / 'spec' / 'values.csv'} has no value of {row}")
+        bank[row] = max(found.values())
         bank[f"{row}_corners"] = len(found)
     return bank
 
@@ -1177,7 +1173,7 @@ def generate(arguments):
         raise DatasheetError(f"values.csv lists no value at {TYPICAL}")
     check_model_figures(rows, values, models)
     ota = read_drawn(arguments.ota_run, "ota")
-    bank = read_bank(arguments.bank_run)
+    bank = read_bank(arguments.bank_run, arguments.bank_config)
 
     plots = arguments.plots
     plots.mkdir(parents=True, exist_ok=True)
@@ -1196,6 +1192,7 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default="build/signoff/coobiq", help="run folder of signoff/coobiq.toml")
     parser.add_argument("--ota-run", default="build/signoff/ota", help="run folder of signoff/ota.toml")
     parser.add_argument("--bank-run", default="build/signoff/capbank", help="run folder of signoff/capbank.toml")
+    parser.add_argument("--bank-config", default="signoff/capbank.toml")
     parser.add_argument("--config", default="signoff/coobiq.toml")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.md"))
     parser.add_argument("--plots", type=Path, default=Path("doc/plots"))

@@ -22,7 +22,8 @@ spec.loader.exec_module(datasheet)
 
 
 def arguments(run, out, config, adc_sweep=ADC_SWEEP):
-    return [run, "--ota-run", OTA_RUN, "--bank-run", BANK_RUN, "--config", config, "--out", out / "datasheet.md", "--plots", out / "plots",
+    return [run, "--ota-run", OTA_RUN, "--bank-run", BANK_RUN, "--bank-config", ROOT / "signoff" / "capbank.toml",
+            "--config", config, "--out", out / "datasheet.md", "--plots", out / "plots",
             "--adc-sweep", adc_sweep]
 
 
@@ -118,8 +119,9 @@ def test_layout_gives_the_drawn_cells_and_the_macro_estimate(tmp_path):
 def test_bank_run_without_its_rows_fails(tmp_path, capsys):
     bank = tmp_path / "bank"
     shutil.copytree(BANK_RUN, bank)
-    edit(bank / "spec" / "values.csv", "cross_coupling,tt", "other,tt")
-    edit(bank / "spec" / "values.csv", "cross_coupling,ff_hot", "other,ff_hot")
+    table = bank / "spec" / "values.csv"
+    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True)
+                             if not line.startswith("cross_coupling,")))
     out = tmp_path / "out"
     argv = [str(argument) for argument in arguments(RUN, out, CONFIG)]
     argv[argv.index(str(BANK_RUN))] = str(bank)
