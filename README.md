@@ -366,7 +366,8 @@ of the grid and bottom-plate buses on spines to the right, where the ports are l
 measures 134.55 by 213.43 um (28717 um2); the columns are 11.2 um apart for the same reason as the
 covers.
 
-`signoff run signoff/capbank.toml` judges the bank alone, with SIGNOFF PASS: the kit's DRC deck
+`signoff run signoff/capbank.toml` judges the bank alone, with SIGNOFF PASS in the clean-clone runs at
+99a22cb and 8308264: the kit's DRC deck
 finds no error, LVS matches 121 devices and 13 ports, and `signoff extract` takes under 2 s. On
 the extracted bank (benches/ratios.sp, coobiq/ratios.py) the largest ratio error is 0.0026 %
 (at most 0.2 %), and the largest capacitance from one array's bottom plate to another's top plate

@@ -252,3 +252,5 @@ The clean-clone .ci/run at 99a22cb, with the bank's schematic in the macro, took
 | supply, powerdown | 2 | 91 | 51 |
 
 On this machine the THD run (27.4 CPU-minutes) and the rejection run at tt (14.9) are above the 10 CPU-minutes that a simulation may take; the THD record is the row's own floor, the rejection record the 40 us that its four tones need at reltol 1e-4.
+
+The clean-clone run at 8308264, which changed only the datasheet's reader and its test, took 248.6 CPU-minutes (user 14820 s, system 97 s) and 52.5 minutes, with the same verdicts.
