@@ -424,10 +424,11 @@ from the run at a647290, before the resize.
        steps the track end across P2V's fall.
      - The bench reads the opening 6.5 (ff_hot) to 9.8 ns (ss_cold) before P2V and a pedestal
        of 3.4 to 3.9 mV on the capacitor. On the resized OTAs the switch's release kicks VOUT by
-       2.5 mV and 160 to 320 uV of it is left when P2V falls, which sets both ADC rows. At tt the
-       sweep reads -14.0 and -9.0 uV with the track ending 20 ns before the CLK rise, and +18.0
-       and -18.4 uV with it ending 11 ns after, both within the rows, so the datasheet places the
-       hold edge there; ss_hot was not swept on the resized OTAs (doc/notes/adc-load.md).
+       2.5 mV and 160 to 320 uV of it is left when P2V falls, which sets both ADC rows. At tt,
+       with the fixture's static 1 pF on VOUT, the sweep reads -14.0 and -9.0 uV with the track
+       ending 20 ns before the CLK rise, and +18.0 and -18.4 uV with it ending 11 ns after, both
+       within the rows, so the datasheet places the hold edge there; ss_hot was not swept on the
+       resized OTAs (doc/notes/adc-load.md).
    * - Y3
      - The simulation budgets contradicted each other, and the offset record could not simply
        shrink, because a mismatch sample moved by 0.3 mV between 6 to 8 us and 10 to 12 us.
@@ -458,3 +459,8 @@ from the run at a647290, before the resize.
        slewing alone takes the track (tests/test_ota_ranges.py). The resized OTAs recover the
        dip well inside the track, and what misses the ADC rows is the ADC switch's own release,
        which the single-pole estimate does not see (doc/notes/adc-load.md).
+   * - Issue 25
+     - EN high during VDD's ramp gives an unsettled READY; hold-edge figures carry the fixture's
+       static 1 pF on VOUT, without which the read error misses at tt.
+     - Both port tables' EN rows and VOUT's drive say so.
+     - tests/test_datasheet.py

@@ -47,7 +47,7 @@ PORTS = """\
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | single supply |
 | CLK | input | rail to rail | 5 MHz clock, 50 % duty |
-| EN | input | rail to rail | high enables, low powers down and resets the sequencer, asynchronous to CLK |
+| EN | input | rail to rail | high enables, low powers down and resets the sequencer, asynchronous to CLK; must stay low until VDD is within 1.08 to 1.32 V, because only EN low resets the sequencer |
 | READY | output | rail to rail | high once preset has ended |
 | IREF | input | about VDD - 0.55 V | 10 uA reference current drawn out of the pin, present in power-down |
 | VSG | input | 0.45 V | signal ground |
@@ -964,8 +964,9 @@ def adc_drive(path, corners):
         " the same filter without the ADC, and the held shift is the settled change of VOUT where P2E falls."
         " Both must stay within half an LSB of the 12-bit ADC (48.8 uV over 0.4 V). The figures come from"
         f" {path}, written by `make adc-sweep` (its first line names the run), with a transmission gate of"
-        " 8 um (nmos) and 16 um (pmos) at 0.13 um driven by kit cells. Times are given from the CLK pin's"
-        " edges, and an end before the CLK rise is positive.",
+        " 8 um (nmos) and 16 um (pmos) at 0.13 um driven by kit cells, and with 1 pF of static load on VOUT"
+        " beside the ADC's capacitor, on the loaded and the unloaded filter alike. Times are given from the"
+        " CLK pin's edges, and an end before the CLK rise is positive.",
         "",
         "| Corner | Capacitor | Reset level | Input | Read error | Held shift | Pedestal |",
         "|---|---|---|---|---|---|---|",
@@ -1005,12 +1006,16 @@ def adc_drive(path, corners):
     if good:
         placement = ("The hold edge meets both limits at every swept corner ("
                      + ", ".join(swept) + ") with the track ending "
-                     + ", ".join(f"{end:g} ns" for end in good) + " before the CLK rise.")
+                     + ", ".join(f"{end:g} ns" for end in good) + " before the CLK rise, with that static load.")
     else:
         placement = ("No swept hold edge keeps both figures within half an LSB at every swept corner ("
                      + ", ".join(swept) + "). The charge that the switch releases as it opens reaches the"
                      " filter's state through C3 until P2V falls, so the hold edge must leave time for that"
                      " kick to decay before P2V, and OTA2 must be resized for this load.")
+    # the sweep's bench keeps the fixture's static 1 pF on both filters, so the sweep cannot show the adc's
+    # capacitor alone on VOUT; this sentence is fixed text from a run of the same deck without that load at tt
+    placement += (" With the ADC's capacitor alone on VOUT, the read error with the track ending 20 ns before"
+                  " the CLK rise exceeds half an LSB at tt.")
     vdd = max(corner["vdd"] for corner in corners)
     clock = max(corner.get("params", {}).get("fclk", 0) for corner in corners)
     lines += [

@@ -69,6 +69,12 @@ def run_copy(tmp_path):
 
 # generated file
 
+def test_ports_keep_en_low_until_vdd_is_in_range(tmp_path):
+    rows = table_rows(generate(RUN, tmp_path))
+    assert rows["EN"][3].endswith("must stay low until VDD is within 1.08 to 1.32 V, because only EN low resets"
+                                  " the sequencer")
+
+
 def test_rows_take_min_typical_and_max_over_the_corners(tmp_path, capsys):
     rows = table_rows(generate(RUN, tmp_path))
 
@@ -364,7 +370,9 @@ def test_adc_drive_from_the_sweep(tmp_path):
     assert "| tt | 40 ns | 58.5 ns | -60 uV | -700 uV |" in section
     assert "| tt | 78.5 ns | 20 ns | -29 uV | -585 uV |" in section
     assert "held shift within half an LSB of the 20 ns start's is 10 ns at ss_hot, 10 ns at tt." in section
-    assert "with the track ending 20 ns before the CLK rise." in section
+    assert "with the track ending 20 ns before the CLK rise, with that static load." in section
+    assert "1 pF of static load on VOUT beside the ADC's capacitor, on the loaded and the unloaded filter alike" in section
+    assert "With the ADC's capacitor alone on VOUT, the read error with the track ending 20 ns" in section
     assert "6.6 uA per pF at 1.32 V and 5 MHz" in section
 
 

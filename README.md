@@ -76,7 +76,7 @@ between the blocks (doc/datasheet.md, "Layout").
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | single supply |
 | CLK | input | rail to rail | 5 MHz clock, 50 % duty |
-| EN | input | rail to rail | high enables, low powers down and resets the sequencer, asynchronous to CLK |
+| EN | input | rail to rail | high enables, low powers down and resets the sequencer, asynchronous to CLK; must stay low until VDD is within 1.08 to 1.32 V, because only EN low resets the sequencer |
 | READY | output | rail to rail | high once preset has ended |
 | IREF | input | about VDD - 0.55 V | 10 uA reference current drawn out of the pin, present in power-down |
 | VSG | input | 0.45 V | signal ground |
@@ -163,18 +163,21 @@ the earlier 12 to 28 us records still held 0.005 to 0.02 dB of that ringing in t
 (doc/notes/simulation-cost.md).
 
 VOUT drives the ADC's sampling capacitor directly. With a 1 pF capacitor reset to 0 V through a
-kit transmission gate and tracking from 20 ns after the CLK fall to 1.5 ns before its rise, the
+kit transmission gate and tracking from 20 ns after the CLK fall to 1.5 ns before its rise, and
+with 1 pF of static load on VOUT beside it (on the loaded and the unloaded filter alike), the
 ADC reads VOUT 12 to 109 uV off the unloaded filter and the held output moves by 80 to 304 uV
 over the corners, against half an LSB (48.8 uV). The resized OTAs recover the 0.24 V dip of the
 capacitor's charge well within the track. What is left is the charge that the ADC's own switch
 releases as it opens, 6.5 to 9.8 ns before P2V falls, which is still ringing on VOUT when C3 takes
 it into the filter's state. Three resizes of both OTAs were tried and none met both rows
 (doc/notes/adc-load.md), so both stand in signoff/pending. With the ADC's hold edge 20 ns before
-the CLK rise, or after P2V has fallen, both rows are met at tt (`make adc-sweep`, -14.0 and
--9.0 uV, and +18.0 and -18.4 uV), so the datasheet places the hold edge there. An ADC may start
-tracking 5 ns after the CLK fall at tt, later at ss_hot (20 ns keeps 12 ns to P1V at the slow
-corners), and its switch must stay open while EN is low, since an ADC that kept sampling in
-power-down would draw about 6.6 uA a picofarad from VDD (estimate).
+the CLK rise, or after P2V has fallen, both rows are met at tt with that static load
+(`make adc-sweep`, -14.0 and -9.0 uV, and +18.0 and -18.4 uV), so the datasheet places the hold
+edge there for such a load; with the ADC's capacitor alone on VOUT, the read error at the hold
+edge 20 ns before the CLK rise exceeds half an LSB at tt. An ADC may start tracking 5 ns after
+the CLK fall at tt, later at ss_hot (20 ns keeps 12 ns to P1V at the slow corners), and its
+switch must stay open while EN is low, since an ADC that kept sampling in power-down would draw
+about 6.6 uA a picofarad from VDD (estimate).
 
 The near-clock VDD rejection row cannot be met by a single-ended design: ripple near 5 MHz enters
 the OTAs and switches as signal does and folds into the band when sampled, so 10 mV there leaves

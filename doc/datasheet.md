@@ -10,7 +10,7 @@ Coobiq is a switched-capacitor second-order Butterworth low-pass filter with a 1
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | single supply |
 | CLK | input | rail to rail | 5 MHz clock, 50 % duty |
-| EN | input | rail to rail | high enables, low powers down and resets the sequencer, asynchronous to CLK |
+| EN | input | rail to rail | high enables, low powers down and resets the sequencer, asynchronous to CLK; must stay low until VDD is within 1.08 to 1.32 V, because only EN low resets the sequencer |
 | READY | output | rail to rail | high once preset has ended |
 | IREF | input | about VDD - 0.55 V | 10 uA reference current drawn out of the pin, present in power-down |
 | VSG | input | 0.45 V | signal ground |
@@ -153,7 +153,7 @@ The ADC's half LSB (48.8 uV over 0.4 V at 12 bits) allows 1.72 mV of supply ripp
 
 ### VOUT's drive
 
-VOUT drives the ADC's sampling capacitor with no buffer, so OTA2 is the ADC's driver. The ADC tracks VOUT through a transmission gate while CLK is low and holds on its own edge, and its capacitor is reset while it is not tracking. The read error is VOUT just before the ADC's switch opens against the same filter without the ADC, and the held shift is the settled change of VOUT where P2E falls. Both must stay within half an LSB of the 12-bit ADC (48.8 uV over 0.4 V). The figures come from doc/adc_sweep.csv, written by `make adc-sweep` (its first line names the run), with a transmission gate of 8 um (nmos) and 16 um (pmos) at 0.13 um driven by kit cells. Times are given from the CLK pin's edges, and an end before the CLK rise is positive.
+VOUT drives the ADC's sampling capacitor with no buffer, so OTA2 is the ADC's driver. The ADC tracks VOUT through a transmission gate while CLK is low and holds on its own edge, and its capacitor is reset while it is not tracking. The read error is VOUT just before the ADC's switch opens against the same filter without the ADC, and the held shift is the settled change of VOUT where P2E falls. Both must stay within half an LSB of the 12-bit ADC (48.8 uV over 0.4 V). The figures come from doc/adc_sweep.csv, written by `make adc-sweep` (its first line names the run), with a transmission gate of 8 um (nmos) and 16 um (pmos) at 0.13 um driven by kit cells, and with 1 pF of static load on VOUT beside the ADC's capacitor, on the loaded and the unloaded filter alike. Times are given from the CLK pin's edges, and an end before the CLK rise is positive.
 
 | Corner | Capacitor | Reset level | Input | Read error | Held shift | Pedestal |
 |---|---|---|---|---|---|---|
@@ -178,7 +178,7 @@ The ADC must not connect while phase 1's transfer into the second integrator is 
 | tt | 1.5 ns | 7.6 ns | 74 uV | -157 uV |
 | tt | 20 ns | 26.1 ns | -14 uV | -9 uV |
 
-The hold edge meets both limits at every swept corner (tt) with the track ending 20 ns, -11 ns before the CLK rise.
+The hold edge meets both limits at every swept corner (tt) with the track ending 20 ns, -11 ns before the CLK rise, with that static load. With the ADC's capacitor alone on VOUT, the read error with the track ending 20 ns before the CLK rise exceeds half an LSB at tt.
 
 The ADC's switch must stay open while EN is low. VOUT sits near VDD in power-down, and a capacitor reset to 0 V each period would draw C VDD fclk from VDD, an estimate of 6.6 uA per pF at 1.32 V and 5 MHz against the power-down limit of 2 uA.
 
