@@ -1015,7 +1015,8 @@ def adc_drive(path, corners):
     # the sweep's bench keeps the fixture's static 1 pF on both filters, so the sweep cannot show the adc's
     # capacitor alone on VOUT; this sentence is fixed text from a run of the same deck without that load at tt
     placement += (" With the ADC's capacitor alone on VOUT, the read error with the track ending 20 ns before"
-                  " the CLK rise exceeds half an LSB at tt.")
+                  " the CLK rise exceeds half an LSB at tt (a run of the adc_load deck without that static load,"
+                  " both OTAs extracted).")
     vdd = max(corner["vdd"] for corner in corners)
     clock = max(corner.get("params", {}).get("fclk", 0) for corner in corners)
     lines += [

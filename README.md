@@ -174,10 +174,11 @@ it into the filter's state. Three resizes of both OTAs were tried and none met b
 the CLK rise, or after P2V has fallen, both rows are met at tt with that static load
 (`make adc-sweep`, -14.0 and -9.0 uV, and +18.0 and -18.4 uV), so the datasheet places the hold
 edge there for such a load; with the ADC's capacitor alone on VOUT, the read error at the hold
-edge 20 ns before the CLK rise exceeds half an LSB at tt. An ADC may start tracking 5 ns after
-the CLK fall at tt, later at ss_hot (20 ns keeps 12 ns to P1V at the slow corners), and its
-switch must stay open while EN is low, since an ADC that kept sampling in power-down would draw
-about 6.6 uA a picofarad from VDD (estimate).
+edge 20 ns before the CLK rise exceeds half an LSB at tt (a run of the adc_load deck without that
+static load, both OTAs extracted). An ADC may start tracking 5 ns after the CLK fall at tt, later
+at ss_hot (20 ns keeps 12 ns to P1V at the slow corners), and its switch must stay open while EN
+is low, since an ADC that kept sampling in power-down would draw about 6.6 uA a picofarad from
+VDD (estimate).
 
 The near-clock VDD rejection row cannot be met by a single-ended design: ripple near 5 MHz enters
 the OTAs and switches as signal does and folds into the band when sampled, so 10 mV there leaves

@@ -178,7 +178,7 @@ The ADC must not connect while phase 1's transfer into the second integrator is 
 | tt | 1.5 ns | 7.6 ns | 74 uV | -157 uV |
 | tt | 20 ns | 26.1 ns | -14 uV | -9 uV |
 
-The hold edge meets both limits at every swept corner (tt) with the track ending 20 ns, -11 ns before the CLK rise, with that static load. With the ADC's capacitor alone on VOUT, the read error with the track ending 20 ns before the CLK rise exceeds half an LSB at tt.
+The hold edge meets both limits at every swept corner (tt) with the track ending 20 ns, -11 ns before the CLK rise, with that static load. With the ADC's capacitor alone on VOUT, the read error with the track ending 20 ns before the CLK rise exceeds half an LSB at tt (a run of the adc_load deck without that static load, both OTAs extracted).
 
 The ADC's switch must stay open while EN is low. VOUT sits near VDD in power-down, and a capacitor reset to 0 V each period would draw C VDD fclk from VDD, an estimate of 6.6 uA per pF at 1.32 V and 5 MHz against the power-down limit of 2 uA.
 
